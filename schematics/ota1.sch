@@ -377,3 +377,29 @@ C {devices/lab_pin.sym} -330 220 0 1 {name=l209 lab=vdda}
 C {devices/lab_pin.sym} -370 250 0 0 {name=l210 lab=pdb_a}
 C {devices/lab_pin.sym} -330 280 0 1 {name=l211 lab=vbpc}
 C {devices/lab_pin.sym} -330 250 0 1 {name=l212 lab=vdda}
+
+T {DIFFERENTIAL LOAD} 1400 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1000 0 0 {name=CL1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {six 0.5 pF units across the outputs band-limit the op-amp noise to 15 uV at ff_hot; half face each way so both outputs see one bottom plate} 1420 -1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 -1030 0 0 {name=lcl1 lab=outp}
+C {devices/lab_pin.sym} 1400 -970 0 0 {name=lcl2 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -1000 0 0 {name=CL2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {as CL1} 1580 -1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1560 -1030 0 0 {name=lcl3 lab=outp}
+C {devices/lab_pin.sym} 1560 -970 0 0 {name=lcl4 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 -1000 0 0 {name=CL3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {as CL1} 1740 -1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1720 -1030 0 0 {name=lcl5 lab=outp}
+C {devices/lab_pin.sym} 1720 -970 0 0 {name=lcl6 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -1000 0 0 {name=CL4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {as CL1} 1900 -1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1880 -1030 0 0 {name=lcl7 lab=outn}
+C {devices/lab_pin.sym} 1880 -970 0 0 {name=lcl8 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 -1000 0 0 {name=CL5 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {as CL1} 2060 -1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2040 -1030 0 0 {name=lcl9 lab=outn}
+C {devices/lab_pin.sym} 2040 -970 0 0 {name=lcl10 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1000 0 0 {name=CL6 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {as CL1} 2220 -1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2200 -1030 0 0 {name=lcl11 lab=outn}
+C {devices/lab_pin.sym} 2200 -970 0 0 {name=lcl12 lab=outp}
