@@ -17,12 +17,14 @@ from model import loop, measure  # noqa: E402
 PERIOD = 1 / loop.FS_HZ
 PD_RELEASE = 5e-6
 INPUT_FS = 0.3
-COLUMNS = ["clk", "pd", "bs", "valid", "v1p", "v1n", "v2p", "v2n", "ivdda"]
-PROBES = ["v(clk)", "v(pd)", "v(bs)", "v(valid)", "v(xdm.v1p)", "v(xdm.v1n)", "v(xdm.v2p)", "v(xdm.v2n)", "ivdda"]
+# Gear integration is set in the configuration's [spice] options; doc/runtime.md has the step study.
+MAX_STEP = 25e-9
+COLUMNS = ["clk", "pd", "bs", "valid", "q", "v1p", "v1n", "v2p", "v2n", "ivdda"]
+PROBES = ["v(clk)", "v(pd)", "v(bs)", "v(valid)", "v(xdm.q)", "v(xdm.v1p)", "v(xdm.v1n)", "v(xdm.v2p)", "v(xdm.v2n)", "ivdda"]
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def deck(header, netlist, stop, accounting, start, name):
+def deck(header, netlist, stop, accounting, start, name, max_step):
     differential = INPUT_FS * loop.FULL_SCALE_V
     return f"""* DriverMonitor conversion after wake-up
 .include "{header}"
@@ -60,9 +62,8 @@ cbs bs 0 5f
 cvalid valid 0 5f
 
 .control
-* A 1 ns maximum step: with 10 ns, latches in the comparator and the sequencer flipped between time points.
 save {' '.join(PROBES[:-1])} i(vvdda)
-tran 1n {stop:.6e} 0 1n
+tran 1n {stop:.6e} 0 {max_step:.3e}
 let ivdda = -i(vvdda)
 set wr_singlescale
 set wr_vecnames
@@ -88,12 +89,13 @@ def main():
     parser.add_argument("--v2-start", choices=["free", "vss", "vdda"], default="free",
                         help="start OTA2's outputs at a rail in power-down, as leakage leaves them after a long one")
     parser.add_argument("--name", default="transient", help="file names of this run in the run folder")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step of the transient, s")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     stop = PD_RELEASE + args.cycles * PERIOD
     rail = {"free": None, "vss": "0", "vdda": "{vdd}"}[args.v2_start]
     start = f".ic v(xdm.v2p)={rail} v(xdm.v2n)={rail}" if rail else ""
-    (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting, start, args.name))
+    (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting, start, args.name, args.max_step))
     done = subprocess.run(["ngspice", "-b", f"{args.name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{args.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "simulation(s) aborted" in done.stdout or "Timestep too small" in done.stdout:
@@ -115,9 +117,12 @@ def main():
     conversion = measure.conversion(columns, vddd, float(os.environ["SIGNOFF_VDD"]))
     wake, early = measure.wake(INPUT_FS, conversion, release[0])
     valid_rise = measure.crossings(columns["time"], columns["valid"], vddd / 2, rising=True)
+    wrong, edges = measure.retime_errors(columns["time"], columns["clk"], columns["q"], columns["bs"], vddd, release[0])
     print(f"wake_us = {wake * 1e6:.4f}")
     print(f"valid_us = {(valid_rise[0] - release[0]) * 1e6:.4f}")
     print(f"early_valid_bits = {early}")
+    print(f"retime_errors = {wrong}")
+    print(f"retimed_edges = {edges}")
     if args.cycles < 256:
         return
 

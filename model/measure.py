@@ -86,6 +86,22 @@ def wake(x, conversion, pd_release):
     raise ValueError("no flagged bit is followed by a run of cycles that obey the loop equations")
 
 
+def retime_errors(time, clk, decision, bs, vddd, released, guard=20e-9):
+    """Rising clk edges after the power-down release where bs just after the edge differs from
+    the comparator decision just before it."""
+    columns = [np.asarray(column, dtype=float) for column in (time, clk, decision, bs)]
+    if any(column.shape != columns[0].shape or not np.all(np.isfinite(column)) for column in columns):
+        raise ValueError("retiming needs four finite columns of equal length")
+    time, clk, decision, bs = columns
+    edges = crossings(time, clk, vddd / 2, rising=True)
+    edges = edges[(edges > released) & (edges - guard > time[0]) & (edges + guard < time[-1])]
+    if len(edges) == 0:
+        raise ValueError("no rising clk edge after the release")
+    before = sample(time, decision, edges - guard) > vddd / 2
+    after = sample(time, bs, edges + guard) > vddd / 2
+    return int(np.count_nonzero(before != after)), len(edges)
+
+
 def dc_error_pct(x, conversion, count=256):
     flagged = np.flatnonzero(conversion.valid)
     if len(flagged) == 0 or flagged[0] + count > len(conversion.bits):

@@ -110,3 +110,49 @@ def test_dc_error_needs_256_valid_bits():
     y, v1, v2 = loop.run(np.full(200, 0.3))
     with pytest.raises(ValueError):
         measure.dc_error_pct(0.3, make(y, np.ones(200, int), v1, v2))
+
+
+# RETIMING
+def retimed(decisions, wrong=(), period=1.0, points=100):
+    """A decision that changes at each clk fall (n + 0.5) and a bs that copies it at the next rise."""
+    count = len(decisions)
+    time = np.linspace(0, count + 1, (count + 1) * points + 1)
+    clk = np.where(np.mod(time, period) < 0.5 * period, 1.8, 0.0)
+    held = np.clip(np.floor(time - 0.5).astype(int), 0, count - 1)
+    decision = np.asarray(decisions)[held] * 1.8
+    copied = np.asarray(decisions).copy()
+    copied[list(wrong)] ^= 1
+    presented = np.clip(np.floor(time - 1e-9).astype(int) - 1, 0, count - 1)
+    bs = np.where(time >= 1.0, copied[presented] * 1.8, 0.0)
+    return time, clk, decision, bs
+
+
+def test_retiming_counts_each_wrong_bit_once():
+    decisions = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0])
+    time, clk, decision, bs = retimed(decisions)
+    assert measure.retime_errors(time, clk, decision, bs, 1.8, released=0.5, guard=0.05) == (0, 12)
+    time, clk, decision, bs = retimed(decisions, wrong=(2, 6))
+    assert measure.retime_errors(time, clk, decision, bs, 1.8, released=0.5, guard=0.05)[0] == 2
+
+
+def test_retiming_catches_a_bitstream_one_cycle_late():
+    decisions = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0])
+    time, clk, decision, bs = retimed(decisions)
+    late = np.interp(time - 1.0, time, bs, left=0.0)
+    changes = np.count_nonzero(np.diff(decisions))
+    assert measure.retime_errors(time, clk, decision, late, 1.8, released=0.5, guard=0.05)[0] == changes
+
+
+def test_retiming_skips_edges_before_the_release():
+    decisions = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0])
+    time, clk, decision, bs = retimed(decisions, wrong=(0,))
+    assert measure.retime_errors(time, clk, decision, bs, 1.8, released=2.5, guard=0.05) == (0, 10)
+
+
+def test_retiming_refuses_a_garbled_column():
+    time, clk, decision, bs = retimed(np.array([0, 1, 1, 0]))
+    bs[40] = np.nan
+    with pytest.raises(ValueError):
+        measure.retime_errors(time, clk, decision, bs, 1.8, released=0.5, guard=0.05)
+    with pytest.raises(ValueError):
+        measure.retime_errors(time[:10], clk[:10], decision[:10], bs[:10], 1.8, released=0.5, guard=0.05)

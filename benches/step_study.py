@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Whole-circuit slice runs at several integration settings against a 1 ns gear run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import modulator  # noqa: E402
+
+
+def load(folder, corner):
+    return modulator.read(folder / "spec" / "slice" / corner / "transient.txt")
+
+
+def figures(columns, vddd):
+    release = measure.crossings(columns["time"], columns["pd"], vddd / 2, rising=False)[0]
+    conversion = measure.conversion(columns, vddd, vddd)
+    wrong, edges = measure.retime_errors(columns["time"], columns["clk"], columns["q"], columns["bs"], vddd, release)
+    valid = np.flatnonzero(conversion.valid)
+    return conversion, wrong, edges, int(valid[0]) if len(valid) else None
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("reference", type=Path, help="run folder of the 1 ns gear run")
+    parser.add_argument("runs", type=Path, nargs="+", help="run folders to compare")
+    parser.add_argument("--corner", default="ff_hot")
+    parser.add_argument("--vddd", type=float, required=True)
+    args = parser.parse_args()
+
+    reference = load(args.reference, args.corner)
+    base, _, _, _ = figures(reference, args.vddd)
+    print("| Run | bs differs from q | valid at edge | first bit unlike the reference | largest v1 difference before it | CPU |")
+    print("|---|---|---|---|---|---|")
+    for folder in [args.reference, *args.runs]:
+        columns = load(folder, args.corner)
+        conversion, wrong, edges, valid = figures(columns, args.vddd)
+        count = min(len(base.bits), len(conversion.bits))
+        unlike = np.flatnonzero(base.bits[:count] != conversion.bits[:count])
+        first = int(unlike[0]) if len(unlike) else count
+        deviation = np.abs(base.v1[:first] - conversion.v1[:first]).max() * 0.9 * 1e6 if first else 0.0
+        cpu = (folder.parent / f"{folder.name}.cpu").read_text().split()[-1]
+        print(f"| {folder.name} | {wrong} of {edges} | {valid} | {first if len(unlike) else 'none of ' + str(count)} | {deviation:.0f} uV | {float(cpu):.0f} s |")
+
+
+if __name__ == "__main__":
+    main()
