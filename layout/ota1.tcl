@@ -6,12 +6,16 @@
 
 # PORTS AND COLUMNS
 set ota1_ports {inp inn outp outn vcm ib phi1 phi1b phi2 phi2b pd_a pdb_a vdda vss}
+# Grounded lines between the input columns and next to the outputs, because a few fF
+# from an output to an input is multiplied by the loop gain
+set ota1_order {inp shield inn shield outp outn vcm ib phi1 phi1b phi2 phi2b pd_a pdb_a vdda vss}
 set ota1_inner {foldn foldp tail sinkn sinkp cmc nb2 nb3 vbp vbpc vbnc a1p a1n b1 a2p a2n b2}
 set ota1_wide {vdda 1.0 vss 1.0}
 set ota1_pad_y 56.6
+set ota1_top 57.1
 
 # ROW ORIGINS
-set ota1_row_x 28.6
+set ota1_row_x 30.2
 set ota1_y_r1a 6.0
 set ota1_y_r1b 12.1
 set ota1_y_r2 19.0
@@ -160,6 +164,10 @@ proc ota1_mos {generator w l x y strips gates sides over channel} {
                && [lindex $sides [expr {$last + 1}]] eq $side} {
             incr last
         }
+        if {$net eq "-"} {
+            incr k
+            continue
+        }
         set x0 [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch - $half}]
         set x1 [expr {$x + ($last - ($nf - 1) / 2.0) * $pitch + $half}]
         set sign [expr {$side eq "t" ? 1 : -1}]
@@ -171,6 +179,12 @@ proc ota1_mos {generator w l x y strips gates sides over channel} {
         ota1_track $net $track $stub
         set k [expr {$last + 1}]
     }
+}
+
+# dummy gate tied to its left strip at the top contact
+proc ota1_dummy {x y} {
+    ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y {vss vss} {-} {t} [list vss [expr {$y + 2.07}]] {}
+    ota1_rect metal1 [expr {$x - 0.76}] [expr {$y + 2.2}] $x [expr {$y + 2.89}]
 }
 
 # SINGLE-FINGER DEVICES
@@ -239,7 +253,7 @@ proc ota1_mim {w x y top bottom bus} {
 
 # CELL
 proc draw_ota1 {} {
-    global ota1_ports ota1_inner ota1_wide ota1_pad_y ota1_row_x
+    global ota1_ports ota1_order ota1_inner ota1_wide ota1_pad_y ota1_top ota1_row_x
     global ota1_y_r1a ota1_y_r1b ota1_y_r2 ota1_y_r3 ota1_y_r4 ota1_y_r5 ota1_y_r6
     global ota1_tracks ota1_columns ota1_spans
 
@@ -253,8 +267,12 @@ proc draw_ota1 {} {
 
     # columns, ports first in port order
     set x 1.6
-    foreach net $ota1_ports {
-        if {[dict exists $ota1_wide $net]} {
+    set shields {}
+    foreach net $ota1_order {
+        if {$net eq "shield"} {
+            lappend shields $x
+            set x [expr {$x + 0.8}]
+        } elseif {[dict exists $ota1_wide $net]} {
             set x [expr {$x + 0.4}]
             dict set ota1_columns $net $x
             set x [expr {$x + 1.0}]
@@ -271,8 +289,8 @@ proc draw_ota1 {} {
     # CHANNEL TRACKS
     set bus_low {outp 1.2 outn 1.66 a2p 2.12 a2n 2.58 b2 3.04}
     set ch_r1 {ib 8.9 cmc 9.36}
-    set ch_r1r2 {ib 14.9 vss 15.36 inn 15.82}
-    set ch_r2r3 {inp 22.3 vbnc 22.76 phi1 23.22 phi2 23.68 pd_a 24.14}
+    set ch_r1r2 {ib 14.9 inp 15.36 inn 15.82}
+    set ch_r2r3 {vbnc 22.3 pd_a 22.76 phi2 23.22 phi1 23.68}
     set shared [dict create]
     set i 0
     foreach net {outp outn a1p a1n b1 cmc vcm ib a2p a2n b2 vss vbnc vdda vbp vbpc} {
@@ -305,11 +323,11 @@ proc draw_ota1 {} {
     # XMB1, XMB2, XMB4
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 7.015}] $y \
         {vss ib vss nb2 vss vbpc vss} [lrepeat 6 ib] [lrepeat 6 t] $over $ch_r1r2
-    # XM9 and XM11 on sinkn, XM10 and XM12 on sinkp
+    # XM11, XM9, XM10, XM12 x3, XM11 x2: XM9 and XM10 side by side, XM11 and XM12 about the middle
     set gate_channel [dict merge $ch_r1 $ch_r1r2]
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 14.03 + 0.6 + 9.305}] $y \
         {vss sinkn vss sinkp vss sinkp vss sinkn vss} \
-        {ib cmc cmc cmc cmc ib cmc cmc} {t b b b b t b b} $over $gate_channel
+        {cmc ib ib cmc cmc cmc cmc cmc} {b t t b b b b b} $over $gate_channel
 
     # ROW 2: INPUT PAIR AND NMOS CASCODES
     set y $ota1_y_r2
@@ -323,21 +341,25 @@ proc draw_ota1 {} {
     set x [expr {$x0 + 1.435}]
     # XMB2C
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y {nb2 vbp nb2} {vbnc vbnc} {t t} $over $gate_channel
-    set x [expr {$x + 2.87 + 0.6}]
-    # XM7
-    ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y {sinkn outn sinkn} {vbnc vbnc} {t t} $over $gate_channel
     set x [expr {$x + 1.435 + 0.6 + 0.79}]
-    ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y {vss vss} {vss} {b} $over $gate_channel
+    ota1_dummy $x $y
     set x [expr {$x + 0.79 + 0.6 + 5.305}]
-    # XM1 (inp, foldn) and XM2 (inn, foldp) in common centroid
+    # XM1 (inp, foldn) and XM2 (inn, foldp) in common centroid, both gates reached from below
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y \
         {tail foldn tail foldp tail foldp tail foldn tail} \
-        {inp inp inn inn inn inn inp inp} {t t b b b b t t} $over $gate_channel
+        {inp inp inn inn inn inn inp inp} [lrepeat 8 b] $over $gate_channel
     set x [expr {$x + 5.305 + 0.6 + 0.79}]
-    ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y {vss vss} {vss} {b} $over $gate_channel
-    set x [expr {$x + 0.79 + 0.6 + 1.435}]
-    # XM8
-    ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y {sinkp outp sinkp} {vbnc vbnc} {t t} $over $gate_channel
+    ota1_dummy $x $y
+    # XM7 (A) and XM8 (B) in ABBA units
+    foreach unit {A B B A} {
+        set x [expr {$x + 0.79 + 0.6 + 0.79}]
+        if {$unit eq "A"} {
+            set strips {sinkn outn}
+        } else {
+            set strips {sinkp outp}
+        }
+        ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y $strips {vbnc} {t} $over $gate_channel
+    }
 
     # ROW 3: NMOS SWITCHES, POWER-DOWN, CASCODE BIAS DIODE
     # ROW 4: PMOS SWITCHES, POWER-DOWN, CASCODE BIAS
@@ -354,18 +376,18 @@ proc draw_ota1 {} {
         ota1_single pfet_01v8_lvt 1 0.35 $x $ota1_y_r4 $left ${phase}b $right down $shared $ch_r4r5
         set x [expr {$x + 1.5}]
     }
-    # XMP1, XMP2, XMP3, XMB7
+    # XMP1, XMP2, XMP3, XMB7 (its gate stub shares the via of the XM7/XM8 unit above)
     set x [expr {$x0 + 18.8}]
     foreach net {ib vbnc cmc} {
         ota1_single nfet_01v8 1 0.5 $x $ota1_y_r3 $net pd_a vss up $shared $ch_r2r3
         set x [expr {$x + 1.5}]
     }
-    ota1_single nfet_01v8_lvt 1 2 [expr {$x0 + 23.9}] $ota1_y_r3 vbnc vbnc vss up $shared $ch_r2r3
+    ota1_single nfet_01v8_lvt 1 2 [expr {$x0 + 24.19}] $ota1_y_r3 vbnc vbnc vss up $shared $ch_r2r3
     # XMP4, XMP5, XMB5, XMB6
-    ota1_single pfet_01v8 1 0.5 [expr {$x0 + 26.1}] $ota1_y_r4 vbp pdb_a vdda down $shared $ch_r4r5
-    ota1_single pfet_01v8 1 0.5 [expr {$x0 + 27.6}] $ota1_y_r4 vbpc pdb_a vdda down $shared $ch_r4r5
-    ota1_single pfet_01v8 2 1 [expr {$x0 + 29.3}] $ota1_y_r4 vbpc vbpc vdda down $shared $ch_r4r5
-    ota1_single pfet_01v8 2 1 [expr {$x0 + 31.3}] $ota1_y_r4 vbnc vbpc vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 1 0.5 [expr {$x0 + 26.4}] $ota1_y_r4 vbp pdb_a vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 1 0.5 [expr {$x0 + 27.9}] $ota1_y_r4 vbpc pdb_a vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 2 1 [expr {$x0 + 29.6}] $ota1_y_r4 vbpc vbpc vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 2 1 [expr {$x0 + 31.6}] $ota1_y_r4 vbnc vbpc vdda down $shared $ch_r4r5
 
     # ROW 5: PMOS CASCODES
     set y $ota1_y_r5
@@ -404,7 +426,7 @@ proc draw_ota1 {} {
         [lrepeat 22 b] $over $ch_r5r6
 
     # MIM UNITS
-    set x 65.0
+    set x [expr {$x0 + 36.4}]
     set top_row {outp outn outp}
     set bottom_row {outn outp outn}
     for {set c 0} {$c < 3} {incr c} {
@@ -433,6 +455,12 @@ proc draw_ota1 {} {
     }
     ota1_draw_tracks
     ota1_draw_columns
+    foreach x $shields {
+        ota1_rect metal1 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] 56.0
+        foreach y {0.5 26.8} {
+            ota1_square mcon $x $y 0.17
+        }
+    }
 
     # WELLS AND TAP RINGS
     set right [expr {$x0 + 34.0}]
@@ -444,15 +472,15 @@ proc draw_ota1 {} {
     set index 1
     foreach net $ota1_ports {
         set x [dict get $ota1_columns $net]
-        set size 0.6
+        set half 0.3
         if {[dict exists $ota1_wide $net]} {
-            set size [dict get $ota1_wide $net]
-            ota1_rect via1 [expr {$x - $size / 2.0}] [expr {$ota1_pad_y - 0.13}] \
-                [expr {$x + $size / 2.0}] [expr {$ota1_pad_y + 0.13}]
+            set half [expr {[dict get $ota1_wide $net] / 2.0}]
+            ota1_rect via1 [expr {$x - $half}] [expr {$ota1_pad_y - 0.13}] \
+                [expr {$x + $half}] [expr {$ota1_pad_y + 0.13}]
         } else {
             ota1_via1 $x $ota1_pad_y
         }
-        ota1_square metal2 $x $ota1_pad_y $size
+        ota1_rect metal2 [expr {$x - $half}] [expr {$ota1_pad_y - $half}] [expr {$x + $half}] $ota1_top
         label $net center metal2
         port make $index
         incr index
