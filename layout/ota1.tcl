@@ -1,9 +1,3 @@
-# OTA1 layout, drawn with the kit's device generators and plain wires.
-# Every net has a vertical metal1 column at the left. Each device row and each channel
-# between rows carries horizontal metal2 tracks, one net each, that run from the devices
-# to that net's column. The MIM units sit at the right and reach two buses of metal2
-# tracks, above and below the transistors, through metal4 spines.
-
 # PORTS AND COLUMNS
 set ota1_ports {inp inn outp outn vcm ib phi1 phi1b phi2 phi2b pd_a pdb_a vdda vss}
 # Grounded lines between the input columns and next to the outputs, because a few fF
@@ -26,7 +20,7 @@ set ota1_y_r6 48.7
 
 # Strip top and pad bottom of nf=1 devices drawn with one gate contact, measured from
 # the generator's origin, because the generator centres the whole cell, not the diffusion
-set ota1_single {
+set ota1_offsets {
     nfet_01v8_lvt,0.5,0.15 {0.405 -0.485}
     pfet_01v8_lvt,1,0.35 {0.68 -0.755}
     nfet_01v8,1,0.5 {0.655 -0.735}
@@ -61,7 +55,7 @@ proc ota1_via1 {x y} {
     ota1_square via1 $x $y 0.26
 }
 
-# m4 spine down to an m2 track
+# metal4 spine down to a metal2 track
 proc ota1_via_stack {x y} {
     ota1_square via3 $x $y 0.32
     ota1_square metal3 $x $y 0.6
@@ -80,8 +74,8 @@ proc ota1_place {generator x y args} {
 }
 
 # TRACKS
-# A track is keyed by its height; it belongs to one net and runs from the net's column
-# to the rightmost point that needs it.
+# Every net has a metal1 column at the left of the rows. A metal2 track belongs to one
+# net, is keyed by its height and runs from the column to the rightmost point that needs it.
 proc ota1_track {net y x {via 1}} {
     global ota1_tracks
     set key [ota1_snap $y]
@@ -188,11 +182,11 @@ proc ota1_dummy {x y} {
 }
 
 # SINGLE-FINGER DEVICES
-# One gate contact, on the side away from the shared channel (up: strips rise to the
-# channel above, gate stub falls to the channel below; down: the mirror image).
+# The gate contact is drawn on the side away from the shared channel, so the strips can
+# run straight into it. An up device has its strips rising and its gate stub falling.
 proc ota1_single {generator w l x y left gate right dir strip_channel gate_channel} {
-    global ota1_single
-    lassign [dict get $ota1_single "$generator,$w,$l"] top padlow
+    global ota1_offsets
+    lassign [dict get $ota1_offsets "$generator,$w,$l"] top padlow
     set sx [expr {$l / 2.0 + 0.145}]
     if {$dir eq "up"} {
         ota1_place sky130_fd_pr__$generator $x $y w $w l $l nf 1 guard 0 topc 0 botc 1
@@ -234,8 +228,8 @@ proc ota1_tie {x y} {
 }
 
 # MIM UNITS
-# Top plate on the metal4 over the capacitor, bottom plate on the metal4 strip at the
-# right; both spines run to the bus on the side away from the other row.
+# The top plate is reached on the metal4 over the capacitor and the bottom plate on the
+# metal4 strip at the right. Both spines run to the bus on the far side from the other row.
 proc ota1_mim {w x y top bottom bus} {
     ota1_place sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w
     set spine [expr {$x - 0.73}]
@@ -265,7 +259,7 @@ proc draw_ota1 {} {
     set ota1_columns [dict create]
     set ota1_spans [dict create]
 
-    # columns, ports first in port order
+    # columns in port order
     set x 1.6
     set shields {}
     foreach net $ota1_order {
@@ -323,7 +317,7 @@ proc draw_ota1 {} {
     # XMB1, XMB2, XMB4
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 7.015}] $y \
         {vss ib vss nb2 vss vbpc vss} [lrepeat 6 ib] [lrepeat 6 t] $over $ch_r1r2
-    # XM11, XM9, XM10, XM12 x3, XM11 x2: XM9 and XM10 side by side, XM11 and XM12 about the middle
+    # XM9 and XM10 side by side, XM11 and XM12 about the middle
     set gate_channel [dict merge $ch_r1 $ch_r1r2]
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 14.03 + 0.6 + 9.305}] $y \
         {vss sinkn vss sinkp vss sinkp vss sinkn vss} \
