@@ -245,6 +245,26 @@ proc ota1_mim {w x y top bottom bus} {
     ota1_track $bottom $ybottom $strip 0
 }
 
+# The CMFB units sit between the two rows of load units and reach the buses on metal2,
+# which is free under the capacitors. The top plate leaves on metal4 to a metal3 island
+# at the left, clear of every capacitor by the capm to metal3 spacing.
+proc ota1_mim_middle {x y} {
+    ota1_place sky130_fd_pr__cap_mim_m3_1 $x $y w 10 l 10
+    set island [expr {$x - 7.45}]
+    ota1_rect metal4 [expr {$island - 0.3}] [expr {$y - 0.3}] [expr {$x - 5.2}] [expr {$y + 0.3}]
+    ota1_via_stack $island $y
+    set bottom [expr {$x + 4.89}]
+    ota1_rect metal2 [expr {$bottom - 0.19}] [expr {$y - 0.14}] [expr {$bottom + 0.19}] [expr {$y + 0.14}]
+    ota1_square via2 $bottom $y 0.28
+    return [list $island $bottom]
+}
+
+proc ota1_riser {net x y bus} {
+    set track [dict get $bus $net]
+    ota1_rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $track
+    ota1_track $net $track $x 0
+}
+
 # CELL
 proc draw_ota1 {} {
     global ota1_ports ota1_order ota1_inner ota1_wide ota1_pad_y ota1_top ota1_row_x
@@ -281,7 +301,7 @@ proc draw_ota1 {} {
     }
 
     # CHANNEL TRACKS
-    set bus_low {outp 1.2 outn 1.66 a2p 2.12 a2n 2.58 b2 3.04}
+    set bus_low {outp 1.2 outn 1.66 a2n 2.12 b2 2.58 a2p 3.04}
     set ch_r1 {ib 8.9 cmc 9.36}
     set ch_r1r2 {ib 14.9 inp 15.36 inn 15.82}
     set ch_r2r3 {vbnc 22.3 pd_a 22.76 phi2 23.22 phi1 23.68}
@@ -293,7 +313,7 @@ proc draw_ota1 {} {
     }
     set ch_r4r5 {phi1b 36.5 phi2b 36.96 pdb_a 37.42 vbpc 37.88}
     set ch_r5r6 {vbp 45.5}
-    set bus_high {outp 53.8 outn 54.26 a1p 54.72 a1n 55.18 b1 55.64}
+    set bus_high {a1p 53.8 b1 54.26 a1n 54.72 outp 55.18 outn 55.64}
 
     set x0 $ota1_row_x
 
@@ -432,12 +452,27 @@ proc draw_ota1 {} {
         set b [expr {$a eq "outp" ? "outn" : "outp"}]
         ota1_mim 15.6 $ux 12.8 $a $b $bus_low
     }
-    set ux [expr {$x + 2 * 18.96 + 8.73 + 8.73 + 1.5 + 5.93}]
-    ota1_mim 10 $ux 47.0 a1p b1 $bus_high
-    ota1_mim 10 $ux 10.0 a2p b2 $bus_low
-    set ux [expr {$ux + 11.86 + 1.5}]
-    ota1_mim 10 $ux 47.0 a1n b1 $bus_high
-    ota1_mim 10 $ux 10.0 a2n b2 $bus_low
+    # XC1 and XC2 rise to the upper bus, XC3 and XC4 fall to the lower one. The bus
+    # tracks step so that no riser crosses a track of another net.
+    set y 28.5
+    lassign [ota1_mim_middle [expr {$x + 8.0}] $y] island bottom
+    ota1_riser a1p $island $y $bus_high
+    ota1_riser b1 $bottom $y $bus_high
+    set join $bottom
+    lassign [ota1_mim_middle [expr {$x + 22.2}] $y] island bottom
+    ota1_riser a1n $island $y $bus_high
+    ota1_rect metal2 [expr {$join - 0.15}] [expr {$y - 2.15}] [expr {$bottom + 0.15}] [expr {$y - 1.85}]
+    ota1_rect metal2 [expr {$join - 0.15}] [expr {$y - 2.0}] [expr {$join + 0.15}] $y
+    ota1_rect metal2 [expr {$bottom - 0.15}] [expr {$y - 2.0}] [expr {$bottom + 0.15}] $y
+    lassign [ota1_mim_middle [expr {$x + 36.4}] $y] island bottom
+    ota1_riser a2p $island $y $bus_low
+    ota1_riser b2 $bottom $y $bus_low
+    set join $bottom
+    lassign [ota1_mim_middle [expr {$x + 50.6}] $y] island bottom
+    ota1_riser a2n $island $y $bus_low
+    ota1_rect metal2 [expr {$join - 0.15}] [expr {$y + 1.85}] [expr {$bottom + 0.15}] [expr {$y + 2.15}]
+    ota1_rect metal2 [expr {$join - 0.15}] $y [expr {$join + 0.15}] [expr {$y + 2.0}]
+    ota1_rect metal2 [expr {$bottom - 0.15}] $y [expr {$bottom + 0.15}] [expr {$y + 2.0}]
 
     # WIRES
     foreach net $ota1_ports {
