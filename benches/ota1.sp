@@ -99,14 +99,6 @@ xcsmn smn vcm sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 cwop outp 0 20f
 cwon outn 0 20f
 
-* Estimated wire loads inside the OTA until it is drawn
-cwfp xdut.foldp 0 10f
-cwfn xdut.foldn 0 10f
-cwsp xdut.sinkp 0 5f
-cwsn xdut.sinkn 0 5f
-cwcm xdut.cmc 0 5f
-cwtl xdut.tail 0 5f
-
 * DC OPERATING POINT
 * The SC network sets no DC level on the gates, on X in the integrating
 * phase, or on the CMFB node. These inductors give each node the value the
@@ -136,6 +128,12 @@ gtstn xdut.sinkn 0 tst 0 0
 ltst tst xdut.cmc 1e12
 ctst tst tstac 1
 vtst tstac 0 dc 0 ac 0
+
+* A copy of XM11 at the sinks' gate and drain voltages gives their transconductance
+* by a name that survives extraction, which renumbers and splits the OTA's devices.
+erg replica_gate 0 xdut.cmc 0 1
+erd replica_drain 0 xdut.sinkn 0 1
+xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 .control
 save i(vsib) v(ga) v(gb) v(inp) v(inn) v(outp) v(outn) i(vza) i(vzb) v(xdut.cmc) v(tst) v(xdut.tail) i(vsota) v(vdddn)
@@ -213,7 +211,7 @@ foreach k 1 2 3 4
 
 * Common-mode loop, broken at the gates of the CMFB sinks
   op
-  let gmc = @m.xdut.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gmc = @m.xreplica.msky130_fd_pr__nfet_01v8_lvt[gm]
   alter @gcanp[gain] = -gmc
   alter @gcann[gain] = -gmc
   alter @gtstp[gain] = gmc

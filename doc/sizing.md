@@ -41,3 +41,28 @@ The sampling time constant 2 Ron Cs is then under 10 ns, and S4 adds about 3 kΩ
 | Cs2 | 0.25 pF | 1 × 0.25 pF (11 × 11 um) |
 | Cf2 | 1 pF | 4 × 0.25 pF |
 | Summer x, v1, v2 | 52, 416, 832 fF | 1, 8, 16 × 52 fF (5 × 5 um) |
+
+## OTA1 bandwidth and noise
+
+OTA1's sampled noise does not fall with its current. In a single-stage OTA the density Nop goes as 1/gm and the noise bandwidth as gm/C_L, so the in-band op-amp term is set by the load capacitance alone. The first OTA1 drove only Cf in series with Cs and C_CDS, its wiring and the CMFB banks, and its loop reached 45.8 MHz unity gain at ff_hot, far beyond what settling to 0.1% in 400 ns needs. The noise bench at ff_hot then gave 24.97 uV, of which 23.10 uV came from the op-amp and 9.48 uV from the switches.
+
+We band-limit OTA1 with a differential load of cap_mim_m3_1 units across its outputs, inside the OTA cell. A capacitor across the outputs loads the differential loop twice over and leaves the CM loop alone. Half of the units face each way, so both outputs carry the same bottom-plate parasitic. From `signoff sim signoff/drivermonitor.toml noise` with the units added to the OTA1 netlist by hand:
+
+| Load across the outputs | Noise at ff_hot | Op-amp part | Switch part |
+|---|---|---|---|
+| none | 24.97 uV | 23.10 uV | 9.48 uV |
+| 4 units (2 pF) | 16.30 uV | 13.50 uV | 9.14 uV |
+| 6 units (3 pF) | 14.83 uV | 11.72 uV | 9.10 uV |
+| 8 units (4 pF) | 13.87 uV | 10.49 uV | 9.07 uV |
+
+Six units reach the 18 uV aim with margin. Settling then became slew-limited at ss_cold, where the constant-gm bias gives OTA1 half the current of ff_hot. With the bias unchanged, the integrator1 bench at ss_cold gave 0.119% at 400 ns and 0.65% in the worst of 10 mismatch samples, because v1 ramped for about 300 ns before it settled. We therefore doubled OTA1's bias current (the ib1 mirror of the bias cell, 20 uA at tt). The integrator1 bench at ss_cold then settles with 2.2e-5% in the worst of 10 mismatch samples. The extra current costs about 90 uA at tt, and the gain stays near 69 dB because every branch of the OTA scales together.
+
+With six units and the doubled bias, the noise bench gives (runs of `signoff sim signoff/drivermonitor.toml noise --corner C` on this design):
+
+| Corner | Noise | Op-amp part | Switch part | OTA1 unity gain (bench load) |
+|---|---|---|---|---|
+| tt | 13.08 uV | 9.97 uV | 8.46 uV | 14.0 MHz |
+| ss_cold | 11.33 uV | 7.90 uV | 8.12 uV | 11.4 MHz |
+| ff_hot | 15.26 uV | 12.20 uV | 9.16 uV | 17.6 MHz |
+
+The layout keeps Cs, C_CDS and Cf at the values above, so the switch part stays near 9 uV.
