@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer test modulator slice clean
+.PHONY: all netlists sequencer test modulator slice step-study clean
 
 all: netlists sequencer
 
@@ -45,5 +45,18 @@ modulator: all
 	signoff sim signoff/drivermonitor.toml modulator --corner tt
 
 slice: all
-	@mkdir -p build/slice
 	signoff sim signoff/drivermonitor.toml slice --corner ss_cold
+
+# STEP STUDY
+# The 40-cycle slice at ff_hot under each integration setting, compared with gear at 1 ns.
+STEP_RUNS := gear_1e-9 trap_1e-9 gear_10e-9 gear_25e-9 gear_50e-9
+
+step-study: all
+	@mkdir -p build/steps
+	$(MAKE) -j 3 $(patsubst %,build/steps/%.cpu,$(STEP_RUNS))
+	$(PYTHON) benches/step_study.py $(patsubst %,build/steps/%,$(STEP_RUNS)) --vddd 1.98
+
+build/steps/%.cpu:
+	method=$(word 1,$(subst _, ,$*)); step=$(word 2,$(subst _, ,$*)); \
+	/usr/bin/time -f "%U" -o $@.tmp signoff sim signoff/drivermonitor.toml slice --corner ff_hot -j 1 \
+	  -D method=$$method -D max_step=$$step --out build/steps/$* > build/steps/$*.log 2>&1 || true; mv $@.tmp $@

@@ -77,7 +77,7 @@ Each entry gives what failed, its cause and the fix.
 
 - Failure: the first 20-cycle slice at ss_cold took 151 s, so a whole run would have taken about 30 minutes. With a 10 ns maximum step it took a fifth of that, but some runs then showed a comparator latch and a sequencer counter flip between two time points with nothing driving them, which broke the loop check and delayed valid by seven cycles.
 - Cause: ngspice caps its internal step at the print step of `tran`, so every cycle took 1000 time points. With long steps through quiet spells, the Newton solution of a latched bistable node could land on its other state.
-- Fix: none for the cost yet. The whole-circuit benches keep a 1 ns maximum step, because the flips were seen at 2 ns too and not at 1 ns. The run time is in doc/runtime.md.
+- Fix: at the time, a 1 ns maximum step. The flips came from trapezoidal integration (the entry on the ff_hot run below), and with gear integration the whole-circuit benches now use a 25 ns step (doc/runtime.md).
 
 ## Wrong decisions from comparator kickback
 
@@ -85,14 +85,20 @@ Each entry gives what failed, its cause and the fix.
 - Cause: the comparator was strobed after φ1 had opened the summer's bottom-plate switches. The summing node then floated on the bottom-plate parasitics, and the StrongARM's kickback moved it by up to 90 mV while it decided.
 - Fix: the strobe rises with φ1e, 2 to 4 ns before φ1 opens, while the summer capacitors are still driven.
 
-## Whole-circuit run at ff_hot (open)
+## Whole-circuit run at ff_hot
 
-- Failure: at ff_hot the bitstream retimed by the sequencer disagrees with the decision that the DAC used in about a third of the cycles, so the 256-bit mean is -0.35 for a 0.3 FS input, and the loop check finds no valid bit. In the wake-up with OTA2's outputs starting at vss, the sequencer's second synchroniser flop never captured, and valid never rose.
-- Cause: not found yet. A rerun of the ff_hot deck with q saved shows q settled and right from before the rising clk edge to 20 ns after it, yet the bs flop (sky130_fd_sc_hd__dfrtp_1) kept 0 in some cycles where q rose from 0 to 1. The synchroniser fault of the rail run looks the same. The sequencer's gate netlist alone at ff_hot captures and releases on time, so the cause lies in how the flops see their clock or data in the whole circuit, or in the simulation of their latches, as in the entry above.
-- Fix: none yet. The rows stay open in signoff/pending.
+- Failure: at ff_hot the bitstream retimed by the sequencer disagreed with the decision that the DAC used in about a third of the cycles, so the 256-bit mean was -0.35 for a 0.3 FS input and the loop check found no valid bit. In the wake-up with OTA2's outputs starting at vss, the sequencer's second synchroniser flop never captured and valid never rose.
+- Cause: ngspice's default trapezoidal integration, not the circuit. The comparator decided right, and the kit's flops (sky130_fd_sc_hd__dfrtp_1), whose internal nodes carry no junction or wire capacitance, mis-captured. The 40-cycle slice at ff_hot with trapezoidal integration at a 1 ns maximum step gave 11 of 40 edges where bs differed from the decision before it, and the loop check failed. The same slice with gear integration gave none at 1, 10 and 25 ns (doc/runtime.md).
+- Fix: gear integration for every simulation, in the [spice] options of the configurations, and a row (retiming) that counts these edges over each whole-circuit run.
 
 ## Comparator flipped while held latched
 
 - Failure: with the strobe held high from φ1e through φ2, the latched StrongARM flipped to the other state in some cycles while its input was unchanged, and the DAC and the sequencer then took opposite decisions.
 - Cause: a latched StrongARM is bistable with its tail on, and in the whole-circuit run it was flipped at the phase edges. Whether this was the circuit or the simulator's long steps was not settled.
 - Fix: the strobe now lasts only from the fall of φ1e to the fall of φ1 (2.5 to 4.9 ns over corners, against decisions of 1.2 to 2.4 ns), and the NAND SR latch holds the decision through φ2 while the StrongARM precharges.
+
+## OTA1 slewing after its load was added
+
+- Failure: with six 0.5 pF units across OTA1's outputs, the integrator1 bench at ss_cold settled to 0.119% at 400 ns, and to 0.65% in the worst of 10 mismatch samples.
+- Cause: the load is there to band-limit OTA1's noise, but at ss_cold the constant-gm bias gives OTA1 half its ff_hot current, so v1 slewed for about 300 ns.
+- Fix: OTA1's bias current doubled at the bias cell's ib1 mirror (doc/sizing.md).
