@@ -70,17 +70,4 @@ xcf10n yn outn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 xcf11n yn outn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 xcf12n yn outn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 
-* ESTIMATED WIRE LOADS
-* Until the core is drawn: 20 fF on the long array nets, 10 fF on the OTA gates.
-cwap ap vss 20f
-cwan an vss 20f
-cwxp xp vss 20f
-cwxn xn vss 20f
-cwyp yp vss 20f
-cwyn yn vss 20f
-cwgp gp vss 10f
-cwgn gn vss 10f
-cwop outp vss 20f
-cwon outn vss 20f
-
 .ends
