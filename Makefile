@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer test modulator slice clean
+.PHONY: all netlists sequencer layout layout-png test modulator slice clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -29,6 +29,22 @@ build/sequencer/sequencer.v: rtl/sequencer.sv
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer.v scripts/gates2spice.py
 	$(PYTHON) scripts/gates2spice.py $< $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/integrator1.gds
+
+# Magic returns 0 after a script error, so the GDS is removed first and must come back.
+build/layout/integrator1.gds: layout/integrator1.tcl $(wildcard layout/ota1.tcl)
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/integrator1.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/layout.png
 
 clean:
 	rm -rf build

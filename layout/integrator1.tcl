@@ -1,7 +1,6 @@
-# Integrator 1 as drawn: 14 switches, the 36-unit capacitor array in a dummy ring, and OTA1.
-# Run from the project root under Magic with the sky130A rc file; writes build/layout/*.gds.
-
+# Magic reads and writes cells in its working folder, so work in build/layout
 file mkdir build/layout
+cd build/layout
 
 # DRAWING HELPERS
 proc rect {layer x0 y0 x1 y1} {
@@ -52,9 +51,17 @@ proc place {cell x y {orientation ""}} {
     }
 }
 
+# A cell left there by an earlier run is emptied first
+proc fresh {cell} {
+    load $cell -silent
+    box -1000um -1000um 1000um 1000um
+    select area
+    delete
+}
+
 # The kit's generators draw at the origin of the cell being edited
 proc device {cell kind parameters} {
-    load $cell -silent
+    fresh $cell
     box 0um 0um 0um 0um
     set all [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
     sky130::sky130_fd_pr__${kind}_draw [sky130::sky130_fd_pr__${kind}_check $all]
@@ -69,12 +76,14 @@ proc box_um {} {
 }
 
 # TRANSMISSION GATE
-# NMOS at x = 0 and PMOS at x = 3, each in its own guard ring; the six terminals leave
-# on met2 at the right edge (x = 4.6).
+# NMOS at x = 0 and PMOS at x = 3, each in its own guard ring. The six terminals leave
+# on met2 at the right edge (x = 4.6), at these heights.
+array set tg_terminal {a 1.0 b -1.0 en 3.45 enb 5.6 vdd -4.83 vss -2.785}
+
 proc draw_tg {} {
     device tg_nmos nfet_01v8_lvt {w 4 l 0.15 nf 1 guard 1 viagb 100}
     device tg_pmos pfet_01v8_lvt {w 8 l 0.35 nf 1 guard 1 viagb 100}
-    load tg -silent
+    fresh tg
     place tg_nmos 0 0
     place tg_pmos 3 0
 
@@ -102,13 +111,10 @@ proc draw_tg {} {
     via via1 3.4 -4.83
     hwire m2 3.4 4.6 -4.83 0.4
 
-    foreach {name y} {a 1.0 b -1.0 en 3.45 enb 5.6 vdd -4.83 vss -2.785} {
-        pin $name m2 4.5 $y
+    foreach name {a b en enb vdd vss} {
+        pin $name m2 4.5 $::tg_terminal($name)
     }
 }
-
-# Terminal heights of the switch cell, for the bank wiring
-array set tg_terminal {a 1.0 b -1.0 en 3.45 enb 5.6 vdd -4.83 vss -2.785}
 
 # CAPACITOR UNIT
 # The kit's 15.6 x 15.6 um MIM unit: met3 bottom plate +-8.73 x +-8.0, met4 top plate
@@ -122,10 +128,10 @@ draw_unit
 
 # OTA1
 if {[info procs draw_ota1] eq ""} {
-    if {[file exists layout/ota1.tcl]} {
-        source layout/ota1.tcl
+    if {[file exists ../../layout/ota1.tcl]} {
+        source ../../layout/ota1.tcl
     } else {
-        source build/layout/ota1.tcl
+        source ota1.tcl
     }
 }
 draw_ota1
@@ -139,7 +145,7 @@ foreach name {inp inn outp outn vcm ib phi1 phi1b phi2 phi2b pd_a pdb_a vdda vss
     set ota_pin($name) [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
-load integrator1 -silent
+fresh integrator1
 
 # ARRAY
 # Core of 9 x 5 units with one dummy ring. Each capacitor's units are placed point-symmetrically
@@ -248,14 +254,7 @@ set bus_edge [expr {min(-5 * $pitch_x - 10.73, $ota_x0 + $ota_dx - 3.0)}]
 proc line_x {net} {
     lassign [split $net :] side name
     set index [lsearch -exact $::bus $name]
-    expr {$side * ($::bus_edge - $index * 1.0) * -1}
-}
-
-# Side-specific net names of a bank
-proc bank_net {side net} {
-    set suffix [expr {$side < 0 ? "p" : "n"}]
-    if {$net in {out g y x a vin}} { return $net$suffix }
-    return $net
+    expr {-$side * ($::bus_edge - $index * 1.0)}
 }
 
 # Join a point to its bus line
@@ -352,13 +351,12 @@ foreach net $channel {
         default   { set from $left_edge }
     }
     set to $from
-    foreach side {-1 1} {
-        if {[lsearch -exact $bus $net] >= 0} {
-            set lx [line_x $side:$net]
-            via via2 $lx $y
+    if {$net in $bus} {
+        foreach side {-1 1} {
+            via via2 [line_x $side:$net] $y
             lappend line_points($side:$net) $y
-            set to [expr {$side < 0 ? $to : $right_edge}]
         }
+        set to $right_edge
     }
     foreach {ota_name ota_net} {inp gn inn gp outp outp outn outn vcm vcm ib ib phi1 phi1 phi1b phi1b
                                  phi2 phi2 phi2b phi2b pd_a pd_a pdb_a pdb_a vdda vdda vss vss} {
@@ -385,6 +383,16 @@ foreach key [array names line_points] {
     vwire m3 [line_x $key] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
 }
 
+# INNER NET NAMES
+foreach side {-1 1} {
+    foreach name {a x y g} {
+        set net [expr {$side < 0 ? "${name}p" : "${name}n"}]
+        set y [tcl::mathfunc::max {*}$line_points($side:$name)]
+        box [line_x $side:$name]um ${y}um [line_x $side:$name]um ${y}um
+        label $net FreeSans 0.3um 0 0 0 c m3
+    }
+}
+
 # PORTS
 foreach net {vinp vinn outp outn vcm refp refn ib phi1 phi1b phi1e phi1eb phi2 phi2b
              dp dpb dn dnb rst rstb pd_a pdb_a vdda vss} {
@@ -400,9 +408,9 @@ foreach net {vinp vinn outp outn vcm refp refn ib phi1 phi1b phi1e phi1eb phi2 p
 # OUTPUT
 select top cell
 puts "integrator1: [box_um] um"
-gds write build/layout/integrator1.gds
+gds write integrator1.gds
 foreach cell {tg ota1} {
     load $cell
-    gds write build/layout/$cell.gds
+    gds write $cell.gds
 }
 quit -noprompt
