@@ -231,12 +231,11 @@ foreach row {0 1 2 3 4} {
 }
 
 # FLOOR PLAN
-# Below the array runs a channel of met2 lines; under it sit OTA1 in the middle and a bank of
-# seven switches on each side. Each bank has a bus of met3 lines, the array nets' lines
-# going on up beside the array.
+# A bank of seven switches on each side of the array, each bank with a bus of met3 lines.
+# Below the array runs a channel of met2 lines, and OTA1 sits under it.
 set channel {gp gn outp outn vcm refp refn phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb ib pd_a pdb_a vdda vss}
 set channel_top -69.0
-set channel_pitch 1.2
+set channel_pitch 1.0
 set index 0
 foreach net $channel {
     set channel_y($net) [expr {$channel_top - $index * $channel_pitch}]
@@ -267,8 +266,9 @@ proc to_line {side net layer x y} {
 
 # SWITCH BANKS
 # a, b, en, enb of each switch, top down; the negative bank is the mirror image with the
-# DAC references exchanged.
-set bank_top [expr {$channel_bottom - 3.0}]
+# DAC references exchanged. A switch's met2 stubs fill the height between two rows' met2
+# tracks (row centre + 4.0 to + 15.6), so the switches sit at these heights.
+set switch_y {60.63 48.63 29.015 9.415 -10.185 -29.785 -49.4}
 set bank_x [expr {$bus_edge - ([llength $bus] - 1) * 1.0 - 1.0 - 4.6}]
 set switches {
     {vin a phi1 phi1b}
@@ -283,7 +283,7 @@ foreach side {-1 1} {
     set origin_x [expr {$side * $bank_x * -1}]
     set index 0
     foreach switch $switches {
-        set origin_y [expr {$bank_top - 6.0 - $index * 12.0}]
+        set origin_y [lindex $switch_y $index]
         if {$side < 0} {
             place tg $origin_x $origin_y
         } else {
@@ -295,7 +295,6 @@ foreach side {-1 1} {
         }
         incr index
     }
-    lappend line_points($side:vin) [expr {$bank_top + 1.0}]
 }
 
 # ARRAY TRACKS
@@ -397,8 +396,8 @@ foreach side {-1 1} {
 foreach net {vinp vinn outp outn vcm refp refn ib phi1 phi1b phi1e phi1eb phi2 phi2b
              dp dpb dn dnb rst rstb pd_a pdb_a vdda vss} {
     switch -- $net {
-        vinp { pin $net m3 [line_x -1:vin] [expr {$bank_top + 1.0}] }
-        vinn { pin $net m3 [line_x 1:vin] [expr {$bank_top + 1.0}] }
+        vinp { pin $net m3 [line_x -1:vin] [lindex $line_points(-1:vin) 0] }
+        vinn { pin $net m3 [line_x 1:vin] [lindex $line_points(1:vin) 0] }
         outp { pin $net m2 [line_x -1:out] $channel_y($net) }
         outn { pin $net m2 [line_x 1:out] $channel_y($net) }
         default { pin $net m2 $left_edge $channel_y($net) }

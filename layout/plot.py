@@ -1,12 +1,10 @@
-"""Draws a GDS as a small PNG with the kit's layer colours."""
-
 import os
 import sys
 
 import klayout.lay as lay
 
 
-def plot(gds, png, width=900, height=850):
+def plot(gds, png, width=900):
     if not os.path.isfile(gds):
         raise SystemExit(f"no layout at {gds}")
     view = lay.LayoutView()
@@ -18,6 +16,8 @@ def plot(gds, png, width=900, height=850):
     view.load_layer_props(layers)
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = round(width * box.height() / box.width())
     view.save_image(png, width, height)
     if not os.path.getsize(png):
         raise SystemExit(f"empty image at {png}")
