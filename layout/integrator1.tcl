@@ -167,7 +167,7 @@ array set bottom_net {S xp s xn C gp c gn F outp f outn D vss}
 
 # Track offsets from a row's centre: met5 over the top plates, met2 under the bottom plates
 array set top_track    {ap -8.0 xp -4.8 yp -1.6 yn 1.6 xn 4.8 an 8.0}
-array set bottom_track {xp -3.6 gp -2.4 outp -1.2 vss 0.0 outn 1.2 gn 2.4 xn 3.6}
+array set bottom_track {outp -3.6 xp -2.4 gp -1.2 vss 0.0 gn 1.2 xn 2.4 outn 3.6}
 
 # Positive-side nets leave the array on the left, negative-side nets on the right
 proc side {net} {
@@ -233,7 +233,7 @@ foreach row {0 1 2 3 4} {
 # FLOOR PLAN
 # A bank of seven switches on each side of the array, each bank with a bus of met3 lines.
 # Below the array runs a channel of met2 lines, and OTA1 sits under it.
-set channel {gp gn outp outn vcm refp refn phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb ib pd_a pdb_a vdda vss}
+set channel {outp outn vdda gp vss gn vcm refp refn phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb ib pd_a pdb_a}
 set channel_top -69.0
 set channel_pitch 1.0
 set index 0
@@ -248,7 +248,7 @@ set ota_dy [expr {$channel_bottom - 3.0 - $ota_y1}]
 place ota1 $ota_dx $ota_dy
 
 # Bus lines from the array side outwards
-set bus {out g y x a rstb rst phi2b phi2 phi1eb phi1e dnb dn dpb dp phi1b phi1 vcm refn refp vin vss vdda}
+set bus {out vdda g vss y x a rstb rst phi2b phi2 phi1eb phi1e dnb dn dpb dp phi1b phi1 vcm refn refp vin}
 set bus_edge [expr {min(-5 * $pitch_x - 10.73, $ota_x0 + $ota_dx - 3.0)}]
 proc line_x {net} {
     lassign [split $net :] side name
@@ -280,7 +280,7 @@ set switches {
     {out y rst rstb}
 }
 foreach side {-1 1} {
-    set origin_x [expr {$side * $bank_x * -1}]
+    set origin_x [expr {-$side * $bank_x}]
     set index 0
     foreach switch $switches {
         set origin_y [lindex $switch_y $index]
@@ -340,7 +340,7 @@ foreach row {0 1 2 3 4} {
 # CHANNEL
 # Nets of both banks cross the whole channel; the OTA's own nets start at the left edge,
 # and its inputs and outputs join only their own side's bank.
-set left_edge [expr {[line_x -1:vdda] - 1.5}]
+set left_edge [expr {[line_x -1:vin] - 1.5}]
 set right_edge [expr {-$left_edge}]
 foreach net $channel {
     set y $channel_y($net)
