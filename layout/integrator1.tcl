@@ -166,7 +166,7 @@ array set top_net    {S ap s an C xp c xn F yp f yn}
 array set bottom_net {S xp s xn C gp c gn F outp f outn D vss}
 
 # Track offsets from a row's centre: met5 over the top plates, met2 under the bottom plates
-array set top_track    {ap -8.0 xp -4.8 yp -1.6 yn 1.6 xn 4.8 an 8.0}
+array set top_track    {xp -8.0 yp -4.8 ap -1.6 an 1.6 yn 4.8 xn 8.0}
 array set bottom_track {outp -3.6 xp -2.4 gp -1.2 vss 0.0 gn 1.2 xn 2.4 outn 3.6}
 
 # Positive-side nets leave the array on the left, negative-side nets on the right
@@ -233,7 +233,7 @@ foreach row {0 1 2 3 4} {
 # FLOOR PLAN
 # A bank of seven switches on each side of the array, each bank with a bus of met3 lines.
 # Below the array runs a channel of met2 lines, and OTA1 sits under it.
-set channel {outp outn vdda gp vss gn vcm refp refn phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb ib pd_a pdb_a}
+set channel {gp vss outp outn vcm refp refn phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb ib pd_a pdb_a vdda gn}
 set channel_top -69.0
 set channel_pitch 1.0
 set index 0
@@ -243,13 +243,14 @@ foreach net $channel {
 }
 set channel_bottom [expr {$channel_top - ($index - 1) * $channel_pitch}]
 
-set ota_dx [expr {-($ota_x0 + $ota_x1) / 2.0}]
+# OTA inputs centred under the array, so gp and gn run the same length
+set ota_dx [expr {-([lindex $ota_pin(inp) 0] + [lindex $ota_pin(inn) 0]) / 2.0}]
 set ota_dy [expr {$channel_bottom - 3.0 - $ota_y1}]
 place ota1 $ota_dx $ota_dy
 
 # Bus lines from the array side outwards
 set bus {out vdda g vss y x a rstb rst phi2b phi2 phi1eb phi1e dnb dn dpb dp phi1b phi1 vcm refn refp vin}
-set bus_edge [expr {min(-5 * $pitch_x - 10.73, $ota_x0 + $ota_dx - 3.0)}]
+set bus_edge [expr {-5 * $pitch_x - 10.73}]
 proc line_x {net} {
     lassign [split $net :] side name
     set index [lsearch -exact $::bus $name]
