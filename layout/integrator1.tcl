@@ -148,9 +148,10 @@ foreach name {inp inn outp outn vcm ib phi1 phi1b phi2 phi2b pd_a pdb_a vdda vss
 fresh integrator1
 
 # ARRAY
-# Core of 9 x 5 units with one dummy ring. Each capacitor's units are placed point-symmetrically
-# about the centre unit, so all six centroids lie on it. Rows from the bottom, columns from the left.
-#   S, s: Cs of the positive and negative side; C, c: C_CDS; F, f: Cf; D: dummy.
+# Core of 9 x 5 units in a ring of dummies. The negative side's units are the positive side's
+# turned by 180 degrees about the centre unit, and every capacitor has its centroid on that unit.
+# Top row first.
+#   S, s: Cs of the positive and negative side; C, c: C_CDS; F, f: Cf; D: dummy
 set pattern {
     DFsfDSFfD
     fFfCDcFfF
@@ -165,9 +166,11 @@ set pitch_y 19.6
 array set top_net    {S ap s an C xp c xn F yp f yn}
 array set bottom_net {S xp s xn C gp c gn F outp f outn D vss}
 
-# Track offsets from a row's centre: met5 over the top plates, met2 under the bottom plates
+# Track offsets from a row's centre: met5 over the top plates, met2 under the bottom plates.
+# A floating node of one side never runs beside the other side's, and each OTA input runs
+# beside its own side's output and C_CDS top plate.
 array set top_track    {xp -8.0 yp -4.8 ap -1.6 an 1.6 yn 4.8 xn 8.0}
-array set bottom_track {outp -3.6 xp -2.4 gp -1.2 vss 0.0 gn 1.2 xn 2.4 outn 3.6}
+array set bottom_track {xp -3.6 gp -2.4 outp -1.2 vss 0.0 outn 1.2 gn 2.4 xn 3.6}
 
 # Positive-side nets leave the array on the left, negative-side nets on the right
 proc side {net} {
@@ -233,7 +236,7 @@ foreach row {0 1 2 3 4} {
 # FLOOR PLAN
 # A bank of seven switches on each side of the array, each bank with a bus of met3 lines.
 # Below the array runs a channel of met2 lines, and OTA1 sits under it.
-set channel {gp vss outp outn vcm refp refn phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb ib pd_a pdb_a vdda gn}
+set channel {gp outp vss outn gn vdda vcm refp refn phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb ib pd_a pdb_a}
 set channel_top -69.0
 set channel_pitch 1.0
 set index 0
@@ -248,8 +251,8 @@ set ota_dx [expr {-([lindex $ota_pin(inp) 0] + [lindex $ota_pin(inn) 0]) / 2.0}]
 set ota_dy [expr {$channel_bottom - 3.0 - $ota_y1}]
 place ota1 $ota_dx $ota_dy
 
-# Bus lines from the array side outwards
-set bus {out vdda g vss y x a rstb rst phi2b phi2 phi1eb phi1e dnb dn dpb dp phi1b phi1 vcm refn refp vin}
+# Bus lines from the array side outwards, the first 2 um clear of the ring's bottom plates
+set bus {out g y x a rstb rst phi2b phi2 phi1eb phi1e dnb dn dpb dp phi1b phi1 vcm refn refp vin vss vdda}
 set bus_edge [expr {-5 * $pitch_x - 10.73}]
 proc line_x {net} {
     lassign [split $net :] side name
@@ -339,9 +342,9 @@ foreach row {0 1 2 3 4} {
 }
 
 # CHANNEL
-# Nets of both banks cross the whole channel; the OTA's own nets start at the left edge,
-# and its inputs and outputs join only their own side's bank.
-set left_edge [expr {[line_x -1:vin] - 1.5}]
+# Nets of both banks cross the whole channel. The OTA's own nets start at the left edge,
+# and its inputs and outputs join only their own side's bank, each input beside its output.
+set left_edge [expr {[line_x -1:vdda] - 1.5}]
 set right_edge [expr {-$left_edge}]
 foreach net $channel {
     set y $channel_y($net)
