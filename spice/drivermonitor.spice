@@ -1,6 +1,5 @@
 * DriverMonitor top cell
 
-.include integrator1.spice
 .include integrator2.spice
 .include summer.spice
 
