@@ -102,3 +102,9 @@ Each entry gives what failed, its cause and the fix.
 - Failure: with six 0.5 pF units across OTA1's outputs, the integrator1 bench at ss_cold settled to 0.119% at 400 ns, and to 0.65% in the worst of 10 mismatch samples.
 - Cause: the load is there to band-limit OTA1's noise, but at ss_cold the constant-gm bias gives OTA1 half its ff_hot current, so v1 slewed for about 300 ns.
 - Fix: OTA1's bias current doubled at the bias cell's ib1 mirror (doc/sizing.md).
+
+## OTA1 bench lost its CM loop on the extracted netlist
+
+- Failure: with OTA1 drawn, the ota1 bench measured no CM phase margin, so all three OTA1 rows went unmeasured.
+- Cause: the CM loop probe read the transconductance of the CMFB sinks from the device XM11 by name, and the extraction renumbers the OTA's devices and splits XM11 into its fingers.
+- Fix: the bench takes that transconductance from a copy of XM11 of its own, held at the sinks' gate and drain voltages.

@@ -55,7 +55,7 @@ We band-limit OTA1 with a differential load of cap_mim_m3_1 units across its out
 | 6 units (3 pF) | 14.83 uV | 11.72 uV | 9.10 uV |
 | 8 units (4 pF) | 13.87 uV | 10.49 uV | 9.07 uV |
 
-Six units reach the 18 uV aim with margin. Settling then became slew-limited at ss_cold, where the constant-gm bias gives OTA1 half the current of ff_hot. With the bias unchanged, the integrator1 bench at ss_cold gave 0.119% at 400 ns and 0.65% in the worst of 10 mismatch samples, because v1 ramped for about 300 ns before it settled. We therefore doubled OTA1's bias current (the ib1 mirror of the bias cell, 20 uA at tt). The integrator1 bench at ss_cold then settles with 2.2e-5% in the worst of 10 mismatch samples. The extra current costs about 90 uA at tt, and the gain stays near 69 dB because every branch of the OTA scales together.
+Six units reach the 18 uV aim with margin. Settling then became slew-limited at ss_cold, where the constant-gm bias gives OTA1 half the current of ff_hot. With the bias unchanged, the integrator1 bench at ss_cold gave 0.119% at 400 ns and 0.65% in the worst of 10 mismatch samples, because v1 ramped for about 300 ns before it settled. We therefore doubled OTA1's bias current (the ib1 mirror of the bias cell, 20 uA at tt). The integrator1 bench at ss_cold then settles with 2.2e-5% in the worst of 10 mismatch samples. The extra current costs about 140 uA: the modulator bench at tt now draws 353.7 uA from vdda against 212.6 uA before, under the 500 uA limit. The gain stays near 69 dB because every branch of the OTA scales together.
 
 With six units and the doubled bias, the noise bench gives (runs of `signoff sim signoff/drivermonitor.toml noise --corner C` on this design):
 
