@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer test modulator slice clean
+.PHONY: all netlists sequencer test modulator slice crossings review mismatch clean
 
 all: netlists sequencer
 
@@ -47,3 +47,21 @@ modulator: all
 slice: all
 	@mkdir -p build/slice
 	signoff sim signoff/drivermonitor.toml slice --corner ss_cold
+
+# RUNS OUTSIDE CI
+# Each block's shortest bench at the crossing corners. The benches with no row are run by sim.
+crossings: all
+	@status=0; signoff run corners/crossings.toml -j 3 || status=1; \
+	signoff sim corners/crossings.toml switch comparator clockgen slice --samples 0 -j 3 \
+	  --out build/signoff/crossings.sim || status=1; exit $$status
+
+# Integrator 1 with the input CM 50 mV either side of the reference CM, and supply skew
+review: all
+	@status=0; signoff sim signoff/drivermonitor.toml integrator1 --corner ss_cold --at incm=0.85,0.95 \
+	  --samples 0 -j 2 --out build/signoff/review.incm || status=1; \
+	signoff sim signoff/drivermonitor.toml pd bias --corner ff_hot --at vddd=1.88,2.08 --samples 0 -j 3 \
+	  --out build/signoff/review.skew || status=1; exit $$status
+
+# The whole modulator on three mismatch samples at tt and ss_cold
+mismatch: all
+	signoff run corners/mismatch.toml -j 3

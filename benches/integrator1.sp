@@ -5,6 +5,7 @@
 .include ../spice/summer.spice
 .param period=976.5625n
 .param hold=5u
+.param incm=0.9
 .options reltol=1e-4
 
 * SUPPLIES AND REFERENCES
@@ -17,9 +18,9 @@ rrefn refn_source refn 10
 
 * FULL-SCALE INPUT AGAINST A NEGATIVE DECISION
 * The sampled charge and the DAC charge add, so the step is b1 (x - y) = 0.5 FS.
-vinp inp_source 0 1.35
+vinp inp_source 0 {incm+0.45}
 rinp inp_source vinp 100
-vinn inn_source 0 0.45
+vinn inn_source 0 {incm-0.45}
 rinn inn_source vinn 100
 vq q_source 0 0
 rq q_source q 1k
@@ -57,7 +58,7 @@ xcmp sp sn strobe cq cqb vdda 0 comparator
 xdac phi2 q qb dp dpb dn dnb vdda 0 dacdrive
 
 .control
-save v(v1p) v(v1n) v(phi2) v(xdut.gp) v(xdut.gn) v(xdut.xp) v(vcm)
+save v(v1p) v(v1n) v(phi2) v(xdut.gp) v(xdut.gn) v(xdut.xp) v(vcm) v(xdut.xota.tail)
 tran 1n 12.35u
 let v1 = v(v1p) - v(v1n)
 let gate_common = (v(xdut.gp) + v(xdut.gn)) / 2
@@ -74,6 +75,9 @@ let step = v_final - v_start
 let settle_error_pct = abs(v_at_400 - v_final) / abs(step) * 100
 let static_error_pct = abs(step - 0.45) / 0.45 * 100
 meas tran gate_cm find gate_common at=$&at_end
+meas tran gate_cm_hold find gate_common at=$&at_start
+meas tran tail_vds find v(xdut.xota.tail) at=$&at_end
+meas tran tail_vds_hold find v(xdut.xota.tail) at=$&at_start
 let out_common = (v(v1p) + v(v1n)) / 2
 meas tran out_cm find out_common at=$&at_end
 meas tran x_dc find v(xdut.xp) at=$&at_start
