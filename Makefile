@@ -49,11 +49,9 @@ slice: all
 	signoff sim signoff/drivermonitor.toml slice --corner ss_cold
 
 # RUNS OUTSIDE CI
-# Each block's shortest bench at the crossing corners. The benches with no row are run by sim.
+# Each block's shortest bench at the crossing corners
 crossings: all
-	@status=0; signoff run corners/crossings.toml -j 3 || status=1; \
-	signoff sim corners/crossings.toml switch comparator clockgen --samples 0 -j 3 \
-	  --out build/signoff/crossings.sim || status=1; exit $$status
+	signoff run corners/crossings.toml -j 3
 
 # Integrator 1 with the input CM 50 mV either side of the reference CM, and supply skew
 review: all

@@ -21,8 +21,10 @@ column names the bench or run that now covers it, or says plainly that it is not
      - high
      - Input CM within 50 mV of the reference CM. OTA1 (lvt pair) works with its gate CM from 0.8 to 1.0 V
        at ss_cold.
-     - The integrator1 bench prints the gate CM (gate_cm) at every corner. The runs with the input CM at
-       0.85 and 0.95 V are not run yet.
+     - The integrator1 bench prints the gate CM (gate_cm) and OTA1's tail voltage (tail_vds) at every
+       corner. ``make review`` ran it at ss_cold with the input CM at 0.85 and 0.95 V (2026-12-23): gate CM
+       0.910 and 0.895 V in the held φ2 (0.899 and 0.903 V in φ1), tail voltage 0.234 and 0.221 V,
+       settling error 0.00002% and 0.0000%. VCM itself moved to 0.889 and 0.911 V.
    * - 2
      - In φ2, C_CDS is in series with OTA1's input capacitance, so β is 0.61 to 0.71, settling is slower and
        the static error 1/(A0 β) larger than planned.
@@ -40,8 +42,9 @@ column names the bench or run that now covers it, or says plainly that it is not
      - VDDA at 1.98 V with VDDD at 1.62 V leaves a VDDD-level pd at Vsg = 0.36 V on a VDDA PMOS.
      - medium
      - pd enters the VDDA blocks through a level shifter with no static current.
-     - levelshift cell in the bias and pd benches. The runs with vddd 0.1 V above and below vdda are not
-       run yet.
+     - levelshift cell in the bias and pd benches. ``make review`` ran both at ff_hot with vddd at 1.88
+       and 2.08 V (2026-12-23): power-down current 15.2 and 15.1 nA, bias start-up 0.0047 and 0.0046 us,
+       OTA1 bias current 29.1 uA at both.
    * - 5
      - Powered up with pd low, the sequencer's flops start arbitrary and valid can rise before the integrators
        were reset.
