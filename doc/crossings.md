@@ -64,3 +64,24 @@ The pd bench was not run at the two slow crossings, since its row is held at the
 Not run yet.
 
 ## Offset
+
+The offsets are reported for the datasheet, untrimmed, and bind nothing. Two short benches measure them on fixed-seed mismatch samples.
+
+- The comparator bench searches the differential input for the level at which the decision turns. After each decision the input moves against it, by 24 mV first and by 0.6 of the previous step after that, in φ2, through the 10 kΩ and 1.3 pF that stand for the summer. After 16 decisions the last step is 11 uV. offset_mv is positive when inp must exceed inn for a high decision. The clock generator, the DAC drive and the retiming flop load the comparator as in the comparator bench.
+- The modulator bench runs integrator 1, with integrator 2, the summer and the comparator as its loads, at a zero differential input and with the decisions +1, -1, -1, +1 repeated from the first transfer after reset. Over two whole patterns the ideal integrator returns to its start, so the drift of v1 per cycle is the error charge of one transfer. The loop cancels it with a shift of the bitstream mean of drift / (b1 × 0.9 V), with b1 = 1/4, which is the input-referred offset (offset_pct, positive when the bitstream reads high). The pattern keeps v1 centred, so integrator 2 stays in its range. The comparator's own offset is divided by the gain of both integrators and does not appear at the input.
+
+Both benches are sensitive to the simulator's tolerances. At the default reltol of 1e-3 one comparator sample moved by 1 mV with the time step. With reltol = 1e-5 it agreed within 0.02 mV between 1 ns and 0.2 ns steps. One modulator sample agreed within 1% between the bench's 5 ns step, reltol = 1e-4 and 8 cycles, and a 1 ns step, reltol = 1e-5 and 16 cycles.
+
+Figures from three samples at each signed-off corner, on 2026-12-23:
+
+    signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 2
+
+corners/offsets.toml is the signed-off configuration with the two benches and a stretch row on each (statistic 3sigma, no limit). The same seeds give the same draws at each corner.
+
+| Corner | Comparator offset, samples 1 to 3 (mV) | Mean, sigma (mV) | Input-referred offset, samples 1 to 3 (% FS) | Mean, sigma (% FS) |
+|---|---|---|---|---|
+| tt | -5.45, -0.74, -8.88 | -5.02, 4.09 | -0.0100, -0.0018, -0.0066 | -0.0062, 0.0041 |
+| ss_cold | -5.86, -0.68, -9.00 | -5.18, 4.20 | -0.0069, -0.0015, -0.0046 | -0.0044, 0.0027 |
+| ff_hot | -5.70, -0.80, -8.80 | -5.10, 4.03 | -0.0119, -0.0024, -0.0077 | -0.0074, 0.0047 |
+
+signoff printed the 3sigma statistic of the comparator row as -17.29 mV at tt (mean minus three sigma, six values from -17.78 to 7.43 mV over the three corners), and that of the modulator row as -0.0185% FS at tt (six values from -0.0216 to 0.0069% FS). Three samples give a rough sigma only. The input-referred offset is below 0.012% FS (110 uV) in every sample.
