@@ -76,7 +76,7 @@ Figures from three samples at each signed-off corner, on 2026-12-23:
 
     signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 2
 
-corners/offsets.toml is the signed-off configuration with the two benches and a stretch row on each (statistic 3sigma, no limit). The same seeds give the same draws at each corner.
+corners/offsets.toml is the signed-off configuration with the two benches and a stretch row on each (10 samples, statistic 3sigma, no limit). The option --samples 3 cut the run to three samples. The same seeds give the same draws at each corner.
 
 | Corner | Comparator offset, samples 1 to 3 (mV) | Mean, sigma (mV) | Input-referred offset, samples 1 to 3 (% FS) | Mean, sigma (% FS) |
 |---|---|---|---|---|
@@ -84,4 +84,4 @@ corners/offsets.toml is the signed-off configuration with the two benches and a 
 | ss_cold | -5.86, -0.68, -9.00 | -5.18, 4.20 | -0.0069, -0.0015, -0.0046 | -0.0044, 0.0027 |
 | ff_hot | -5.70, -0.80, -8.80 | -5.10, 4.03 | -0.0119, -0.0024, -0.0077 | -0.0074, 0.0047 |
 
-signoff printed the 3sigma statistic of the comparator row as -17.29 mV at tt (mean minus three sigma, six values from -17.78 to 7.43 mV over the three corners), and that of the modulator row as -0.0185% FS at tt (six values from -0.0216 to 0.0069% FS). Three samples give a rough sigma only. The input-referred offset is below 0.012% FS (110 uV) in every sample.
+signoff printed the 3sigma statistic of the comparator row as -17.29 mV at tt (mean minus three sigma, six values from -17.78 to 7.43 mV over the three corners), and that of the modulator row as -0.0185% FS at tt (six values from -0.0216 to 0.0069% FS). Three samples give a rough sigma only. The input-referred offset is below 0.012% FS (about 110 uV) in every sample.
