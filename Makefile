@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer layout layout-png test modulator slice step-study clean
+.PHONY: all netlists sequencer layout layout-png test modulator slice step-study crossings review mismatch offsets clean
 
 all: netlists sequencer layout
 
@@ -76,3 +76,23 @@ build/steps/%.cpu:
 	method=$(word 1,$(subst _, ,$*)); step=$(word 2,$(subst _, ,$*)); \
 	/usr/bin/time -f "%U" -o $@.tmp signoff sim signoff/drivermonitor.toml slice --corner ff_hot -j 1 \
 	  -D method=$$method -D max_step=$$step --out build/steps/$* > build/steps/$*.log 2>&1 || true; mv $@.tmp $@
+
+# RUNS OUTSIDE CI
+# Each block's shortest bench at the crossing corners
+crossings: all
+	signoff run corners/crossings.toml -j 3
+
+# Integrator 1 with the input CM 50 mV either side of the reference CM, and supply skew
+review: all
+	@status=0; signoff sim signoff/drivermonitor.toml integrator1 --corner ss_cold --at incm=0.85,0.95 \
+	  --samples 0 -j 2 --out build/signoff/review.incm || status=1; \
+	signoff sim signoff/drivermonitor.toml pd bias --corner ff_hot --at vddd=1.88,2.08 --samples 0 -j 3 \
+	  --out build/signoff/review.skew || status=1; exit $$status
+
+# The whole modulator on three mismatch samples at tt and ss_cold
+mismatch: all
+	signoff run corners/mismatch.toml -j 3
+
+# Comparator and input-referred offsets on fixed-seed mismatch samples, for the datasheet
+offsets: all
+	signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 3

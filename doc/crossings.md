@@ -1,0 +1,87 @@
+# Crossing corners and mismatch
+
+The three signed-off corners move process, supply, temperature and passives together: ss with 1.62 V, -40 C and high-valued resistors and capacitors, ff with 1.98 V, 85 C and low-valued ones. The specification's ranges (1.62 to 1.98 V, -40 to 85 C) also allow the pairings below. We run each block's shortest bench once at each of them, with vddd equal to vdda.
+
+| Corner | Process | vdda, vddd | Temperature | Resistors and capacitors | Case |
+|---|---|---|---|---|---|
+| ss_cold_rc_typ | ss | 1.62 V | -40 C | nominal | slow and cold |
+| ff_hot_1v62 | ff | 1.62 V | 85 C | low | fast and hot at the low supply |
+| ss_cold_rc_low | ss | 1.62 V | -40 C | low | passives against transistors |
+| ff_hot_rc_high | ff | 1.98 V | 85 C | high | passives against transistors |
+
+The configuration corners/crossings.toml holds the same cells, benches and simulator options (gear integration, 25 ns maximum step in the whole-circuit run) as the signed-off one. Its rows are the specification's rows for the figures of these benches, with the same limits, and the project's rows on the whole-circuit run (no early valid bit, no retiming error). The power-down current row is held at the two fast crossings only, as the specification sets it at the fast corner and 85 C. The switch, comparator and clock generator have no limit in the specification, so their rows only print a figure. The configuration is kept out of signoff/ because CI runs every configuration there.
+
+## Run
+
+    make crossings
+
+On 2026-12-23 the rows were run as `signoff run corners/crossings.toml -j 3`, with the verdict SIGNOFF PASS (12 of 12 rows met, 1048 s). The switch, comparator and clock generator benches were run the same day with `signoff sim corners/crossings.toml switch comparator clockgen --samples 0 -j 3`, because a run without rows leaves them out. Their printed rows were added to the configuration afterwards, so `make crossings` now runs all ten benches in one `signoff run`. It has not been run in that form yet. Every figure below is from the schematic netlists.
+
+## Results
+
+No block stopped working and no row was missed.
+
+| Figure | Limit | ss_cold_rc_typ | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| OTA1 DC gain (dB) | ≥ 60 | 68.72 | 61.72 | 66.92 | 70.87 |
+| OTA1 phase margin, worst network (deg) | ≥ 60 | 72.06 | 79.25 | 70.99 | 85.48 |
+| OTA1 CM loop phase margin (deg) | ≥ 45 | 80.06 | 88.72 | 78.83 | 83.70 |
+| OTA1 supply current (uA) | | 206.6 | 340.3 | 252.4 | 250.5 |
+| OTA2 phase margin, worst network (deg) | ≥ 60 | 83.25 | 78.17 | 82.40 | 80.93 |
+| OTA2 CM loop phase margin (deg) | ≥ 45 | 75.82 | 69.09 | 74.38 | 68.50 |
+| OTA2 DC gain (dB) | | 64.43 | 60.69 | 64.31 | 62.22 |
+| Bias start-up, worse of pd release and supply ramp (us) | ≤ 5 | 0.0071 | 0.0075 | 0.0321 | 0.0044 |
+| Bias current to OTA1 (uA) | | 17.04 | 27.94 | 21.25 | 19.56 |
+| Integrator 1 settling error at 400 ns (%) | ≤ 0.1 | 0.0000 | 0.00042 | 0.0000 | 0.0000 |
+| Integrator 1 static error against Cs/Cf (%) | | 0.061 | 0.332 | 0.076 | 0.058 |
+| Integrator 1 gate CM, held φ2 (V) | | 0.903 | 0.913 | 0.902 | 0.911 |
+| OTA1 tail voltage, held φ2 (V) | | 0.218 | 0.272 | 0.206 | 0.300 |
+| Input-referred in-band noise, estimate (uV) | ≤ 35 | 11.85 | 15.30 | 12.48 | 13.89 |
+| Power-down current (nA) | ≤ 100 | not run | 13.51 | not run | 5.65 |
+| Analog current before power-down, pd bench (uA) | | not run | 466.6 | not run | 339.5 |
+| Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 8.184 |
+| Flagged bits before the loop obeys its equations | 0 | 0 | 0 | 0 | 0 |
+| Retiming errors over 40 edges | 0 | 0 | 0 | 0 | 0 |
+| Switch on-resistance at 0.9 V (Ω) | | 3115 | 898 | 3115 | 353 |
+| Comparator decision for 1 mV, slower sign (ns) | | 2.374 | 1.631 | 2.375 | 1.228 |
+| Comparator sign right for +1 mV and -1 mV | | yes | yes | yes | yes |
+| Clock non-overlap gap φ1 to φ2 (ns) | | 16.77 | 10.00 | 13.26 | 16.13 |
+| Clock non-overlap gap φ2 to φ1 (ns) | | 17.43 | 10.10 | 13.89 | 15.83 |
+
+The pd bench was not run at the two slow crossings, since its row is held at the fast ones.
+
+## Findings
+
+- OTA1's DC gain is lowest at ff_hot_1v62, 61.7 dB against the specification's 60 dB. Its bias current is then 28 uA (low-valued resistors set the constant-gm current) and the low supply leaves the least headroom. The static error of integrator 1 rises to 0.33% there, while its settling error stays at 0.0004%.
+- The analog current before power-down in the pd bench is 467 uA at ff_hot_1v62. The specification's 500 uA limit is set at the typical corner only, so no row is missed, but the margin at this crossing is small.
+- The wake-up at ff_hot_rc_high is one clock cycle later (8.18 us, valid at 8.18 us) than at the other crossings (7.21 us). It stays within the specification's 20 us and the 10 us stretch row.
+- The integrator 1 bench prints a settling error of exactly zero at three crossings. The output at 400 ns and at 4.9 us into the held phase are then equal to the printed digits, so the error lies below the bench's numerical resolution rather than at zero.
+- The clock generator's non-overlap gap falls to 10.0 ns at ff_hot_1v62, inside the 8 to 25 ns budget of the clock generator in DriverMonitor architecture, section Blocks.
+- The switch has no resistor or capacitor, so its figures at ss_cold_rc_low equal those at ss_cold_rc_typ.
+
+## Mismatch of the whole modulator
+
+Not run yet.
+
+## Offset
+
+The offsets are reported for the datasheet, untrimmed, and bind nothing. Two short benches measure them on fixed-seed mismatch samples.
+
+- The comparator bench searches the differential input for the level at which the decision turns. After each decision the input moves against it, by 24 mV first and by 0.6 of the previous step after that, in φ2, through the 10 kΩ and 1.3 pF that stand for the summer. After 16 decisions the last step is 11 uV. offset_mv is positive when inp must exceed inn for a high decision. The clock generator, the DAC drive and the retiming flop load the comparator as in the comparator bench.
+- The modulator bench runs integrator 1, with integrator 2, the summer and the comparator as its loads, at a zero differential input and with the decisions +1, -1, -1, +1 repeated from the first transfer after reset. Over two whole patterns the ideal integrator returns to its start, so the drift of v1 per cycle is the error charge of one transfer. The loop cancels it with a shift of the bitstream mean of drift / (b1 × 0.9 V), with b1 = 1/4, which is the input-referred offset (offset_pct, positive when the bitstream reads high). The pattern keeps v1 centred, so integrator 2 stays in its range. The comparator's own offset is divided by the gain of both integrators and does not appear at the input.
+
+Both benches are sensitive to the simulator's tolerances. At the default reltol of 1e-3 one comparator sample moved by 1 mV with the time step. With reltol = 1e-5 it agreed within 0.02 mV between 1 ns and 0.2 ns steps. One modulator sample agreed within 1% between the bench's 5 ns step, reltol = 1e-4 and 8 cycles, and a 1 ns step, reltol = 1e-5 and 16 cycles.
+
+Figures from three samples at each signed-off corner, on 2026-12-23:
+
+    signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 2
+
+corners/offsets.toml is the signed-off configuration with the two benches and a stretch row on each (10 samples, statistic 3sigma, no limit). The option --samples 3 cut the run to three samples. The same seeds give the same draws at each corner.
+
+| Corner | Comparator offset, samples 1 to 3 (mV) | Mean, sigma (mV) | Input-referred offset, samples 1 to 3 (% FS) | Mean, sigma (% FS) |
+|---|---|---|---|---|
+| tt | -5.45, -0.74, -8.88 | -5.02, 4.09 | -0.0100, -0.0018, -0.0066 | -0.0062, 0.0041 |
+| ss_cold | -5.86, -0.68, -9.00 | -5.18, 4.20 | -0.0069, -0.0015, -0.0046 | -0.0044, 0.0027 |
+| ff_hot | -5.70, -0.80, -8.80 | -5.10, 4.03 | -0.0119, -0.0024, -0.0077 | -0.0074, 0.0047 |
+
+signoff printed the 3sigma statistic of the comparator row as -17.29 mV at tt (mean minus three sigma, six values from -17.78 to 7.43 mV over the three corners), and that of the modulator row as -0.0185% FS at tt (six values from -0.0216 to 0.0069% FS). Three samples give a rough sigma only. The input-referred offset is below 0.012% FS (about 110 uV) in every sample.
