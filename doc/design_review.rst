@@ -56,8 +56,8 @@ column names the bench or run that now covers it, or says plainly that it is not
        of them would not fit CI.
      - medium
      - One whole-circuit bench a corner prints wake, DC error and current from one transient.
-     - The 20-cycle slice (slice bench, ss_cold) and the modulator bench's own run time, recorded in
-       doc/runtime.md.
+     - The 40-cycle slice at ff_hot under each integration setting (``make step-study``) and the
+       modulator bench's own run time, recorded in doc/runtime.md.
    * - 7
      - With Cs = 1 pF the thermal total reaches 16.6 uV and the 82 dB design target does not close.
      - low
