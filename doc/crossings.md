@@ -61,7 +61,20 @@ The pd bench was not run at the two slow crossings, since its row is held at the
 
 ## Mismatch of the whole modulator
 
-Not run yet.
+The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS, gear integration, 25 ns maximum step) runs on three fixed-seed mismatch samples at tt and at ss_cold. The configuration corners/mismatch.toml holds every sample to the specification's limits for the DC error and the wake-up, and to the project's row of no early valid bit. The active current is held at tt only, where the specification sets its limit.
+
+    make mismatch
+
+The run started on 2026-12-23 at 04:07 UTC as `signoff run corners/mismatch.toml -j 3`. Each run took about 36 CPU minutes.
+
+| Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | valid_us | early_valid_bits (0) | ivdda_ua (≤ 500 at tt) | retime_errors |
+|---|---|---|---|---|---|---|
+| tt, 1 | 0.3125 | 16.973 | 7.207 | 10 | 331.1 | 0 |
+| tt, 2 | 0.3125 | 7.207 | 7.207 | 0 | 344.4 | 0 |
+| tt, 3 | 0.4688 | 7.207 | 7.207 | 0 | 366.1 | 0 |
+| ss_cold, 1 to 3 | running | | | | | |
+
+In tt sample 1 valid rose at 7.21 us, but the loop check found a decision against the sign of x + 8 v1 + 16 v2 in 10 flagged cycles, so the wake bit came 10 cycles later and the row of no early valid bit was missed. Read from the same transient, every integrator step after valid rose follows the loop equations within 0.0001 FS (v1) and 0.0023 FS (v2). The comparator turned high only above x + 8 v1 + 16 v2 = 0.19 FS, against 0.04 FS and 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of this sample is 0.31% FS, so the conversion itself is unaffected. The circuit was not changed.
 
 ## Offset
 
