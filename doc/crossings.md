@@ -65,7 +65,7 @@ The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS,
 
     make mismatch
 
-The run started on 2026-12-23 at 04:07 UTC as `signoff run corners/mismatch.toml -j 3`. Each run took about 36 CPU minutes.
+The run started on 2026-12-23 at 04:07 UTC as `signoff run corners/mismatch.toml -j 3`. Each tt run took 32 to 34 minutes on a core of its own.
 
 | Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | valid_us | early_valid_bits (0) | ivdda_ua (≤ 500 at tt) | retime_errors |
 |---|---|---|---|---|---|---|
