@@ -74,7 +74,7 @@ The run started on 2026-12-23 at 04:07 UTC as `signoff run corners/mismatch.toml
 | tt, 3 | 0.4688 | 7.207 | 7.207 | 0 | 366.1 | 0 |
 | ss_cold, 1 to 3 | running | | | | | |
 
-In tt sample 1 valid rose at 7.21 us, but the loop check found a decision against the sign of x + 8 v1 + 16 v2 in 10 flagged cycles, so the wake bit came 10 cycles later and the row of no early valid bit was missed. Read from the same transient, every integrator step after valid rose follows the loop equations within 0.0001 FS (v1) and 0.0023 FS (v2). The comparator turned high only above x + 8 v1 + 16 v2 = 0.19 FS, against 0.04 FS and 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of this sample is 0.31% FS, so the conversion itself is unaffected. The circuit was not changed.
+In tt sample 1 valid rose at 7.21 us, but the loop check found a decision against the sign of x + 8 v1 + 16 v2 in 10 flagged cycles, so the wake bit came 10 cycles later and the row of no early valid bit was missed. Read from the same transient, every integrator step after valid rose follows the loop equations within 0.0001 FS (v1) and 0.0023 FS (v2). The comparator turned at x + 8 v1 + 16 v2 = 0.19 FS, against about 0.04 FS and 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of this sample is 0.31% FS, so the conversion itself is unaffected. The circuit was not changed.
 
 ## Offset
 
