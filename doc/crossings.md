@@ -65,16 +65,20 @@ The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS,
 
     make mismatch
 
-The run started on 2026-12-23 at 04:07 UTC as `signoff run corners/mismatch.toml -j 3`. Each tt run took 32 to 34 minutes on a core of its own.
+The run was made on 2026-12-23 (04:07 to 05:18 UTC) as `signoff run corners/mismatch.toml -j 3`. Each run took 32 to 38 minutes on a core of its own.
 
 | Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | valid_us | early_valid_bits (0) | ivdda_ua (≤ 500 at tt) | retime_errors |
 |---|---|---|---|---|---|---|
 | tt, 1 | 0.3125 | 16.973 | 7.207 | 10 | 331.1 | 0 |
 | tt, 2 | 0.3125 | 7.207 | 7.207 | 0 | 344.4 | 0 |
 | tt, 3 | 0.4688 | 7.207 | 7.207 | 0 | 366.1 | 0 |
-| ss_cold, 1 to 3 | running | | | | | |
+| ss_cold, 1 | 0.4688 | 21.856 | 7.208 | 15 | 221.1 | 0 |
+| ss_cold, 2 | 0.3125 | 7.207 | 7.208 | 0 | 232.0 | 0 |
+| ss_cold, 3 | 0.3125 | 7.207 | 7.208 | 0 | 250.5 | 0 |
 
-In tt sample 1 valid rose at 7.21 us, but the loop check found a decision against the sign of x + 8 v1 + 16 v2 in 10 flagged cycles, so the wake bit came 10 cycles later and the row of no early valid bit was missed. Read from the same transient, every integrator step after valid rose follows the loop equations within 0.0001 FS (v1) and 0.0023 FS (v2). The comparator turned at x + 8 v1 + 16 v2 = 0.19 FS, against about 0.04 FS and 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of this sample is 0.31% FS, so the conversion itself is unaffected. The circuit was not changed.
+The verdict was SIGNOFF FAIL (4278 s). Two rows failed on sample 1: wake_mismatch with 21.86 us at ss_cold against the specification's 20 us, and valid_not_early_mismatch with 10 early bits at tt and 15 at ss_cold. The DC error and the active current rows were met by every sample.
+
+In sample 1 valid rose at 7.21 us at both corners, but the loop check found decisions against the sign of x + 8 v1 + 16 v2 among the flagged cycles, so the wake bit came 10 cycles (tt) and 15 cycles (ss_cold) later. Read from the same transients, every integrator step after valid rose follows the loop equations within 0.0002 FS (v1) and 0.0023 FS (v2). The comparator of sample 1 turned at x + 8 v1 + 16 v2 = 0.19 FS at both corners, against 0.04 to 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of sample 1 is 0.31% FS at tt and 0.47% FS at ss_cold, so the conversion itself is unaffected, and the misses come from the check's decision margin rather than from a late wake-up. The circuit was not changed.
 
 ## Offset
 
