@@ -78,7 +78,7 @@ The run was made on 2026-12-23 (04:07 to 05:18 UTC) as `signoff run corners/mism
 
 The verdict was SIGNOFF FAIL (4278 s). Two rows failed on sample 1: wake_mismatch with 21.86 us at ss_cold against the specification's 20 us, and valid_not_early_mismatch with 10 early bits at tt and 15 at ss_cold. The DC error and the active current rows were met by every sample.
 
-In sample 1 valid rose at 7.21 us at both corners, but the loop check found decisions against the sign of x + 8 v1 + 16 v2 among the flagged cycles, so the wake bit came 10 cycles (tt) and 15 cycles (ss_cold) later. Read from the same transients, every integrator step after valid rose follows the loop equations within 0.0002 FS (v1) and 0.0023 FS (v2). The comparator of sample 1 turned at x + 8 v1 + 16 v2 = 0.19 FS at both corners, against 0.04 to 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of sample 1 is 0.31% FS at tt and 0.47% FS at ss_cold, so the conversion itself is unaffected, and the misses come from the check's decision margin rather than from a late wake-up. The circuit was not changed.
+In sample 1 valid rose at 7.21 us at both corners, but the loop check found decisions against the sign of x + 8 v1 + 16 v2 among the flagged cycles, so the wake bit came 10 cycles (tt) and 15 cycles (ss_cold) later. Read from the same transients, every integrator step after valid rose follows the loop equations within 0.0002 FS (v1) and 0.0023 FS (v2). The comparator of sample 1 turned at x + 8 v1 + 16 v2 = 0.19 FS at both corners, against 0.04 to 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of sample 1 is 0.31% FS at tt and 0.47% FS at ss_cold, so we read the misses as the check's decision margin meeting this sample's comparator offset, not as a late wake-up. The circuit was not changed.
 
 ## Offset
 
