@@ -61,10 +61,28 @@ def conversion(columns, vddd, vdda, state_lead=10e-9):
     return Conversion(rises, bits, valid, v1, v2)
 
 
-def follows_loop(x, conversion, b1=loop.B1, b2=loop.B2):
-    """For each bit but the last, whether its decision and the integrator steps after it obey the loop equations."""
+def trip_point(u, bits):
+    """(threshold, misread decisions): the comparator's trip point on u = x + k1 v1 + k2 v2 that
+    explains the most decisions, and how many it still leaves unexplained."""
+    u, bits = np.asarray(u, dtype=float), np.asarray(bits, dtype=float)
+    if len(u) == 0 or u.shape != bits.shape or not np.all(np.isfinite(u)) or not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise ValueError("trip_point needs finite levels and decisions of +-1, equal in number")
+    order = np.argsort(u)
+    levels, decisions = u[order], bits[order]
+    # a threshold below levels[k] misreads the negative decisions from k on and the positive ones before k
+    negative_above = np.concatenate([np.cumsum((decisions == -1)[::-1])[::-1], [0]])
+    positive_below = np.concatenate([[0], np.cumsum(decisions == 1)])
+    errors = negative_above + positive_below
+    best = np.flatnonzero(errors == errors.min())
+    edges = np.concatenate([[levels[0] - 1.0], (levels[:-1] + levels[1:]) / 2, [levels[-1] + 1.0]])
+    return float(np.median(edges[best])), int(errors.min())
+
+
+def follows_loop(x, conversion, b1=loop.B1, b2=loop.B2, trip=0.0):
+    """For each bit but the last, whether its decision and the integrator steps after it obey the
+    loop equations, with the comparator tripping at u = trip."""
     c = conversion
-    u = x + loop.K1 * c.v1[:-1] + loop.K2 * c.v2[:-1]
+    u = x + loop.K1 * c.v1[:-1] + loop.K2 * c.v2[:-1] - trip
     decision_ok = (np.abs(u) < DECISION_MARGIN_FS) | (np.sign(u) == c.bits[:-1])
     step1_ok = np.abs(np.diff(c.v1) - b1 * (x - c.bits[:-1])) < STEP_TOLERANCE_FS
     step2_ok = np.abs(np.diff(c.v2) - b2 * c.v1[:-1]) < STEP_TOLERANCE_FS
@@ -79,7 +97,11 @@ def wake(x, conversion, pd_release):
         raise ValueError("valid never rose")
     if np.any(conversion.valid[flagged[0]:] == 0):
         raise ValueError("valid fell again while converting")
-    good = follows_loop(x, conversion)
+    # The comparator's own offset moves its trip point, which the loop shapes away, so each
+    # decision is judged against the trip point read from the flagged bits.
+    u = x + loop.K1 * conversion.v1 + loop.K2 * conversion.v2
+    trip, _ = trip_point(u[flagged], conversion.bits[flagged])
+    good = follows_loop(x, conversion, trip=trip)
     for index in flagged:
         if index + SETTLED_CYCLES <= len(good) and good[index:index + SETTLED_CYCLES].all():
             return conversion.edges[index] - pd_release, int(index - flagged[0])

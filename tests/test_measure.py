@@ -90,6 +90,43 @@ def test_wake_fails_when_valid_never_rises():
         measure.wake(0.3, make(bits, np.zeros_like(valid), v1, v2), pd_release=2.0)
 
 
+def offset_loop(offset, count=64, x=0.3, lead=3):
+    """The ideal loop with a comparator that trips at u = offset."""
+    v1 = v2 = 0.0
+    bits, states1, states2 = [], [], []
+    for _ in range(count):
+        states1.append(v1)
+        states2.append(v2)
+        bits.append(1.0 if x + loop.K1 * v1 + loop.K2 * v2 >= offset else -1.0)
+        v1, v2 = v1 + loop.B1 * (x - bits[-1]), v2 + loop.B2 * v1
+    pad = np.zeros(lead)
+    return (np.concatenate([-np.ones(lead), bits]), np.concatenate([pad, np.ones(count)]).astype(int),
+            np.concatenate([pad, states1]), np.concatenate([pad, states2]))
+
+
+@pytest.mark.parametrize("offset", [0.4, -0.4])
+def test_wake_allows_for_a_comparator_offset(offset):
+    bits, valid, v1, v2 = offset_loop(offset)
+    assert measure.wake(0.3, make(bits, valid, v1, v2), pd_release=2.0) == (11.0, 0)
+    # judged against a trip point at zero, the same run fails the decision check
+    assert not measure.follows_loop(0.3, make(bits, valid, v1, v2))[3:].all()
+
+
+def test_trip_point_of_a_known_threshold():
+    u = np.linspace(-1, 1, 41)
+    bits = np.where(u >= 0.3, 1.0, -1.0)
+    trip, errors = measure.trip_point(u, bits)
+    assert errors == 0 and 0.25 < trip <= 0.3
+    trip, errors = measure.trip_point(u, -bits)
+    assert errors >= 13
+
+
+@pytest.mark.parametrize("u, bits", [([], []), ([0.1, np.nan], [1, -1]), ([0.1, 0.2], [1, 0]), ([0.1], [1, -1])])
+def test_trip_point_refuses_garbled_input(u, bits):
+    with pytest.raises(ValueError):
+        measure.trip_point(u, bits)
+
+
 def test_wrong_sign_input_breaks_the_loop_check():
     bits, valid, v1, v2 = ideal()
     assert measure.follows_loop(0.3, make(bits, valid, v1, v2))[3:].all()

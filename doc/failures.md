@@ -108,3 +108,9 @@ Each entry gives what failed, its cause and the fix.
 - Failure: with OTA1 drawn, the ota1 bench measured no CM phase margin, so all three OTA1 rows went unmeasured.
 - Cause: the CM loop probe read the transconductance of the CMFB sinks from the device XM11 by name, and the extraction renumbers the OTA's devices and splits XM11 into its fingers.
 - Fix: the bench takes that transconductance from a copy of XM11 of its own, held at the sinks' gate and drain voltages.
+
+## Loop check against a comparator offset
+
+- Failure: on one mismatch sample the wake row found the first valid bit 10 cycles late at tt and 15 cycles late at ss_cold (21.86 us, over the 20 us limit), although valid rose at 7.21 us and every integrator step followed the loop equations.
+- Cause: the loop check took the comparator's trip point at zero and allowed only 0.1 FS either side. That sample's comparator tripped at 0.19 FS of x + 8 v1 + 16 v2, which the summer's attenuation makes of a few millivolts of comparator offset. The loop shapes such an offset away, so the decisions were right for this comparator.
+- Fix: the check reads the trip point from the flagged bits and judges each decision against it, with the same 0.1 FS margin and the same integrator-step tolerances (doc/crossings.md).
