@@ -18,7 +18,7 @@ PERIOD = 1 / loop.FS_HZ
 PD_RELEASE = 5e-6
 INPUT_FS = 0.3
 # Gear integration is set in the configuration's [spice] options; doc/runtime.md has the step study.
-MAX_STEP = 25e-9
+MAX_STEP = 10e-9
 COLUMNS = ["clk", "pd", "bs", "valid", "q", "v1p", "v1n", "v2p", "v2n", "ivdda"]
 PROBES = ["v(clk)", "v(pd)", "v(bs)", "v(valid)", "v(xdm.q)", "v(xdm.v1p)", "v(xdm.v1n)", "v(xdm.v2p)", "v(xdm.v2n)", "ivdda"]
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -55,15 +55,27 @@ The ff_hot failures are in the digital path of the whole-circuit run: the retime
 
 ## Use
 
-The whole modulator at the typical corner, with its figures (wake time, DC error, supply current):
+The whole modulator at the typical corner, with its figures (wake time, DC error, supply current, retiming errors):
 
     make modulator
 
-The test command, which builds everything from source and runs the project's tests and `signoff run` on each configuration in signoff/:
+The test command, which builds everything from source and runs the project's tests and `signoff run` on each configuration in signoff/ (the whole macro, and integrator 1 as drawn):
 
     make test
 
-`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, and the sky130A PDK under $PDK_ROOT. Python needs numpy and pytest.
+`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout, and the sky130A PDK under $PDK_ROOT. Python needs numpy and pytest.
+
+Runs outside CI, each recorded in doc/:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make layout` | draws integrator 1 (layout/integrator1.tcl) into build/layout; part of `make all` | |
+| `make layout-png` | the plot of the drawn integrator 1 | doc/layout.png |
+| `make step-study` | the 40-cycle slice at ff_hot under several integration settings | doc/runtime.md |
+| `make crossings` | each block's shortest bench at the crossing corners | doc/crossings.md |
+| `make review` | design-review findings 1 and 4: input CM at ss_cold, supply skew at ff_hot | doc/design_review.rst |
+| `make mismatch` | the whole modulator on three mismatch samples at tt and ss_cold | doc/crossings.md |
+| `make offsets` | comparator offset and untrimmed input-referred offset on mismatch samples | doc/crossings.md |
 
 ## Layout of the repository
 
@@ -71,9 +83,12 @@ The test command, which builds everything from source and runs the project's tes
 |---|---|
 | schematics/ | leaf blocks as xschem schematics |
 | spice/ | integrators, summer and the top cell, as SPICE above the leaf blocks |
+| layout/ | the script that draws integrator 1 with OTA1 in Magic, and its plot |
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice decks and the command benches |
 | model/ | the loop's difference equations, the noise model and the measurement code |
 | scripts/ | netlist conversion of the synthesised sequencer |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design notes, design review, failures |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| corners/ | configurations for the crossing corners, mismatch and offset runs, kept out of CI |
+| tests/ | tests of the measurement code, and the planted faults (tests/faults) |
+| doc/ | design notes, design review, failures, crossings, run time |

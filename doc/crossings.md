@@ -9,7 +9,7 @@ The three signed-off corners move process, supply, temperature and passives toge
 | ss_cold_rc_low | ss | 1.62 V | -40 C | low | passives against transistors |
 | ff_hot_rc_high | ff | 1.98 V | 85 C | high | passives against transistors |
 
-The configuration corners/crossings.toml holds the same cells, benches and simulator options (gear integration, 25 ns maximum step in the whole-circuit run) as the signed-off one. Its rows are the specification's rows for the figures of these benches, with the same limits, and the project's rows on the whole-circuit run (no early valid bit, no retiming error). The power-down current row is held at the two fast crossings only, as the specification sets it at the fast corner and 85 C. The switch, comparator and clock generator have no limit in the specification, so their rows only print a figure. The configuration is kept out of signoff/ because CI runs every configuration there.
+The configuration corners/crossings.toml holds the same cells, benches and simulator options (gear integration, 10 ns maximum step in the whole-circuit run) as the signed-off one. The crossing and mismatch runs below were made with the earlier 25 ns step and with integrator 1 from its schematic. Its rows are the specification's rows for the figures of these benches, with the same limits, and the project's rows on the whole-circuit run (no early valid bit, no retiming error). The power-down current row is held at the two fast crossings only, as the specification sets it at the fast corner and 85 C. The switch, comparator and clock generator have no limit in the specification, so their rows only print a figure. The configuration is kept out of signoff/ because CI runs every configuration there.
 
 ## Run
 

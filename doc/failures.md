@@ -77,7 +77,7 @@ Each entry gives what failed, its cause and the fix.
 
 - Failure: the first 20-cycle slice at ss_cold took 151 s, so a whole run would have taken about 30 minutes. With a 10 ns maximum step it took a fifth of that, but some runs then showed a comparator latch and a sequencer counter flip between two time points with nothing driving them, which broke the loop check and delayed valid by seven cycles.
 - Cause: ngspice caps its internal step at the print step of `tran`, so every cycle took 1000 time points. With long steps through quiet spells, the Newton solution of a latched bistable node could land on its other state.
-- Fix: at the time, a 1 ns maximum step. The flips came from trapezoidal integration (the entry on the ff_hot run below), and with gear integration the whole-circuit benches now use a 25 ns step (doc/runtime.md).
+- Fix: at the time, a 1 ns maximum step. The flips came from trapezoidal integration (the entry on the ff_hot run below), and with gear integration the whole-circuit benches now use a 10 ns step (doc/runtime.md).
 
 ## Wrong decisions from comparator kickback
 
@@ -114,3 +114,9 @@ Each entry gives what failed, its cause and the fix.
 - Failure: on one mismatch sample the wake row found the first valid bit 10 cycles late at tt and 15 cycles late at ss_cold (21.86 us, over the 20 us limit), although valid rose at 7.21 us and every integrator step followed the loop equations.
 - Cause: the loop check took the comparator's trip point at zero and allowed only 0.1 FS either side. That sample's comparator tripped at 0.19 FS of x + 8 v1 + 16 v2, which the summer's attenuation makes of a few millivolts of comparator offset. The loop shapes such an offset away, so the decisions were right for this comparator.
 - Fix: the check reads the trip point from the flagged bits and judges each decision against it, with the same 0.1 FS margin and the same integrator-step tolerances (doc/crossings.md).
+
+## Early valid in the wake from vss at ff_hot
+
+- Failure: in CI's wake_rails run at ff_hot with OTA2's outputs starting at vss, valid rose 2.3 us after the pd release, five cycles before the sequencer can release it, and the row rails_valid_not_early failed. The other five wake-ups were right.
+- Cause: the simulation of the sequencer's kit flops, not the circuit. valid depends only on clk and pd, which were clean, and the same run with a 10 ns maximum step released valid at 7.207 us. With a 25 ns step a latch node of the counter took its other state during a long step, as the trapezoidal runs did before.
+- Fix: a 10 ns maximum step in the whole-circuit benches (doc/runtime.md).
