@@ -222,6 +222,17 @@ proc ota1_track {net y x {via 1}} {
     }
 }
 
+# Heights of the tracks that a row's strips reach, one net a track from below the row
+proc ota1_over {y below pitch nets} {
+    set over [dict create]
+    set i 0
+    foreach net $nets {
+        dict set over $net [expr {$y - $below + $pitch * $i}]
+        incr i
+    }
+    return $over
+}
+
 proc ota1_draw_tracks {} {
     global ota1_tracks ota1_columns ota1_spans
     dict for {y entry} $ota1_tracks {
@@ -457,12 +468,7 @@ proc draw_ota1 {} {
 
     # ROW 1B: BIAS MIRRORS AND CURRENT SINKS
     set y $ota1_y_r1b
-    set over [dict create]
-    set i 0
-    foreach net {vss ib nb2 vbpc sinkn sinkp} {
-        dict set over $net [expr {$y - 1.5 + 0.5 * $i}]
-        incr i
-    }
+    set over [ota1_over $y 1.5 0.5 {vss ib nb2 vbpc sinkn sinkp}]
     # XMB1, XMB2, XMB4
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 7.015}] $y \
         {vss ib vss nb2 vss vbpc vss} [lrepeat 6 ib] [lrepeat 6 t] $over $ch_r1r2
@@ -474,12 +480,7 @@ proc draw_ota1 {} {
 
     # ROW 2: INPUT PAIR AND NMOS CASCODES
     set y $ota1_y_r2
-    set over [dict create]
-    set i 0
-    foreach net {nb2 vbp sinkn outn tail foldn foldp sinkp outp vss} {
-        dict set over $net [expr {$y - 2.07 + 0.46 * $i}]
-        incr i
-    }
+    set over [ota1_over $y 2.07 0.46 {nb2 vbp sinkn outn tail foldn foldp sinkp outp vss}]
     set gate_channel [dict merge $ch_r1r2 $ch_r2r3]
     set x [expr {$x0 + 1.435}]
     # XMB2C
@@ -534,12 +535,7 @@ proc draw_ota1 {} {
 
     # ROW 5: PMOS CASCODES
     set y $ota1_y_r5
-    set over [dict create]
-    set i 0
-    foreach net {foldn outn foldp outp nb3 vbp} {
-        dict set over $net [expr {$y - 1.5 + 0.6 * $i}]
-        incr i
-    }
+    set over [ota1_over $y 1.5 0.6 {foldn outn foldp outp nb3 vbp}]
     set x [expr {$x0 + 0.935}]
     # XM5 (A) and XM6 (B) in ABBAABBA units
     foreach unit {A B B A A B B A} {
