@@ -61,21 +61,21 @@ def conversion(columns, vddd, vdda, state_lead=10e-9):
     return Conversion(rises, bits, valid, v1, v2)
 
 
-def trip_point(u, bits):
-    """(threshold, misread decisions): the comparator's trip point on u = x + k1 v1 + k2 v2 that
-    explains the most decisions, and how many it still leaves unexplained."""
+def trip_point(u, bits, margin=DECISION_MARGIN_FS):
+    """(threshold, wrong decisions): the comparator trip point on u = x + k1 v1 + k2 v2 that leaves
+    the fewest decisions of the wrong sign more than margin away from it, the one nearest zero
+    among equals, and how many such decisions it still leaves."""
     u, bits = np.asarray(u, dtype=float), np.asarray(bits, dtype=float)
     if len(u) == 0 or u.shape != bits.shape or not np.all(np.isfinite(u)) or not np.all(np.isin(bits, (-1.0, 1.0))):
         raise ValueError("trip_point needs finite levels and decisions of +-1, equal in number")
-    order = np.argsort(u)
-    levels, decisions = u[order], bits[order]
-    # a threshold below levels[k] misreads the negative decisions from k on and the positive ones before k
-    negative_above = np.concatenate([np.cumsum((decisions == -1)[::-1])[::-1], [0]])
-    positive_below = np.concatenate([[0], np.cumsum(decisions == 1)])
-    errors = negative_above + positive_below
-    best = np.flatnonzero(errors == errors.min())
-    edges = np.concatenate([[levels[0] - 1.0], (levels[:-1] + levels[1:]) / 2, [levels[-1] + 1.0]])
-    return float(np.median(edges[best])), int(errors.min())
+    # the count changes only where a threshold passes u + margin of a high or u - margin of a low decision
+    steps = np.unique(np.where(bits > 0, u + margin, u - margin))
+    candidates = np.concatenate([[0.0, steps[0] - 1.0, steps[-1] + 1.0], (steps[:-1] + steps[1:]) / 2])
+    wrong = np.array([np.count_nonzero(((bits > 0) & (u - level <= -margin)) | ((bits < 0) & (u - level >= margin)))
+                      for level in candidates])
+    fewest = np.flatnonzero(wrong == wrong.min())
+    best = fewest[np.argmin(np.abs(candidates[fewest]))]
+    return float(candidates[best]), int(wrong[best])
 
 
 def follows_loop(x, conversion, b1=loop.B1, b2=loop.B2, trip=0.0):

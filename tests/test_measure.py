@@ -115,10 +115,17 @@ def test_wake_allows_for_a_comparator_offset(offset):
 def test_trip_point_of_a_known_threshold():
     u = np.linspace(-1, 1, 41)
     bits = np.where(u >= 0.3, 1.0, -1.0)
-    trip, errors = measure.trip_point(u, bits)
-    assert errors == 0 and 0.25 < trip <= 0.3
-    trip, errors = measure.trip_point(u, -bits)
-    assert errors >= 13
+    trip, wrong = measure.trip_point(u, bits)
+    assert wrong == 0 and 0.15 < trip < 0.4
+    trip, wrong = measure.trip_point(u, bits, margin=0.0)
+    assert wrong == 0 and 0.25 < trip <= 0.3
+    assert measure.trip_point(u, -bits)[1] >= 13
+
+
+def test_trip_point_stays_at_zero_where_zero_explains_the_decisions():
+    u = np.array([-0.5, -0.05, 0.02, 0.06, 0.4])
+    bits = np.array([-1.0, 1.0, -1.0, 1.0, 1.0])
+    assert measure.trip_point(u, bits) == (0.0, 0)
 
 
 @pytest.mark.parametrize("u, bits", [([], []), ([0.1, np.nan], [1, -1]), ([0.1, 0.2], [1, 0]), ([0.1], [1, -1])])

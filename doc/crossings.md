@@ -80,16 +80,16 @@ The verdict was SIGNOFF FAIL (4278 s). Two rows failed on sample 1: wake_mismatc
 
 In sample 1 valid rose at 7.21 us at both corners, but the loop check found decisions against the sign of x + 8 v1 + 16 v2 among the flagged cycles, so the wake bit came 10 cycles (tt) and 15 cycles (ss_cold) later. Read from the same transients, every integrator step after valid rose follows the loop equations within 0.0002 FS (v1) and 0.0023 FS (v2). The comparator of sample 1 turned at x + 8 v1 + 16 v2 = 0.19 FS at both corners, against 0.04 to 0.09 FS in samples 2 and 3. The loop check accepts a decision of either sign only within 0.1 FS of zero, which is narrower than this sample's comparator offset at the summing node. The comparator offset bench shows a sigma of about 4 mV (Offset, below). The DC error of sample 1 is 0.31% FS at tt and 0.47% FS at ss_cold, so we read the misses as the check's decision margin meeting this sample's comparator offset, not as a late wake-up. The circuit was not changed.
 
-The loop check now judges each decision against the comparator's trip point, read from the flagged bits as the threshold on x + 8 v1 + 16 v2 that explains the most decisions (trip_point in model/measure.py). The same six transients were read again with it, by the project's measurement code on the files that `make mismatch` left in build/signoff/mismatch, without a new simulation:
+The loop check now judges each decision against the comparator's trip point, read from the flagged bits as the threshold on x + 8 v1 + 16 v2 that leaves the fewest decisions of the wrong sign outside the 0.1 FS margin, the one nearest zero among equals (trip_point in model/measure.py). Where zero explains every decision, as in all the runs at the signed-off corners, the check is the one it was. The same six transients were read again with it, by the project's measurement code on the files that `make mismatch` left in build/signoff/mismatch, without a new simulation:
 
-| Corner, sample | Trip point (FS) | Decisions it leaves unexplained | wake_us | early_valid_bits |
+| Corner, sample | Trip point (FS) | Decisions of the wrong sign left | wake_us | early_valid_bits |
 |---|---|---|---|---|
 | tt, 1 | 0.191 | 0 | 7.207 | 0 |
-| tt, 2 | 0.036 | 0 | 7.207 | 0 |
-| tt, 3 | 0.053 | 1 | 7.207 | 0 |
+| tt, 2 | 0 | 0 | 7.207 | 0 |
+| tt, 3 | 0 | 0 | 7.207 | 0 |
 | ss_cold, 1 | 0.190 | 0 | 7.207 | 0 |
-| ss_cold, 2 | 0.069 | 0 | 7.207 | 0 |
-| ss_cold, 3 | 0.047 | 0 | 7.207 | 0 |
+| ss_cold, 2 | 0 | 0 | 7.207 | 0 |
+| ss_cold, 3 | 0 | 0 | 7.207 | 0 |
 
 `make mismatch` has not been run again since the change.
 

@@ -113,7 +113,7 @@ Each entry gives what failed, its cause and the fix.
 
 - Failure: on one mismatch sample the wake row found the first valid bit 10 cycles late at tt and 15 cycles late at ss_cold (21.86 us, over the 20 us limit), although valid rose at 7.21 us and every integrator step followed the loop equations.
 - Cause: the loop check took the comparator's trip point at zero and allowed only 0.1 FS either side. That sample's comparator tripped at 0.19 FS of x + 8 v1 + 16 v2, which the summer's attenuation makes of a few millivolts of comparator offset. The loop shapes such an offset away, so the decisions were right for this comparator.
-- Fix: the check reads the trip point from the flagged bits and judges each decision against it, with the same 0.1 FS margin and the same integrator-step tolerances (doc/crossings.md).
+- Fix: the check reads the trip point from the flagged bits and judges each decision against it, with the same 0.1 FS margin and the same integrator-step tolerances (doc/crossings.md). A first version took the threshold that misread the fewest decisions with no margin. A few decisions near the trip point are of either sign, and in CI that version moved the trip point of the nominal tt run to -0.078 FS and failed its wake row. The trip point is now the one nearest zero that leaves the fewest decisions of the wrong sign outside the margin, so zero stands wherever it explains the decisions.
 
 ## Early valid in the wake from vss at ff_hot
 
