@@ -29,29 +29,35 @@ The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correl
 
 ## Results
 
-Figures from the test command's `signoff run signoff/drivermonitor.toml` on a clean clone (2026-12-22), each the worst over the corners that its row names (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C). Every figure is from the schematic netlists, with junction areas and estimated wire loads. Integrator 1 is not drawn yet, so the two rows that the specification takes from its extraction are schematic figures here. The verdict is SIGNOFF OPEN: the open rows are listed in signoff/pending.
+Figures from the test command (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 2,308 s), each the worst over the corners that its row names (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C). Integrator 1 is drawn. Its extracted netlist (capacitance only), with OTA1 and the switches inside it, stands in every bench that uses it. The other blocks are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows "on the schematic". `signoff run signoff/drivermonitor.toml` ends SIGNOFF OPEN with only the rows of signoff/pending open, and `signoff run signoff/integrator1.toml` ends SIGNOFF PASS.
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| DC conversion at 0.3 FS, typical (256-bit mean error) | ≤ 2% FS | 0.47% FS | tt | met |
-| DC conversion at 0.3 FS, every corner | ≤ 2% FS | 0.47% FS at tt and ss_cold; ff_hot fails the loop check | ff_hot | open |
-| Wake-up to the first valid bit | ≤ 20 us | 7.21 us at tt and ss_cold; ff_hot fails the loop check | ff_hot | open |
-| Analog current, converting | ≤ 500 uA | 212.6 uA | tt | met |
-| Analog current, power-down | ≤ 100 nA | 10.5 nA | ff_hot | met |
-| Input-referred in-band noise (estimate, eq. 3.66 from .noise, .ac and .op) | ≤ 35 uV | 25.0 uV | ff_hot | met |
-| Integrator 1 settling error at 400 ns | ≤ 0.1% | 0.0010% (0.0026% in 10 mismatch samples) | tt | met (schematic) |
-| OTA1 DC gain | ≥ 60 dB | 69.7 dB | ss_cold | met (schematic) |
-| OTA1 phase margin, worst network | ≥ 60 deg | 84.7 deg | ff_hot | met |
-| OTA1 CM loop phase margin | ≥ 45 deg | 83.3 deg | tt | met |
-| OTA2 phase margin, worst network | ≥ 60 deg | 78.9 deg | ff_hot | met |
-| OTA2 CM loop phase margin | ≥ 45 deg | 61.2 deg | ff_hot | met |
-| Bias start-up (also 20 mismatch samples) | ≤ 5 us | 0.006 us | ss_cold | met |
-| Wake-up from OTA2 outputs at a rail | ≤ 20 us | 7.21 us at tt and ss_cold; valid never rose at ff_hot | ff_hot | open |
-| SNDR, -6 dBFS (model) | ≥ 76 dB | model not built | | open |
-| Model against transistors | ≤ 1% FS | model not built | | open |
-| Sequencer bench, slack and routing | | not built | | open |
+| Row | Limit | Result | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| DC conversion at 0.3 FS, typical (256-bit mean error) | ≤ 2% FS | 0.31% FS | tt | integrator 1 extracted, rest schematic | met |
+| DC conversion at 0.3 FS, every corner | ≤ 2% FS | 0.31% FS | all three | integrator 1 extracted, rest schematic | met |
+| Wake-up to the first valid bit | ≤ 20 us | 7.21 us | all three | integrator 1 extracted, rest schematic | met |
+| Wake-up, stretch | ≤ 10 us | 7.21 us | all three | integrator 1 extracted, rest schematic | met |
+| Flagged bits before the loop obeys its equations | 0 | 0 | | integrator 1 extracted, rest schematic | met |
+| Edges where bs differs from the decision | 0 | 0 of 270 | | integrator 1 extracted, rest schematic | met |
+| Wake-up from OTA2 outputs at vss and at vdda, early bits, retiming | ≤ 20 us, 0, 0 | 7.21 us, 0, 0 | all three | integrator 1 extracted, rest schematic | met |
+| Analog current, converting | ≤ 500 uA | 354.1 uA | tt | integrator 1 extracted, rest schematic | met |
+| Analog current, power-down | ≤ 100 nA | 9.5 nA | ff_hot | integrator 1 extracted, rest schematic | met |
+| Input-referred in-band noise (estimate, eq. 3.66 from .noise, .ac and .op) | ≤ 35 uV | 14.9 uV | ff_hot | OTA1 and switches extracted in the schematic network | met |
+| Integrator 1 settling error at 400 ns, in the whole-loop bench | ≤ 0.1% | 2.2e-5% (6.7e-5% in 10 mismatch samples) | tt | integrator 1 extracted | met |
+| Integrator 1 settling error at 400 ns, drawn integrator 1 alone (signoff/integrator1.toml) | ≤ 0.1% | 8.9e-5% | tt | extracted | met |
+| OTA1 DC gain | ≥ 60 dB | 68.8 dB | ff_hot | OTA1 extracted | met |
+| OTA1 phase margin, worst network | ≥ 60 deg | 73.2 deg | ss_cold | OTA1 extracted | met |
+| OTA1 CM loop phase margin | ≥ 45 deg | 78.8 deg | ss_cold | OTA1 extracted | met |
+| OTA2 phase margin, worst network | ≥ 60 deg | 78.5 deg | ff_hot | schematic | met |
+| OTA2 CM loop phase margin | ≥ 45 deg | 60.9 deg | ff_hot | schematic | met |
+| Bias start-up (also 20 mismatch samples) | ≤ 5 us | 0.007 us | ss_cold | schematic | met |
+| SNDR, -6 dBFS (model) | ≥ 76 dB | model not built | | | open |
+| Model against transistors | ≤ 1% FS | model not built | | | open |
+| Sequencer bench, slack and routing | | not built | | | open |
 
-The ff_hot failures are in the digital path of the whole-circuit run: the retimed bitstream disagrees with the decision that the DAC used, and in one wake-up the sequencer's synchroniser never released. They are open in signoff/pending and in doc/failures.md.
+The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.8 × 218.7 um (57,914 um², OTA1 7,021 um²). The planted faults (OTA2's Miller capacitors at a quarter, caught by the OTA2 phase-margin row, and a C_CDS unit on the wrong side of the array map, caught by LVS) were caught in the same run. The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
+
+![Integrator 1 as drawn](doc/layout.png)
 
 ## Use
 

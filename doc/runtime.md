@@ -35,3 +35,7 @@ Each run is one ngspice process, its CPU time taken by /usr/bin/time around `sig
 KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle at a 25 ns maximum step. Each time point costs about 25 ms for the 3,400 equations. Two looser settings were tried on the 10-cycle cut and not kept: reltol = 2e-3 saved a fifth but valid never rose, and abstol = 1e-10 saved a tenth.
 
 We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is missed: the runs above take 28 to 37 CPU minutes. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
+
+## CI
+
+`.ci/run` on a clean clone with an empty HOME, with nothing else running, took 2,308 s on 2026-12-23, over the 30 minutes we aimed at. Its `signoff run signoff/drivermonitor.toml` spent 2,223 s in the spec check, which starts the three modulator runs first, so they set its length. The analog configuration of the drawn integrator 1 took about 1.5 minutes after it. The modulator runs took 34 to 36 CPU minutes each there, so one whole-circuit run a corner costs about as much as a CI run should in all.
