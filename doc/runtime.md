@@ -38,4 +38,4 @@ We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is 
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME, with nothing else running, took 2,308 s on 2026-12-23, over the 30 minutes we aimed at. Its `signoff run signoff/drivermonitor.toml` spent 2,223 s in the spec check, which starts the three modulator runs first, so they set its length. The analog configuration of the drawn integrator 1 took about 1.5 minutes after it. The modulator runs took 34 to 36 CPU minutes each there, so one whole-circuit run a corner costs about as much as a CI run should in all.
+`.ci/run` on a clean clone with an empty HOME, with nothing else running, took 2,308 s on 2026-12-23, over the 30 minutes we aimed at. Its `signoff run signoff/drivermonitor.toml` spent 2,223 s in the spec check, which starts the three modulator runs first, so they set its length. The analog configuration of the drawn integrator 1 took about 1.5 minutes after it. The modulator runs took about 36 CPU minutes each there.
