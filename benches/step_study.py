@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import measure  # noqa: E402
+from model import loop, measure  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import modulator  # noqa: E402
@@ -43,11 +43,10 @@ def main():
         columns = load(folder, args.corner)
         conversion, wrong, edges, valid = figures(columns, args.vddd)
         count = min(len(base.bits), len(conversion.bits))
-        unlike = np.flatnonzero(base.bits[:count] != conversion.bits[:count])
-        first = int(unlike[0]) if len(unlike) else count
-        deviation = np.abs(base.v1[:first] - conversion.v1[:first]).max() * 0.9 * 1e6 if first else 0.0
+        first, deviation = measure.first_difference(base, conversion)
         cpu = (folder.parent / f"{folder.name}.cpu").read_text().split()[-1]
-        print(f"| {folder.name} | {wrong} of {edges} | {valid} | {first if len(unlike) else 'none of ' + str(count)} | {deviation:.0f} uV | {float(cpu):.0f} s |")
+        unlike = first if first < count else f"none of {count}"
+        print(f"| {folder.name} | {wrong} of {edges} | {valid} | {unlike} | {deviation * loop.FULL_SCALE_V * 1e6:.0f} uV | {float(cpu):.0f} s |")
 
 
 if __name__ == "__main__":

@@ -124,6 +124,18 @@ def retime_errors(time, clk, decision, bs, vddd, released, guard=20e-9):
     return int(np.count_nonzero(before != after)), len(edges)
 
 
+def first_difference(reference, run):
+    """(first bit index where two conversions differ, or the common length, and the largest v1
+    difference in FS before it) for runs of one circuit under two simulator settings."""
+    count = min(len(reference.bits), len(run.bits))
+    if count == 0:
+        raise ValueError("a conversion holds no bits")
+    unlike = np.flatnonzero(reference.bits[:count] != run.bits[:count])
+    first = int(unlike[0]) if len(unlike) else count
+    deviation = float(np.abs(reference.v1[:first] - run.v1[:first]).max()) if first else 0.0
+    return first, deviation
+
+
 def dc_error_pct(x, conversion, count=256):
     flagged = np.flatnonzero(conversion.valid)
     if len(flagged) == 0 or flagged[0] + count > len(conversion.bits):

@@ -200,3 +200,23 @@ def test_retiming_refuses_a_garbled_column():
         measure.retime_errors(time, clk, decision, bs, 1.8, released=0.5, guard=0.05)
     with pytest.raises(ValueError):
         measure.retime_errors(time[:10], clk[:10], decision[:10], bs[:10], 1.8, released=0.5, guard=0.05)
+
+
+# STEP STUDY
+def test_first_difference_finds_the_first_unlike_bit_and_the_drift_before_it():
+    bits, valid, v1, v2 = ideal()
+    reference = make(bits, valid, v1, v2)
+    moved = v1.copy()
+    moved[5] += 0.002
+    moved[9] += 0.5
+    flipped = bits.copy()
+    flipped[7] = -flipped[7]
+    first, deviation = measure.first_difference(reference, make(flipped, valid, moved, v2))
+    assert first == 7 and deviation == pytest.approx(0.002)
+    assert measure.first_difference(reference, reference) == (len(bits), 0.0)
+
+
+def test_first_difference_refuses_an_empty_run():
+    bits, valid, v1, v2 = ideal()
+    with pytest.raises(ValueError):
+        measure.first_difference(make(bits, valid, v1, v2), make(bits[:0], valid[:0], v1[:0], v2[:0]))

@@ -26,7 +26,7 @@ Each run is one ngspice process, its CPU time taken by /usr/bin/time around `sig
 | modulator bench at ff_hot (5 us of power-down, then 270 cycles) | default sparse | 269 us | 2,229 s |
 | modulator bench at ss_cold | default sparse | 269 us | 2,243 s |
 | modulator bench at tt | KLU | 269 us | 1,698 s |
-| modulator bench on a mismatch sample at tt (`make mismatch`, three runs side by side) | default sparse | 269 us | about 2,000 s each |
+| modulator bench on mismatch samples at tt and ss_cold (`make mismatch`, three runs side by side) | default sparse | 269 us | 32 to 38 minutes each (wall) |
 | wake_rails bench at ff_hot, two runs of 40 cycles | default sparse | 88 us | 680 s |
 | slice bench at ff_hot, 40 cycles | KLU | 44 us | 264 s |
 | 10-cycle cut of the slice at ff_hot | default sparse | 15 us | 128 s |
