@@ -52,10 +52,20 @@ clean:
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, so that the drawn integrator's checks use the cores that
+# the whole-circuit runs leave idle. Each log is printed whole once every run has ended.
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed 's/^/  /'
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/checks
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/checks/$$name.status; \
+	  ( signoff run $$config > build/checks/$$name.log 2>&1; echo $$? > build/checks/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/checks/$$name.log; \
+	  test "$$(cat build/checks/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config did not end with exit 0"; status=1; }; \
+	done; exit $$status
 
 modulator: all
 	signoff sim signoff/drivermonitor.toml modulator --corner tt
@@ -64,18 +74,21 @@ slice: all
 	signoff sim signoff/drivermonitor.toml slice --corner ss_cold
 
 # STEP STUDY
-# The 40-cycle slice at ff_hot under each integration setting, compared with gear at 1 ns.
-STEP_RUNS := gear_1e-9 trap_1e-9 gear_10e-9 gear_25e-9 gear_50e-9
+# The 40-cycle slice at ff_hot under each integration setting, compared with strict gear at 1 ns.
+# A run is named method_step_tolerances, where bypass-trtol14 stands for bypass=1 trtol=14.
+STEP_RUNS := gear_1e-9_strict trap_1e-9_strict gear_10e-9_strict gear_10e-9_bypass gear_10e-9_bypass-trtol14 gear_10e-9_bypass-trtol30 gear_10e-9_bypass-abstol100p
+STEP_JOBS ?= 3
 
 step-study: all
 	@mkdir -p build/steps
-	$(MAKE) -j 3 $(patsubst %,build/steps/%.cpu,$(STEP_RUNS))
+	$(MAKE) -j $(STEP_JOBS) $(patsubst %,build/steps/%.cpu,$(STEP_RUNS))
 	$(PYTHON) benches/step_study.py $(patsubst %,build/steps/%,$(STEP_RUNS)) --vddd 1.98
 
 build/steps/%.cpu:
 	method=$(word 1,$(subst _, ,$*)); step=$(word 2,$(subst _, ,$*)); \
+	tolerances="$(subst -, ,$(subst abstol,abstol=,$(subst trtol,trtol=,$(subst bypass,bypass=1,$(subst strict,,$(word 3,$(subst _, ,$*)))))))"; \
 	/usr/bin/time -f "%U" -o $@.tmp signoff sim signoff/drivermonitor.toml slice --corner ff_hot -j 1 \
-	  -D method=$$method -D max_step=$$step --out build/steps/$* > build/steps/$*.log 2>&1 || true; mv $@.tmp $@
+	  -D method=$$method -D max_step=$$step -D tolerances="$$tolerances" --out build/steps/$* > build/steps/$*.log 2>&1 || true; mv $@.tmp $@
 
 # RUNS OUTSIDE CI
 # Each block's shortest bench at the crossing corners

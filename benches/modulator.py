@@ -19,12 +19,15 @@ PD_RELEASE = 5e-6
 INPUT_FS = 0.3
 # Gear integration is set in the configuration's [spice] options; doc/runtime.md has the step study.
 MAX_STEP = 10e-9
+# Device bypass cuts the run time by about a fifth. The step study holds it against a strict 1 ns
+# run; looser truncation-error or relative tolerances upset the kit's flops.
+TOLERANCES = "bypass=1"
 COLUMNS = ["clk", "pd", "bs", "valid", "q", "v1p", "v1n", "v2p", "v2n", "ivdda"]
 PROBES = ["v(clk)", "v(pd)", "v(bs)", "v(valid)", "v(xdm.q)", "v(xdm.v1p)", "v(xdm.v1n)", "v(xdm.v2p)", "v(xdm.v2n)", "ivdda"]
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def deck(header, netlist, stop, accounting, start, name, max_step):
+def deck(header, netlist, stop, accounting, start, name, max_step, tolerances):
     differential = INPUT_FS * loop.FULL_SCALE_V
     return f"""* DriverMonitor conversion after wake-up
 .include "{header}"
@@ -34,6 +37,7 @@ def deck(header, netlist, stop, accounting, start, name, max_step):
 .include "{ROOT}/spice/drivermonitor.spice"
 * KLU solves this 3,400-equation circuit about a quarter faster than the default sparse solver.
 .option klu
+{f".option {tolerances}" if tolerances.strip() else ""}
 {".option acct" if accounting else ""}
 {start}
 
@@ -92,12 +96,13 @@ def main():
                         help="start OTA2's outputs at a rail in power-down, as leakage leaves them after a long one")
     parser.add_argument("--name", default="transient", help="file names of this run in the run folder")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step of the transient, s")
+    parser.add_argument("--tolerances", default=TOLERANCES, help="ngspice options beside the solver, empty for strict")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     stop = PD_RELEASE + args.cycles * PERIOD
     rail = {"free": None, "vss": "0", "vdda": "{vdd}"}[args.v2_start]
     start = f".ic v(xdm.v2p)={rail} v(xdm.v2n)={rail}" if rail else ""
-    (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting, start, args.name, args.max_step))
+    (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting, start, args.name, args.max_step, args.tolerances))
     done = subprocess.run(["ngspice", "-b", f"{args.name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{args.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "simulation(s) aborted" in done.stdout or "Timestep too small" in done.stdout:

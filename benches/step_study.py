@@ -46,6 +46,7 @@ def main():
         first, deviation = measure.first_difference(base, conversion)
         cpu = (folder.parent / f"{folder.name}.cpu").read_text().split()[-1]
         unlike = first if first < count else f"none of {count}"
+        valid = "never" if valid is None else valid
         print(f"| {folder.name} | {wrong} of {edges} | {valid} | {unlike} | {deviation * loop.FULL_SCALE_V * 1e6:.0f} uV | {float(cpu):.0f} s |")
 
 

@@ -2,20 +2,30 @@
 
 The whole circuit is about 330 MOSFETs of our own blocks plus the 27 sky130_fd_sc_hd cells of the sequencer (about 500 more), some 3,400 equations, simulated by ngspice on one thread.
 
-## Integration method and step
+## Integration method and simulator tolerances
 
-ngspice's default trapezoidal rule rings on the stiff internal nodes of the kit's flops, which carry no junction or wire capacitance. At ff_hot this made the sequencer's flops capture the wrong value, so every configuration now sets gear integration in its [spice] options. We chose the maximum step of the whole-circuit benches from the 40-cycle slice at ff_hot (`make step-study`), each run compared with gear at 1 ns:
+ngspice's default trapezoidal rule rings on the stiff internal nodes of the kit's flops, which carry no junction or wire capacitance. At ff_hot this made the sequencer's flops capture the wrong value, so every configuration sets gear integration in its [spice] options. The whole-circuit benches add their own solver options in the deck (`.option klu` and the tolerances below), so the block benches keep ngspice's defaults.
 
-| Run | bs differs from q | valid rises at bit | first bit unlike the reference | largest v1 difference before it | CPU |
+We chose the settings from the 40-cycle slice at ff_hot (`make step-study`, 2026-12-23, with integrator 1 drawn and OTA1 at its final bias), each run compared with a strict gear run at a 1 ns maximum step. "Valid at edge" counts decisions from the pd release, and the v1 figure is the largest difference from the reference before the first bit that differs.
+
+| Run (method, maximum step, options) | bs differs from q | valid at edge | first bit unlike the reference | largest v1 difference before it | CPU |
 |---|---|---|---|---|---|
-| gear, 1 ns (reference) | 0 of 40 | 11 | none of 44 | 0 uV | 837 s |
-| trapezoidal, 1 ns | 11 of 40 | 12 | 13 | 237 uV | 895 s |
-| gear, 10 ns | 0 of 40 | 11 | 29 | 241 uV | 424 s |
-| gear, 25 ns | 0 of 40 | 11 | 14 | 38 uV | 389 s |
+| gear, 1 ns, strict (reference) | 0 of 40 | 11 | none of 44 | 0 uV | 708 s |
+| trapezoidal, 1 ns, strict | 38 of 40 | never | 5 | 64 uV | 731 s |
+| gear, 10 ns, strict | 0 of 40 | 11 | 14 | 2 uV | 398 s |
+| gear, 10 ns, bypass=1 | 0 of 40 | 11 | none of 44 | 190 uV | 318 s |
+| gear, 10 ns, bypass=1 trtol=14 | 0 of 40 | 8 | 7 | 30 uV | 222 s |
+| gear, 10 ns, bypass=1 trtol=30 | 0 of 40 | never | 12 | 3,639 uV | 185 s |
+| gear, 10 ns, bypass=1 abstol=100p | 0 of 40 | 11 | 40 | 320 uV | 256 s |
 
-The first bit that differs from the reference only marks where two correct runs part, because a decision near zero follows the smallest difference in v1. Up to that bit, v1 stays within the figure shown. These runs were made before OTA1's bias was doubled, with five to eight other simulations running beside them, so the CPU times are high against a quiet machine.
+The first bit that differs from the reference only marks where two correct runs part, because a decision near zero follows the smallest difference in v1. The CPU times were taken with six to eight other simulations on the 8-core machine.
 
-We first took a 25 ns maximum step. With integrator 1 drawn and the KLU solver, the wake_rails run from vss at ff_hot then raised valid 2.3 us after the pd release, five cycles before the sequencer can release it, with no retiming error. The same 40-cycle run repeated it exactly, while a 10 ns step with KLU gave the right wake-up (valid and the first good bit at 7.207 us) for 7% more CPU time (287 s against 269 s, `signoff sim` at ff_hot on the three settings side by side). The default solver at 25 ns raised valid on time but took four cycles more to obey the loop equations (wake at 11.1 us). The whole-circuit benches therefore use gear with a 10 ns maximum step.
+- Device bypass (`bypass=1`, which ngspice leaves off) skips a transistor's model evaluation while its terminal voltages stay within the Newton tolerances. It keeps every bit of the reference. On the 10-cycle cut with `.option acct` it took the same 4,098 time points and 1% more Newton iterations as without it, and cut the load time from 58 s to 40 s and the analysis from 75 s to 57 s.
+- A 100 pA current tolerance (`abstol=100p`, default 1 pA) beside bypass kept 40 of 44 bits. Its slice ran beside fewer other simulations than the rest, so its CPU time flatters it. On the 10-cycle cut it saved only 2% of the Newton iterations, so it is not kept.
+- A looser truncation-error factor (trtol 14 and 30, default 7) upsets the kit's flops. Valid rose three cycles early at 14 and never at 30, and the wake_rails bench at ff_hot never raised valid under either, so trtol stays at its default. A looser reltol (2e-3) failed the same way on an earlier 10-cycle cut.
+- The wake_rails bench at ff_hot under `bypass=1` woke as with the strict settings (valid and the first good bit at 7.207 us from both rails, no retiming error; `signoff sim` on a scratch configuration with `-D tolerances=...`).
+
+The whole-circuit benches therefore use gear, a 10 ns maximum step, KLU and `bypass=1`. The maximum step was first 25 ns. With integrator 1 drawn and KLU, the wake_rails run from vss at ff_hot then raised valid 2.3 us after the pd release, five cycles before the sequencer can release it, while 10 ns gave the right wake-up for 7% more CPU time. Steps above 25 ns gave nothing.
 
 ## Cost of a run
 
@@ -26,15 +36,16 @@ Each run is one ngspice process, its CPU time taken by /usr/bin/time around `sig
 | modulator bench at ff_hot (5 us of power-down, then 270 cycles) | default sparse | 269 us | 2,229 s |
 | modulator bench at ss_cold | default sparse | 269 us | 2,243 s |
 | modulator bench at tt | KLU | 269 us | 1,698 s |
+| modulator bench at ss_cold, with bypass=1 | KLU | 269 us | 1,496 s |
 | modulator bench on mismatch samples at tt and ss_cold (`make mismatch`, three runs side by side) | default sparse | 269 us | 32 to 38 minutes each (wall) |
 | wake_rails bench at ff_hot, two runs of 40 cycles | default sparse | 88 us | 680 s |
 | slice bench at ff_hot, 40 cycles | KLU | 44 us | 264 s |
 | 10-cycle cut of the slice at ff_hot | default sparse | 15 us | 128 s |
 | the same | KLU | 15 us | 94 s |
 
-KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle at a 25 ns maximum step. Each time point costs about 25 ms for the 3,400 equations. Two looser settings were tried on the 10-cycle cut and not kept: reltol = 2e-3 saved a fifth but valid never rose, and abstol = 1e-10 saved a tenth.
+KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle. The 10-cycle cut at ff_hot with `.option acct` shows where the time goes: 3,685 equations, 4,098 accepted and 1,125 rejected time points, 5.5 Newton iterations an accepted point, and 77% of the analysis in loading the matrix, that is in evaluating the transistor models. Device bypass attacks that part.
 
-We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is missed: the runs above take 28 to 37 CPU minutes. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
+We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept). With bypass, the modulator bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs, and printed the same bits, wake-up and DC error as the strict run (0.3125% FS, 7.207 us), against about 36 CPU minutes for each modulator run in the last CI before it. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
 
 ## CI
 
