@@ -45,7 +45,7 @@ Each run is one ngspice process, its CPU time taken by /usr/bin/time around `sig
 
 KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle. The 10-cycle cut at ff_hot with `.option acct` shows where the time goes: 3,685 equations, 4,098 accepted and 1,125 rejected time points, 5.5 Newton iterations an accepted point, and 77% of the analysis in loading the matrix, that is in evaluating the transistor models. Device bypass attacks that part.
 
-We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept). With bypass, the modulator bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs, and printed the same bits, wake-up and DC error as the strict run (0.3125% FS, 7.207 us), against about 36 CPU minutes for each modulator run in the last CI before it. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
+We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept). With bypass, the modulator bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs, and converted and woke as in the last CI (DC error 0.3125% FS, wake-up 7.207 us), against about 36 CPU minutes for each modulator run in the last CI before it. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
 
 ## CI
 
