@@ -50,7 +50,10 @@ column names the bench or run that now covers it, or says plainly that it is not
        were reset.
      - medium
      - pd must be high while the supplies ramp.
-     - The whole-circuit run (modulator bench) starts in pd. The Icarus reset test is not built yet.
+     - The whole-circuit run (modulator bench) starts in pd. The reset test of the sequencer bench
+       (``signoff sim signoff/drivermonitor.toml sequencer``) starts every flop unknown, drives pd high and
+       counts unknown outputs through a wake-up: none on the RTL or on the gate netlist (2026-12-23,
+       doc/sequencer.md).
    * - 6
      - A whole-circuit transient with the sequencer's transistor cells costs 10 to 17 CPU minutes, and seven
        of them would not fit CI.

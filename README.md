@@ -53,7 +53,12 @@ Figures from the test command (`.ci/run` on a clean clone with an empty HOME, 20
 | Bias start-up (also 20 mismatch samples) | ≤ 5 us | 0.007 us | ss_cold | schematic | met |
 | SNDR, -6 dBFS (model) | ≥ 76 dB | model not built | | | open |
 | Model against transistors | ≤ 1% FS | model not built | | | open |
-| Sequencer bench, slack and routing | | not built | | | open |
+| Sequencer testbench and reset test, cycles unlike the reference and unknown outputs | 0 | 0 | | RTL and Yosys gates | met |
+| Routed sequencer, setup slack, 5% derate | ≥ 0 ns | 9.60 ns | slow Liberty | routed | met |
+| Routed sequencer, hold slack, 5% derate | ≥ 0 ns | 0.095 ns | fast Liberty | routed | met |
+| Routed sequencer, violations after detailed routing | 0 | 0 | | routed | met |
+
+The four sequencer rows come from `signoff sim signoff/drivermonitor.toml sequencer flow` (2026-12-23), not yet from the test command (doc/sequencer.md).
 
 The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.8 × 218.7 um (57,914 um², OTA1 7,021 um²). The planted faults (OTA2's Miller capacitors at a quarter, caught by the OTA2 phase-margin row, and a C_CDS unit on the wrong side of the array map, caught by LVS) were caught in the same run. The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 
@@ -69,7 +74,7 @@ The test command, which builds everything from source and runs the project's tes
 
     make test
 
-`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout, and the sky130A PDK under $PDK_ROOT. Python needs numpy and pytest.
+`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, Icarus Verilog (12 or later), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout, and the sky130A PDK under $PDK_ROOT. Python needs numpy and pytest.
 
 Runs outside CI, each recorded in doc/:
 
@@ -91,7 +96,8 @@ Runs outside CI, each recorded in doc/:
 | spice/ | integrators, summer and the top cell, as SPICE above the leaf blocks |
 | layout/ | the script that draws integrator 1 with OTA1 in Magic, and its plot |
 | rtl/ | the wake-up sequencer |
-| benches/ | ngspice decks and the command benches |
+| flow/ | the sequencer's OpenROAD flow: its configuration, SDC and script |
+| benches/ | ngspice decks, the command benches and the sequencer's testbench |
 | model/ | the loop's difference equations, the noise model and the measurement code |
 | scripts/ | netlist conversion of the synthesised sequencer |
 | signoff/ | sign-off configurations, locked limits and the pending list |

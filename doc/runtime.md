@@ -19,7 +19,7 @@ We first took a 25 ns maximum step. With integrator 1 drawn and the KLU solver, 
 
 ## Cost of a run
 
-Each run is one ngspice process, its CPU time taken by /usr/bin/time around `signoff sim ... --corner C -j 1`. Every one of these ran beside two to eight other simulations on the 8-core machine.
+Each run is one ngspice process (in the last two rows Icarus and the OpenROAD flow), its CPU time taken by /usr/bin/time around `signoff sim ... --corner C -j 1`. Every one of these ran beside two to eight other simulations on the 8-core machine.
 
 | Run | Solver | Simulated time | CPU time |
 |---|---|---|---|
@@ -31,6 +31,8 @@ Each run is one ngspice process, its CPU time taken by /usr/bin/time around `sig
 | slice bench at ff_hot, 40 cycles | KLU | 44 us | 264 s |
 | 10-cycle cut of the slice at ff_hot | default sparse | 15 us | 128 s |
 | the same | KLU | 15 us | 94 s |
+| sequencer bench, the testbench in Icarus on the RTL and on the gate netlist (2026-12-23) | Icarus | 2 × 49 ms (50,136 cycles each) | 5 s |
+| flow bench, ORFS on sky130hd, the timing session and the testbench on the routed netlist (2026-12-23) | OpenROAD, 2 threads | | 123 s (104 s wall) |
 
 KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle at a 25 ns maximum step. Each time point costs about 25 ms for the 3,400 equations. Two looser settings were tried on the 10-cycle cut and not kept: reltol = 2e-3 saved a fifth but valid never rose, and abstol = 1e-10 saved a tenth.
 
