@@ -45,7 +45,7 @@ Outputs are read 5 ns after every clk edge and every pd edge. A cycle counts as 
 
 The reset test opens each run. Every flop starts unknown, pd is driven high 0.5 ns in, held for eight cycles and released, and for the first 40 cycles the bench counts every read at which an output is unknown. The figure `failures` is the sum, over both netlists, of the failed cycles and the unknown reads.
 
-Icarus (versions 12 and 13) returns 1 for `$isunknown` of a concatenation even when every bit is known, so each output is tested on its own.
+Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known, so each output is tested on its own.
 
 `signoff sim signoff/drivermonitor.toml sequencer --out build/seq-check` (2026-12-23):
 
