@@ -29,7 +29,7 @@ The whole-circuit benches therefore use gear, a 10 ns maximum step, KLU and `byp
 
 ## Cost of a run
 
-Each run is one ngspice process, its CPU time taken by /usr/bin/time around `signoff sim ... --corner C -j 1`. Every one of these ran beside two to eight other simulations on the 8-core machine.
+Each run is one ngspice process (in the last two rows Icarus and the OpenROAD flow), its CPU time taken by /usr/bin/time around `signoff sim ... --corner C -j 1`. Every one of these ran beside two to eight other simulations on the 8-core machine.
 
 | Run | Solver | Simulated time | CPU time |
 |---|---|---|---|
@@ -42,6 +42,8 @@ Each run is one ngspice process, its CPU time taken by /usr/bin/time around `sig
 | slice bench at ff_hot, 40 cycles | KLU | 44 us | 264 s |
 | 10-cycle cut of the slice at ff_hot | default sparse | 15 us | 128 s |
 | the same | KLU | 15 us | 94 s |
+| sequencer bench, the testbench in Icarus on the RTL and on the gate netlist (2026-12-23) | Icarus | 2 × 49 ms (50,136 cycles each) | 5 s |
+| flow bench, ORFS on sky130hd, the timing session and the testbench on the routed netlist (2026-12-23) | OpenROAD, 2 threads | | 123 s (104 s wall) |
 
 KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle. The 10-cycle cut at ff_hot with `.option acct` shows where the time goes: 3,685 equations, 4,098 accepted and 1,125 rejected time points, 5.5 Newton iterations an accepted point, and 77% of the analysis in loading the matrix, that is in evaluating the transistor models. Device bypass attacks that part.
 
