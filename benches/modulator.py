@@ -35,7 +35,7 @@ def deck(header, netlist, stop, accounting, start, name, max_step, tolerances):
 .include "{STD_CELLS}"
 .include "{ROOT}/build/sequencer/sequencer.spice"
 .include "{ROOT}/spice/drivermonitor.spice"
-* KLU solves this 3,400-equation circuit about a quarter faster than the default sparse solver.
+* KLU solves this 3,700-equation circuit about a quarter faster than the default sparse solver.
 .option klu
 {f".option {tolerances}" if tolerances.strip() else ""}
 {".option acct" if accounting else ""}

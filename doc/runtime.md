@@ -1,6 +1,6 @@
 # Run time of the whole-circuit transient
 
-The whole circuit is about 330 MOSFETs of our own blocks plus the 27 sky130_fd_sc_hd cells of the sequencer (about 500 more), some 3,400 equations, simulated by ngspice on one thread.
+The whole circuit is about 330 MOSFETs of our own blocks plus the 27 sky130_fd_sc_hd cells of the sequencer (about 500 more), some 3,700 equations, simulated by ngspice on one thread.
 
 ## Integration method and simulator tolerances
 
