@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+import argparse
+import datetime
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+DASH = "–"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    label: str
+    figure: str                  # BENCH.NAME as the bench prints it
+    unit: str
+    conditions: str = ""
+    corners: tuple = CORNERS
+    samples: int = 0             # mismatch samples at each corner, in place of the nominal run
+    spec: tuple = ()             # rows of the specification that judge this figure
+    config: str = "drivermonitor"
+    several: object = None       # min or max, for a figure printed more than once in a run
+
+
+# ELECTRICAL CHARACTERISTICS
+ROWS = [
+    Row("Analog supply current, converting", "modulator.ivdda_ua", "uA", "0.3 FS DC input", spec=("active_current",)),
+    Row("Analog supply current, power-down", "pd.ipd_na", "nA", "clk running", corners=("ff_hot",), spec=("pd_current",)),
+    Row("Wake-up, pd release to first valid bit", "modulator.wake_us", "us", "OTA2 outputs at their reset level",
+        spec=("wake", "wake_stretch")),
+    Row("Wake-up, OTA2 outputs starting at vss and at vdda", "wake_rails.wake_us", "us", "worse of the two",
+        spec=("wake_from_rails",), several=max),
+    Row("DC error, 256-bit mean after wake-up", "modulator.dc_error_pct", "% FS", "0.3 FS DC input",
+        spec=("function_typ", "function")),
+    Row("Input-referred in-band noise, rms", "noise.noise_uv", "uV", "estimate from .noise and sampled-noise terms",
+        spec=("noise",)),
+    Row("Switch part of the noise", "noise.switch_noise_uv", "uV", "estimate"),
+    Row("Op-amp part of the noise", "noise.opamp_noise_uv", "uV", "estimate"),
+    Row("Integrator 1 settling error at 400 ns", "integrator1.settle_error_pct", "%", "in the loop bench",
+        spec=("settling",)),
+    Row("Integrator 1 settling error at 400 ns, mismatch", "integrator1.settle_error_pct", "%", "10 samples at tt",
+        corners=("tt",), samples=10, spec=("settling_mismatch",)),
+    Row("Integrator 1 static error against Cs/Cf", "integrator1.static_error_pct", "%", "held φ2"),
+    Row("OTA1 DC gain", "ota1.gain_db", "dB", "hold network, worst", spec=("ota1_gain",)),
+    Row("OTA1 loop unity-gain frequency", "ota1.ugf_int_mhz", "MHz", "integrating network (φ2)"),
+    Row("OTA1 phase margin", "ota1.pm_deg", "deg", "worst of hold, integrate, reset", spec=("ota1_pm",)),
+    Row("OTA1 CM loop phase margin", "ota1.cm_pm_deg", "deg", "worst phase", spec=("ota1_cm_pm",)),
+    Row("OTA1 supply current", "ota1.idd_ua", "uA", "operating point"),
+    Row("OTA2 DC gain", "ota2.gain_db", "dB", ""),
+    Row("OTA2 phase margin", "ota2.pm_deg", "deg", "worst of hold, integrate, reset", spec=("ota2_pm",)),
+    Row("OTA2 CM loop phase margin", "ota2.cm_pm_deg", "deg", "worst phase", spec=("ota2_cm_pm",)),
+    Row("Comparator decision for 1 mV, slower sign", "comparator.t_decide_ns", "ns", "from the strobe"),
+    Row("Switch on-resistance at 0.9 V", "switch.ron_900", "Ω", "transmission gate, mid-rail"),
+    Row("Bias start-up to 95% of its current", "bias.start_us", "us", "worse of pd release and supply ramp",
+        spec=("bias_start",)),
+    Row("Bias start-up, mismatch", "bias.start_us", "us", "20 samples at tt", corners=("tt",), samples=20,
+        spec=("bias_start_mismatch",)),
+    Row("OTA1 bias current", "bias.ib1_ua", "uA", ""),
+]
+
+# RESULTS TABLE OF THE README, (configuration, row) in the order shown
+RESULTS = [
+    ("drivermonitor", "function_typ"),
+    ("drivermonitor", "function"),
+    ("drivermonitor", "wake"),
+    ("drivermonitor", "wake_stretch"),
+    ("drivermonitor", "valid_not_early"),
+    ("drivermonitor", "retiming"),
+    ("drivermonitor", "wake_from_rails"),
+    ("drivermonitor", "rails_valid_not_early"),
+    ("drivermonitor", "rails_retiming"),
+    ("drivermonitor", "active_current"),
+    ("drivermonitor", "pd_current"),
+    ("drivermonitor", "noise"),
+    ("drivermonitor", "settling"),
+    ("drivermonitor", "settling_mismatch"),
+    ("integrator1", "settling"),
+    ("drivermonitor", "ota1_gain"),
+    ("drivermonitor", "ota1_pm"),
+    ("drivermonitor", "ota1_cm_pm"),
+    ("drivermonitor", "ota2_pm"),
+    ("drivermonitor", "ota2_cm_pm"),
+    ("drivermonitor", "bias_start"),
+    ("drivermonitor", "bias_start_mismatch"),
+]
+
+# NETLISTS
+# Drawn cells that each bench simulates. A bench in WHOLLY_DRAWN is marked extracted when all of them
+# were; the others stay schematic with their extracted parts named.
+DRAWN = {
+    "ota1": ("ota1", "tg"),
+    "integrator1": ("integrator1",),
+    "switch": ("tg",),
+    "noise": ("ota1", "tg"),
+    "ota2": ("tg",),
+    "pd": ("integrator1", "tg"),
+    "modulator": ("integrator1", "tg"),
+    "slice": ("integrator1", "tg"),
+    "wake_rails": ("integrator1", "tg"),
+}
+WHOLLY_DRAWN = {"ota1", "integrator1", "switch"}
+MODEL_BENCHES = {"model"}
+CELL_NAMES = {"integrator1": "integrator 1", "ota1": "OTA1", "tg": "switches"}
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+# RUN FOLDERS
+@dataclass(frozen=True)
+class Run:
+    key: str
+    config: str
+    folder: Path
+    command: str
+
+    def output(self, bench, place):
+        """The log that a bench printed to at one corner or sample, or None."""
+        base = self.folder / "spec" / bench / place
+        for name in ("run.log", "command.log"):
+            if (base / name).is_file():
+                return base / name
+        return None
+
+    def extracted(self, cell):
+        netlists = self.folder / "netlists"
+        return (netlists / f"{cell}.spice").is_file() and not (netlists / f"{cell}.schematic.spice").is_file()
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            figures.setdefault(match[1], []).append(match[2])
+    return figures
+
+
+def read_figure(path, name, several=None):
+    """The figure printed under name. A bench that prints it more than once needs several = min or max."""
+    found = printed_figures(path.read_text(errors="replace")).get(name, [])
+    if not found:
+        raise DatasheetError(f"{path}: {name} was not printed")
+    if len(found) > 1 and several is None:
+        raise DatasheetError(f"{path}: {name} printed {len(found)} times")
+    values = []
+    for token in found:
+        try:
+            value = float(token)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = {token} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {name} = {token} is not finite")
+        values.append(value)
+    return several(values) if len(values) > 1 else values[0]
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file that has the vector names in its first line."""
+    if not path.is_file():
+        raise DatasheetError(f"no data at {path}")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+    try:
+        rows = [[float(token) for token in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError:
+        raise DatasheetError(f"{path} holds a value that is not a number") from None
+    if len(rows) < 2 or any(len(row) != len(header) for row in rows) or not all(math.isfinite(value) for row in rows for value in row):
+        raise DatasheetError(f"{path} is garbled")
+    return {name: [row[header.index(name)] for row in rows] for name in names}
+
+
+def places(corners, samples):
+    if samples:
+        return [f"{corner}_sample_{index}" for corner in corners for index in range(1, samples + 1)]
+    return list(corners)
+
+
+def gather(runs, config, figure, corners, samples, several=None):
+    """Figure at each corner or sample, and the runs that made them."""
+    bench, name = figure.split(".", 1)
+    values, used = {}, []
+    for place in places(corners, samples):
+        holders = [run for run in runs if run.config == config and run.output(bench, place)]
+        if not holders:
+            raise DatasheetError(f"no run of {config} holds bench {bench} at {place}")
+        if len(holders) > 1:
+            raise DatasheetError(f"runs {', '.join(run.key for run in holders)} both hold bench {bench} at {place}")
+        run = holders[0]
+        values[place] = read_figure(run.output(bench, place), name, several)
+        if run not in used:
+            used.append(run)
+    return values, used
+
+
+def netlist(bench, runs):
+    if bench in MODEL_BENCHES:
+        return "model"
+    labels = []
+    for run in runs:
+        drawn = DRAWN.get(bench, ())
+        extracted = [cell for cell in drawn if run.extracted(cell)]
+        if not extracted:
+            label = "schematic"
+        elif bench in WHOLLY_DRAWN and len(extracted) == len(drawn):
+            label = "extracted"
+        else:
+            label = "schematic, " + " and ".join(CELL_NAMES[cell] for cell in extracted) + " extracted"
+        if label not in labels:
+            labels.append(label)
+    return "; ".join(labels)
+
+
+# LIMITS
+def spec_rows(config):
+    rows = {}
+    for name in (f"signoff/{config}.limits.toml", f"signoff/{config}.toml"):
+        path = ROOT / name
+        if path.is_file():
+            for row in tomllib.loads(path.read_text()).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {fmt(row['min'])}{unit}")
+    if "max" in row:
+        parts.append(f"≤ {fmt(row['max'])}{unit}")
+    text = ", ".join(parts)
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def direction(row):
+    """The worse end of a row's figure: the least against a min, the greatest against a max."""
+    if ("min" in row) == ("max" in row):
+        raise DatasheetError(f"row {row['name']} needs exactly one of min and max")
+    return min if "min" in row else max
+
+
+# FORMATTING
+def fmt(value):
+    if value == 0:
+        return "0"
+    if abs(value) < 1e-3:
+        return f"{value:.2g}"
+    return f"{value:.4g}"
+
+
+def run_keys(runs):
+    return ", ".join(run.key for run in runs)
+
+
+def characteristics(rows, runs):
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist | Run |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        values, used = gather(runs, row.config, row.figure, row.corners, row.samples, row.several)
+        low = min(values, key=values.get)
+        high = max(values, key=values.get)
+        typical = fmt(values["tt"]) if "tt" in values else DASH
+        limits = spec_rows(row.config)
+        missing = [name for name in row.spec if name not in limits]
+        if missing:
+            raise DatasheetError(f"no row {', '.join(missing)} in signoff/{row.config}")
+        specification = ", ".join(limit_text(limits[name]) for name in row.spec) or DASH
+        where = "" if row.corners == CORNERS or row.samples else f"{', '.join(row.corners)} only"
+        conditions = ", ".join(part for part in (row.conditions, where) if part) or DASH
+        bench = row.figure.split(".")[0]
+        lines.append(f"| {row.label} | {conditions} | {fmt(values[low])} ({low}) | {typical} | "
+                     f"{fmt(values[high])} ({high}) | {row.unit} | {specification} | {netlist(bench, used)} | "
+                     f"{run_keys(used)} |")
+    return lines
+
+
+def statuses(runs, config, about):
+    """The status that signoff wrote for a row in each run's spec/table.md."""
+    found = []
+    for run in runs:
+        table = run.folder / "spec" / "table.md"
+        status = f"not judged in run {run.key}"
+        if table.is_file():
+            for line in table.read_text().splitlines():
+                cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+                if cells[0] == about:
+                    status = cells[-1]
+        if status not in found:
+            found.append(status)
+    return found
+
+
+def results(entries, runs):
+    lines = ["| Row | Limit | Result | Worst at | Netlist | Status | Run |", "|---|---|---|---|---|---|---|"]
+    for config, name in entries:
+        limits = spec_rows(config)
+        if name not in limits:
+            raise DatasheetError(f"no row {name} in signoff/{config}")
+        row = limits[name]
+        corners = tuple(row.get("corners", CORNERS))
+        pick = direction(row)
+        values, used = gather(runs, config, row["figure"], corners, row.get("samples", 0), pick)
+        place = pick(values, key=values.get)
+        value = values[place]
+        status = statuses(used, config, row["about"])
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {row['about']} | {limit_text(row)} | {fmt(value)}{unit} | {place} | "
+                     f"{netlist(bench, used)} | {'; '.join(status)} | {run_keys(used)} |")
+    return lines
+
+
+def run_table(runs):
+    lines = ["| Run | Command | Date (UTC) |", "|---|---|---|"]
+    for run in runs:
+        logs = list((run.folder / "spec").glob("*/*/*.log"))
+        if not logs:
+            raise DatasheetError(f"run {run.key} at {run.folder} holds no bench output")
+        stamp = max(log.stat().st_mtime for log in logs)
+        day = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+        lines.append(f"| {run.key} | `{run.command}` | {day} |")
+    return lines
+
+
+# MARKED BLOCKS
+def replace_block(path, marker, lines):
+    begin, end = f"<!-- {marker} begin -->", f"<!-- {marker} end -->"
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"{path} needs one {begin} before one {end}")
+    head, rest = text.split(begin)
+    tail = rest.split(end)[1]
+    path.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the characteristics and results tables from signoff run folders.")
+    parser.add_argument("--run", nargs=4, action="append", required=True, metavar=("KEY", "CONFIG", "FOLDER", "COMMAND"),
+                        help="a signoff run folder, the configuration it ran and the command that made it")
+    parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.md")
+    parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    args = parser.parse_args(argv)
+
+    runs = [Run(key, config, Path(folder), command) for key, config, folder, command in args.run]
+    for run in runs:
+        if not (run.folder / "spec").is_dir():
+            raise DatasheetError(f"run {run.key}: {run.folder} is not a signoff run folder")
+    sheet = characteristics(ROWS, runs)
+    readme = results(RESULTS, runs)
+    key = run_table(runs)
+    replace_block(args.datasheet, "characteristics", sheet + [""] + key)
+    replace_block(args.readme, "results", readme + [""] + key)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
