@@ -144,6 +144,10 @@ let ib_ua = 1e6*i(vsib)
 echo "ib_ua = $&ib_ua"
 set vh = "$&v(vdddn)"
 
+* Loop gain of each network as columns of frequency, dB and degrees (datasheet curve)
+set wr_singlescale
+set wr_vecnames
+
 * PHASE NETWORKS
 * hold: phi1; int: phi2; rst: phi1 with rst (Cf shorted, beta = 1);
 * rst2: phi2 with rst (output on X)
@@ -189,6 +193,7 @@ foreach k 1 2 3 4
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   let adb = db(av)
+  wrdata loop_gain_{$net}.txt tdb tph
   meas ac ugf_{$net}_hz when tdb=0 fall=1
   meas ac phase_{$net} find tph at=ugf_{$net}_hz
   meas ac loopgain_{$net}_db find tdb at=100
