@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer layout layout-png test modulator slice step-study crossings review mismatch offsets clean
+.PHONY: all netlists sequencer layout layout-png test modulator slice step-study crossings review mismatch offsets datasheet clean
 
 all: netlists sequencer layout
 
@@ -96,3 +96,17 @@ mismatch: all
 # Comparator and input-referred offsets on fixed-seed mismatch samples, for the datasheet
 offsets: all
 	signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 3
+
+# DATASHEET
+# Tables of doc/datasheet.md and README.md, and the curves in doc/, from the runs of `make test`.
+# The switch and comparator benches carry no row, so signoff run leaves them out and they are run here.
+BLOCK_RUN := build/datasheet/blocks
+DATASHEET_SIMS ?= signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out $(BLOCK_RUN)
+DATASHEET_RUNS ?= --run A drivermonitor build/signoff/drivermonitor "signoff run signoff/drivermonitor.toml" \
+	--run B integrator1 build/signoff/integrator1 "signoff run signoff/integrator1.toml" \
+	--run C drivermonitor $(BLOCK_RUN) "$(DATASHEET_SIMS)"
+
+datasheet:
+	$(DATASHEET_SIMS)
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUNS)
+	$(PYTHON) scripts/plots.py $(DATASHEET_RUNS)

@@ -34,7 +34,7 @@ class Row:
 ROWS = [
     Row("Analog supply current, converting", "modulator.ivdda_ua", "uA", "0.3 FS DC input", spec=("active_current",)),
     Row("Analog supply current, power-down", "pd.ipd_na", "nA", "clk running", corners=("ff_hot",), spec=("pd_current",)),
-    Row("Wake-up, pd release to first valid bit", "modulator.wake_us", "us", "OTA2 outputs at their reset level",
+    Row("Wake-up, pd release to first valid bit", "modulator.wake_us", "us", "after 5 us of power-down",
         spec=("wake", "wake_stretch")),
     Row("Wake-up, OTA2 outputs starting at vss and at vdda", "wake_rails.wake_us", "us", "worse of the two",
         spec=("wake_from_rails",), several=max),
@@ -49,12 +49,12 @@ ROWS = [
     Row("Integrator 1 settling error at 400 ns, mismatch", "integrator1.settle_error_pct", "%", "10 samples at tt",
         corners=("tt",), samples=10, spec=("settling_mismatch",)),
     Row("Integrator 1 static error against Cs/Cf", "integrator1.static_error_pct", "%", "held φ2"),
-    Row("OTA1 DC gain", "ota1.gain_db", "dB", "hold network, worst", spec=("ota1_gain",)),
+    Row("OTA1 DC gain", "ota1.gain_db", "dB", "worst network, at 100 Hz", spec=("ota1_gain",)),
     Row("OTA1 loop unity-gain frequency", "ota1.ugf_int_mhz", "MHz", "integrating network (φ2)"),
     Row("OTA1 phase margin", "ota1.pm_deg", "deg", "worst of hold, integrate, reset", spec=("ota1_pm",)),
     Row("OTA1 CM loop phase margin", "ota1.cm_pm_deg", "deg", "worst phase", spec=("ota1_cm_pm",)),
     Row("OTA1 supply current", "ota1.idd_ua", "uA", "operating point"),
-    Row("OTA2 DC gain", "ota2.gain_db", "dB", ""),
+    Row("OTA2 DC gain", "ota2.gain_db", "dB"),
     Row("OTA2 phase margin", "ota2.pm_deg", "deg", "worst of hold, integrate, reset", spec=("ota2_pm",)),
     Row("OTA2 CM loop phase margin", "ota2.cm_pm_deg", "deg", "worst phase", spec=("ota2_cm_pm",)),
     Row("Comparator decision for 1 mV, slower sign", "comparator.t_decide_ns", "ns", "from the strobe"),
@@ -63,7 +63,7 @@ ROWS = [
         spec=("bias_start",)),
     Row("Bias start-up, mismatch", "bias.start_us", "us", "20 samples at tt", corners=("tt",), samples=20,
         spec=("bias_start_mismatch",)),
-    Row("OTA1 bias current", "bias.ib1_ua", "uA", ""),
+    Row("OTA1 bias current", "bias.ib1_ua", "uA", "ib1 output of the bias cell"),
 ]
 
 # RESULTS TABLE OF THE README, (configuration, row) in the order shown
@@ -120,6 +120,7 @@ class Run:
     config: str
     folder: Path
     command: str
+    note: str = ""
 
     def output(self, bench, place):
         """The log that a bench printed to at one corner or sample, or None."""
@@ -240,7 +241,15 @@ def limit_text(row):
     if "max" in row:
         parts.append(f"≤ {fmt(row['max'])}{unit}")
     text = ", ".join(parts)
+    if row.get("corners"):
+        text += f" at {', '.join(row['corners'])}"
     return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def where(values, value):
+    """Every corner or sample at which the figure takes this value."""
+    tied = [place for place, each in values.items() if each == value]
+    return "all" if len(tied) == len(values) > 1 else ", ".join(tied)
 
 
 def direction(row):
@@ -268,19 +277,19 @@ def characteristics(rows, runs):
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         values, used = gather(runs, row.config, row.figure, row.corners, row.samples, row.several)
-        low = min(values, key=values.get)
-        high = max(values, key=values.get)
+        low, high = min(values.values()), max(values.values())
         typical = fmt(values["tt"]) if "tt" in values else DASH
         limits = spec_rows(row.config)
         missing = [name for name in row.spec if name not in limits]
         if missing:
             raise DatasheetError(f"no row {', '.join(missing)} in signoff/{row.config}")
-        specification = ", ".join(limit_text(limits[name]) for name in row.spec) or DASH
-        where = "" if row.corners == CORNERS or row.samples else f"{', '.join(row.corners)} only"
-        conditions = ", ".join(part for part in (row.conditions, where) if part) or DASH
+        texts = [limit_text(limits[name]) for name in row.spec]
+        specification = ", ".join(dict.fromkeys(texts)) or DASH
+        only = "" if row.corners == CORNERS or row.samples else f"{', '.join(row.corners)} only"
+        conditions = ", ".join(part for part in (row.conditions, only) if part) or DASH
         bench = row.figure.split(".")[0]
-        lines.append(f"| {row.label} | {conditions} | {fmt(values[low])} ({low}) | {typical} | "
-                     f"{fmt(values[high])} ({high}) | {row.unit} | {specification} | {netlist(bench, used)} | "
+        lines.append(f"| {row.label} | {conditions} | {fmt(low)} ({where(values, low)}) | {typical} | "
+                     f"{fmt(high)} ({where(values, high)}) | {row.unit} | {specification} | {netlist(bench, used)} | "
                      f"{run_keys(used)} |")
     return lines
 
@@ -308,29 +317,40 @@ def results(entries, runs):
         if name not in limits:
             raise DatasheetError(f"no row {name} in signoff/{config}")
         row = limits[name]
-        corners = tuple(row.get("corners", CORNERS))
+        # signoff runs mismatch samples at tt unless the row names its corners
+        corners = tuple(row.get("corners", ("tt",) if row.get("samples") else CORNERS))
         pick = direction(row)
         values, used = gather(runs, config, row["figure"], corners, row.get("samples", 0), pick)
-        place = pick(values, key=values.get)
-        value = values[place]
+        value = pick(values.values())
         status = statuses(used, config, row["about"])
         unit = f" {row['unit']}" if row.get("unit") else ""
         bench = row["figure"].split(".")[0]
-        lines.append(f"| {row['about']} | {limit_text(row)} | {fmt(value)}{unit} | {place} | "
+        lines.append(f"| {row['about']} | {limit_text(row)} | {fmt(value)}{unit} | {where(values, value)} | "
                      f"{netlist(bench, used)} | {'; '.join(status)} | {run_keys(used)} |")
     return lines
 
 
 def run_table(runs):
-    lines = ["| Run | Command | Date (UTC) |", "|---|---|---|"]
+    lines = ["| Run | Command | Date (UTC) | Note |", "|---|---|---|---|"]
     for run in runs:
         logs = list((run.folder / "spec").glob("*/*/*.log"))
         if not logs:
             raise DatasheetError(f"run {run.key} at {run.folder} holds no bench output")
         stamp = max(log.stat().st_mtime for log in logs)
         day = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
-        lines.append(f"| {run.key} | `{run.command}` | {day} |")
+        lines.append(f"| {run.key} | `{run.command}` | {day} | {run.note or DASH} |")
     return lines
+
+
+def parse_runs(specs, notes):
+    keys = [key for key, *_ in specs]
+    if len(set(keys)) != len(keys):
+        raise DatasheetError(f"run keys {', '.join(keys)} repeat")
+    unknown = [key for key, _ in notes if key not in keys]
+    if unknown:
+        raise DatasheetError(f"notes on runs {', '.join(unknown)} that are not given")
+    text = dict(notes)
+    return [Run(key, config, Path(folder), command, text.get(key, "")) for key, config, folder, command in specs]
 
 
 # MARKED BLOCKS
@@ -348,11 +368,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the characteristics and results tables from signoff run folders.")
     parser.add_argument("--run", nargs=4, action="append", required=True, metavar=("KEY", "CONFIG", "FOLDER", "COMMAND"),
                         help="a signoff run folder, the configuration it ran and the command that made it")
+    parser.add_argument("--note", nargs=2, action="append", default=[], metavar=("KEY", "TEXT"), help="a note on a run")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.md")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
     args = parser.parse_args(argv)
 
-    runs = [Run(key, config, Path(folder), command) for key, config, folder, command in args.run]
+    runs = parse_runs(args.run, args.note)
     for run in runs:
         if not (run.folder / "spec").is_dir():
             raise DatasheetError(f"run {run.key}: {run.folder} is not a signoff run folder")

@@ -160,3 +160,26 @@ def test_block_without_its_markers_fails(tmp_path, text):
 def test_main_fails_on_a_folder_that_is_no_run(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.main(["--run", "A", "drivermonitor", str(tmp_path), "signoff sim"])
+
+
+def test_runs_take_their_notes_and_refuse_repeated_keys():
+    runs = datasheet.parse_runs([["A", "drivermonitor", "x", "signoff run"], ["B", "integrator1", "y", "signoff sim"]],
+                                [["B", "before the layout change"]])
+    assert [run.note for run in runs] == ["", "before the layout change"]
+    with pytest.raises(DatasheetError):
+        datasheet.parse_runs([["A", "drivermonitor", "x", "a"], ["A", "drivermonitor", "y", "b"]], [])
+    with pytest.raises(DatasheetError):
+        datasheet.parse_runs([["A", "drivermonitor", "x", "a"]], [["C", "no such run"]])
+
+
+def test_ties_name_every_place():
+    assert datasheet.where({"tt": 1.0, "ss_cold": 2.0, "ff_hot": 1.0}, 1.0) == "tt, ff_hot"
+    assert datasheet.where({"tt": 1.0, "ss_cold": 1.0, "ff_hot": 1.0}, 1.0) == "all"
+    assert datasheet.where({"ff_hot": 3.0}, 3.0) == "ff_hot"
+
+
+def test_limit_names_its_corners_and_stretch():
+    limits = datasheet.spec_rows("drivermonitor")
+    assert datasheet.limit_text(limits["pd_current"]) == "≤ 100 nA at ff_hot"
+    assert datasheet.limit_text(limits["wake_stretch"]) == "≤ 10 us (stretch)"
+    assert datasheet.limit_text(limits["ota1_gain"]) == "≥ 60 dB"

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+import argparse
+import datetime
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import datasheet  # noqa: E402
+from datasheet import ROOT, DatasheetError  # noqa: E402
+
+LOOP_RUN = "build/datasheet/ota1_loop"
+NETWORKS = {"hold": "hold (φ1)", "int": "integrate (φ2)", "rst": "reset in φ1", "rst2": "reset in φ2"}
+WAKE_WINDOW_US = (4.0, 18.0)
+
+
+def holder(runs, bench, place):
+    found = [run for run in runs if run.output(bench, place)]
+    if len(found) != 1:
+        raise DatasheetError(f"{len(found)} runs hold bench {bench} at {place}, expected one")
+    return found[0]
+
+
+def save(figure, png):
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
+def read_columns(path, names):
+    return {name: np.array(values) for name, values in datasheet.read_columns(path, names).items()}
+
+
+# CURVES
+def noise_budget(runs, png):
+    run = holder(runs, "noise", "tt")
+    parts = {"total": "noise_uv", "switches": "switch_noise_uv", "op-amp": "opamp_noise_uv"}
+    corners = datasheet.CORNERS
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    width = 0.26
+    for index, (label, name) in enumerate(parts.items()):
+        values = [datasheet.read_figure(holder(runs, "noise", corner).output("noise", corner), name) for corner in corners]
+        bars = axes.bar(np.arange(len(corners)) + (index - 1) * width, values, width, label=label)
+        axes.bar_label(bars, fmt="%.1f", fontsize=8)
+    axes.axhline(35, color="black", linestyle="--", linewidth=1)
+    axes.text(2.45, 35, "limit 35 uV", ha="right", va="bottom", fontsize=8)
+    axes.set_xticks(np.arange(len(corners)), corners)
+    axes.set_ylabel("in-band noise, rms (uV)")
+    axes.set_ylim(0, 40)
+    axes.legend(loc="upper left", fontsize=8, ncols=3)
+    axes.set_title("Input-referred noise by part (estimate)", fontsize=10)
+    save(figure, png)
+    return [run]
+
+
+def wake_up(runs, png):
+    run = holder(runs, "modulator", "tt")
+    folder = run.output("modulator", "tt").parent
+    names = ["time", "v(pd)", "v(valid)", "v(bs)", "v(xdm.v1p)", "v(xdm.v1n)", "v(xdm.v2p)", "v(xdm.v2n)", "ivdda"]
+    data = read_columns(folder / "transient.txt", names)
+    time = data["time"] * 1e6
+    pd = data["v(pd)"]
+    falls = np.flatnonzero((pd[:-1] >= 0.5 * pd[0]) & (pd[1:] < 0.5 * pd[0]))
+    if pd[0] < 0.9 or len(falls) != 1:
+        raise DatasheetError(f"{folder / 'transient.txt'} does not start in power-down with one release")
+    release = time[falls[0]]
+    wake = release + datasheet.read_figure(run.output("modulator", "tt"), "wake_us")
+    shown = (time >= WAKE_WINDOW_US[0]) & (time <= WAKE_WINDOW_US[1])
+    time = time[shown]
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.5, 5), height_ratios=[1, 1.6, 1])
+    for offset, name in enumerate(["v(pd)", "v(valid)", "v(bs)"]):
+        axes[0].plot(time, data[name][shown] / pd[0] * 0.8 + 2 - offset, linewidth=0.8)
+    axes[0].set_yticks([2.4, 1.4, 0.4], ["pd", "valid", "bs"])
+    axes[1].plot(time, (data["v(xdm.v1p)"] - data["v(xdm.v1n)"])[shown], linewidth=0.8, label="v1")
+    axes[1].plot(time, (data["v(xdm.v2p)"] - data["v(xdm.v2n)"])[shown], linewidth=0.8, label="v2")
+    axes[1].set_ylabel("differential (V)")
+    axes[1].legend(loc="upper right", fontsize=8)
+    axes[2].plot(time, data["ivdda"][shown] * 1e6, linewidth=0.6, color="tab:red")
+    axes[2].set_ylabel("i(vdda) (uA)")
+    axes[2].set_xlabel("time (us)")
+    for each in axes:
+        each.axvline(wake, color="black", linestyle=":", linewidth=1)
+    axes[0].set_title(f"Wake-up at tt, 0.3 FS input: first valid bit {wake - release:.2f} us after the pd release", fontsize=10)
+    save(figure, png)
+    return [run]
+
+
+def ota1_loop_gain(runs, png):
+    # The deck writes its loop gain only while it runs, so this curve simulates the ota1 bench at tt on its own.
+    command = ["signoff", "sim", "signoff/drivermonitor.toml", "ota1", "--corner", "tt", "-j", "1", "--out", LOOP_RUN]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise DatasheetError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    folder = ROOT / LOOP_RUN / "spec/ota1/tt"
+
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.5))
+    for network, label in NETWORKS.items():
+        data = read_columns(folder / f"loop_gain_{network}.txt", ["frequency", "tdb", "tph"])
+        gain.semilogx(data["frequency"], data["tdb"], linewidth=1, label=label)
+        phase.semilogx(data["frequency"], data["tph"], linewidth=1)
+    gain.axhline(0, color="black", linewidth=0.6)
+    phase.axhline(-120, color="black", linestyle="--", linewidth=0.6)
+    phase.text(150, -118, "60 deg margin", fontsize=8, va="bottom")
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.legend(fontsize=8)
+    gain.set_title("OTA1 differential loop gain in the integrator 1 networks, tt", fontsize=10)
+    save(figure, png)
+    return [datasheet.Run("", "drivermonitor", ROOT / LOOP_RUN, " ".join(command))]
+
+
+CURVES = {
+    "noise_budget.png": noise_budget,
+    "wake_up.png": wake_up,
+    "ota1_loop_gain.png": ota1_loop_gain,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves from signoff run folders.")
+    parser.add_argument("--run", nargs=4, action="append", required=True, metavar=("KEY", "CONFIG", "FOLDER", "COMMAND"))
+    parser.add_argument("--note", nargs=2, action="append", default=[], metavar=("KEY", "TEXT"))
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.md")
+    args = parser.parse_args(argv)
+    runs = datasheet.parse_runs(args.run, args.note)
+
+    lines = ["| Curve | Data |", "|---|---|"]
+    for name, curve in CURVES.items():
+        used = curve([run for run in runs if run.config == "drivermonitor"], args.out / name)
+        sources = ", ".join(f"run {run.key}" if run.key else f"`{run.command}`" for run in used)
+        lines.append(f"| {name} | {sources} |")
+    day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    lines += ["", f"Drawn by `make datasheet` (scripts/plots.py) on {day}."]
+    datasheet.replace_block(args.datasheet, "curves", lines)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DatasheetError as error:
+        sys.exit(f"plots: {error}")
