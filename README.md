@@ -29,31 +29,45 @@ The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correl
 
 ## Results
 
-Figures from the test command (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, 2,308 s), each the worst over the corners that its row names (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C). Integrator 1 is drawn. Its extracted netlist (capacitance only), with OTA1 and the switches inside it, stands in every bench that uses it. The other blocks are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows "on the schematic". `signoff run signoff/drivermonitor.toml` ends SIGNOFF OPEN with only the rows of signoff/pending open, and `signoff run signoff/integrator1.toml` ends SIGNOFF PASS.
+Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C), and the status is the one that signoff gave the row in that run. The table is written by `make datasheet` (scripts/datasheet.py) from the runs listed under it, together with the electrical characteristics of the datasheet (doc/datasheet.md), so the two agree. Integrator 1 is drawn. Its extracted netlist (capacitance only), with OTA1 and the switches inside it, stands in every bench that uses it, and the Netlist column names the parts that were extracted in each run. The other blocks are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows "on the schematic". Rows of the specification with no figure yet are listed in signoff/pending.
 
-| Row | Limit | Result | Worst at | Netlist | Status |
-|---|---|---|---|---|---|
-| DC conversion at 0.3 FS, typical (256-bit mean error) | ≤ 2% FS | 0.31% FS | tt | integrator 1 extracted, rest schematic | met |
-| DC conversion at 0.3 FS, every corner | ≤ 2% FS | 0.31% FS | all three | integrator 1 extracted, rest schematic | met |
-| Wake-up to the first valid bit | ≤ 20 us | 7.21 us | all three | integrator 1 extracted, rest schematic | met |
-| Wake-up, stretch | ≤ 10 us | 7.21 us | all three | integrator 1 extracted, rest schematic | met |
-| Flagged bits before the loop obeys its equations | 0 | 0 | | integrator 1 extracted, rest schematic | met |
-| Edges where bs differs from the decision | 0 | 0 of 270 | | integrator 1 extracted, rest schematic | met |
-| Wake-up from OTA2 outputs at vss and at vdda, early bits, retiming | ≤ 20 us, 0, 0 | 7.21 us, 0, 0 | all three | integrator 1 extracted, rest schematic | met |
-| Analog current, converting | ≤ 500 uA | 354.1 uA | tt | integrator 1 extracted, rest schematic | met |
-| Analog current, power-down | ≤ 100 nA | 9.5 nA | ff_hot | integrator 1 extracted, rest schematic | met |
-| Input-referred in-band noise (estimate, eq. 3.66 from .noise, .ac and .op) | ≤ 35 uV | 14.9 uV | ff_hot | OTA1 and switches extracted in the schematic network | met |
-| Integrator 1 settling error at 400 ns, in the whole-loop bench | ≤ 0.1% | 2.2e-5% (6.7e-5% in 10 mismatch samples) | tt | integrator 1 extracted | met |
-| Integrator 1 settling error at 400 ns, drawn integrator 1 alone (signoff/integrator1.toml) | ≤ 0.1% | 8.9e-5% | tt | extracted | met |
-| OTA1 DC gain | ≥ 60 dB | 68.8 dB | ff_hot | OTA1 extracted | met |
-| OTA1 phase margin, worst network | ≥ 60 deg | 73.2 deg | ss_cold | OTA1 extracted | met |
-| OTA1 CM loop phase margin | ≥ 45 deg | 78.8 deg | ss_cold | OTA1 extracted | met |
-| OTA2 phase margin, worst network | ≥ 60 deg | 78.5 deg | ff_hot | schematic | met |
-| OTA2 CM loop phase margin | ≥ 45 deg | 60.9 deg | ff_hot | schematic | met |
-| Bias start-up (also 20 mismatch samples) | ≤ 5 us | 0.007 us | ss_cold | schematic | met |
-| SNDR, -6 dBFS (model) | ≥ 76 dB | model not built | | | open |
-| Model against transistors | ≤ 1% FS | model not built | | | open |
-| Sequencer bench, slack and routing | | not built | | | open |
+<!-- results begin -->
+| Row | Limit | Result | Worst at | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.3125 % FS | tt | schematic | met on the schematic | B |
+| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.3125 % FS | all | schematic | met on the schematic | B, C, D |
+| Power-down release to first valid bit (transistors) | ≤ 20 us | 7.207 us | all | schematic | met on the schematic | B, C, D |
+| Power-down release to first valid bit, stretch (transistors) | ≤ 10 us (stretch) | 7.207 us | all | schematic | met on the schematic (stretch) | B, C, D |
+| Flagged bits before the loop obeys its equations (transistors) | ≤ 0 | 0 | all | schematic | met on the schematic | B, C, D |
+| Rising clk edges after the pd release where bs differs from the comparator decision before the edge (transistors) | ≤ 0 | 0 | all | schematic | met on the schematic | B, C, D |
+| Power-down release to first valid bit, OTA2 outputs starting at vss and at vdda (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
+| Flagged bits before the loop obeys its equations, OTA2 outputs starting at a rail (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
+| As retiming, in the wake-ups with OTA2's outputs starting at vss and at vdda (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
+| Analog supply current, converting (transistors) | ≤ 500 uA at tt | 353.7 uA | tt | schematic | met on the schematic | B |
+| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 9.526 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Input-referred in-band noise, rms (estimate from .noise and sampled-noise terms, schematic) | ≤ 35 uV | 14.91 uV | ff_hot | schematic, OTA1 and switches extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 2.2e-05 % | tt | extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns, mismatch samples | ≤ 0.1 % | 6.7e-05 % | tt_sample_7 | extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 8.9e-05 % | tt | extracted | met | F |
+| OTA1 DC gain (extracted) | ≥ 60 dB | 68.83 dB | ff_hot | extracted | met on the schematic | A |
+| OTA1 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 73.17 deg | ss_cold | extracted | met on the schematic | A |
+| OTA1 common-mode loop phase margin, worst phase | ≥ 45 deg | 78.82 deg | ss_cold | extracted | met on the schematic | A |
+| OTA2 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 78.53 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
+| OTA2 common-mode loop phase margin, worst phase | ≥ 45 deg | 60.86 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
+| Constant-gm bias start-up to 95% of its current | ≤ 5 us | 0.006934 us | ss_cold | schematic | met on the schematic | A |
+| Constant-gm bias start-up, mismatch samples | ≤ 5 us | 0.005568 us | tt_sample_14 | schematic | met on the schematic | A |
+
+| Run | Command | Date (UTC) | Note |
+|---|---|---|---|
+| A | `signoff sim signoff/drivermonitor.toml ota1 ota2 bias switch comparator integrator1 pd noise --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-blocks` | 2026-12-23 | – |
+| B | `signoff sim signoff/drivermonitor.toml modulator --corner tt -j 1` | 2026-12-23 | integrator 1 from its schematic, 25 ns maximum step, before integrator 1 was drawn |
+| C | `signoff sim signoff/drivermonitor.toml modulator --corner ss_cold -j 1` | 2026-12-23 | as B |
+| D | `signoff sim signoff/drivermonitor.toml modulator --corner ff_hot -j 1` | 2026-12-23 | as B |
+| E | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone CI run of this design, stopped before its end; only its wake_rails runs are read |
+| F | `signoff sim signoff/integrator1.toml integrator1 --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-int1` | 2026-12-23 | – |
+<!-- results end -->
+
+In the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, 2,308 s), `signoff run signoff/drivermonitor.toml` ended SIGNOFF OPEN with only the rows of signoff/pending open, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS.
 
 The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.8 × 218.7 um (57,914 um², OTA1 7,021 um²). The planted faults (OTA2's Miller capacitors at a quarter, caught by the OTA2 phase-margin row, and a C_CDS unit on the wrong side of the array map, caught by LVS) were caught in the same run. The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 
@@ -69,7 +83,7 @@ The test command, which builds everything from source and runs the project's tes
 
     make test
 
-`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout, and the sky130A PDK under $PDK_ROOT. Python needs numpy and pytest.
+`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout, and the sky130A PDK under $PDK_ROOT. Python needs numpy and pytest, and `make datasheet` also needs matplotlib.
 
 Runs outside CI, each recorded in doc/:
 
@@ -77,6 +91,7 @@ Runs outside CI, each recorded in doc/:
 |---|---|---|
 | `make layout` | draws integrator 1 (layout/integrator1.tcl) into build/layout; part of `make all` | |
 | `make layout-png` | the plot of the drawn integrator 1 | doc/layout.png |
+| `make datasheet` | the tables of the datasheet and of this page from the runs of `make test`, the switch and comparator benches, and the datasheet's curves | doc/datasheet.md |
 | `make step-study` | the 40-cycle slice at ff_hot under several integration settings | doc/runtime.md |
 | `make crossings` | each block's shortest bench at the crossing corners | doc/crossings.md |
 | `make review` | design-review findings 1 and 4: input CM at ss_cold, supply skew at ff_hot | doc/design_review.rst |

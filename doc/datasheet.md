@@ -1,0 +1,166 @@
+# DriverMonitor datasheet
+
+DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY130 with a 1-bit quantizer. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver. The macro samples at 1.024 MHz with an OSR of 128, so the signal band is 4 kHz, and full scale is ±0.9 V differential, set by the reference pins. Between readings it is powered down. After pd is released it starts its bias, resets both integrators and flags its first valid bit on `valid`.
+
+- Single-loop CIFF loop with NTF = (1 - z^-1)^2 and STF = 1
+- Correlated-double-sampling first integrator, which stores OTA1's offset and 1/f noise on C_CDS
+- Transistor level throughout, with integrator 1 (OTA1, switches and capacitor arrays) drawn and extracted
+- One 1.8 V rail on separate analog and digital pins, one ground
+
+## Block diagram
+
+```
+ vinp, vinn --+-----------------------------------------------+
+              |                                               | x
+              +--> integrator 1 ---+--> integrator 2 ---+     |
+                   (CDS, OTA1)     | v1   (OTA2)        | v2  |
+                        ^          v                    v     v
+                        |        summer, x + 8 v1 + 16 v2 (passive SC)
+                        |                      |
+                        |                      v
+                        |        comparator (StrongARM, SR latch)
+                        |                      | q
+                        +---- DAC drive <------+----> sequencer ----> bs, valid
+                              (refp, refn)            | rst to both integrators
+
+ refp, refn --> vcm divider --> vcm
+ clk ---------> clock generator --> φ1, φ1e, φ2, strobe
+ pd ----------> level shifter --> bias, vcm divider, OTAs
+ pd ----------> clock generator, sequencer
+```
+
+## Description
+
+The loop is a CIFF modulator with b1 = b2 = 1/4 and feed-forward weights k1 = 8 and k2 = 16. Because the weights cancel the integrator gains, the integrators carry only shaped quantization noise. With these coefficients v1 stays within ±0.43 FS and v2 within ±0.19 FS for a -6 dBFS sine (doc/loop.md).
+
+- Integrator 1 is a CDS integrator around OTA1, a fully differential folded cascode with switched-capacitor CMFB. It has Cs = 1.5 pF, C_CDS = 1.5 pF and Cf = 6 pF per side, with Cs sized from its sampled-noise budget (doc/sizing.md). φ1 samples and φ2 integrates.
+- Integrator 2 is a parasitic-insensitive integrator around OTA2, a two-stage Miller OTA with resistive-sense CMFB (Cs2 = 0.25 pF, Cf2 = 1 pF).
+- A passive summer weights x, v1 and v2 by 1 : 8 : 16 in units of 52 fF. A StrongARM comparator with an SR latch reads it at the fall of φ1, and the DAC drive switches refp or refn onto Cs in φ2.
+- The clock generator makes the non-overlapping phases, the early phase φ1e and the comparator strobe from clk. φ1 is high while clk is high.
+- A constant-gm bias with start-up feeds both OTAs. pd reaches the analog blocks through a level shifter with no static current.
+- The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd. It synchronises the pd release in two flops, holds both integrators in reset for five cycles, and releases them just before a φ1. The first decision after that is the first valid bit.
+
+## Ports
+
+| Port | Direction | Supply | Description |
+|---|---|---|---|
+| vdda | supply | | analog supply |
+| vddd | supply | | clock generator and sequencer supply |
+| vss | ground | | common ground of both supplies |
+| vinp, vinn | input | vdda | differential signal, ±0.9 V full scale, sampled on 1.5 pF per side in φ1 |
+| refp, refn | input | vdda | references, also the reference common mode for vcm |
+| clk | input | vddd | sampling clock |
+| pd | input | vddd | power-down, active high and asynchronous |
+| bs | output | vddd | bitstream, 1 for a positive input, retimed on the rising clk edge |
+| valid | output | vddd | high from the first valid bit until pd is asserted |
+
+bs and valid change just after a rising clk edge, so downstream logic should sample both on the rising edge after that.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda | 1.62 | 1.8 | 1.98 | V |
+| vddd - vdda | -0.1 | 0 | 0.1 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| refp | | 1.35 | | V |
+| refn | | 0.45 | | V |
+| Input common mode minus (refp + refn)/2 | -50 | 0 | 50 | mV |
+| Differential input, vinp - vinn | -0.9 | | 0.9 | V |
+| clk frequency | | 1.024 | | MHz |
+| clk duty cycle | | 50 | | % |
+
+The conditions below must also hold:
+
+- vdda and vddd must come from one rail on separate pins. The level shifter keeps pd's devices off only while the two supplies stay within 0.1 V of each other (design-review finding 4).
+- pd must be high while the supplies ramp. pd is the sequencer's only reset, so a power-up with pd low leaves its flops in an arbitrary state, and valid can then rise before the integrators were reset (design-review finding 5).
+- The input common mode must stay within 50 mV of the reference common mode. A larger difference moves OTA1's gate common mode outside 0.8 to 1.0 V, where its input pair runs out of headroom at ss_cold (design-review finding 1).
+- clk may keep running in power-down. φ2 and the comparator strobe are then held low.
+
+## Electrical characteristics
+
+The figures below are read from the output of each testbench at the three signed-off corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high-valued resistors and capacitors) and ff_hot (1.98 V, 85 C, low-valued resistors and capacitors). Min and Max are the least and greatest value over the corners, with the corner in parentheses, and Typ is the value at tt. A dash marks a row that was not run at tt. Mismatch rows give the least and greatest of their fixed-seed samples. The Specification column holds the specification's limit on the figure, and a stretch row gates nothing. The Netlist column says whether the figure comes from the schematic, from the extracted layout or from the model, and names the extracted parts of a mixed netlist. The Run column points to the table of runs below it.
+
+The table is written by `make datasheet` (scripts/datasheet.py) and is not edited by hand. The same figures give the results table of README.md. Note that:
+
+- The noise figures are estimates from .noise, .ac and .op with the sampled-noise terms of "Σ∆ Modelling at Black-Box Level", section 3.6.1, because ngspice has no periodic noise analysis.
+- A settling error of 0 means that the output at 400 ns and at 4.9 us into the held φ2 agree to the digits that the bench prints, so the error lies below the bench's resolution.
+- The comparator and switch figures come from their own testbenches, which carry no row, so `make datasheet` runs them itself.
+
+<!-- characteristics begin -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| Analog supply current, converting | 0.3 FS DC input | 240.1 (ss_cold) | 353.7 | 505.2 (ff_hot) | uA | ≤ 500 uA at tt | schematic | B, C, D |
+| Analog supply current, power-down | clk running, ff_hot only | 9.526 (ff_hot) | – | 9.526 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
+| Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic | B, C, D |
+| Wake-up, OTA2 outputs starting at vss and at vdda | worse of the two | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us | schematic, integrator 1 and switches extracted | E |
+| DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (all) | 0.3125 | 0.3125 (all) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic | B, C, D |
+| Input-referred in-band noise, rms | estimate from .noise and sampled-noise terms | 11.12 (ss_cold) | 12.82 | 14.91 (ff_hot) | uV | ≤ 35 uV | schematic, OTA1 and switches extracted | A |
+| Switch part of the noise | estimate | 8.025 (ss_cold) | 8.397 | 9.095 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
+| Op-amp part of the noise | estimate | 7.699 (ss_cold) | 9.685 | 11.81 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
+| Integrator 1 settling error at 400 ns | in the loop bench | 0 (ss_cold, ff_hot) | 2.2e-05 | 2.2e-05 (tt) | % | ≤ 0.1 % | extracted | A |
+| Integrator 1 settling error at 400 ns, mismatch | 10 samples at tt | 0 (tt_sample_3, tt_sample_4, tt_sample_8) | – | 6.7e-05 (tt_sample_7) | % | ≤ 0.1 % | extracted | A |
+| Integrator 1 static error against Cs/Cf | held φ2 | 0.01215 (tt) | 0.01215 | 0.02966 (ff_hot) | % | – | extracted | A |
+| OTA1 DC gain | worst network, at 100 Hz | 68.83 (ff_hot) | 69.88 | 69.88 (tt) | dB | ≥ 60 dB | extracted | A |
+| OTA1 loop unity-gain frequency | integrating network (φ2) | 7.962 (ss_cold) | 9.843 | 12.09 (ff_hot) | MHz | – | extracted | A |
+| OTA1 phase margin | worst of hold, integrate, reset | 73.17 (ss_cold) | 81.86 | 84.36 (ff_hot) | deg | ≥ 60 deg | extracted | A |
+| OTA1 CM loop phase margin | worst phase | 78.82 (ss_cold) | 82.63 | 87.58 (ff_hot) | deg | ≥ 45 deg | extracted | A |
+| OTA1 supply current | operating point | 175.3 (ss_cold) | 260.6 | 373.7 (ff_hot) | uA | – | extracted | A |
+| OTA2 DC gain | – | 61.39 (ff_hot) | 64.32 | 64.46 (ss_cold) | dB | – | schematic, switches extracted | A |
+| OTA2 phase margin | worst of hold, integrate, reset | 78.53 (ff_hot) | 80.46 | 83.65 (ss_cold) | deg | ≥ 60 deg | schematic, switches extracted | A |
+| OTA2 CM loop phase margin | worst phase | 60.86 (ff_hot) | 65.6 | 76.15 (ss_cold) | deg | ≥ 45 deg | schematic, switches extracted | A |
+| Comparator decision for 1 mV, slower sign | from the strobe | 1.228 (ff_hot) | 1.56 | 2.372 (ss_cold) | ns | – | schematic | A |
+| Switch on-resistance at 0.9 V | transmission gate, mid-rail | 313.8 (ff_hot) | 563.4 | 2955 (ss_cold) | Ω | – | extracted | A |
+| Bias start-up to 95% of its current | worse of pd release and supply ramp | 0.004627 (ff_hot) | 0.005469 | 0.006934 (ss_cold) | us | ≤ 5 us | schematic | A |
+| Bias start-up, mismatch | 20 samples at tt | 0.005333 (tt_sample_5) | – | 0.005568 (tt_sample_14) | us | ≤ 5 us | schematic | A |
+| OTA1 bias current | ib1 output of the bias cell | 14.32 (ss_cold) | 20.59 | 29.12 (ff_hot) | uA | – | schematic | A |
+
+| Run | Command | Date (UTC) | Note |
+|---|---|---|---|
+| A | `signoff sim signoff/drivermonitor.toml ota1 ota2 bias switch comparator integrator1 pd noise --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-blocks` | 2026-12-23 | – |
+| B | `signoff sim signoff/drivermonitor.toml modulator --corner tt -j 1` | 2026-12-23 | integrator 1 from its schematic, 25 ns maximum step, before integrator 1 was drawn |
+| C | `signoff sim signoff/drivermonitor.toml modulator --corner ss_cold -j 1` | 2026-12-23 | as B |
+| D | `signoff sim signoff/drivermonitor.toml modulator --corner ff_hot -j 1` | 2026-12-23 | as B |
+| E | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone CI run of this design, stopped before its end; only its wake_rails runs are read |
+| F | `signoff sim signoff/integrator1.toml integrator1 --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-int1` | 2026-12-23 | – |
+<!-- characteristics end -->
+
+## Offset
+
+Offset is not trimmed and binds nothing. Two benches measure it on three fixed-seed mismatch samples at each corner (doc/crossings.md, Offset), run on 2026-12-23 as `signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 2`.
+
+| Corner | Comparator offset, mean (mV) | Comparator offset, sigma (mV) | Input-referred offset, mean (% FS) | Input-referred offset, sigma (% FS) |
+|---|---|---|---|---|
+| tt | -5.02 | 4.09 | -0.0062 | 0.0041 |
+| ss_cold | -5.18 | 4.20 | -0.0044 | 0.0027 |
+| ff_hot | -5.10 | 4.03 | -0.0074 | 0.0047 |
+
+The input-referred offset is below 0.012% FS (about 110 uV) in every sample. The comparator's own offset is divided by the gain of both integrators and does not appear at the input. With three samples the sigma is a rough figure only.
+
+## Typical characteristics
+
+![Noise by part](noise_budget.png)
+
+The noise bench splits the in-band noise into the part sampled from the switches and the part from OTA1. The op-amp part is highest at ff_hot, where OTA1's unity-gain frequency is highest.
+
+![Wake-up](wake_up.png)
+
+The whole macro on transistors wakes from 5 us of power-down with a 0.3 FS DC input. The dotted line marks the wake bit, the first flagged bit from which 16 cycles of decisions and integrator steps obey the loop equations (design-review finding 9). The spikes on i(vdda) are the charge drawn at the clock edges.
+
+![OTA1 loop gain](ota1_loop_gain.png)
+
+OTA1's differential loop gain in each network of integrator 1 (hold, integrate and the two reset states), with the bench's real loads.
+
+![Integrator 1 as drawn](layout.png)
+
+Integrator 1 as drawn in Magic (layout/integrator1.tcl): OTA1, its CMFB, the switches, and the Cs, C_CDS and Cf unit arrays in common centroid.
+
+<!-- curves begin -->
+| Curve | Data |
+|---|---|
+| noise_budget.png | run A |
+| wake_up.png | run B |
+| ota1_loop_gain.png | `signoff sim signoff/drivermonitor.toml ota1 --corner tt -j 1 --out build/datasheet/ota1_loop` |
+
+Drawn by `make datasheet` (scripts/plots.py) on 2026-12-23.
+<!-- curves end -->
