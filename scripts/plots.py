@@ -38,24 +38,26 @@ def read_columns(path, names):
 
 # CURVES
 def noise_budget(runs, png):
-    run = holder(runs, "noise", "tt")
     parts = {"total": "noise_uv", "switches": "switch_noise_uv", "op-amp": "opamp_noise_uv"}
     corners = datasheet.CORNERS
+    used = [holder(runs, "noise", corner) for corner in corners]
+    limit = datasheet.spec_rows("drivermonitor")["noise"]["max"]
+
     figure, axes = plt.subplots(figsize=(6, 3.2))
     width = 0.26
     for index, (label, name) in enumerate(parts.items()):
-        values = [datasheet.read_figure(holder(runs, "noise", corner).output("noise", corner), name) for corner in corners]
+        values = [datasheet.read_figure(run.output("noise", corner), name) for run, corner in zip(used, corners)]
         bars = axes.bar(np.arange(len(corners)) + (index - 1) * width, values, width, label=label)
         axes.bar_label(bars, fmt="%.1f", fontsize=8)
-    axes.axhline(35, color="black", linestyle="--", linewidth=1)
-    axes.text(2.45, 35, "limit 35 uV", ha="right", va="bottom", fontsize=8)
+    axes.axhline(limit, color="black", linestyle="--", linewidth=1)
+    axes.text(2.45, limit, f"limit {limit:g} uV", ha="right", va="bottom", fontsize=8)
     axes.set_xticks(np.arange(len(corners)), corners)
     axes.set_ylabel("in-band noise, rms (uV)")
-    axes.set_ylim(0, 40)
+    axes.set_ylim(0, 1.15 * limit)
     axes.legend(loc="upper left", fontsize=8, ncols=3)
     axes.set_title("Input-referred noise by part (estimate)", fontsize=10)
     save(figure, png)
-    return [run]
+    return list(dict.fromkeys(used))
 
 
 def wake_up(runs, png):
@@ -104,9 +106,10 @@ def ota1_loop_gain(runs, png):
         data = read_columns(folder / f"loop_gain_{network}.txt", ["frequency", "tdb", "tph"])
         gain.semilogx(data["frequency"], data["tdb"], linewidth=1, label=label)
         phase.semilogx(data["frequency"], data["tph"], linewidth=1)
+    margin = datasheet.spec_rows("drivermonitor")["ota1_pm"]["min"]
     gain.axhline(0, color="black", linewidth=0.6)
-    phase.axhline(-120, color="black", linestyle="--", linewidth=0.6)
-    phase.text(150, -118, "60 deg margin", fontsize=8, va="bottom")
+    phase.axhline(margin - 180, color="black", linestyle="--", linewidth=0.6)
+    phase.text(150, margin - 178, f"{margin:g} deg margin", fontsize=8, va="bottom")
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
@@ -138,7 +141,8 @@ def main(argv=None):
         sources = ", ".join(f"run {run.key}" if run.key else f"`{run.command}`" for run in used)
         lines.append(f"| {name} | {sources} |")
     day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    lines += ["", f"Drawn by `make datasheet` (scripts/plots.py) on {day}."]
+    lines += ["", f"Drawn by `make datasheet` (scripts/plots.py) on {day}, from the runs listed under the electrical "
+              "characteristics."]
     datasheet.replace_block(args.datasheet, "curves", lines)
 
 

@@ -62,13 +62,13 @@ bs and valid change just after a rising clk edge, so downstream logic should sam
 |---|---|---|---|---|
 | vdda | 1.62 | 1.8 | 1.98 | V |
 | vddd - vdda | -0.1 | 0 | 0.1 | V |
-| Junction temperature | -40 | 27 | 85 | C |
-| refp | | 1.35 | | V |
-| refn | | 0.45 | | V |
+| Temperature | -40 | 27 | 85 | C |
+| refp | – | 1.35 | – | V |
+| refn | – | 0.45 | – | V |
 | Input common mode minus (refp + refn)/2 | -50 | 0 | 50 | mV |
-| Differential input, vinp - vinn | -0.9 | | 0.9 | V |
-| clk frequency | | 1.024 | | MHz |
-| clk duty cycle | | 50 | | % |
+| Differential input, vinp - vinn | -0.9 | – | 0.9 | V |
+| clk frequency | – | 1.024 | – | MHz |
+| clk duty cycle | – | 50 | – | % |
 
 The conditions below must also hold:
 
@@ -79,7 +79,7 @@ The conditions below must also hold:
 
 ## Electrical characteristics
 
-The figures below are read from the output of each testbench at the three signed-off corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high-valued resistors and capacitors) and ff_hot (1.98 V, 85 C, low-valued resistors and capacitors). Min and Max are the least and greatest value over the corners, with the corner in parentheses, and Typ is the value at tt. A dash marks a row that was not run at tt. Mismatch rows give the least and greatest of their fixed-seed samples. The Specification column holds the specification's limit on the figure, and a stretch row gates nothing. The Netlist column says whether the figure comes from the schematic, from the extracted layout or from the model, and names the extracted parts of a mixed netlist. The Run column points to the table of runs below it.
+The figures below are read from the output of each testbench at the three signed-off corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high-valued resistors and capacitors) and ff_hot (1.98 V, 85 C, low-valued resistors and capacitors). Min and Max are the least and greatest value over the corners, with the corner in parentheses, and Typ is the value at tt. A dash under Typ marks a row that is not run at tt, and under Specification a figure that has no limit. Mismatch rows give the least and greatest of their fixed-seed samples. The Specification column holds the specification's limit on the figure, and a stretch row gates nothing. The Netlist column says whether the figure comes from the schematic, from the extracted layout or from the model, and names the extracted parts of a mixed netlist. The Run column points to the table of runs below it.
 
 The table is written by `make datasheet` (scripts/datasheet.py) and is not edited by hand. The same figures give the results table of README.md. Note that:
 
@@ -141,7 +141,7 @@ The input-referred offset is below 0.012% FS (about 110 uV) in every sample. The
 
 ![Noise by part](noise_budget.png)
 
-The noise bench splits the in-band noise into the part sampled from the switches and the part from OTA1. The op-amp part is highest at ff_hot, where OTA1's unity-gain frequency is highest.
+The noise bench splits the in-band noise into the part sampled from the switches and the part from OTA1, which add in power. The op-amp part is highest at ff_hot, where OTA1's unity-gain frequency is highest.
 
 ![Wake-up](wake_up.png)
 
@@ -162,5 +162,5 @@ Integrator 1 as drawn in Magic (layout/integrator1.tcl): OTA1, its CMFB, the swi
 | wake_up.png | run B |
 | ota1_loop_gain.png | `signoff sim signoff/drivermonitor.toml ota1 --corner tt -j 1 --out build/datasheet/ota1_loop` |
 
-Drawn by `make datasheet` (scripts/plots.py) on 2026-12-23.
+Drawn by `make datasheet` (scripts/plots.py) on 2026-12-23, from the runs listed under the electrical characteristics.
 <!-- curves end -->
