@@ -36,8 +36,16 @@ ROWS = [
     Row("Analog supply current, power-down", "pd.ipd_na", "nA", "clk running", corners=("ff_hot",), spec=("pd_current",)),
     Row("Wake-up, pd release to first valid bit", "modulator.wake_us", "us", "after 5 us of power-down",
         spec=("wake", "wake_stretch")),
+    Row("Flagged bits before the loop obeys its equations", "modulator.early_valid_bits", "bits", "",
+        spec=("valid_not_early",)),
+    Row("Edges where bs differs from the decision", "modulator.retime_errors", "edges", "rising clk edges after the pd release",
+        spec=("retiming",)),
     Row("Wake-up, OTA2 outputs starting at vss and at vdda", "wake_rails.wake_us", "us", "worse of the two",
         spec=("wake_from_rails",), several=max),
+    Row("Flagged bits before the loop obeys its equations, same wake-ups", "wake_rails.early_valid_bits", "bits",
+        "worse of the two", spec=("rails_valid_not_early",), several=max),
+    Row("Edges where bs differs from the decision, same wake-ups", "wake_rails.retime_errors", "edges", "worse of the two",
+        spec=("rails_retiming",), several=max),
     Row("DC error, 256-bit mean after wake-up", "modulator.dc_error_pct", "% FS", "0.3 FS DC input",
         spec=("function_typ", "function")),
     Row("Input-referred in-band noise, rms", "noise.noise_uv", "uV", "estimate from .noise and sampled-noise terms",
@@ -48,6 +56,8 @@ ROWS = [
         spec=("settling",)),
     Row("Integrator 1 settling error at 400 ns, mismatch", "integrator1.settle_error_pct", "%", "10 samples at tt",
         corners=("tt",), samples=10, spec=("settling_mismatch",)),
+    Row("Integrator 1 settling error at 400 ns, drawn integrator 1 alone", "integrator1.settle_error_pct", "%",
+        "integrator 1 configuration", config="integrator1", spec=("settling",)),
     Row("Integrator 1 static error against Cs/Cf", "integrator1.static_error_pct", "%", "held φ2"),
     Row("OTA1 DC gain", "ota1.gain_db", "dB", "worst network, at 100 Hz", spec=("ota1_gain",)),
     Row("OTA1 loop unity-gain frequency", "ota1.ugf_int_mhz", "MHz", "integrating network (φ2)"),
@@ -64,32 +74,6 @@ ROWS = [
     Row("Bias start-up, mismatch", "bias.start_us", "us", "20 samples at tt", corners=("tt",), samples=20,
         spec=("bias_start_mismatch",)),
     Row("OTA1 bias current", "bias.ib1_ua", "uA", "ib1 output of the bias cell"),
-]
-
-# RESULTS TABLE OF THE README, (configuration, row) in the order shown
-RESULTS = [
-    ("drivermonitor", "function_typ"),
-    ("drivermonitor", "function"),
-    ("drivermonitor", "wake"),
-    ("drivermonitor", "wake_stretch"),
-    ("drivermonitor", "valid_not_early"),
-    ("drivermonitor", "retiming"),
-    ("drivermonitor", "wake_from_rails"),
-    ("drivermonitor", "rails_valid_not_early"),
-    ("drivermonitor", "rails_retiming"),
-    ("drivermonitor", "active_current"),
-    ("drivermonitor", "pd_current"),
-    ("drivermonitor", "noise"),
-    ("drivermonitor", "settling"),
-    ("drivermonitor", "settling_mismatch"),
-    ("integrator1", "settling"),
-    ("drivermonitor", "ota1_gain"),
-    ("drivermonitor", "ota1_pm"),
-    ("drivermonitor", "ota1_cm_pm"),
-    ("drivermonitor", "ota2_pm"),
-    ("drivermonitor", "ota2_cm_pm"),
-    ("drivermonitor", "bias_start"),
-    ("drivermonitor", "bias_start_mismatch"),
 ]
 
 # NETLISTS
@@ -310,6 +294,11 @@ def statuses(runs, config, about):
     return found
 
 
+def result_entries(rows):
+    """(configuration, row of the specification) for each row named in the characteristics, in their order."""
+    return list(dict.fromkeys((row.config, name) for row in rows for name in row.spec))
+
+
 def results(entries, runs):
     lines = ["| Row | Limit | Result | Worst at | Netlist | Status | Run |", "|---|---|---|---|---|---|---|"]
     for config, name in entries:
@@ -378,7 +367,7 @@ def main(argv=None):
         if not (run.folder / "spec").is_dir():
             raise DatasheetError(f"run {run.key}: {run.folder} is not a signoff run folder")
     sheet = characteristics(ROWS, runs)
-    readme = results(RESULTS, runs)
+    readme = results(result_entries(ROWS), runs)
     key = run_table(runs)
     replace_block(args.datasheet, "characteristics", sheet + [""] + key)
     replace_block(args.readme, "results", readme + [""] + key)

@@ -183,3 +183,11 @@ def test_limit_names_its_corners_and_stretch():
     assert datasheet.limit_text(limits["pd_current"]) == "≤ 100 nA at ff_hot"
     assert datasheet.limit_text(limits["wake_stretch"]) == "≤ 10 us (stretch)"
     assert datasheet.limit_text(limits["ota1_gain"]) == "≥ 60 dB"
+
+
+def test_results_follow_the_rows_of_the_characteristics():
+    rows = [Row("a", "modulator.wake_us", "us", spec=("wake", "wake_stretch")), Row("b", "ota1.gain_db", "dB"),
+            Row("c", "integrator1.settle_error_pct", "%", config="integrator1", spec=("settling",)),
+            Row("d", "modulator.wake_us", "us", spec=("wake",))]
+    assert datasheet.result_entries(rows) == [("drivermonitor", "wake"), ("drivermonitor", "wake_stretch"),
+                                              ("integrator1", "settling")]

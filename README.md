@@ -34,8 +34,8 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 <!-- results begin -->
 | Row | Limit | Result | Worst at | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.3125 % FS | tt | schematic | met on the schematic | B |
-| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.3125 % FS | all | schematic | met on the schematic | B, C, D |
+| Analog supply current, converting (transistors) | ≤ 500 uA at tt | 353.7 uA | tt | schematic | met on the schematic | B |
+| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 9.526 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Power-down release to first valid bit (transistors) | ≤ 20 us | 7.207 us | all | schematic | met on the schematic | B, C, D |
 | Power-down release to first valid bit, stretch (transistors) | ≤ 10 us (stretch) | 7.207 us | all | schematic | met on the schematic (stretch) | B, C, D |
 | Flagged bits before the loop obeys its equations (transistors) | ≤ 0 | 0 | all | schematic | met on the schematic | B, C, D |
@@ -43,8 +43,8 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | Power-down release to first valid bit, OTA2 outputs starting at vss and at vdda (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
 | Flagged bits before the loop obeys its equations, OTA2 outputs starting at a rail (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
 | As retiming, in the wake-ups with OTA2's outputs starting at vss and at vdda (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
-| Analog supply current, converting (transistors) | ≤ 500 uA at tt | 353.7 uA | tt | schematic | met on the schematic | B |
-| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 9.526 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.3125 % FS | tt | schematic | met on the schematic | B |
+| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.3125 % FS | all | schematic | met on the schematic | B, C, D |
 | Input-referred in-band noise, rms (estimate from .noise and sampled-noise terms, schematic) | ≤ 35 uV | 14.91 uV | ff_hot | schematic, OTA1 and switches extracted | met on the schematic | A |
 | Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 2.2e-05 % | tt | extracted | met on the schematic | A |
 | Integrator 1 settling error at 400 ns, mismatch samples | ≤ 0.1 % | 6.7e-05 % | tt_sample_7 | extracted | met on the schematic | A |

@@ -93,13 +93,18 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | Analog supply current, converting | 0.3 FS DC input | 240.1 (ss_cold) | 353.7 | 505.2 (ff_hot) | uA | ≤ 500 uA at tt | schematic | B, C, D |
 | Analog supply current, power-down | clk running, ff_hot only | 9.526 (ff_hot) | – | 9.526 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
 | Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic | B, C, D |
+| Flagged bits before the loop obeys its equations | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic | B, C, D |
+| Edges where bs differs from the decision | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic | B, C, D |
 | Wake-up, OTA2 outputs starting at vss and at vdda | worse of the two | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us | schematic, integrator 1 and switches extracted | E |
+| Flagged bits before the loop obeys its equations, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | E |
+| Edges where bs differs from the decision, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | E |
 | DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (all) | 0.3125 | 0.3125 (all) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic | B, C, D |
 | Input-referred in-band noise, rms | estimate from .noise and sampled-noise terms | 11.12 (ss_cold) | 12.82 | 14.91 (ff_hot) | uV | ≤ 35 uV | schematic, OTA1 and switches extracted | A |
 | Switch part of the noise | estimate | 8.025 (ss_cold) | 8.397 | 9.095 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
 | Op-amp part of the noise | estimate | 7.699 (ss_cold) | 9.685 | 11.81 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
 | Integrator 1 settling error at 400 ns | in the loop bench | 0 (ss_cold, ff_hot) | 2.2e-05 | 2.2e-05 (tt) | % | ≤ 0.1 % | extracted | A |
 | Integrator 1 settling error at 400 ns, mismatch | 10 samples at tt | 0 (tt_sample_3, tt_sample_4, tt_sample_8) | – | 6.7e-05 (tt_sample_7) | % | ≤ 0.1 % | extracted | A |
+| Integrator 1 settling error at 400 ns, drawn integrator 1 alone | integrator 1 configuration | 2.2e-05 (ss_cold) | 8.9e-05 | 8.9e-05 (tt) | % | ≤ 0.1 % | extracted | F |
 | Integrator 1 static error against Cs/Cf | held φ2 | 0.01215 (tt) | 0.01215 | 0.02966 (ff_hot) | % | – | extracted | A |
 | OTA1 DC gain | worst network, at 100 Hz | 68.83 (ff_hot) | 69.88 | 69.88 (tt) | dB | ≥ 60 dB | extracted | A |
 | OTA1 loop unity-gain frequency | integrating network (φ2) | 7.962 (ss_cold) | 9.843 | 12.09 (ff_hot) | MHz | – | extracted | A |
