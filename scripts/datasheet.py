@@ -91,7 +91,8 @@ DRAWN = {
     "wake_rails": ("integrator1", "tg"),
 }
 WHOLLY_DRAWN = {"ota1", "integrator1", "switch"}
-MODEL_BENCHES = {"model"}
+# Benches whose figures come from no transistor netlist
+FIXED_NETLISTS = {"model": "model"}
 CELL_NAMES = {"integrator1": "integrator 1", "ota1": "OTA1", "tg": "switches"}
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -189,8 +190,8 @@ def gather(runs, config, figure, corners, samples, several=None):
 
 
 def netlist(bench, runs):
-    if bench in MODEL_BENCHES:
-        return "model"
+    if bench in FIXED_NETLISTS:
+        return FIXED_NETLISTS[bench]
     labels = []
     for run in runs:
         drawn = DRAWN.get(bench, ())

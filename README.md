@@ -108,8 +108,8 @@ Runs outside CI, each recorded in doc/:
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice decks and the command benches |
 | model/ | the loop's difference equations, the noise model and the measurement code |
-| scripts/ | netlist conversion of the synthesised sequencer |
+| scripts/ | netlist conversion of the synthesised sequencer, and the tables and curves of the datasheet |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | corners/ | configurations for the crossing corners, mismatch and offset runs, kept out of CI |
-| tests/ | tests of the measurement code, and the planted faults (tests/faults) |
-| doc/ | design notes, design review, failures, crossings, run time |
+| tests/ | tests of the measurement code, their small cases (tests/cases), and the planted faults (tests/faults) |
+| doc/ | datasheet, design notes, design review, failures, crossings, run time, and the datasheet's plots |
