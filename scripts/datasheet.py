@@ -74,6 +74,14 @@ ROWS = [
     Row("Bias start-up, mismatch", "bias.start_us", "us", "20 samples at tt", corners=("tt",), samples=20,
         spec=("bias_start_mismatch",)),
     Row("OTA1 bias current", "bias.ib1_ua", "uA", "ib1 output of the bias cell"),
+    Row("Sequencer cycles unlike the reference model, and unknown outputs after reset", "sequencer.failures", "cycles",
+        "RTL and gate netlist", corners=("tt",), spec=("sequencer_bench",)),
+    Row("Sequencer setup slack, routed", "flow.setup_slack_ns", "ns", "slow and fast Liberty, 5% derate",
+        corners=("tt",), spec=("sequencer_setup",)),
+    Row("Sequencer hold slack, routed", "flow.hold_slack_ns", "ns", "slow and fast Liberty, 5% derate",
+        corners=("tt",), spec=("sequencer_hold",)),
+    Row("Sequencer violations after detailed routing", "flow.route_violations", "", "", corners=("tt",),
+        spec=("sequencer_route",)),
 ]
 
 # NETLISTS
@@ -92,7 +100,7 @@ DRAWN = {
 }
 WHOLLY_DRAWN = {"ota1", "integrator1", "switch"}
 # Benches whose figures come from no transistor netlist
-FIXED_NETLISTS = {"model": "model"}
+FIXED_NETLISTS = {"model": "model", "sequencer": "RTL and gates in Icarus", "flow": "routed"}
 CELL_NAMES = {"integrator1": "integrator 1", "ota1": "OTA1", "tg": "switches"}
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -270,9 +278,11 @@ def characteristics(rows, runs):
             raise DatasheetError(f"no row {', '.join(missing)} in signoff/{row.config}")
         texts = [limit_text(limits[name]) for name in row.spec]
         specification = ", ".join(dict.fromkeys(texts)) or DASH
-        only = "" if row.corners == CORNERS or row.samples else f"{', '.join(row.corners)} only"
-        conditions = ", ".join(part for part in (row.conditions, only) if part) or DASH
+        # Logic benches have no process corner, so their single run needs no label.
         bench = row.figure.split(".")[0]
+        logic = bench in FIXED_NETLISTS and bench != "model"
+        only = "" if row.corners == CORNERS or row.samples or logic else f"{', '.join(row.corners)} only"
+        conditions = ", ".join(part for part in (row.conditions, only) if part) or DASH
         lines.append(f"| {row.label} | {conditions} | {fmt(low)} ({where(values, low)}) | {typical} | "
                      f"{fmt(high)} ({where(values, high)}) | {row.unit} | {specification} | {netlist(bench, used)} | "
                      f"{run_keys(used)} |")
