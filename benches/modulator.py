@@ -10,9 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
+import blocks
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import loop, measure  # noqa: E402
+from model import circuit, loop, measure  # noqa: E402
 
 PERIOD = 1 / loop.FS_HZ
 PD_RELEASE = 5e-6
@@ -137,6 +139,13 @@ def main():
     print(f"bit_mean = {window.mean():.5f}")
     print(f"dc_error_pct = {error:.4f}")
     print(f"ivdda_ua = {current * 1e6:.3f}")
+
+    # MODEL OVER THE SAME WINDOW
+    # The window opens on the first decision after the reset, so the model starts with both integrators at zero.
+    found = blocks.measure(folder)
+    model_bits, _, _ = circuit.run(np.full(len(window), INPUT_FS), found.first, found.second, found.offset)
+    print(f"model_bit_mean = {loop.window_mean(model_bits):.5f}")
+    print(f"mean_diff_pct = {measure.mean_difference_pct(model_bits, window):.4f}")
 
 
 if __name__ == "__main__":

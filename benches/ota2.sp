@@ -131,6 +131,14 @@ let tint = (ac1.tvint*tiint - 1)/(ac1.tvint + tiint + 2)
 let fwdreset = i(vinjnreset)-i(vinjpreset)
 let tireset = (1-fwdreset)/fwdreset
 let treset = (ac1.tvreset*tireset - 1)/(ac1.tvreset + tireset + 2)
+* FEEDBACK FACTORS
+* Loop gain over the open-loop copy's gain at 1 kHz. Every load is capacitive, so both gains
+* share the Miller pole there and their ratio is beta.
+let aopen = (v(outpopen)-v(outnopen))/(v(inpopen)-v(innopen))
+let beta_hold = mag(thold[0])/mag(aopen[0])
+let beta_integrate = mag(tint[0])/mag(aopen[0])
+let beta_reset = mag(treset[0])/mag(aopen[0])
+print beta_hold beta_integrate beta_reset
 let dbhold = db(thold)
 let phhold = 180/pi*ph(thold)
 let dbint = db(tint)

@@ -34,18 +34,31 @@ def sine(samples, amplitude, cycles):
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(samples) / samples)
 
 
-def sndr_db(bits, cycles, fs=FS_HZ, band_hz=BAND_HZ, width=3):
-    """In-band signal to noise and distortion of a record with a coherent tone in bin `cycles` (Hann window)."""
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 1 or len(bits) < 1024 or not np.all(np.isfinite(bits)):
-        raise ValueError("sndr_db needs a finite record of at least 1024 samples")
-    spectrum = np.abs(np.fft.rfft((bits - bits.mean()) * np.hanning(len(bits)))) ** 2
-    edge = int(band_hz * len(bits) / fs)
+def band_powers(bits, cycles, fs=FS_HZ, band_hz=BAND_HZ, width=3):
+    """(tone, harmonics, rest): in-band powers of a record with a coherent tone in bin `cycles`
+    (Hann window, each tone and harmonic taken over +-width bins, DC bins left out). Rows of a 2-D
+    array are records of one tone whose complex spectra are averaged first, which keeps what is
+    locked to the tone and lowers the rest."""
+    bits = np.atleast_2d(np.asarray(bits, dtype=float))
+    if bits.ndim != 2 or bits.shape[1] < 1024 or not np.all(np.isfinite(bits)):
+        raise ValueError("the spectrum needs finite records of at least 1024 samples")
+    samples = bits.shape[1]
+    transforms = np.fft.rfft((bits - bits.mean(axis=1, keepdims=True)) * np.hanning(samples), axis=1)
+    spectrum = np.abs(transforms.mean(axis=0)) ** 2
+    edge = int(band_hz * samples / fs)
     if not width < cycles < edge - width:
         raise ValueError("the tone lies outside the band")
-    signal = spectrum[cycles - width:cycles + width + 1].sum()
-    noise = spectrum[width:edge + 1].sum() - signal
-    return 10 * np.log10(signal / noise)
+    tone = spectrum[cycles - width:cycles + width + 1].sum()
+    harmonics = sum(spectrum[order * cycles - width:order * cycles + width + 1].sum()
+                    for order in range(2, edge // cycles + 1) if order * cycles + width <= edge)
+    rest = spectrum[width:edge + 1].sum() - tone - harmonics
+    return tone, harmonics, rest
+
+
+def sndr_db(bits, cycles, fs=FS_HZ, band_hz=BAND_HZ, width=3):
+    """In-band signal to noise and distortion of a record with a coherent tone in bin `cycles` (Hann window)."""
+    tone, harmonics, rest = band_powers(bits, cycles, fs, band_hz, width)
+    return 10 * np.log10(tone / (harmonics + rest))
 
 
 def window_mean(bits):

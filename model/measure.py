@@ -142,3 +142,10 @@ def dc_error_pct(x, conversion, count=256):
         raise ValueError(f"fewer than {count} valid bits")
     window = conversion.bits[flagged[0]:flagged[0] + count]
     return abs(loop.window_mean(window) - x) * 100, window
+
+
+def mean_difference_pct(model_bits, circuit_bits):
+    """100 times the difference of the means of two bitstream windows of equal length (% FS)."""
+    if len(model_bits) != len(circuit_bits):
+        raise ValueError("the two windows differ in length")
+    return abs(loop.window_mean(model_bits) - loop.window_mean(circuit_bits)) * 100

@@ -220,3 +220,18 @@ def test_first_difference_refuses_an_empty_run():
     bits, valid, v1, v2 = ideal()
     with pytest.raises(ValueError):
         measure.first_difference(make(bits, valid, v1, v2), make(bits[:0], valid[:0], v1[:0], v2[:0]))
+
+
+# AGREEMENT
+def test_mean_difference_of_two_windows():
+    model = np.array([1.0, 1.0, -1.0, 1.0] * 64)
+    circuit = np.array([1.0, -1.0] * 128)
+    assert measure.mean_difference_pct(model, circuit) == pytest.approx(50.0)
+    assert measure.mean_difference_pct(circuit, model) == pytest.approx(50.0)
+    assert measure.mean_difference_pct(model, model) == 0
+
+
+@pytest.mark.parametrize("model, circuit", [([1.0, -1.0], [1.0]), ([1.0, 0.0], [1.0, -1.0]), ([], [])])
+def test_mean_difference_refuses_garbled_windows(model, circuit):
+    with pytest.raises(ValueError):
+        measure.mean_difference_pct(model, circuit)

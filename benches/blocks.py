@@ -1,0 +1,250 @@
+"""Block simulations at one corner for the noise, model and modulator benches, run through signoff's
+header and netlist in the bench's own run folder."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+import sys  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import circuit, figures, loop  # noqa: E402
+
+COMMON = """* {title}
+.include "{header}"
+.include "{netlist}"
+
+* SUPPLIES, BIAS AND STATIC PHASES (integrating)
+vvdda vdda 0 {{vdd}}
+vvddd vddd 0 {{vddd}}
+vpd pd 0 0
+xls pd pd_a pdb_a vddd vdda 0 levelshift
+xbias ib1 ib2 pd_a pdb_a vdda 0 bias
+{dummy}
+vcm vcm_source 0 0.9
+rcm vcm_source vcm 50k
+ccm vcm 0 4p
+vph1 phi1 0 0
+vph1b phi1b 0 {{vddd}}
+vph2 phi2 0 {{vddd}}
+vph2b phi2b 0 0
+vrst rst 0 0
+vrstb rstb 0 {{vddd}}
+"""
+
+# The SC CMFB of OTA1 sets its control node only when clocked; this bench-only loop gives it the settled level.
+CMFB_AID = """
+* CMFB OPERATING POINT
+lcm {cmfb} cmref 1e12
+ecm cmref 0 vol='v(ib1) + 0.5*(v(outp)+v(outn)) - v(vcm)'
+"""
+
+OTA2_DIODE = "xdummy ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8"
+OTA1_DIODE = "xdummy ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4"
+
+RON = """
+* SWITCH ON-RESISTANCE AT MID-RAIL
+xsw swa swb vddd 0 vdda 0 tg
+vswa swa 0 0.9
+vswb swb swa 1m
+"""
+
+# Integrator 1 with its switches at their integrating-phase levels. Nodes that only the clocked
+# circuit sets are held at their levels through inductors that are open above a few hertz.
+INTEGRATOR1 = """
+* INTEGRATOR 1 IN THE INTEGRATING PHASE
+xint vin vin outp outn vcm refp refn ib1 phi1 phi1b phi1 phi1b phi2 phi2b dp dpb dn dnb rst rstb pd_a pdb_a vdda 0 integrator1
+vdp dp 0 {{vddd}}
+vdpb dpb 0 0
+vdn dn 0 0
+vdnb dnb 0 {{vddd}}
+lgp outp xint.gp 1e12
+lgn outn xint.gn 1e12
+lxp xint.xp vcm 1e12
+lxn xint.xn vcm 1e12
+"""
+
+INTEGRATING = COMMON + CMFB_AID + """
+.include "{root}/spice/integrator1.spice"
+vrefp refp 0 1.35
+vrefn refn 0 0.45
+vin vin 0 0.9
+""" + INTEGRATOR1 + RON + """
+.control
+op
+let ron = 1m / abs(i(vswb))
+echo "ron = $&ron"
+.endc
+.end
+"""
+
+OPEN_LOOP = COMMON + """{cmfb_aid}
+* {ota} OPEN LOOP FOR ITS INPUT NOISE
+{instance}
+lfp outp gn 1e12
+lfn outn gp 1e12
+cip gp drive 1
+cin gn 0 1
+vin drive 0 dc 0 ac 1
+xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W={load} L={load}
+xln outn 0 sky130_fd_pr__cap_mim_m3_1 W={load} L={load}
+
+.control
+noise v(outp,outn) vin dec 20 1k 100Meg
+setplot noise1
+wrdata {folder}/{spectrum} inoise_spectrum
+ac dec 20 1k 10G
+let gain = db(v(outp) - v(outn))
+meas ac unity when gain=0 fall=1
+let omega_t = 2 * pi * unity
+echo "omega_t = $&omega_t"
+ac lin 1 100k 100k
+let cin = abs(imag(i(vin))) / (2 * pi * 100k)
+echo "cin = $&cin"
+.endc
+.end
+"""
+
+OTA_INSTANCE = {
+    "ota1": "xota gp gn outp outn vcm ib1 phi1 phi1b phi2 phi2b pd_a pdb_a vdda 0 ota1",
+    "ota2": "xota gp gn outp outn vcm ib2 pd_a pdb_a vdda 0 ota2",
+}
+
+# Integrator 1 takes a swap of refp and refn in its integrating phase, a 0.5 FS output step.
+# Integrator 2 leaves reset, samples 0.5 FS in phi1 and integrates it in phi2, a 0.125 FS step.
+TRANSFER = COMMON + CMFB_AID + """{integrator1}
+.include "{root}/spice/integrator2.spice"
+vrefp refp_source 0 pwl(0 1.35 {step1} 1.35 {step1_end} 0.45)
+rrefp refp_source refp 10
+vrefn refn_source 0 pwl(0 0.45 {step1} 0.45 {step1_end} 1.35)
+rrefn refn_source refn 10
+vin vin 0 0.9
+""" + INTEGRATOR1 + RON + """
+* INTEGRATOR 2, ITS OWN PHASES THROUGH 100 OHM
+vv1p v1p_source 0 1.125
+rv1p v1p_source v1p 100
+vv1n v1n_source 0 0.675
+rv1n v1n_source v1n 100
+vr2 r2_source 0 pwl(0 {{vddd}} 40n {{vddd}} 41n 0)
+vr2b r2b_source 0 pwl(0 0 40n 0 41n {{vddd}})
+vp1e p1e_source 0 pwl(0 {{vddd}} 90n {{vddd}} 91n 0)
+vp1eb p1eb_source 0 pwl(0 0 90n 0 91n {{vddd}})
+vp1 p1_source 0 pwl(0 {{vddd}} 95n {{vddd}} 96n 0)
+vp1b p1b_source 0 pwl(0 0 95n 0 96n {{vddd}})
+vp2 p2_source 0 pwl(0 0 {step2} 0 {step2_end} {{vddd}})
+vp2b p2b_source 0 pwl(0 {{vddd}} {step2} {{vddd}} {step2_end} 0)
+rr2 r2_source r2 100
+rr2b r2b_source r2b 100
+rp1e p1e_source p1e 100
+rp1eb p1eb_source p1eb 100
+rp1 p1_source p1 100
+rp1b p1b_source p1b 100
+rp2 p2_source p2 100
+rp2b p2b_source p2b 100
+xint2 v1p v1n out2p out2n vcm ib2 p1 p1b p1e p1eb p2 p2b r2 r2b pd_a pdb_a vdda 0 integrator2
+
+.control
+save v(outp) v(outn) v(out2p) v(out2n) i(vswb)
+op
+let ron = 1m / abs(i(vswb))
+echo "ron = $&ron"
+tran 0.1n {stop} 0 0.5n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {folder}/transfer.txt v(outp) v(outn) v(out2p) v(out2n)
+.endc
+.end
+"""
+STEP1, STEP2 = 50e-9, 100e-9
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*[Tt]imestep too small)", output):
+        raise SystemExit(f"ngspice failed in {name}, see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def deck(folder, path, header, netlist, includes=()):
+    """A deck bench run as signoff runs it: the header and netlist included under its title line."""
+    title, _, body = Path(path).read_text().partition("\n")
+    lines = [title, *(f'.include "{file}"' for file in (header, netlist, *includes)), body]
+    return simulate(folder, Path(path).stem, "\n".join(lines))
+
+
+def integrator1_source(netlist):
+    """(include line, CMFB node) for integrator 1: its extraction is flat, so OTA1's nodes are
+    prefixed xota_, while the schematic keeps OTA1 as the instance xota."""
+    text = Path(netlist).read_text()
+    if re.search(r"(?mi)^\.subckt\s+integrator1\s", text):
+        if "xota_cmc" not in text:
+            raise SystemExit("the extracted integrator1 has no net xota_cmc")
+        return "", "xint.xota_cmc"
+    return f'.include "{ROOT}/spice/integrator1.spice"', "xint.xota.cmc"
+
+
+def input_noise(folder, fields, ota):
+    """(Nop, 1/f corner, omega_t, Cin) of one OTA in open loop."""
+    spectrum = f"{ota}_noise.txt"
+    cmfb_aid = CMFB_AID.format(cmfb="xota.cmc") if ota == "ota1" else ""
+    text = OPEN_LOOP.format(title=f"{ota.upper()} input noise", ota=ota.upper(), instance=OTA_INSTANCE[ota],
+                            dummy=OTA2_DIODE if ota == "ota1" else OTA1_DIODE, cmfb_aid=cmfb_aid,
+                            load=30 if ota == "ota1" else 20, spectrum=spectrum, **fields)
+    printout = simulate(folder, f"{ota}_open_loop", text)
+    frequency, density = figures.table(folder / spectrum, 2).T
+    nop, corner = figures.input_noise(frequency, density)
+    return nop, corner, figures.printed(printout, "omega_t"), figures.printed(printout, "cin")
+
+
+@dataclasses.dataclass
+class Blocks:
+    first: circuit.Integrator
+    second: circuit.Integrator
+    offset: float                 # comparator trip point on u (FS)
+    parts: dict                   # sampled-noise parts of one side of each integrator (V^2)
+    printout: dict                # block figures as the benches print them
+
+
+def measure(folder):
+    """Every block figure that the model takes, simulated at this corner in this run folder."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    fields = dict(header=header, netlist=netlist, root=ROOT, folder=folder)
+
+    ota1 = figures.read(deck(folder, ROOT / "benches/ota1.sp", header, netlist), figures.OTA1)
+    ota2 = figures.read(deck(folder, ROOT / "benches/ota2.sp", header, netlist), figures.OTA2)
+    offset_mv = figures.printed(deck(folder, ROOT / "benches/comparator_offset.sp", header, netlist, [STD_CELLS]), "offset_mv")
+    nop1, corner1, _, _ = input_noise(folder, fields, "ota1")
+    nop2, corner2, _, _ = input_noise(folder, fields, "ota2")
+
+    include, cmfb = integrator1_source(netlist)
+    text = TRANSFER.format(title="Integrators 1 and 2, one transfer each", dummy="", cmfb=cmfb, integrator1=include,
+                           step1=STEP1, step1_end=STEP1 + 1e-9, step2=STEP2, step2_end=STEP2 + 1e-9,
+                           stop=STEP2 + circuit.SETTLE_S + 20e-9, **fields)
+    ron = figures.printed(simulate(folder, "transfer", text), "ron")
+    time, outp, outn, out2p, out2n = figures.table(folder / "transfer.txt", 5).T
+    step1, slope1 = figures.step_response(time, outp - outn, STEP1 + 0.5e-9)
+    step2, slope2 = figures.step_response(time, out2p - out2n, STEP2 + 0.5e-9)
+
+    first, parts1 = figures.first_integrator(ota1, step1, slope1, nop1, ron, temp)
+    second, parts2 = figures.second_integrator(ota2, step2, slope2, nop2, ron, temp)
+    printout = {
+        "ota1_gain_db": ota1["gain_hold_db"], "ota1_unity_mhz": first.unity / 2e6 / np.pi, "ota1_pm_deg": ota1["pm_int_deg"],
+        "ota1_beta": ota1["beta_int"], "ota1_nop_nv": np.sqrt(nop1) * 1e9, "ota1_flicker_corner_khz": corner1 / 1e3,
+        "ota1_slope_v_per_us": slope1 * 1e-6,
+        "ota2_gain_db": ota2["gain_db"], "ota2_unity_mhz": second.unity / 2e6 / np.pi, "ota2_pm_deg": ota2["pm_integrate_deg"],
+        "ota2_beta": ota2["beta_integrate"], "ota2_nop_nv": np.sqrt(nop2) * 1e9,
+        "ota2_slope_v_per_us": slope2 * 1e-6,
+        "ron_kohm": ron / 1e3, "comparator_offset_mv": offset_mv,
+    }
+    return Blocks(first, second, figures.comparator_offset(offset_mv * 1e-3), {1: parts1, 2: parts2}, printout)

@@ -1,0 +1,159 @@
+"""Block-simulation figures read from ngspice's output and turned into the model's parameters."""
+
+import math
+import re
+
+import numpy as np
+
+from . import circuit, loop, measure, noise
+
+# CAPACITORS (F, one side)
+CS1, CF1 = 1.5e-12, 6e-12
+CS2, CF2 = 0.25e-12, 1e-12
+SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
+
+WHITE_HZ = 5e6
+
+OTA1 = ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db", "out_diff_swing_pos_v", "beta_hold", "beta_int",
+        "ugf_hold_mhz", "pm_hold_deg", "ugf_int_mhz", "pm_int_deg")
+OTA2 = ("gain_db", "beta_hold", "beta_integrate", "ugf_hold_mhz", "pm_hold_deg", "ugf_integrate_mhz", "pm_integrate_deg")
+
+
+def printed(text, name):
+    """The number printed as `name = value` (echo, print or meas). A name printed more than once
+    must carry one value each time, to the precision printed."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise ValueError(f"{name} was not printed")
+    try:
+        values = [float(value) for value in found]
+    except ValueError:
+        raise ValueError(f"{name} was printed as {found}, not a number") from None
+    if not all(math.isfinite(value) for value in values) or max(values) - min(values) > 1e-5 * max(abs(v) for v in values):
+        raise ValueError(f"{name} was printed as {found}")
+    return values[0]
+
+
+def read(text, names):
+    return {name: printed(text, name) for name in names}
+
+
+def input_noise(frequency, density, white_hz=WHITE_HZ, nyquist_hz=loop.FS_HZ / 2):
+    """(Nop in V^2/Hz, 1/f corner in Hz) from an input-referred noise density (V/rtHz). CDS removes
+    1/f noise only where its corner lies below fs/2; otherwise the density at fs/2 stands in."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if (frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2 or not np.all(np.isfinite(density))
+            or np.any(np.diff(frequency) <= 0) or not frequency[0] < white_hz < frequency[-1]):
+        raise ValueError("the noise spectrum must be finite, over rising frequency, and reach the white region")
+    power = density ** 2
+    white = float(np.interp(white_hz, frequency, power))
+    above = frequency[power > 2 * white]
+    corner = float(above.max()) if len(above) else float(frequency[0])
+    return (white if corner < nyquist_hz else float(np.interp(nyquist_hz, frequency, power))), corner
+
+
+def loop_unity(crossover_hz, pm_deg):
+    """beta omega_t (rad/s) of a loop gain beta omega_t / (s (1 + s/p2)) that crosses unity at
+    crossover_hz with phase margin pm_deg. A margin of 90 deg or more is taken as a single pole."""
+    if not crossover_hz > 0 or not 0 < pm_deg < 180:
+        raise ValueError(f"no loop with crossover {crossover_hz} Hz and margin {pm_deg} deg")
+    return 2 * math.pi * crossover_hz / math.sin(math.radians(min(pm_deg, 90)))
+
+
+def second_pole(crossover_hz, pm_deg):
+    """p2 (rad/s) of the same loop: the margin is 90 deg less the phase of the pole at the crossover."""
+    if not crossover_hz > 0 or not 0 < pm_deg < 180:
+        raise ValueError(f"no loop with crossover {crossover_hz} Hz and margin {pm_deg} deg")
+    return math.inf if pm_deg >= 90 else 2 * math.pi * crossover_hz * math.tan(math.radians(pm_deg))
+
+
+def step_response(time, value, at, settle=circuit.SETTLE_S):
+    """(step, 20-to-80% slope) of an output that steps at time `at`, read against the level just
+    before it and the level `settle` after it."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if not time[0] < at - 5e-9 or not at + settle <= time[-1]:
+        raise ValueError("the record does not hold the step and its settling time")
+    before = measure.sample(time, value, at - 5e-9)
+    step = float(measure.sample(time, value, at + settle) - before)
+    if step == 0:
+        raise ValueError("the output did not step")
+    rising = step > 0
+    low = measure.crossings(time, value, before + 0.2 * step, rising)
+    high = measure.crossings(time, value, before + 0.8 * step, rising)
+    low, high = low[low > at], high[high > at]
+    if len(low) == 0 or len(high) == 0:
+        raise ValueError("the output does not pass 20% and 80% of its step")
+    return step, 0.6 * abs(step) / (high[0] - low[0])
+
+
+def linear_slope(step, unity, pole):
+    """20-to-80% slope of the two-pole loop's linear response to a step."""
+    span = np.linspace(0, 12 / min(unity, pole / 2), 20001)
+    reached = 1 - np.array([circuit.step_residual(t, unity, pole) for t in span])
+    times = [span[np.argmax(reached >= share)] for share in (0.2, 0.8)]
+    return 0.6 * abs(step) / (times[1] - times[0])
+
+
+def slew_rate(step, slope, unity, pole):
+    """The measured slope where it falls short of the linear one (the OTA slewed), else inf."""
+    return slope if slope < circuit.SLEW_BINDS * linear_slope(step, unity, pole) else math.inf
+
+
+def sampled_noise(parts):
+    """(switches, op-amp): rms per sample in FS, differential, from one side's parts (eq. 3.66)."""
+    switches = parts["sw1"] + parts["sw3"] + parts["sw2"]
+    opamp = parts["op_int"] + parts["op_cds"]
+    return math.sqrt(2 * switches) / loop.FULL_SCALE_V, math.sqrt(2 * opamp) / loop.FULL_SCALE_V
+
+
+def first_integrator(ota, step, slope, nop, ron, temp_c):
+    """Integrator 1 from the ota1 deck's figures, its step and slope (V, V/s), Nop and Ron. The CDS
+    network of the noise model is the hold network, with beta_cds = Cf/(Cf + C_CDS + Cin)."""
+    unity, pole = loop_unity(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"]), second_pole(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"])
+    unity_cds = loop_unity(ota["ugf_hold_mhz"] * 1e6, ota["pm_hold_deg"])
+    parts = noise.Integrator(CS1, ron, ota["beta_int"], ota["beta_hold"], unity, unity_cds, nop, temp_c).parts()
+    switches, opamp = sampled_noise(parts)
+    swing = abs(ota["out_diff_swing_pos_v"]) / loop.FULL_SCALE_V
+    gain = [10 ** (ota[name] / 20) for name in ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db")]
+    return circuit.Integrator(CS1 / CF1, *gain, swing, ota["beta_hold"], ota["beta_int"], unity, pole,
+                              slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp), parts
+
+
+def second_integrator(ota, step, slope, nop, ron, temp_c):
+    """Integrator 2 from the ota2 deck's figures. It has no CDS, so the noise model's sampling
+    network drops out (beta_cds = omega_cds = 0) and S3 leaves its whole kT/2Cs."""
+    unity = loop_unity(ota["ugf_integrate_mhz"] * 1e6, ota["pm_integrate_deg"])
+    pole = second_pole(ota["ugf_integrate_mhz"] * 1e6, ota["pm_integrate_deg"])
+    parts = noise.Integrator(CS2, ron, ota["beta_integrate"], 0.0, unity, 0.0, nop, temp_c).parts()
+    switches, opamp = sampled_noise(parts)
+    gain = 10 ** (ota["gain_db"] / 20)
+    return circuit.Integrator(CS2 / CF2, gain, gain, gain, 1.0, ota["beta_hold"], ota["beta_integrate"], unity, pole,
+                              slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp), parts
+
+
+def comparator_offset(offset_v):
+    """The comparator's input offset as a trip point on u = x + k1 v1 + k2 v2 (FS). The summer puts
+    one unit of its 25 (and its wiring) behind x, so u is attenuated by Cu/Ctotal."""
+    return offset_v * (SUMMER_UNITS * SUMMER_UNIT + SUMMER_WIRE) / (SUMMER_UNIT * loop.FULL_SCALE_V)
+
+
+def table(path, width):
+    """The columns that ngspice's wrdata wrote, one row a point (a header line of names is skipped)."""
+    with open(path) as file:
+        rows = [line.split() for line in file if line.strip()]
+    if rows and not _numeric(rows[0]):
+        rows = rows[1:]
+    if len(rows) < 2 or any(len(row) != width or not _numeric(row) for row in rows):
+        raise ValueError(f"{path} is not a table of {width} numeric columns")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    return data
+
+
+def _numeric(row):
+    try:
+        [float(value) for value in row]
+    except ValueError:
+        return False
+    return True

@@ -1,0 +1,164 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from model import circuit, figures, loop
+
+OTA1 = dict(gain_hold_db=70.0, gain_swing_pos_db=68.0, gain_swing_neg_db=67.0, out_diff_swing_pos_v=0.5, beta_hold=0.785,
+            beta_int=0.766, ugf_hold_mhz=9.96, pm_hold_deg=87.5, ugf_int_mhz=9.84, pm_int_deg=87.6)
+OTA2 = dict(gain_db=64.3, beta_hold=0.93, beta_integrate=0.74, ugf_hold_mhz=7.15, pm_hold_deg=81.2, ugf_integrate_mhz=5.81,
+            pm_integrate_deg=91.3)
+
+
+# PRINTED FIGURES
+LOG = """pm_int_deg = 87.5841
+ugf_int_hz          =  9.843395e+06
+gain_swing_pos_db   =  6.789175e+01
+gain_swing_pos_db = 67.8918
+beta_hold = 7.853530e-01
+"""
+
+
+def test_printed_reads_echo_meas_and_print_lines():
+    assert figures.printed(LOG, "pm_int_deg") == 87.5841
+    assert figures.printed(LOG, "ugf_int_hz") == 9.843395e6
+    assert figures.printed(LOG, "gain_swing_pos_db") == pytest.approx(67.89175)
+    assert figures.read(LOG, ["beta_hold"]) == {"beta_hold": 0.785353}
+
+
+@pytest.mark.parametrize("text", ["", "pm_deg = abc\n", "pm_deg = nan\n", "pm_deg = 60\npm_deg = 70\n", "xpm_deg = 60\n"])
+def test_printed_refuses_missing_garbled_or_conflicting_values(text):
+    with pytest.raises(ValueError):
+        figures.printed(text, "pm_deg")
+
+
+def test_table_skips_names_and_refuses_garbled_rows(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 1\n1e-9 2\n")
+    assert figures.table(good, 2).tolist() == [[0, 1], [1e-9, 2]]
+    for text in ("0 1\n1 2 3\n", "0 1\n1 nan\n", "time v(a)\n0 1\n", "0 1\n1 x\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            figures.table(bad, 2)
+
+
+# OTA FIGURES
+def test_input_noise_takes_the_white_density_below_nyquist():
+    frequency = np.logspace(3, 8, 501)
+    white = (10e-9) ** 2
+    density = np.sqrt(white * (1 + 100e3 / frequency))
+    nop, corner = figures.input_noise(frequency, density)
+    assert nop == pytest.approx(white * (1 + 100e3 / 5e6), rel=1e-3)
+    assert 90e3 < corner <= 100e3
+
+
+def test_input_noise_with_a_corner_above_nyquist_takes_the_density_there():
+    frequency = np.logspace(3, 8, 501)
+    white = (10e-9) ** 2
+    density = np.sqrt(white * (1 + 2e6 / frequency))
+    nop, corner = figures.input_noise(frequency, density)
+    assert corner > loop.FS_HZ / 2
+    assert nop == pytest.approx(white * (1 + 2e6 / (loop.FS_HZ / 2)), rel=1e-2)
+
+
+@pytest.mark.parametrize("frequency, density", [([1e3, 1e8, 1e7], [1, 1, 1]), ([1e3, 1e8], [1, math.nan]), ([1e3, 1e6], [1, 1])])
+def test_input_noise_refuses_garbled_spectra(frequency, density):
+    with pytest.raises(ValueError):
+        figures.input_noise(frequency, density)
+
+
+@pytest.mark.parametrize("pm_deg", [45.0, 60.0, 75.0, 87.5])
+def test_loop_from_crossover_and_margin_round_trips(pm_deg):
+    unity, pole = figures.loop_unity(10e6, pm_deg), figures.second_pole(10e6, pm_deg)
+    crossover = 2j * math.pi * 10e6
+    gain = unity / (crossover * (1 + crossover / pole))
+    assert abs(gain) == pytest.approx(1)
+    assert 180 + math.degrees(cmath.phase(gain)) == pytest.approx(pm_deg)
+
+
+def test_margins_of_90_deg_and_above_are_one_pole():
+    assert figures.second_pole(10e6, 91.3) == math.inf
+    assert figures.loop_unity(10e6, 91.3) == pytest.approx(2 * math.pi * 10e6)
+    with pytest.raises(ValueError):
+        figures.loop_unity(10e6, -5)
+    with pytest.raises(ValueError):
+        figures.second_pole(math.nan, 60)
+
+
+# STEP AND SLEW
+def waveform(kind, step=0.45, at=50e-9, tau=16e-9, rate=8e6):
+    time = np.linspace(0, 600e-9, 6001)
+    after = np.clip(time - at, 0, None)
+    if kind == "linear":
+        value = step * (1 - np.exp(-after / tau))
+    else:
+        value = np.sign(step) * np.minimum(rate * after, abs(step))
+    return time, value
+
+
+@pytest.mark.parametrize("step", [0.45, -0.45])
+def test_step_response_of_one_pole(step):
+    time, value = waveform("linear", step)
+    got, slope = figures.step_response(time, value, 50e-9)
+    assert got == pytest.approx(step, rel=1e-6)
+    assert slope == pytest.approx(0.6 * 0.45 / (16e-9 * math.log(4)), rel=2e-3)
+
+
+def test_slew_is_taken_only_where_it_binds():
+    unity, pole = 1 / 16e-9, math.inf
+    time, value = waveform("linear")
+    step, slope = figures.step_response(time, value, 50e-9)
+    assert figures.slew_rate(step, slope, unity, pole) == math.inf
+    time, value = waveform("ramp", rate=8e6)
+    step, slope = figures.step_response(time, value, 50e-9)
+    assert figures.slew_rate(step, slope, unity, pole) == pytest.approx(8e6, rel=1e-3)
+
+
+def test_step_response_refuses_a_flat_or_short_record():
+    time = np.linspace(0, 600e-9, 601)
+    with pytest.raises(ValueError):
+        figures.step_response(time, np.zeros_like(time), 50e-9)
+    with pytest.raises(ValueError):
+        figures.step_response(*waveform("linear"), 300e-9)
+
+
+# MODEL PARAMETERS
+def test_integrators_from_block_figures():
+    first, parts = figures.first_integrator(OTA1, 0.45, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
+    assert first.b == 0.25 and first.gain == pytest.approx(10 ** 3.5)
+    assert first.gain_high == pytest.approx(10 ** 3.4) and first.edge == pytest.approx(0.5 / 0.9)
+    assert first.slew == pytest.approx(8e6 / 0.9)
+    assert first.unity == pytest.approx(2 * math.pi * 9.84e6 / math.sin(math.radians(87.6)))
+    switches = parts["sw1"] + parts["sw2"] + parts["sw3"]
+    assert first.switch_rms == pytest.approx(math.sqrt(2 * switches) / 0.9)
+    # sw1 alone is kT/2Cs
+    assert parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 3e-12)
+
+    second, parts = figures.second_integrator(OTA2, 0.1125, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
+    assert second.b == 0.25 and second.pole == math.inf and second.slew == math.inf
+    assert parts["sw3"] == pytest.approx(parts["sw1"]) and parts["op_cds"] == 0
+
+
+def test_a_missing_or_garbled_block_figure_fails():
+    missing = dict(OTA1)
+    del missing["beta_int"]
+    with pytest.raises(KeyError):
+        figures.first_integrator(missing, 0.45, 8e6, 1e-16, 563.0, 27.0)
+    with pytest.raises(ValueError):
+        figures.first_integrator(OTA1 | {"beta_hold": -0.8}, 0.45, 8e6, 1e-16, 563.0, 27.0)
+    with pytest.raises(ValueError):
+        figures.second_integrator(OTA2 | {"pm_integrate_deg": math.nan}, 0.11, 2e6, 1e-16, 563.0, 27.0)
+
+
+def test_comparator_offset_through_the_summer():
+    assert figures.comparator_offset(1e-3) == pytest.approx(1e-3 * (25 * 52e-15 + 10e-15) / (52e-15 * 0.9))
+    assert figures.comparator_offset(-2e-3) == pytest.approx(-2 * figures.comparator_offset(1e-3))
+
+
+def test_settling_of_the_measured_loop_is_far_below_the_row():
+    first, _ = figures.first_integrator(OTA1, 0.45, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
+    assert abs(first.residual(0.375)) < 1e-6 * 0.375
+    assert circuit.SETTLE_S == 400e-9
