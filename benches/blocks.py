@@ -154,7 +154,8 @@ save v(outp) v(outn) v(out2p) v(out2n) i(vswb)
 op
 let ron = 1m / abs(i(vswb))
 echo "ron = $&ron"
-tran 0.1n {stop} 0 0.5n
+* A 10 ps first step: at 0.1 ns the start at ff_hot stopped on a timestep too small
+tran 0.01n {stop} 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -2,6 +2,7 @@
 """Whole DriverMonitor on transistors: power-down, wake-up and 256 bits of a DC input."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -105,6 +106,9 @@ def main():
     rail = {"free": None, "vss": "0", "vdda": "{vdd}"}[args.v2_start]
     start = f".ic v(xdm.v2p)={rail} v(xdm.v2n)={rail}" if rail else ""
     (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting, start, args.name, args.max_step, args.tolerances))
+    # The model's block simulations run beside the long transient, each as its own ngspice process.
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    blocks_run = pool.submit(blocks.measure, folder) if args.cycles >= 256 and not args.accounting else None
     done = subprocess.run(["ngspice", "-b", f"{args.name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{args.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "simulation(s) aborted" in done.stdout or "Timestep too small" in done.stdout:
@@ -147,7 +151,7 @@ def main():
 
     # MODEL OVER THE SAME WINDOW
     # The window opens on the first decision after the reset, so the model starts with both integrators at zero.
-    found = blocks.measure(folder)
+    found = blocks_run.result()
     model_bits, _, _ = circuit.run(np.full(len(window), INPUT_FS), found.first, found.second, found.offset)
     print(f"model_bit_mean = {loop.window_mean(model_bits):.5f}")
     print(f"mean_diff_pct = {measure.mean_difference_pct(model_bits, window):.4f}")
