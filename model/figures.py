@@ -8,8 +8,17 @@ import numpy as np
 from . import circuit, loop, measure, noise
 
 # CAPACITORS (F, one side)
-CS1, CF1 = 1.5e-12, 6e-12
-CS2, CF2 = 0.25e-12, 1e-12
+CS1, CS2 = 1.5e-12, 0.25e-12       # sampling capacitors, one side, for their kT/C
+# Inputs of the transfer bench (FS): integrator 1 sees refp and refn swap on Cs, integrator 2 samples 0.5 FS.
+TRANSFER_INPUT = {1: 2.0, 2: 0.5}
+
+
+def coefficient(step, stage):
+    """Cs/Cf of an integrator as its transfer gives it: the output step (V) over the input that made it."""
+    b = abs(step) / loop.FULL_SCALE_V / TRANSFER_INPUT[stage]
+    if not 0 < b < 1:
+        raise ValueError(f"integrator {stage} stepped {step} V, which gives no coefficient between 0 and 1")
+    return b
 SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
 
 WHITE_HZ = 5e6
@@ -115,7 +124,7 @@ def first_integrator(ota, step, slope, nop, ron, temp_c):
     switches, opamp = sampled_noise(parts)
     swing = abs(ota["out_diff_swing_pos_v"]) / loop.FULL_SCALE_V
     gain = [10 ** (ota[name] / 20) for name in ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db")]
-    return circuit.Integrator(CS1 / CF1, *gain, swing, ota["beta_hold"], ota["beta_int"], unity, pole,
+    return circuit.Integrator(coefficient(step, 1), *gain, swing, ota["beta_hold"], ota["beta_int"], unity, pole,
                               slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp), parts
 
 
@@ -127,7 +136,7 @@ def second_integrator(ota, step, slope, nop, ron, temp_c):
     parts = noise.Integrator(CS2, ron, ota["beta_integrate"], 0.0, unity, 0.0, nop, temp_c).parts()
     switches, opamp = sampled_noise(parts)
     gain = 10 ** (ota["gain_db"] / 20)
-    return circuit.Integrator(CS2 / CF2, gain, gain, gain, 1.0, ota["beta_hold"], ota["beta_integrate"], unity, pole,
+    return circuit.Integrator(coefficient(step, 2), gain, gain, gain, 1.0, ota["beta_hold"], ota["beta_integrate"], unity, pole,
                               slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp), parts
 
 

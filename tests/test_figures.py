@@ -128,7 +128,7 @@ def test_step_response_refuses_a_flat_or_short_record():
 # MODEL PARAMETERS
 def test_integrators_from_block_figures():
     first, parts = figures.first_integrator(OTA1, 0.45, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
-    assert first.b == 0.25 and first.gain == pytest.approx(10 ** 3.5)
+    assert first.b == pytest.approx(0.25) and first.gain == pytest.approx(10 ** 3.5)
     assert first.gain_high == pytest.approx(10 ** 3.4) and first.edge == pytest.approx(0.5 / 0.9)
     assert first.slew == pytest.approx(8e6 / 0.9)
     assert first.unity == pytest.approx(2 * math.pi * 9.84e6 / math.sin(math.radians(87.6)))
@@ -138,8 +138,19 @@ def test_integrators_from_block_figures():
     assert parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 3e-12)
 
     second, parts = figures.second_integrator(OTA2, 0.1125, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
-    assert second.b == 0.25 and second.pole == math.inf and second.slew == math.inf
+    assert second.b == pytest.approx(0.25) and second.pole == math.inf and second.slew == math.inf
     assert parts["sw3"] == pytest.approx(parts["sw1"]) and parts["op_cds"] == 0
+
+
+def test_coefficients_follow_the_measured_transfer():
+    # Cf halved doubles the step and the coefficient; the sign of the step does not matter
+    assert figures.coefficient(0.45, 1) == pytest.approx(0.25)
+    assert figures.coefficient(-0.9, 1) == pytest.approx(0.5)
+    assert figures.coefficient(0.225, 2) == pytest.approx(0.5)
+    assert figures.coefficient(0.1125, 2) == pytest.approx(0.25)
+    for step in (0.0, 2.0, math.nan):
+        with pytest.raises(ValueError):
+            figures.coefficient(step, 2)
 
 
 def test_a_missing_or_garbled_block_figure_fails():
