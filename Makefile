@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer layout layout-png test modulator slice step-study crossings review mismatch offsets datasheet clean
+.PHONY: all netlists sequencer layout layout-png test modulator slice step-study crossings review mismatch offsets sweep datasheet clean
 
 all: netlists sequencer layout
 
@@ -109,6 +109,11 @@ mismatch: all
 # Comparator and input-referred offsets on fixed-seed mismatch samples, for the datasheet
 offsets: all
 	signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 3
+
+# SNDR against input level and the spectrum at -6 dBFS from the model, each corner
+sweep: all
+	signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3 -D model_options=--sweep --out build/sweep
+	$(PYTHON) scripts/sweep_table.py build/sweep
 
 # DATASHEET
 # Tables of doc/datasheet.md and README.md, and the curves in doc/, from the runs of `make test`.
