@@ -65,7 +65,8 @@ column names the bench or run that now covers it, or says plainly that it is not
      - With Cs = 1 pF the thermal total reaches 16.6 uV and the 82 dB design target does not close.
      - low
      - Thermal budget of 14 uV, Cs = 1.5 pF (doc/sizing.md).
-     - noise bench at every corner. The model bench is not built yet.
+     - noise bench at every corner, and the model bench at every corner, which prints sndr_db with its
+       quantization, switch, op-amp and distortion parts separately (row sndr, stretch row beside it).
 
 Second review
 -------------

@@ -15,6 +15,7 @@ import datasheet  # noqa: E402
 from datasheet import ROOT, DatasheetError  # noqa: E402
 
 LOOP_RUN = "build/datasheet/ota1_loop"
+SWEEP_RUN = "build/sweep"
 NETWORKS = {"hold": "hold (φ1)", "int": "integrate (φ2)", "rst": "reset in φ1", "rst2": "reset in φ2"}
 WAKE_WINDOW_US = (4.0, 18.0)
 
@@ -119,7 +120,58 @@ def ota1_loop_gain(runs, png):
     return [datasheet.Run("", "drivermonitor", ROOT / LOOP_RUN, " ".join(command))]
 
 
+def sweep_folder(corner):
+    folder = ROOT / SWEEP_RUN / "spec/model" / corner
+    if not (folder / "sweep.txt").is_file() or not (folder / "spectrum.txt").is_file():
+        raise DatasheetError(f"{folder} holds no sweep; run make sweep first")
+    return folder
+
+
+def sweep_table(path):
+    """(first, second) columns of a file that model.py --sweep wrote, header line marked with #."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise DatasheetError(f"{path} is garbled")
+    return table[:, 0], table[:, 1]
+
+
+def sweep_run():
+    return datasheet.Run("", "drivermonitor", ROOT / SWEEP_RUN, "make sweep")
+
+
+def model_spectrum(runs, png):
+    frequency, level = sweep_table(sweep_folder("tt") / "spectrum.txt")
+    figure, axes = plt.subplots(figsize=(6.5, 3.5))
+    axes.semilogx(frequency[1:], level[1:], linewidth=0.5)
+    axes.axvline(4e3, color="black", linestyle="--", linewidth=0.8)
+    axes.text(4.3e3, -20, "4 kHz", fontsize=8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("level (dBFS)")
+    axes.set_ylim(-160, 5)
+    axes.set_title("Output spectrum at -6 dBFS, tt (model, 2^16 samples, Hann)", fontsize=10)
+    save(figure, png)
+    return [sweep_run()]
+
+
+def sndr_sweep(runs, png):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in datasheet.CORNERS:
+        level, sndr = sweep_table(sweep_folder(corner) / "sweep.txt")
+        axes.plot(level, sndr, marker=".", linewidth=1, label=corner)
+    limit = datasheet.spec_rows("drivermonitor")["sndr"]["min"]
+    axes.axhline(limit, color="black", linestyle="--", linewidth=0.6)
+    axes.text(-98, limit + 1, f"{limit:g} dB at -6 dBFS", fontsize=8)
+    axes.set_xlabel("input (dBFS)")
+    axes.set_ylabel("SNDR in 4 kHz (dB)")
+    axes.legend(fontsize=8)
+    axes.set_title("SNDR against input level (model)", fontsize=10)
+    save(figure, png)
+    return [sweep_run()]
+
+
 CURVES = {
+    "model_spectrum.png": model_spectrum,
+    "sndr_sweep.png": sndr_sweep,
     "noise_budget.png": noise_budget,
     "wake_up.png": wake_up,
     "ota1_loop_gain.png": ota1_loop_gain,

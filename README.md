@@ -91,7 +91,8 @@ Runs outside CI, each recorded in doc/:
 |---|---|---|
 | `make layout` | draws integrator 1 (layout/integrator1.tcl) into build/layout; part of `make all` | |
 | `make layout-png` | the plot of the drawn integrator 1 | doc/layout.png |
-| `make datasheet` | the tables of the datasheet and of this page from the runs of `make test`, the switch and comparator benches, and the datasheet's curves | doc/datasheet.md |
+| `make sweep` | the model's SNDR against input level and its spectrum at -6 dBFS, each corner | doc/model.md |
+| `make datasheet` | the tables of the datasheet and of this page from the runs of `make test`, the switch and comparator benches, and the datasheet's curves (after `make sweep`) | doc/datasheet.md |
 | `make step-study` | the 40-cycle slice at ff_hot under several integration settings | doc/runtime.md |
 | `make crossings` | each block's shortest bench at the crossing corners | doc/crossings.md |
 | `make review` | design-review findings 1 and 4: input CM at ss_cold, supply skew at ff_hot | doc/design_review.rst |

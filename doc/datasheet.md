@@ -144,6 +144,14 @@ The input-referred offset is below 0.012% FS (about 110 uV) in every sample. The
 
 ## Typical characteristics
 
+![Output spectrum at -6 dBFS](model_spectrum.png)
+
+The model's output spectrum at tt with a -6 dBFS sine in bin 65 of 2^16 samples. Quantization noise rises at 40 dB a decade above the band, as NTF = (1 - z^-1)^2 shapes it, and the switch and op-amp noise sets the floor in the band.
+
+![SNDR against input level](sndr_sweep.png)
+
+SNDR in 4 kHz against input level at each corner (model). It peaks near -5 dBFS and falls by about 40 dB at 0 dBFS, where the 1-bit loop overloads.
+
 ![Noise by part](noise_budget.png)
 
 The noise bench splits the in-band noise into the part sampled from the switches and the part from OTA1, which add in power. The op-amp part is highest at ff_hot, where OTA1's unity-gain frequency is highest.
