@@ -120,3 +120,7 @@ Each entry gives what failed, its cause and the fix.
 - Failure: in CI's wake_rails run at ff_hot with OTA2's outputs starting at vss, valid rose 2.3 us after the pd release, five cycles before the sequencer can release it, and the row rails_valid_not_early failed. The other five wake-ups were right.
 - Cause: the simulation of the sequencer's kit flops, not the circuit. valid depends only on clk and pd, which were clean, and the same run with a 10 ns maximum step released valid at 7.207 us. With a 25 ns step a latch node of the counter took its other state during a long step, as the trapezoidal runs did before.
 - Fix: a 10 ns maximum step in the whole-circuit benches (doc/runtime.md).
+
+## Model's transfer bench stopped at its start
+
+The transient of both integrators that gives the model its b1, b2 and slopes stopped on "timestep too small" within the first picosecond at ff_hot: with a 0.1 ns first step on the design, and with a 10 ps first step on the copy with the Cf2 fault, so the fault's sndr row gave no value in the CI run and was no catch. The start from the operating point, with the bench's 1e12 H operating-point inductors, is stiff. A 1 ps first step ran the design and the fault at all three corners, and is kept.

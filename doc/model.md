@@ -29,17 +29,17 @@ A missing, repeated or unparsable figure stops the bench (tests/test_figures.py)
 
 ## Results
 
-`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3 -D model_options=--sweep --out build/sweep` (`make sweep`, 2026-12-23) gave, at -6 dBFS:
+`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-23, with the 1 ps first step of the transfer) gave, at -6 dBFS:
 
 | Corner | SNDR (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) |
 |---|---|---|---|---|---|
-| tt | 82.99 | 19.57 | 8.49 | 9.56 | 7.07 |
-| ss_cold | 83.98 | 17.47 | 8.09 | 7.62 | 6.51 |
-| ff_hot | 82.01 | 21.13 | 9.14 | 11.60 | 6.27 |
+| tt | 83.08 | 19.94 | 8.49 | 9.56 | 7.02 |
+| ss_cold | 84.58 | 17.54 | 8.09 | 7.62 | 6.73 |
+| ff_hot | 83.77 | 18.17 | 9.14 | 11.60 | 5.83 |
 
-The distortion is the harmonic power that stays locked to the tone when eight records with different noise seeds are averaged. The ideal loop with the same noise gives 5.9 to 7.0 uV of it, so nearly all of it is the 1-bit loop's own. The stretch SNDR of 82 dB is met by 0.01 dB at ff_hot, where quantization noise is highest for this tone bin.
+The distortion is the harmonic power that stays locked to the tone when eight records with different noise seeds are averaged. The ideal loop with the same noise gives 5.9 to 7.0 uV of it, so nearly all of it is the 1-bit loop's own. Quantization noise moves by a few uV between corners because the measured b1 and b2 move in their fourth digit, which shifts the limit cycles near this tone bin. The stretch SNDR of 82 dB is met at every corner, by 1.08 dB at tt.
 
-SNDR against input level, from the same run:
+SNDR against input level, from `make sweep` (2026-12-23, run before the first step of the transfer went to 1 ps, when -6 dBFS gave 82.99, 83.98 and 82.01 dB):
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
@@ -60,4 +60,4 @@ The model was run over the 256 bits of the ss_cold modulator run of doc/runtime.
 
 ## Planted fault
 
-tests/faults/integrator2_cf_half.patch draws Cf2 with two of its four units, so b2 becomes 1/2 and the loop no longer has NTF = (1 - z^-1)^2. The model reads b2 from the transfer and its SNDR falls to 51.5 dB at ss_cold (`signoff sim ... model --corner ss_cold` on a patched copy, 2026-12-23), so the sndr row catches it.
+tests/faults/integrator2_cf_half.patch draws Cf2 with two of its four units, so b2 becomes 1/2 and the loop no longer has NTF = (1 - z^-1)^2. The model reads b2 from the transfer and its SNDR falls to 50.3, 52.0 and 50.3 dB at tt, ss_cold and ff_hot (`signoff sim ... model --corner tt,ss_cold,ff_hot` on a patched copy, 2026-12-23), so the sndr row catches it at every corner.

@@ -52,3 +52,5 @@ We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is 
 ## CI
 
 `.ci/run` on a clean clone with an empty HOME, with nothing else running, took 2,308 s on 2026-12-23, over the 30 minutes we aimed at. Its `signoff run signoff/drivermonitor.toml` spent 2,223 s in the spec check, which starts the three modulator runs first, so they set its length. The analog configuration of the drawn integrator 1 took about 1.5 minutes after it. The modulator runs took about 36 CPU minutes each there.
+
+A clean-clone `.ci/run` of the state with bypass, the model and the sequencer (2026-12-23, empty HOME, started beside no other simulation) spent 1,770 s in the spec check of `signoff run signoff/drivermonitor.toml`, all 26 items met, and 259 s in its faults, where the Cf2 fault failed on the transfer bench's start (doc/failures.md). With the build, that run took about 35 minutes, over the 30 we aim at. It stopped with exit 1 on that fault, so it printed no total.
