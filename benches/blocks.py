@@ -154,8 +154,8 @@ save v(outp) v(outn) v(out2p) v(out2n) i(vswb)
 op
 let ron = 1m / abs(i(vswb))
 echo "ron = $&ron"
-* A 1 ps first step: at 10 ps and at 0.1 ns the start at ff_hot stopped on a timestep too small,
-* each in one of the design and its Cf2 fault
+* A 1 ps first step. At ff_hot the start stopped on a timestep too small with 0.1 ns on the
+* design and with 10 ps on its Cf2 fault.
 tran 1p {stop} 0 0.5n
 set wr_singlescale
 set wr_vecnames

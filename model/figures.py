@@ -9,17 +9,9 @@ from . import circuit, loop, measure, noise
 
 # CAPACITORS (F, one side)
 CS1, CS2 = 1.5e-12, 0.25e-12       # sampling capacitors, one side, for their kT/C
+SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
 # Inputs of the transfer bench (FS): integrator 1 sees refp and refn swap on Cs, integrator 2 samples 0.5 FS.
 TRANSFER_INPUT = {1: 2.0, 2: 0.5}
-
-
-def coefficient(step, stage):
-    """Cs/Cf of an integrator as its transfer gives it: the output step (V) over the input that made it."""
-    b = abs(step) / loop.FULL_SCALE_V / TRANSFER_INPUT[stage]
-    if not 0 < b < 1:
-        raise ValueError(f"integrator {stage} stepped {step} V, which gives no coefficient between 0 and 1")
-    return b
-SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
 
 WHITE_HZ = 5e6
 
@@ -113,6 +105,14 @@ def sampled_noise(parts):
     switches = parts["sw1"] + parts["sw3"] + parts["sw2"]
     opamp = parts["op_int"] + parts["op_cds"]
     return math.sqrt(2 * switches) / loop.FULL_SCALE_V, math.sqrt(2 * opamp) / loop.FULL_SCALE_V
+
+
+def coefficient(step, stage):
+    """Cs/Cf of an integrator as its transfer gives it: the output step (V) over the input that made it."""
+    b = abs(step) / loop.FULL_SCALE_V / TRANSFER_INPUT[stage]
+    if not 0 < b < 1:
+        raise ValueError(f"integrator {stage} stepped {step} V, which gives no coefficient between 0 and 1")
+    return b
 
 
 def first_integrator(ota, step, slope, nop, ron, temp_c):
