@@ -34,21 +34,21 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 <!-- results begin -->
 | Row | Limit | Result | Worst at | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Analog supply current, converting (transistors) | ≤ 500 uA at tt | 353.7 uA | tt | schematic | met on the schematic | B |
+| Analog supply current, converting (transistors) | ≤ 500 uA at tt | 354.1 uA | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 9.526 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Power-down release to first valid bit (transistors) | ≤ 20 us | 7.207 us | all | schematic | met on the schematic | B, C, D |
-| Power-down release to first valid bit, stretch (transistors) | ≤ 10 us (stretch) | 7.207 us | all | schematic | met on the schematic (stretch) | B, C, D |
-| Flagged bits before the loop obeys its equations (transistors) | ≤ 0 | 0 | all | schematic | met on the schematic | B, C, D |
-| Rising clk edges after the pd release where bs differs from the comparator decision before the edge (transistors) | ≤ 0 | 0 | all | schematic | met on the schematic | B, C, D |
-| Power-down release to first valid bit, OTA2 outputs starting at vss and at vdda (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
-| Flagged bits before the loop obeys its equations, OTA2 outputs starting at a rail (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
-| As retiming, in the wake-ups with OTA2's outputs starting at vss and at vdda (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | not judged in run E | E |
-| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.3125 % FS | tt | schematic | met on the schematic | B |
-| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.3125 % FS | all | schematic | met on the schematic | B, C, D |
+| Power-down release to first valid bit (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Power-down release to first valid bit, stretch (transistors) | ≤ 10 us (stretch) | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic (stretch) | A |
+| Flagged bits before the loop obeys its equations (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Rising clk edges after the pd release where bs differs from the comparator decision before the edge (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Power-down release to first valid bit, OTA2 outputs starting at vss and at vdda (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Flagged bits before the loop obeys its equations, OTA2 outputs starting at a rail (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| As retiming, in the wake-ups with OTA2's outputs starting at vss and at vdda (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.4688 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.4688 % FS | tt, ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Input-referred in-band noise, rms (estimate from .noise and sampled-noise terms, schematic) | ≤ 35 uV | 14.91 uV | ff_hot | schematic, OTA1 and switches extracted | met on the schematic | A |
 | Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 2.2e-05 % | tt | extracted | met on the schematic | A |
 | Integrator 1 settling error at 400 ns, mismatch samples | ≤ 0.1 % | 6.7e-05 % | tt_sample_7 | extracted | met on the schematic | A |
-| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 8.9e-05 % | tt | extracted | met | F |
+| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 8.9e-05 % | tt | extracted | met | B |
 | OTA1 DC gain (extracted) | ≥ 60 dB | 68.83 dB | ff_hot | extracted | met on the schematic | A |
 | OTA1 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 73.17 deg | ss_cold | extracted | met on the schematic | A |
 | OTA1 common-mode loop phase margin, worst phase | ≥ 45 deg | 78.82 deg | ss_cold | extracted | met on the schematic | A |
@@ -56,18 +56,22 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | OTA2 common-mode loop phase margin, worst phase | ≥ 45 deg | 60.86 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
 | Constant-gm bias start-up to 95% of its current | ≤ 5 us | 0.006934 us | ss_cold | schematic | met on the schematic | A |
 | Constant-gm bias start-up, mismatch samples | ≤ 5 us | 0.005568 us | tt_sample_14 | schematic | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 82.01 dB | ff_hot | model | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 82.01 dB | ff_hot | model | met on the schematic (stretch) | A |
+| Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Self-checking and reset benches of the sequencer RTL in Icarus | ≤ 0 at tt | 0 | tt | RTL and gates in Icarus | met | A |
+| Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.602 ns | tt | routed | met | A |
+| Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.0954 ns | tt | routed | met | A |
+| Routed sequencer, violations after detailed routing | ≤ 0 at tt | 0 | tt | routed | met | A |
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff sim signoff/drivermonitor.toml ota1 ota2 bias switch comparator integrator1 pd noise --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-blocks` | 2026-12-23 | – |
-| B | `signoff sim signoff/drivermonitor.toml modulator --corner tt -j 1` | 2026-12-23 | integrator 1 from its schematic, 25 ns maximum step, before integrator 1 was drawn |
-| C | `signoff sim signoff/drivermonitor.toml modulator --corner ss_cold -j 1` | 2026-12-23 | as B |
-| D | `signoff sim signoff/drivermonitor.toml modulator --corner ff_hot -j 1` | 2026-12-23 | as B |
-| E | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone CI run of this design, stopped before its end; only its wake_rails runs are read |
-| F | `signoff sim signoff/integrator1.toml integrator1 --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-int1` | 2026-12-23 | – |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit fd0c18f, which met every spec row; the model's transfer then started with a 10 ps step |
+| B | `signoff run signoff/integrator1.toml` | 2026-12-23 | the same .ci/run |
+| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-23 | – |
 <!-- results end -->
 
-In the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, 2,308 s), `signoff run signoff/drivermonitor.toml` ended SIGNOFF OPEN with only the rows of signoff/pending open, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS.
+Runs A and B are the clean-clone `.ci/run` of commit fd0c18f (2026-12-23, empty HOME). There `signoff run signoff/integrator1.toml` ended SIGNOFF PASS, and `signoff run signoff/drivermonitor.toml` met all 26 spec items but ended SIGNOFF FAIL. Its planted Cf2 fault was not counted as caught, because the model bench's transfer transient stopped at its start at ff_hot on the patched copy. The transfer now starts with a 1 ps step, and the model bench then ran on the design and on the patched copy at all three corners (doc/model.md). `.ci/run` has not been run again since. The model against the transistors is 0.78% FS at ff_hot, which is one bit of the 256-bit window, against the 1% limit.
 
 The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.8 × 218.7 um (57,914 um², OTA1 7,021 um²). The planted faults (OTA2's Miller capacitors at a quarter, caught by the OTA2 phase-margin row, and a C_CDS unit on the wrong side of the array map, caught by LVS) were caught in the same run. The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 

@@ -90,21 +90,21 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 <!-- characteristics begin -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Analog supply current, converting | 0.3 FS DC input | 240.1 (ss_cold) | 353.7 | 505.2 (ff_hot) | uA | ≤ 500 uA at tt | schematic | B, C, D |
+| Analog supply current, converting | 0.3 FS DC input | 240.2 (ss_cold) | 354.1 | 506 (ff_hot) | uA | ≤ 500 uA at tt | schematic, integrator 1 and switches extracted | A |
 | Analog supply current, power-down | clk running, ff_hot only | 9.526 (ff_hot) | – | 9.526 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
-| Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic | B, C, D |
-| Flagged bits before the loop obeys its equations | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic | B, C, D |
-| Edges where bs differs from the decision | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic | B, C, D |
-| Wake-up, OTA2 outputs starting at vss and at vdda | worse of the two | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us | schematic, integrator 1 and switches extracted | E |
-| Flagged bits before the loop obeys its equations, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | E |
-| Edges where bs differs from the decision, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | E |
-| DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (all) | 0.3125 | 0.3125 (all) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic | B, C, D |
+| Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic, integrator 1 and switches extracted | A |
+| Flagged bits before the loop obeys its equations | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
+| Edges where bs differs from the decision | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
+| Wake-up, OTA2 outputs starting at vss and at vdda | worse of the two | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us | schematic, integrator 1 and switches extracted | A |
+| Flagged bits before the loop obeys its equations, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
+| Edges where bs differs from the decision, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
+| DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (ss_cold) | 0.4688 | 0.4688 (tt, ff_hot) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic, integrator 1 and switches extracted | A |
 | Input-referred in-band noise, rms | estimate from .noise and sampled-noise terms | 11.12 (ss_cold) | 12.82 | 14.91 (ff_hot) | uV | ≤ 35 uV | schematic, OTA1 and switches extracted | A |
 | Switch part of the noise | estimate | 8.025 (ss_cold) | 8.397 | 9.095 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
 | Op-amp part of the noise | estimate | 7.699 (ss_cold) | 9.685 | 11.81 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
 | Integrator 1 settling error at 400 ns | in the loop bench | 0 (ss_cold, ff_hot) | 2.2e-05 | 2.2e-05 (tt) | % | ≤ 0.1 % | extracted | A |
 | Integrator 1 settling error at 400 ns, mismatch | 10 samples at tt | 0 (tt_sample_3, tt_sample_4, tt_sample_8) | – | 6.7e-05 (tt_sample_7) | % | ≤ 0.1 % | extracted | A |
-| Integrator 1 settling error at 400 ns, drawn integrator 1 alone | integrator 1 configuration | 2.2e-05 (ss_cold) | 8.9e-05 | 8.9e-05 (tt) | % | ≤ 0.1 % | extracted | F |
+| Integrator 1 settling error at 400 ns, drawn integrator 1 alone | integrator 1 configuration | 2.2e-05 (ss_cold) | 8.9e-05 | 8.9e-05 (tt) | % | ≤ 0.1 % | extracted | B |
 | Integrator 1 static error against Cs/Cf | held φ2 | 0.01215 (tt) | 0.01215 | 0.02966 (ff_hot) | % | – | extracted | A |
 | OTA1 DC gain | worst network, at 100 Hz | 68.83 (ff_hot) | 69.88 | 69.88 (tt) | dB | ≥ 60 dB | extracted | A |
 | OTA1 loop unity-gain frequency | integrating network (φ2) | 7.962 (ss_cold) | 9.843 | 12.09 (ff_hot) | MHz | – | extracted | A |
@@ -114,20 +114,27 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | OTA2 DC gain | – | 61.39 (ff_hot) | 64.32 | 64.46 (ss_cold) | dB | – | schematic, switches extracted | A |
 | OTA2 phase margin | worst of hold, integrate, reset | 78.53 (ff_hot) | 80.46 | 83.65 (ss_cold) | deg | ≥ 60 deg | schematic, switches extracted | A |
 | OTA2 CM loop phase margin | worst phase | 60.86 (ff_hot) | 65.6 | 76.15 (ss_cold) | deg | ≥ 45 deg | schematic, switches extracted | A |
-| Comparator decision for 1 mV, slower sign | from the strobe | 1.228 (ff_hot) | 1.56 | 2.372 (ss_cold) | ns | – | schematic | A |
-| Switch on-resistance at 0.9 V | transmission gate, mid-rail | 313.8 (ff_hot) | 563.4 | 2955 (ss_cold) | Ω | – | extracted | A |
+| Comparator decision for 1 mV, slower sign | from the strobe | 1.228 (ff_hot) | 1.56 | 2.372 (ss_cold) | ns | – | schematic | C |
+| Switch on-resistance at 0.9 V | transmission gate, mid-rail | 313.8 (ff_hot) | 563.4 | 2955 (ss_cold) | Ω | – | extracted | C |
 | Bias start-up to 95% of its current | worse of pd release and supply ramp | 0.004627 (ff_hot) | 0.005469 | 0.006934 (ss_cold) | us | ≤ 5 us | schematic | A |
 | Bias start-up, mismatch | 20 samples at tt | 0.005333 (tt_sample_5) | – | 0.005568 (tt_sample_14) | us | ≤ 5 us | schematic | A |
 | OTA1 bias current | ib1 output of the bias cell | 14.32 (ss_cold) | 20.59 | 29.12 (ff_hot) | uA | – | schematic | A |
+| SNDR in 4 kHz | -6 dBFS sine, 2^16 samples | 82.01 (ff_hot) | 82.99 | 83.98 (ss_cold) | dB | ≥ 76 dB, ≥ 82 dB (stretch) | model | A |
+| Quantization noise in 4 kHz | -6 dBFS sine | 17.47 (ss_cold) | 19.57 | 21.13 (ff_hot) | uV | – | model | A |
+| Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.27 (ff_hot) | 7.067 | 7.067 (tt) | uV | – | model | A |
+| Switch noise in 4 kHz, both integrators | sampled-noise terms | 8.085 (ss_cold) | 8.489 | 9.139 (ff_hot) | uV | – | model | A |
+| Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 7.617 (ss_cold) | 9.562 | 11.6 (ff_hot) | uV | – | model | A |
+| Model against transistors, 256-bit means | 0.3 FS DC input | 0 (tt, ss_cold) | 0 | 0.7812 (ff_hot) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
+| Sequencer cycles unlike the reference model, and unknown outputs after reset | RTL and gate netlist | 0 (tt) | 0 | 0 (tt) | cycles | ≤ 0 at tt | RTL and gates in Icarus | A |
+| Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.602 (tt) | 9.602 | 9.602 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.0954 (tt) | 0.0954 | 0.0954 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Sequencer violations after detailed routing | – | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | routed | A |
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff sim signoff/drivermonitor.toml ota1 ota2 bias switch comparator integrator1 pd noise --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-blocks` | 2026-12-23 | – |
-| B | `signoff sim signoff/drivermonitor.toml modulator --corner tt -j 1` | 2026-12-23 | integrator 1 from its schematic, 25 ns maximum step, before integrator 1 was drawn |
-| C | `signoff sim signoff/drivermonitor.toml modulator --corner ss_cold -j 1` | 2026-12-23 | as B |
-| D | `signoff sim signoff/drivermonitor.toml modulator --corner ff_hot -j 1` | 2026-12-23 | as B |
-| E | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone CI run of this design, stopped before its end; only its wake_rails runs are read |
-| F | `signoff sim signoff/integrator1.toml integrator1 --corner tt,ss_cold,ff_hot -j 2 --out build/sheet-int1` | 2026-12-23 | – |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit fd0c18f, which met every spec row; the model's transfer then started with a 10 ps step |
+| B | `signoff run signoff/integrator1.toml` | 2026-12-23 | the same .ci/run |
+| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-23 | – |
 <!-- characteristics end -->
 
 ## Offset
@@ -171,8 +178,10 @@ Integrator 1 as drawn in Magic (layout/integrator1.tcl): OTA1, its CMFB, the swi
 <!-- curves begin -->
 | Curve | Data |
 |---|---|
+| model_spectrum.png | `make sweep` |
+| sndr_sweep.png | `make sweep` |
 | noise_budget.png | run A |
-| wake_up.png | run B |
+| wake_up.png | run A |
 | ota1_loop_gain.png | `signoff sim signoff/drivermonitor.toml ota1 --corner tt -j 1 --out build/datasheet/ota1_loop` |
 
 Drawn by `make datasheet` (scripts/plots.py) on 2026-12-23, from the runs listed under the electrical characteristics.
