@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import datasheet  # noqa: E402
+import sweep_table as sweep_table_file  # noqa: E402
 from datasheet import ROOT, DatasheetError  # noqa: E402
 
 LOOP_RUN = "build/datasheet/ota1_loop"
@@ -128,10 +129,10 @@ def sweep_folder(corner):
 
 
 def sweep_table(path):
-    """(first, second) columns of a file that model.py --sweep wrote, header line marked with #."""
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 or len(table) < 2 or not np.all(np.isfinite(table)):
-        raise DatasheetError(f"{path} is garbled")
+    try:
+        table = sweep_table_file.read_table(path)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
     return table[:, 0], table[:, 1]
 
 

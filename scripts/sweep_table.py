@@ -9,12 +9,16 @@ import numpy as np
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def read(folder, corner):
-    path = Path(folder) / "spec" / "model" / corner / "sweep.txt"
+def read_table(path):
+    """The two columns that model.py --sweep wrote, under a header line marked with #."""
     table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 or len(table) == 0 or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} is not a table of input level and SNDR")
+    if table.shape[1] != 2 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} is not a table of two columns")
     return table
+
+
+def read(folder, corner):
+    return read_table(Path(folder) / "spec" / "model" / corner / "sweep.txt")
 
 
 def main():
