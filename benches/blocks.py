@@ -120,16 +120,16 @@ OTA_INSTANCE = {
 # Integrator 2 leaves reset, samples 0.5 FS in phi1 and integrates it in phi2, a 0.125 FS step.
 TRANSFER = COMMON + CMFB_AID + """{integrator1}
 .include "{root}/spice/integrator2.spice"
-vrefp refp_source 0 pwl(0 1.35 {step1} 1.35 {step1_end} 0.45)
+vrefp refp_source 0 pwl(0 {ref_high} {step1} {ref_high} {step1_end} {ref_low})
 rrefp refp_source refp 10
-vrefn refn_source 0 pwl(0 0.45 {step1} 0.45 {step1_end} 1.35)
+vrefn refn_source 0 pwl(0 {ref_low} {step1} {ref_low} {step1_end} {ref_high})
 rrefn refn_source refn 10
 vin vin 0 0.9
 """ + INTEGRATOR1 + RON + """
 * INTEGRATOR 2, ITS OWN PHASES THROUGH 100 OHM
-vv1p v1p_source 0 1.125
+vv1p v1p_source 0 {v1_high}
 rv1p v1p_source v1p 100
-vv1n v1n_source 0 0.675
+vv1n v1n_source 0 {v1_low}
 rv1n v1n_source v1n 100
 vr2 r2_source 0 pwl(0 {{vddd}} 40n {{vddd}} 41n 0)
 vr2b r2b_source 0 pwl(0 0 40n 0 41n {{vddd}})
@@ -165,6 +165,11 @@ wrdata {folder}/transfer.txt v(outp) v(outn) v(out2p) v(out2n)
 .end
 """
 STEP1, STEP2 = 50e-9, 100e-9
+REF_HIGH, REF_LOW = 1.35, 0.45     # refp and refn before the swap
+V1_HIGH, V1_LOW = 1.125, 0.675     # integrator 2's input, 0.5 FS
+# The swap moves the reference across Cs by twice its difference.
+INPUT1_FS = 2 * (REF_HIGH - REF_LOW) / loop.FULL_SCALE_V
+INPUT2_FS = (V1_HIGH - V1_LOW) / loop.FULL_SCALE_V
 
 
 def simulate(folder, name, text):
@@ -232,14 +237,15 @@ def measure(folder):
     include, cmfb = integrator1_source(netlist)
     text = TRANSFER.format(title="Integrators 1 and 2, one transfer each", dummy="", cmfb=cmfb, integrator1=include,
                            step1=STEP1, step1_end=STEP1 + 1e-9, step2=STEP2, step2_end=STEP2 + 1e-9,
+                           ref_high=REF_HIGH, ref_low=REF_LOW, v1_high=V1_HIGH, v1_low=V1_LOW,
                            stop=STEP2 + circuit.SETTLE_S + 20e-9, **fields)
     ron = figures.printed(simulate(folder, "transfer", text), "ron")
     time, outp, outn, out2p, out2n = figures.table(folder / "transfer.txt", 5).T
     step1, slope1 = figures.step_response(time, outp - outn, STEP1 + 0.5e-9)
     step2, slope2 = figures.step_response(time, out2p - out2n, STEP2 + 0.5e-9)
 
-    first, parts1 = figures.first_integrator(ota1, step1, slope1, nop1, ron, temp)
-    second, parts2 = figures.second_integrator(ota2, step2, slope2, nop2, ron, temp)
+    first, parts1 = figures.first_integrator(ota1, step1, INPUT1_FS, slope1, nop1, ron, temp)
+    second, parts2 = figures.second_integrator(ota2, step2, INPUT2_FS, slope2, nop2, ron, temp)
     printout = {
         "ota1_gain_db": ota1["gain_hold_db"], "ota1_unity_mhz": first.unity / 2e6 / np.pi, "ota1_pm_deg": ota1["pm_int_deg"],
         "ota1_beta": ota1["beta_int"], "ota1_nop_nv": np.sqrt(nop1) * 1e9, "ota1_flicker_corner_khz": corner1 / 1e3,

@@ -1,5 +1,6 @@
 """Block-simulation figures read from ngspice's output and turned into the model's parameters."""
 
+import dataclasses
 import math
 import re
 
@@ -10,8 +11,6 @@ from . import circuit, loop, measure, noise
 # CAPACITORS (F, one side)
 CS1, CS2 = 1.5e-12, 0.25e-12       # sampling capacitors, one side, for their kT/C
 SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
-# Inputs of the transfer bench (FS): integrator 1 sees refp and refn swap on Cs, integrator 2 samples 0.5 FS.
-TRANSFER_INPUT = {1: 2.0, 2: 0.5}
 
 WHITE_HZ = 5e6
 
@@ -107,16 +106,24 @@ def sampled_noise(parts):
     return math.sqrt(2 * switches) / loop.FULL_SCALE_V, math.sqrt(2 * opamp) / loop.FULL_SCALE_V
 
 
-def coefficient(step, stage):
-    """Cs/Cf of an integrator as its transfer gives it: the output step (V) over the input that made it."""
-    b = abs(step) / loop.FULL_SCALE_V / TRANSFER_INPUT[stage]
+def coefficient(step, input_fs):
+    """Cs/Cf of an integrator as its transfer gives it: the output step (V) over the input that made it (FS)."""
+    b = abs(step) / loop.FULL_SCALE_V / input_fs
     if not 0 < b < 1:
-        raise ValueError(f"integrator {stage} stepped {step} V, which gives no coefficient between 0 and 1")
+        raise ValueError(f"a step of {step} V from {input_fs} FS gives no coefficient between 0 and 1")
     return b
 
 
-def first_integrator(ota, step, slope, nop, ron, temp_c):
-    """Integrator 1 from the ota1 deck's figures, its step and slope (V, V/s), Nop and Ron. The CDS
+def without_gain_error(integrator, step):
+    """The integrator with the static gain error taken out of b. Its settled transfer from zero is
+    b u / (1 + 1/(A beta_int)), and update applies that divisor itself."""
+    held_error = integrator.inverse_gain(step / loop.FULL_SCALE_V) / integrator.beta_int
+    return dataclasses.replace(integrator, b=integrator.b * (1 + held_error))
+
+
+def first_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
+    """Integrator 1 from the ota1 deck's figures, its step (V) from an input (FS), its slope (V/s),
+    Nop and Ron. The CDS
     network of the noise model is the hold network, with beta_cds = Cf/(Cf + C_CDS + Cin)."""
     unity, pole = loop_unity(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"]), second_pole(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"])
     unity_cds = loop_unity(ota["ugf_hold_mhz"] * 1e6, ota["pm_hold_deg"])
@@ -124,11 +131,12 @@ def first_integrator(ota, step, slope, nop, ron, temp_c):
     switches, opamp = sampled_noise(parts)
     swing = abs(ota["out_diff_swing_pos_v"]) / loop.FULL_SCALE_V
     gain = [10 ** (ota[name] / 20) for name in ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db")]
-    return circuit.Integrator(coefficient(step, 1), *gain, swing, ota["beta_hold"], ota["beta_int"], unity, pole,
-                              slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp), parts
+    measured = circuit.Integrator(coefficient(step, input_fs), *gain, swing, ota["beta_hold"], ota["beta_int"], unity, pole,
+                                  slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp)
+    return without_gain_error(measured, step), parts
 
 
-def second_integrator(ota, step, slope, nop, ron, temp_c):
+def second_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
     """Integrator 2 from the ota2 deck's figures. It has no CDS, so the noise model's sampling
     network drops out (beta_cds = omega_cds = 0) and S3 leaves its whole kT/2Cs."""
     unity = loop_unity(ota["ugf_integrate_mhz"] * 1e6, ota["pm_integrate_deg"])
@@ -136,8 +144,9 @@ def second_integrator(ota, step, slope, nop, ron, temp_c):
     parts = noise.Integrator(CS2, ron, ota["beta_integrate"], 0.0, unity, 0.0, nop, temp_c).parts()
     switches, opamp = sampled_noise(parts)
     gain = 10 ** (ota["gain_db"] / 20)
-    return circuit.Integrator(coefficient(step, 2), gain, gain, gain, 1.0, ota["beta_hold"], ota["beta_integrate"], unity, pole,
-                              slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp), parts
+    measured = circuit.Integrator(coefficient(step, input_fs), gain, gain, gain, 1.0, ota["beta_hold"], ota["beta_integrate"],
+                                  unity, pole, slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp)
+    return without_gain_error(measured, step), parts
 
 
 def comparator_offset(offset_v):

@@ -127,8 +127,8 @@ def test_step_response_refuses_a_flat_or_short_record():
 
 # MODEL PARAMETERS
 def test_integrators_from_block_figures():
-    first, parts = figures.first_integrator(OTA1, 0.45, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
-    assert first.b == pytest.approx(0.25) and first.gain == pytest.approx(10 ** 3.5)
+    first, parts = figures.first_integrator(OTA1, 0.45, 2.0, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
+    assert first.b == pytest.approx(0.25, rel=1e-3) and first.gain == pytest.approx(10 ** 3.5)
     assert first.gain_high == pytest.approx(10 ** 3.4) and first.edge == pytest.approx(0.5 / 0.9)
     assert first.slew == pytest.approx(8e6 / 0.9)
     assert first.unity == pytest.approx(2 * math.pi * 9.84e6 / math.sin(math.radians(87.6)))
@@ -137,31 +137,42 @@ def test_integrators_from_block_figures():
     # sw1 alone is kT/2Cs
     assert parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 3e-12)
 
-    second, parts = figures.second_integrator(OTA2, 0.1125, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
-    assert second.b == pytest.approx(0.25) and second.pole == math.inf and second.slew == math.inf
+    second, parts = figures.second_integrator(OTA2, 0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
+    assert second.b == pytest.approx(0.25, rel=1e-3) and second.pole == math.inf and second.slew == math.inf
     assert parts["sw3"] == pytest.approx(parts["sw1"]) and parts["op_cds"] == 0
 
 
 def test_coefficients_follow_the_measured_transfer():
     # Cf halved doubles the step and the coefficient; the sign of the step does not matter
-    assert figures.coefficient(0.45, 1) == pytest.approx(0.25)
-    assert figures.coefficient(-0.9, 1) == pytest.approx(0.5)
-    assert figures.coefficient(0.225, 2) == pytest.approx(0.5)
-    assert figures.coefficient(0.1125, 2) == pytest.approx(0.25)
+    assert figures.coefficient(0.45, 2.0) == pytest.approx(0.25)
+    assert figures.coefficient(-0.9, 2.0) == pytest.approx(0.5)
+    assert figures.coefficient(0.225, 0.5) == pytest.approx(0.5)
+    assert figures.coefficient(0.1125, 0.5) == pytest.approx(0.25)
     for step in (0.0, 2.0, math.nan):
         with pytest.raises(ValueError):
-            figures.coefficient(step, 2)
+            figures.coefficient(step, 0.5)
+
+
+@pytest.mark.parametrize("step", [0.45, -0.45])
+def test_the_model_integrator_repeats_the_transfer_it_was_read_from(step):
+    # The settled transfer already holds the gain error 1/(A beta_int), about 4e-4 here. Counted
+    # once more, the repeated step would fall short by that much.
+    first, _ = figures.first_integrator(OTA1, step, 2.0, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
+    repeated = first.update(0.0, 2.0 if step > 0 else -2.0)
+    assert repeated == pytest.approx(step / 0.9, rel=2e-5)
+    held_error = first.inverse_gain(step / 0.9) / first.beta_int
+    assert 3e-4 < held_error < 6e-4 and first.b == pytest.approx(0.25 * (1 + held_error), rel=1e-9)
 
 
 def test_a_missing_or_garbled_block_figure_fails():
     missing = dict(OTA1)
     del missing["beta_int"]
     with pytest.raises(KeyError):
-        figures.first_integrator(missing, 0.45, 8e6, 1e-16, 563.0, 27.0)
+        figures.first_integrator(missing, 0.45, 2.0, 8e6, 1e-16, 563.0, 27.0)
     with pytest.raises(ValueError):
-        figures.first_integrator(OTA1 | {"beta_hold": -0.8}, 0.45, 8e6, 1e-16, 563.0, 27.0)
+        figures.first_integrator(OTA1 | {"beta_hold": -0.8}, 0.45, 2.0, 8e6, 1e-16, 563.0, 27.0)
     with pytest.raises(ValueError):
-        figures.second_integrator(OTA2 | {"pm_integrate_deg": math.nan}, 0.11, 2e6, 1e-16, 563.0, 27.0)
+        figures.second_integrator(OTA2 | {"pm_integrate_deg": math.nan}, 0.11, 0.5, 2e6, 1e-16, 563.0, 27.0)
 
 
 def test_comparator_offset_through_the_summer():
@@ -170,6 +181,6 @@ def test_comparator_offset_through_the_summer():
 
 
 def test_settling_of_the_measured_loop_is_far_below_the_row():
-    first, _ = figures.first_integrator(OTA1, 0.45, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
+    first, _ = figures.first_integrator(OTA1, 0.45, 2.0, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
     assert abs(first.residual(0.375)) < 1e-6 * 0.375
     assert circuit.SETTLE_S == 400e-9

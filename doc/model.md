@@ -21,7 +21,7 @@ Every figure is simulated in the bench's own run folder at its corner, through t
 | OTA1 gain at zero and at the swing edge, crossover, PM and beta in the hold and integrating networks | the ota1 deck |
 | OTA2 gain, crossover, PM and beta | the ota2 deck |
 | Nop and 1/f corner of OTA1 and OTA2 | .noise of each OTA in open loop |
-| b1 and b2, and the slope of each transfer | a transient of both integrators: integrator 1 takes a swap of refp and refn (2 FS on Cs), integrator 2 samples 0.5 FS; b is the output step over that input |
+| b1 and b2, and the slope of each transfer | a transient of both integrators: integrator 1 takes a swap of refp and refn (2 FS on Cs), integrator 2 samples 0.5 FS, both inputs computed from the levels the deck applies; b is the settled output step over that input, with the static gain error 1/(A beta_int) that the step holds divided out, because the update applies it |
 | switch on-resistance at 0.9 V | .op of one transmission gate |
 | comparator offset | the comparator_offset deck at nominal devices |
 
