@@ -78,7 +78,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata {name}.txt {' '.join(PROBES)}
-{"rusage all" if accounting else ""}
+{"rusage all" if accounting else "rusage time"}
 .endc
 .end
 """
@@ -121,6 +121,12 @@ def main():
                 name = re.sub(r"\W+", "_", words.split("(")[0].strip().lower())
                 print(f"{name} = {value.strip()}")
         return
+
+    # RUN TIME, a benchmark for doc/runtime.md that no row reads
+    analysis = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", done.stdout)
+    if not analysis:
+        sys.exit("modulator: ngspice printed no total analysis time")
+    print(f"analysis_s = {float(analysis[1]):.1f}")
 
     vddd = float(os.environ["SIGNOFF_VDDD"])
     columns = read(folder / f"{args.name}.txt")

@@ -27,6 +27,8 @@ Every figure is simulated in the bench's own run folder at its corner, through t
 
 A missing, repeated or unparsable figure stops the bench (tests/test_figures.py).
 
+The transfer bench holds OTA1's CMFB control node at its settled level, and integrator 1's floating nodes at theirs, through 1e12 H inductors from the operating point, because the switched-capacitor CMFB sets that node only when clocked and the bench's phases are static. Over the 550 ns transient such an inductor keeps the current it had at the operating point, which is zero into a gate or a capacitor plate, so the aids fix the start and carry no current while the integrators step. A start from a clocked CMFB without the aids was not tried.
+
 ## Results
 
 `signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-23, with the 1 ps first step of the transfer) gave, at -6 dBFS:
