@@ -123,4 +123,4 @@ Each entry gives what failed, its cause and the fix.
 
 ## Model's transfer bench stopped at its start
 
-The transient of both integrators that gives the model its b1, b2 and slopes stopped on "timestep too small" within the first picosecond at ff_hot: with a 0.1 ns first step on the design, and with a 10 ps first step on the copy with the Cf2 fault, so the fault's sndr row gave no value in the CI run and was no catch. The start from the operating point, with the bench's 1e12 H operating-point inductors, is stiff. A 1 ps first step ran the design and the fault at all three corners, and is kept.
+The transient of both integrators that gives the model its b1, b2 and slopes stopped on "timestep too small" within the first picosecond at ff_hot: with a 0.1 ns first step on the design, and with a 10 ps first step on the copy with the Cf2 fault, so the fault's sndr row gave no value in the CI run and was no catch. The start from the operating point, with the bench's 1e12 H operating-point inductors, is stiff. A 1 ps first step ran the design and the fault at all three corners, and is kept. In the clean-clone `.ci/run` of commit 9513079 the faults check then caught the Cf2 fault with the other two.

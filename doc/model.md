@@ -31,35 +31,31 @@ The transfer bench holds OTA1's CMFB control node at its settled level, and inte
 
 ## Results
 
-`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-23, with the 1 ps first step of the transfer) gave, at -6 dBFS:
+The model bench in the clean-clone `.ci/run` of commit 9513079 (2026-12-23) gave, at -6 dBFS:
 
 | Corner | SNDR (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) |
 |---|---|---|---|---|---|
-| tt | 83.08 | 19.94 | 8.49 | 9.56 | 7.02 |
-| ss_cold | 84.58 | 17.54 | 8.09 | 7.62 | 6.73 |
-| ff_hot | 83.77 | 18.17 | 9.14 | 11.60 | 5.83 |
+| tt | 82.70 | 18.51 | 8.49 | 9.56 | 6.95 |
+| ss_cold | 84.47 | 17.09 | 8.09 | 7.62 | 6.77 |
+| ff_hot | 82.28 | 16.90 | 9.14 | 11.60 | 7.49 |
 
-The distortion is the harmonic power that stays locked to the tone when eight records with different noise seeds are averaged. The ideal loop with the same noise gives 5.9 to 7.0 uV of it, so nearly all of it is the 1-bit loop's own. Quantization noise moves by a few uV between corners because the measured b1 and b2 move in their fourth digit, which shifts the limit cycles near this tone bin. The stretch SNDR of 82 dB is met at every corner, by 1.08 dB at tt.
+The distortion is the harmonic power that stays locked to the tone when eight records with different noise seeds are averaged. The ideal loop with the same noise gives 5.9 to 7.0 uV of it, so nearly all of it is the 1-bit loop's own. Quantization noise and distortion move by a few uV between corners because the measured b1 and b2 move in their fourth digit, which shifts the limit cycles near this tone bin: taking the static gain error out of b (about 4 parts in 10,000) moved SNDR at ff_hot from 83.77 dB to 82.28 dB. The stretch SNDR of 82 dB is met at every corner, by 0.28 dB at ff_hot.
 
-SNDR against input level, from `make sweep` (2026-12-23, run before the first step of the transfer went to 1 ps, when -6 dBFS gave 82.99, 83.98 and 82.01 dB):
+SNDR against input level, from `make sweep` (2026-12-23, at commit 9513079, whose -6 dBFS points repeat the CI figures above):
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
-| -100 | -8.0 | -6.2 | -8.1 |
-| -80 | 6.7 | 7.9 | 6.5 |
-| -60 | 32.0 | 32.2 | 30.9 |
-| -40 | 50.4 | 51.5 | 50.9 |
-| -20 | 71.0 | 72.0 | 70.1 |
-| -10 | 80.6 | 80.5 | 80.1 |
-| -5 | 82.4 | 83.3 | 81.2 |
-| 0 | 45.3 | 45.3 | 45.5 |
+| -100 | -8.0 | -6.2 | -7.9 |
+| -80 | 6.6 | 7.9 | 6.0 |
+| -60 | 31.7 | 33.1 | 30.9 |
+| -40 | 50.6 | 51.7 | 50.5 |
+| -20 | 71.0 | 71.9 | 70.6 |
+| -10 | 80.6 | 80.4 | 79.9 |
+| -5 | 82.7 | 83.0 | 82.7 |
+| 0 | 45.3 | 45.5 | 45.2 |
 
 `make sweep` prints every 5 dB step (scripts/sweep_table.py); the plots are in the datasheet.
 
 ## Agreement with the transistors
 
-The model was run over the 256 bits of the ss_cold modulator run of doc/runtime.md (with bypass), with its block figures simulated at ss_cold: both means are 0.296875, so mean_diff_pct is 0. The modulator bench repeats this at every corner in CI, where the block simulations run beside the transient.
-
-## Planted fault
-
-tests/faults/integrator2_cf_half.patch draws Cf2 with two of its four units, so b2 becomes 1/2 and the loop no longer has NTF = (1 - z^-1)^2. The model reads b2 from the transfer and its SNDR falls to 50.3, 52.0 and 50.3 dB at tt, ss_cold and ff_hot (`signoff sim ... model --corner tt,ss_cold,ff_hot` on a patched copy, 2026-12-23), so the sndr row catches it at every corner.
+The modulator bench runs the model over the 256 bits after wake-up at 0.3 FS, with its block figures simulated at the same corner beside the transient. In the clean-clone `.ci/run` of commit 9513079 the two means were equal at all three corners (0.30469 at tt and ff_hot, 0.29688 at ss_cold), so mean_diff_pct was 0. One bit of difference would give 0.78% FS against the 1% limit; the CI run of commit fd0c18f, before b lost its gain error, gave that at ff_hot.

@@ -45,12 +45,26 @@ Each run is one ngspice process (in the last two rows Icarus and the OpenROAD fl
 | sequencer bench, the testbench in Icarus on the RTL and on the gate netlist (2026-12-23) | Icarus | 2 × 49 ms (50,136 cycles each) | 5 s |
 | flow bench, ORFS on sky130hd, the timing session and the testbench on the routed netlist (2026-12-23) | OpenROAD, 2 threads | | 123 s (104 s wall) |
 
+The rows above were taken on an earlier machine of the same kind (8 cores). The rows below are from a later one, on 2026-12-23, with the same decks and settings as the last row of the modulator above. The modulator bench now prints ngspice's total analysis time as `analysis_s`, a benchmark that no row reads.
+
+| Run | Solver | Simulated time | CPU time |
+|---|---|---|---|
+| modulator bench at ss_cold, with bypass=1, alone on the machine (`/usr/bin/time` around `signoff sim ... --corner ss_cold -j 1`) | KLU | 269 us | 557 s for the whole bench, its block simulations included (8 min 28 s wall) |
+| 12-cycle cut at ss_cold with `.option acct`, alone | KLU | 17 us | 36 s of analysis |
+| the same, eight copies side by side | KLU | 17 us | 28 to 31 s of analysis each |
+| modulator bench in the clean-clone `.ci/run` of commit 9513079, beside the rest of the spec check on 8 cores (`analysis_s`) | KLU | 269 us | 604 s at tt, 611 s at ss_cold, 588 s at ff_hot |
+| wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 98 to 131 s |
+
+The same deck at ss_cold took 1,496 CPU s on the earlier machine and about 500 s of transient on the later one. Eight copies of the cut ran no slower than one, so the load of the other benches does not explain the difference; the earlier machine was slower.
+
 KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle. The 10-cycle cut at ff_hot with `.option acct` shows where the time goes: 3,685 equations, 4,098 accepted and 1,125 rejected time points, 5.5 Newton iterations an accepted point, and 77% of the analysis in loading the matrix, that is in evaluating the transistor models. Device bypass attacks that part.
 
-We aimed at 10 CPU minutes for one modulator run at its slowest corner. That is missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept). With bypass, the modulator bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs, and converted and woke as in the last CI (DC error 0.3125% FS, wake-up 7.207 us), against about 36 CPU minutes for each modulator run in the last CI before it. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
+We aimed at 10 CPU minutes for one modulator run at its slowest corner, ss_cold. On the earlier machine that was missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept): with bypass the bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs. On the later machine, alone, the whole bench at ss_cold took 557 CPU s, within the aim. In the CI run of 9513079, beside the other benches, its transient took 611 s at ss_cold and 604 s at tt, 2% over the aim. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
 
 ## CI
 
 `.ci/run` on a clean clone with an empty HOME, with nothing else running, took 2,308 s on 2026-12-23, over the 30 minutes we aimed at. Its `signoff run signoff/drivermonitor.toml` spent 2,223 s in the spec check, which starts the three modulator runs first, so they set its length. The analog configuration of the drawn integrator 1 took about 1.5 minutes after it. The modulator runs took about 36 CPU minutes each there.
 
 A clean-clone `.ci/run` of the state with bypass, the model and the sequencer (2026-12-23, empty HOME, started beside no other simulation) spent 1,770 s in the spec check of `signoff run signoff/drivermonitor.toml`, all 26 items met, and 259 s in its faults, where the Cf2 fault failed on the transfer bench's start (doc/failures.md). With the build, that run took about 35 minutes, over the 30 we aim at. It stopped with exit 1 on that fault, so it printed no total.
+
+A clean-clone `.ci/run` of commit 9513079 (2026-12-23, empty HOME, nothing else running, on the later machine) passed in 741 s, which it printed. `signoff run signoff/drivermonitor.toml` met all 26 spec items in 620 s and caught all three faults in 112 s, and `signoff run signoff/integrator1.toml` passed beside it. The CI that landed commit 3300a51, whose code differs from 9513079 only in the model's b (doc/model.md) and the printed analysis time, passed in 2,088 s on a machine we do not see. The time of a CI run thus depends on its machine by a factor of about three, and the same state can fall either side of the 30 minutes we aim at.
