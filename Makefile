@@ -93,7 +93,7 @@ build/steps/%.cpu:
 # RUNS OUTSIDE CI
 # Each block's shortest bench at the crossing corners
 crossings: all
-	signoff run corners/crossings.toml -j 3
+	signoff run corners/crossings.toml -j 2
 
 # Integrator 1 with the input CM 50 mV either side of the reference CM, and supply skew
 review: all
@@ -104,7 +104,7 @@ review: all
 
 # The whole modulator on three mismatch samples at tt and ss_cold
 mismatch: all
-	signoff run corners/mismatch.toml -j 3
+	signoff run corners/mismatch.toml -j 6
 
 # Comparator and input-referred offsets on fixed-seed mismatch samples, for the datasheet
 offsets: all

@@ -38,10 +38,32 @@ vrst rst 0 0
 vrstb rstb 0 {{vddd}}
 """
 
+# Bench-only holds give nodes that only the clocked circuit sets their levels. In the .op, .ac and
+# .noise decks a hold is a 1e12 H inductor, a short at DC and open from a few hertz. In a transient
+# it is a 1 S conductance that opens between 1 and 2 ns, before anything moves, and leaves the node
+# with its operating-point charge. Inductors there set the nodes from L di/dt, so Newton's tolerance
+# on their currents, times L, became volts: with 1e12 H the transfer at ff_hot moved its outputs'
+# common mode by 0.4 V at the start, and with 1e7 to 1e9 H integrator 1's output still drifted by
+# 2 to 100 mV before its step (doc/failures.md).
+HOLD_RELEASE = "vhold hold 0 pwl(0 1 1n 1 2n 0)"
+
+
+def hold(name, a, b, transient):
+    """One hold between nodes a and b."""
+    return f"b{name} {a} {b} i=v({a},{b})*v(hold)" if transient else f"l{name} {a} {b} 1e12"
+
+
+def integrator1_holds(transient):
+    """Integrator 1's integrating capacitors and OTA1's inputs, held as in the integrating phase."""
+    lines = [HOLD_RELEASE] if transient else []
+    lines += [hold("gp", "outp", "xint.gp", transient), hold("gn", "outn", "xint.gn", transient),
+              hold("xp", "xint.xp", "vcm", transient), hold("xn", "xint.xn", "vcm", transient)]
+    return "\n".join(lines)
+
 # The SC CMFB of OTA1 sets its control node only when clocked; this bench-only loop gives it the settled level.
 CMFB_AID = """
 * CMFB OPERATING POINT
-lcm {cmfb} cmref 1e12
+{hold_cm}
 ecm cmref 0 vol='v(ib1) + 0.5*(v(outp)+v(outn)) - v(vcm)'
 """
 
@@ -56,7 +78,7 @@ vswb swb swa 1m
 """
 
 # Integrator 1 with its switches at their integrating-phase levels. Nodes that only the clocked
-# circuit sets are held at their levels through inductors that are open above a few hertz.
+# circuit sets are held at their levels (hold).
 INTEGRATOR1 = """
 * INTEGRATOR 1 IN THE INTEGRATING PHASE
 xint vin vin outp outn vcm refp refn ib1 phi1 phi1b phi1 phi1b phi2 phi2b dp dpb dn dnb rst rstb pd_a pdb_a vdda 0 integrator1
@@ -64,10 +86,7 @@ vdp dp 0 {{vddd}}
 vdpb dpb 0 0
 vdn dn 0 0
 vdnb dnb 0 {{vddd}}
-lgp outp xint.gp 1e12
-lgn outn xint.gn 1e12
-lxp xint.xp vcm 1e12
-lxn xint.xn vcm 1e12
+{holds}
 """
 
 INTEGRATING = COMMON + CMFB_AID + """
@@ -118,7 +137,13 @@ OTA_INSTANCE = {
 
 # Integrator 1 takes a swap of refp and refn in its integrating phase, a 0.5 FS output step.
 # Integrator 2 leaves reset, samples 0.5 FS in phi1 and integrates it in phi2, a 0.125 FS step.
+# Its phi1 lasts nearly half a clock period, as after the sequencer's reset, because with a
+# mismatch sample OTA2 took over 100 ns to settle from the reset release. Phi1 ends 40 ns before
+# phi2, so that its switches' kick has settled before the 20 ns in which the level must be steady.
 TRANSFER = COMMON + CMFB_AID + """{integrator1}
+* The level shifter's latch is set by pd low; without this guide the operating point of some
+* mismatch samples left it where the transient could not start.
+.nodeset v(xls.latch)=0 v(xls.latch_b)={{vdd}} v(xls.pdb_d)={{vddd}} v(pd_a)=0 v(pdb_a)={{vdd}}
 .include "{root}/spice/integrator2.spice"
 vrefp refp_source 0 pwl(0 {ref_high} {step1} {ref_high} {step1_end} {ref_low})
 rrefp refp_source refp 10
@@ -133,10 +158,10 @@ vv1n v1n_source 0 {v1_low}
 rv1n v1n_source v1n 100
 vr2 r2_source 0 pwl(0 {{vddd}} 40n {{vddd}} 41n 0)
 vr2b r2b_source 0 pwl(0 0 40n 0 41n {{vddd}})
-vp1e p1e_source 0 pwl(0 {{vddd}} 90n {{vddd}} 91n 0)
-vp1eb p1eb_source 0 pwl(0 0 90n 0 91n {{vddd}})
-vp1 p1_source 0 pwl(0 {{vddd}} 95n {{vddd}} 96n 0)
-vp1b p1b_source 0 pwl(0 0 95n 0 96n {{vddd}})
+vp1e p1e_source 0 pwl(0 {{vddd}} {p1e_end} {{vddd}} {p1e_fall} 0)
+vp1eb p1eb_source 0 pwl(0 0 {p1e_end} 0 {p1e_fall} {{vddd}})
+vp1 p1_source 0 pwl(0 {{vddd}} {p1_end} {{vddd}} {p1_fall} 0)
+vp1b p1b_source 0 pwl(0 0 {p1_end} 0 {p1_fall} {{vddd}})
 vp2 p2_source 0 pwl(0 0 {step2} 0 {step2_end} {{vddd}})
 vp2b p2b_source 0 pwl(0 {{vddd}} {step2} {{vddd}} {step2_end} 0)
 rr2 r2_source r2 100
@@ -154,9 +179,8 @@ save v(outp) v(outn) v(out2p) v(out2n) i(vswb)
 op
 let ron = 1m / abs(i(vswb))
 echo "ron = $&ron"
-* A 1 ps first step. At ff_hot the start stopped on a timestep too small with 0.1 ns on the
-* design and with 10 ps on its Cf2 fault.
-tran 1p {stop} 0 0.5n
+* First step 1 ps, or 10 ps where that start fails (transfer() below).
+tran {first} {stop} 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -164,7 +188,8 @@ wrdata {folder}/transfer.txt v(outp) v(outn) v(out2p) v(out2n)
 .endc
 .end
 """
-STEP1, STEP2 = 50e-9, 100e-9
+STEP1, STEP2 = 50e-9, 490e-9   # the input steps; integrator 2 leaves reset at 40 ns
+FIRST_STEPS = ("1p", "10p")
 REF_HIGH, REF_LOW = 1.35, 0.45     # refp and refn before the swap
 V1_HIGH, V1_LOW = 1.125, 0.675     # integrator 2's input, 0.5 FS
 # The swap moves the reference across Cs by twice its difference.
@@ -203,7 +228,7 @@ def integrator1_source(netlist):
 def input_noise(folder, fields, ota):
     """(Nop, 1/f corner, omega_t, Cin) of one OTA in open loop."""
     spectrum = f"{ota}_noise.txt"
-    cmfb_aid = CMFB_AID.format(cmfb="xota.cmc") if ota == "ota1" else ""
+    cmfb_aid = CMFB_AID.format(hold_cm=hold("cm", "xota.cmc", "cmref", False)) if ota == "ota1" else ""
     text = OPEN_LOOP.format(title=f"{ota.upper()} input noise", ota=ota.upper(), instance=OTA_INSTANCE[ota],
                             dummy=OTA2_DIODE if ota == "ota1" else OTA1_DIODE, cmfb_aid=cmfb_aid,
                             load=30 if ota == "ota1" else 20, spectrum=spectrum, **fields)
@@ -211,6 +236,31 @@ def input_noise(folder, fields, ota):
     frequency, density = figures.table(folder / spectrum, 2).T
     nop, corner = figures.input_noise(frequency, density)
     return nop, corner, figures.printed(printout, "omega_t"), figures.printed(printout, "cin")
+
+
+def transfer(folder, fields):
+    """(Ron, step and 20-to-80% slope of integrator 1, the same of integrator 2) from one transient.
+    A start that stops on a timestep too small is run again with the next first step."""
+    include, cmfb = integrator1_source(fields["netlist"])
+    values = dict(title="Integrators 1 and 2, one transfer each", dummy="", integrator1=include,
+                  hold_cm=hold("cm", cmfb, "cmref", True), holds=integrator1_holds(True),
+                  step1=STEP1, step1_end=STEP1 + 1e-9, step2=STEP2, step2_end=STEP2 + 1e-9,
+                  p1e_end=STEP2 - 40e-9, p1e_fall=STEP2 - 39e-9, p1_end=STEP2 - 35e-9, p1_fall=STEP2 - 34e-9,
+                  ref_high=REF_HIGH, ref_low=REF_LOW, v1_high=V1_HIGH, v1_low=V1_LOW,
+                  stop=STEP2 + circuit.SETTLE_S + 20e-9, **fields)
+    for attempt, first in enumerate(FIRST_STEPS):
+        name = "transfer" if attempt == 0 else f"transfer_{first}"
+        try:
+            printout = simulate(folder, name, TRANSFER.format(first=first, **values))
+            break
+        except SystemExit:
+            if attempt == len(FIRST_STEPS) - 1 or not re.search(r"[Tt]imestep too small", (folder / f"{name}.log").read_text()):
+                raise
+    ron = figures.printed(printout, "ron")
+    time, outp, outn, out2p, out2n = figures.table(folder / "transfer.txt", 5).T
+    step1, slope1 = figures.step_response(time, outp - outn, STEP1 + 0.5e-9)
+    step2, slope2 = figures.step_response(time, out2p - out2n, STEP2 + 0.5e-9)
+    return ron, step1, slope1, step2, slope2
 
 
 @dataclasses.dataclass
@@ -234,15 +284,7 @@ def measure(folder):
     nop1, corner1, _, _ = input_noise(folder, fields, "ota1")
     nop2, corner2, _, _ = input_noise(folder, fields, "ota2")
 
-    include, cmfb = integrator1_source(netlist)
-    text = TRANSFER.format(title="Integrators 1 and 2, one transfer each", dummy="", cmfb=cmfb, integrator1=include,
-                           step1=STEP1, step1_end=STEP1 + 1e-9, step2=STEP2, step2_end=STEP2 + 1e-9,
-                           ref_high=REF_HIGH, ref_low=REF_LOW, v1_high=V1_HIGH, v1_low=V1_LOW,
-                           stop=STEP2 + circuit.SETTLE_S + 20e-9, **fields)
-    ron = figures.printed(simulate(folder, "transfer", text), "ron")
-    time, outp, outn, out2p, out2n = figures.table(folder / "transfer.txt", 5).T
-    step1, slope1 = figures.step_response(time, outp - outn, STEP1 + 0.5e-9)
-    step2, slope2 = figures.step_response(time, out2p - out2n, STEP2 + 0.5e-9)
+    ron, step1, slope1, step2, slope2 = transfer(folder, fields)
 
     first, parts1 = figures.first_integrator(ota1, step1, INPUT1_FS, slope1, nop1, ron, temp)
     second, parts2 = figures.second_integrator(ota2, step2, INPUT2_FS, slope2, nop2, ron, temp)

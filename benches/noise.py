@@ -20,7 +20,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     fields = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, folder=folder)
     integrating = blocks.simulate(folder, "integrating", blocks.INTEGRATING.format(
-        title="Integrator 1, integrating network", cmfb="xint.xota.cmc", dummy=blocks.OTA2_DIODE, **fields))
+        title="Integrator 1, integrating network", dummy=blocks.OTA2_DIODE,
+        hold_cm=blocks.hold("cm", "xint.xota.cmc", "cmref", False), holds=blocks.integrator1_holds(False), **fields))
     ron = figures.printed(integrating, "ron")
     nop, corner, omega_t, cin = blocks.input_noise(folder, fields, "ota1")
 

@@ -29,8 +29,9 @@ xcsumn summern vcm sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 .ends
 
 * Shunts of 1 TOhm and a gmin of 0.1 nS let the operating point of the four copies
-* converge at ss_cold.
-.option rshunt=1e12 gmin=1e-10
+* converge at ss_cold. Gmin and source stepping take their iteration limit from itl2: with the
+* default 50, the operating point of a mismatch sample at ss_cold did not converge.
+.option rshunt=1e12 gmin=1e-10 itl2=500
 
 * SUPPLIES AND LEVELS
 vdda vdda 0 {vdd}

@@ -13,6 +13,7 @@ CS1, CS2 = 1.5e-12, 0.25e-12       # sampling capacitors, one side, for their kT
 SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
 
 WHITE_HZ = 5e6
+STEADY = 1e-3          # largest move before a transfer's step, as a share of the step: the settling bar
 
 OTA1 = ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db", "out_diff_swing_pos_v", "beta_hold", "beta_int",
         "ugf_hold_mhz", "pm_hold_deg", "ugf_int_mhz", "pm_int_deg")
@@ -69,14 +70,18 @@ def second_pole(crossover_hz, pm_deg):
 
 def step_response(time, value, at, settle=circuit.SETTLE_S):
     """(step, 20-to-80% slope) of an output that steps at time `at`, read against the level just
-    before it and the level `settle` after it."""
+    before it and the level `settle` after it. The level must be steady before the step: one that
+    moves by more than STEADY of the step in the 20 ns before it gives no step."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if not time[0] < at - 5e-9 or not at + settle <= time[-1]:
-        raise ValueError("the record does not hold the step and its settling time")
+    if not time[0] <= at - 25e-9 or not at + settle <= time[-1]:
+        raise ValueError("the record does not hold the step, the 25 ns before it and its settling time")
     before = measure.sample(time, value, at - 5e-9)
     step = float(measure.sample(time, value, at + settle) - before)
     if step == 0:
         raise ValueError("the output did not step")
+    drift = abs(before - measure.sample(time, value, at - 25e-9))
+    if drift > STEADY * abs(step):
+        raise ValueError(f"the output moved by {drift:.3g} V in the 20 ns before its step of {step:.3g} V")
     rising = step > 0
     low = measure.crossings(time, value, before + 0.2 * step, rising)
     high = measure.crossings(time, value, before + 0.8 * step, rising)

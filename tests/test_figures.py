@@ -117,6 +117,26 @@ def test_slew_is_taken_only_where_it_binds():
     assert figures.slew_rate(step, slope, unity, pole) == pytest.approx(8e6, rel=1e-3)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_refuses_a_level_still_moving_before_the_step(sign):
+    # A reset kick still settling with a 30 ns time constant when the step comes, in either
+    # direction, moves the level by far more than 1e-3 of the step over the 20 ns before it.
+    time, value = waveform("linear")
+    moving = value + sign * 0.05 * np.exp(-time / 30e-9)
+    with pytest.raises(ValueError, match="moved"):
+        figures.step_response(time, moving, 50e-9)
+    # A linear drift that ends at the step: twice the bar over those 20 ns fails, half of it passes
+    # and leaves the step within a quarter of its 20 ns move.
+    for share, passes in ((2 * figures.STEADY, False), (0.5 * figures.STEADY, True)):
+        drifting = value + sign * share * 0.45 * np.minimum(time, 50e-9) / 20e-9
+        if passes:
+            step, _ = figures.step_response(time, drifting, 50e-9)
+            assert step == pytest.approx(0.45, abs=0.3 * share * 0.45)
+        else:
+            with pytest.raises(ValueError, match="moved"):
+                figures.step_response(time, drifting, 50e-9)
+
+
 def test_step_response_refuses_a_flat_or_short_record():
     time = np.linspace(0, 600e-9, 601)
     with pytest.raises(ValueError):

@@ -124,3 +124,9 @@ Each entry gives what failed, its cause and the fix.
 ## Model's transfer bench stopped at its start
 
 The transient of both integrators that gives the model its b1, b2 and slopes stopped on "timestep too small" within the first picosecond at ff_hot: with a 0.1 ns first step on the design, and with a 10 ps first step on the copy with the Cf2 fault, so the fault's sndr row gave no value in the CI run and was no catch. The start from the operating point, with the bench's 1e12 H operating-point inductors, is stiff. A 1 ps first step ran the design and the fault at all three corners, and is kept. In the clean-clone `.ci/run` of commit 9513079 the faults check then caught the Cf2 fault with the other two.
+
+## Model's transfer read b1 7% low at ff_hot
+
+- Failure: after the CI run of commit 9513079, the transfer waveform at ff_hot showed integrator 1's output common mode falling from 0.91 V to 0.53 V at the start, and a step of 0.4179 V where the other corners gave 0.4502 V, so the model at ff_hot ran with b1 7% low. On mismatch samples (make mismatch) the same transient stopped on a timestep too small at the start, and integrator 2, stepped 60 ns after leaving reset, had not settled (steps of 0.19 to 0.42 V for 0.112 V).
+- Cause: the bench held the CMFB control node and integrator 1's floating nodes through 1e12 H inductors in the transient too. An inductor sets its node from L di/dt, so the solver's tolerance on its current, times L, became volts: with 1e7 H the output still drifted by 2 mV before the step, and with 1e9 H by 100 mV. Integrator 2's reset release came too close to its step.
+- Fix: in the transient each hold is a conductance that opens between 1 and 2 ns (benches/blocks.py); the level before a step must be steady to 0.1% of the step or the bench stops (model/figures.py); integrator 2 samples for 415 ns before its step. At ff_hot the step is now 0.45001 V, flat to 3 uV before the step, and the model's SNDR there 83.39 dB (signoff sim of the model bench at ff_hot, this working copy).
