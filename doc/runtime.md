@@ -54,6 +54,7 @@ The rows above were taken on an earlier machine of the same kind (8 cores). The 
 | the same, eight copies side by side | KLU | 17 us | 28 to 31 s of analysis each |
 | modulator bench in the clean-clone `.ci/run` of commit 9513079, beside the rest of the spec check on 8 cores (`analysis_s`) | KLU | 269 us | 604 s at tt, 611 s at ss_cold, 588 s at ff_hot |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 98 to 131 s |
+| modulator bench on the six mismatch samples of `make mismatch` at commit 4150089, side by side with each other and with `make crossings` on 8 cores (`analysis_s`) | KLU | 269 us | 614 to 654 s at tt, 650 to 656 s at ss_cold; the whole run 662 s wall |
 
 The same deck at ss_cold took 1,496 CPU s on the earlier machine and about 500 s of transient on the later one. Eight copies of the cut ran no slower than one, so the load of the other benches does not explain the difference; the earlier machine was slower.
 
