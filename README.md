@@ -56,9 +56,9 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | OTA2 common-mode loop phase margin, worst phase | ≥ 45 deg | 60.86 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
 | Constant-gm bias start-up to 95% of its current | ≤ 5 us | 0.006934 us | ss_cold | schematic | met on the schematic | A |
 | Constant-gm bias start-up, mismatch samples | ≤ 5 us | 0.005568 us | tt_sample_14 | schematic | met on the schematic | A |
-| SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 82.28 dB | ff_hot | model | met on the schematic | A |
-| SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 82.28 dB | ff_hot | model | met on the schematic (stretch) | A |
-| Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0 % FS | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 83.39 dB | ff_hot | model | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 83.39 dB | ff_hot | model | met on the schematic (stretch) | A |
+| Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | ss_cold, ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Self-checking and reset benches of the sequencer RTL in Icarus | ≤ 0 at tt | 0 | tt | RTL and gates in Icarus | met | A |
 | Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.602 ns | tt | routed | met | A |
 | Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.0954 ns | tt | routed | met | A |
@@ -66,12 +66,12 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit 9513079, which passed in 741 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit f5b7001, which passed in 801 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-23 | the same .ci/run |
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-23 | – |
 <!-- results end -->
 
-Runs A and B are the clean-clone `.ci/run` of commit 9513079 (2026-12-23, empty HOME, nothing else running), which passed in 741 s: `signoff run signoff/drivermonitor.toml` met all 26 spec items, caught its three planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The model against the transistors gave equal bitstream means at every corner there; one bit of difference in the 256-bit window would give 0.78% FS against the 1% limit. A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
+Runs A and B are the clean-clone `.ci/run` of commit f5b7001 (2026-12-23, empty HOME, nothing else running), which passed in 801 s: `signoff run signoff/drivermonitor.toml` met all 26 spec items, caught its three planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The model against the transistors gave equal bitstream means at tt and one bit of difference in the 256-bit window at ss_cold and ff_hot (0.78% FS against the 1% limit), the finest difference the row can see (doc/model.md). A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
 
 The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.8 × 218.7 um (57,914 um², OTA1 7,021 um²). The planted faults (OTA2's Miller capacitors at a quarter, caught by the OTA2 phase-margin row, and a C_CDS unit on the wrong side of the array map, caught by LVS) were caught in the same run. The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 

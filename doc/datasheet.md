@@ -119,12 +119,12 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | Bias start-up to 95% of its current | worse of pd release and supply ramp | 0.004627 (ff_hot) | 0.005469 | 0.006934 (ss_cold) | us | ≤ 5 us | schematic | A |
 | Bias start-up, mismatch | 20 samples at tt | 0.005333 (tt_sample_5) | – | 0.005568 (tt_sample_14) | us | ≤ 5 us | schematic | A |
 | OTA1 bias current | ib1 output of the bias cell | 14.32 (ss_cold) | 20.59 | 29.12 (ff_hot) | uA | – | schematic | A |
-| SNDR in 4 kHz | -6 dBFS sine, 2^16 samples | 82.28 (ff_hot) | 82.7 | 84.47 (ss_cold) | dB | ≥ 76 dB, ≥ 82 dB (stretch) | model | A |
-| Quantization noise in 4 kHz | -6 dBFS sine | 16.9 (ff_hot) | 18.51 | 18.51 (tt) | uV | – | model | A |
-| Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.771 (ss_cold) | 6.948 | 7.489 (ff_hot) | uV | – | model | A |
+| SNDR in 4 kHz | -6 dBFS sine, 2^16 samples | 83.39 (ff_hot) | 83.56 | 84.31 (ss_cold) | dB | ≥ 76 dB, ≥ 82 dB (stretch) | model | A |
+| Quantization noise in 4 kHz | -6 dBFS sine | 17.45 (ss_cold) | 18.8 | 19.71 (ff_hot) | uV | – | model | A |
+| Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.464 (ff_hot) | 6.774 | 7.402 (ss_cold) | uV | – | model | A |
 | Switch noise in 4 kHz, both integrators | sampled-noise terms | 8.085 (ss_cold) | 8.489 | 9.139 (ff_hot) | uV | – | model | A |
 | Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 7.617 (ss_cold) | 9.562 | 11.6 (ff_hot) | uV | – | model | A |
-| Model against transistors, 256-bit means | 0.3 FS DC input | 0 (all) | 0 | 0 (all) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
+| Model against transistors, 256-bit means | 0.3 FS DC input | 0 (tt) | 0 | 0.7812 (ss_cold, ff_hot) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
 | Sequencer cycles unlike the reference model, and unknown outputs after reset | RTL and gate netlist | 0 (tt) | 0 | 0 (tt) | cycles | ≤ 0 at tt | RTL and gates in Icarus | A |
 | Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.602 (tt) | 9.602 | 9.602 (tt) | ns | ≥ 0 ns at tt | routed | A |
 | Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.0954 (tt) | 0.0954 | 0.0954 (tt) | ns | ≥ 0 ns at tt | routed | A |
@@ -132,7 +132,7 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit 9513079, which passed in 741 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit f5b7001, which passed in 801 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-23 | the same .ci/run |
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-23 | – |
 <!-- characteristics end -->

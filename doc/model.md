@@ -31,31 +31,31 @@ The transfer bench holds OTA1's CMFB control node at its settled level, and inte
 
 ## Results
 
-The model bench in the clean-clone `.ci/run` of commit 9513079 (2026-12-23) gave, at -6 dBFS:
+The model bench in the clean-clone `.ci/run` of commit f5b7001 (2026-12-23) gave, at -6 dBFS:
 
 | Corner | SNDR (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) |
 |---|---|---|---|---|---|
-| tt | 82.70 | 18.51 | 8.49 | 9.56 | 6.95 |
-| ss_cold | 84.47 | 17.09 | 8.09 | 7.62 | 6.77 |
-| ff_hot | 82.28 | 16.90 | 9.14 | 11.60 | 7.49 |
+| tt | 83.56 | 18.81 | 8.49 | 9.56 | 6.77 |
+| ss_cold | 84.31 | 17.45 | 8.09 | 7.62 | 7.40 |
+| ff_hot | 83.39 | 19.71 | 9.14 | 11.60 | 6.46 |
 
-The distortion is the harmonic power that stays locked to the tone when eight records with different noise seeds are averaged. The ideal loop with the same noise gives 5.9 to 7.0 uV of it, so nearly all of it is the 1-bit loop's own. Quantization noise and distortion move by a few uV between corners because the measured b1 and b2 move in their fourth digit, which shifts the limit cycles near this tone bin: taking the static gain error out of b (about 4 parts in 10,000) moved SNDR at ff_hot from 83.77 dB to 82.28 dB. The stretch SNDR of 82 dB is met at every corner, by 0.28 dB at ff_hot.
+The distortion is the harmonic power that stays locked to the tone when eight records with different noise seeds are averaged. The ideal loop with the same noise gives 6.0 to 7.2 uV of it, so nearly all of it is the 1-bit loop's own. Quantization noise and distortion move by a few uV between corners because the measured b1 and b2 move in their fourth digit, which shifts the limit cycles near this tone bin. With the transfer bench's holds mended (doc/failures.md), SNDR moved from 82.70, 84.47 and 82.28 dB (CI run of commit 9513079) to 83.56, 84.31 and 83.39 dB at tt, ss_cold and ff_hot; at ff_hot b1 had been 7% low. The stretch SNDR of 82 dB is met at every corner, by 1.39 dB at ff_hot.
 
-SNDR against input level, from `make sweep` (2026-12-23, at commit 9513079, whose -6 dBFS points repeat the CI figures above):
+SNDR against input level, from `make sweep` (2026-12-23, at commit f5b7001, whose -6 dBFS points repeat the CI figures above):
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
-| -100 | -8.0 | -6.2 | -7.9 |
-| -80 | 6.6 | 7.9 | 6.0 |
-| -60 | 31.7 | 33.1 | 30.9 |
-| -40 | 50.6 | 51.7 | 50.5 |
-| -20 | 71.0 | 71.9 | 70.6 |
-| -10 | 80.6 | 80.4 | 79.9 |
-| -5 | 82.7 | 83.0 | 82.7 |
-| 0 | 45.3 | 45.5 | 45.2 |
+| -100 | -8.0 | -6.2 | -8.7 |
+| -80 | 6.5 | 7.8 | 5.7 |
+| -60 | 31.5 | 32.6 | 30.4 |
+| -40 | 50.5 | 51.6 | 49.9 |
+| -20 | 71.2 | 70.8 | 70.2 |
+| -10 | 80.5 | 80.4 | 79.6 |
+| -5 | 82.6 | 83.3 | 83.0 |
+| 0 | 45.4 | 45.4 | 45.2 |
 
 `make sweep` prints every 5 dB step (scripts/sweep_table.py); the plots are in the datasheet.
 
 ## Agreement with the transistors
 
-The modulator bench runs the model over the 256 bits after wake-up at 0.3 FS, with its block figures simulated at the same corner beside the transient. In the clean-clone `.ci/run` of commit 9513079 the two means were equal at all three corners (0.30469 at tt and ff_hot, 0.29688 at ss_cold), so mean_diff_pct was 0. One bit of difference would give 0.78% FS against the 1% limit; the CI run of commit fd0c18f, before b lost its gain error, gave that at ff_hot.
+The modulator bench runs the model over the 256 bits after wake-up at 0.3 FS, with its block figures simulated at the same corner beside the transient. In the clean-clone `.ci/run` of commit f5b7001 the two means were equal at tt (0.30469), and one bit apart at ss_cold (transistors 0.29688, model 0.30469) and at ff_hot (transistors 0.30469, model 0.29688), so mean_diff_pct was 0, 0.7812 and 0.7812% FS against the 1% limit. One bit in the 256-bit window is the finest difference the row can see. In the CI run of commit 9513079, with the inductor holds, the means were equal at all three corners; in the six mismatch runs of `make mismatch` at commit 4150089 they were equal in every sample (doc/crossings.md).

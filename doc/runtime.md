@@ -53,6 +53,7 @@ The rows above were taken on an earlier machine of the same kind (8 cores). The 
 | 12-cycle cut at ss_cold with `.option acct`, alone | KLU | 17 us | 36 s of analysis |
 | the same, eight copies side by side | KLU | 17 us | 28 to 31 s of analysis each |
 | modulator bench in the clean-clone `.ci/run` of commit 9513079, beside the rest of the spec check on 8 cores (`analysis_s`) | KLU | 269 us | 604 s at tt, 611 s at ss_cold, 588 s at ff_hot |
+| the same in the clean-clone `.ci/run` of commit f5b7001 | KLU | 269 us | 677 s at tt, 662 s at ss_cold, 690 s at ff_hot |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 98 to 131 s |
 | modulator bench on the six mismatch samples of `make mismatch` at commit 4150089, side by side with each other and with `make crossings` on 8 cores (`analysis_s`) | KLU | 269 us | 614 to 654 s at tt, 650 to 656 s at ss_cold; the whole run 662 s wall |
 
@@ -60,7 +61,7 @@ The same deck at ss_cold took 1,496 CPU s on the earlier machine and about 500 s
 
 KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle. The 10-cycle cut at ff_hot with `.option acct` shows where the time goes: 3,685 equations, 4,098 accepted and 1,125 rejected time points, 5.5 Newton iterations an accepted point, and 77% of the analysis in loading the matrix, that is in evaluating the transistor models. Device bypass attacks that part.
 
-We aimed at 10 CPU minutes for one modulator run at its slowest corner, ss_cold. On the earlier machine that was missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept): with bypass the bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs. On the later machine, alone, the whole bench at ss_cold took 557 CPU s, within the aim. In the CI run of 9513079, beside the other benches, its transient took 611 s at ss_cold and 604 s at tt, 2% over the aim. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
+We aimed at 10 CPU minutes for one modulator run at its slowest corner, ss_cold. On the earlier machine that was missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept): with bypass the bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs. On the later machine, alone, the whole bench at ss_cold took 557 CPU s, within the aim. In the CI run of 9513079, beside the other benches, its transient took 611 s at ss_cold and 604 s at tt, 2% over the aim; in the CI run of f5b7001, with the same deck, 662 s at ss_cold and 690 s at ff_hot, 15% over it. The aim is missed by that much beside the other benches, and met alone; it is a benchmark, and no row reads it. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
 
 ## CI
 
@@ -69,3 +70,5 @@ We aimed at 10 CPU minutes for one modulator run at its slowest corner, ss_cold.
 A clean-clone `.ci/run` of the state with bypass, the model and the sequencer (2026-12-23, empty HOME, started beside no other simulation) spent 1,770 s in the spec check of `signoff run signoff/drivermonitor.toml`, all 26 items met, and 259 s in its faults, where the Cf2 fault failed on the transfer bench's start (doc/failures.md). With the build, that run took about 35 minutes, over the 30 we aim at. It stopped with exit 1 on that fault, so it printed no total.
 
 A clean-clone `.ci/run` of commit 9513079 (2026-12-23, empty HOME, nothing else running, on the later machine) passed in 741 s, which it printed. `signoff run signoff/drivermonitor.toml` met all 26 spec items in 620 s and caught all three faults in 112 s, and `signoff run signoff/integrator1.toml` passed beside it. The CI that landed commit 3300a51, whose code differs from 9513079 only in the model's b (doc/model.md) and the printed analysis time, passed in 2,088 s on a machine we do not see. The time of a CI run thus depends on its machine by a factor of about three, and the same state can fall either side of the 30 minutes we aim at.
+
+A clean-clone `.ci/run` of commit f5b7001 (2026-12-23, empty HOME, nothing else running, the same machine as 9513079) passed in 801 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 26 spec items in 699 s and caught all three faults in 93 s, and `signoff run signoff/integrator1.toml` passed beside it.
