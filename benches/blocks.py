@@ -38,13 +38,9 @@ vrst rst 0 0
 vrstb rstb 0 {{vddd}}
 """
 
-# Bench-only holds give nodes that only the clocked circuit sets their levels. In the .op, .ac and
-# .noise decks a hold is a 1e12 H inductor, a short at DC and open from a few hertz. In a transient
-# it is a 1 S conductance that opens between 1 and 2 ns, before anything moves, and leaves the node
-# with its operating-point charge. Inductors there set the nodes from L di/dt, so Newton's tolerance
-# on their currents, times L, became volts: with 1e12 H the transfer at ff_hot moved its outputs'
-# common mode by 0.4 V at the start, and with 1e7 to 1e9 H integrator 1's output still drifted by
-# 2 to 100 mV before its step (doc/failures.md).
+# Bench-only holds for nodes that only the clocked circuit sets. In .op, .ac and .noise a hold is a
+# 1e12 H inductor. In a transient it is a 1 S conductance that opens at 1 to 2 ns, because an
+# inductor there turns the solver's current tolerance, times L, into volts (doc/failures.md).
 HOLD_RELEASE = "vhold hold 0 pwl(0 1 1n 1 2n 0)"
 
 
@@ -59,6 +55,7 @@ def integrator1_holds(transient):
     lines += [hold("gp", "outp", "xint.gp", transient), hold("gn", "outn", "xint.gn", transient),
               hold("xp", "xint.xp", "vcm", transient), hold("xn", "xint.xn", "vcm", transient)]
     return "\n".join(lines)
+
 
 # The SC CMFB of OTA1 sets its control node only when clocked; this bench-only loop gives it the settled level.
 CMFB_AID = """
