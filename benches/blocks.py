@@ -49,12 +49,11 @@ def hold(name, a, b, transient):
     return f"b{name} {a} {b} i=v({a},{b})*v(hold)" if transient else f"l{name} {a} {b} 1e12"
 
 
-def integrator1_holds(transient):
-    """Integrator 1's integrating capacitors and OTA1's inputs, held as in the integrating phase."""
-    lines = [HOLD_RELEASE] if transient else []
-    lines += [hold("gp", "outp", "xint.gp", transient), hold("gn", "outn", "xint.gn", transient),
-              hold("xp", "xint.xp", "vcm", transient), hold("xn", "xint.xn", "vcm", transient)]
-    return "\n".join(lines)
+def integrator1_holds():
+    """Integrator 1's integrating capacitors and OTA1's inputs, held in a transient as in the integrating phase."""
+    return "\n".join([HOLD_RELEASE] + [hold(name, a, b, True) for name, a, b in
+                                        (("gp", "outp", "xint.gp"), ("gn", "outn", "xint.gn"),
+                                         ("xp", "xint.xp", "vcm"), ("xn", "xint.xn", "vcm"))])
 
 
 # The SC CMFB of OTA1 sets its control node only when clocked; this bench-only loop gives it the settled level.
@@ -86,12 +85,8 @@ vdnb dnb 0 {{vddd}}
 {holds}
 """
 
-INTEGRATING = COMMON + CMFB_AID + """
-.include "{root}/spice/integrator1.spice"
-vrefp refp 0 1.35
-vrefn refn 0 0.45
-vin vin 0 0.9
-""" + INTEGRATOR1 + RON + """
+# One transmission gate at mid-rail, for the noise bench's Ron
+SWITCH = COMMON + RON + """
 .control
 op
 let ron = 1m / abs(i(vswb))
@@ -176,8 +171,7 @@ save v(outp) v(outn) v(out2p) v(out2n) i(vswb)
 op
 let ron = 1m / abs(i(vswb))
 echo "ron = $&ron"
-* First step 1 ps, or 10 ps where that start fails (transfer() below).
-tran {first} {stop} 0 0.5n
+tran 1p {stop} 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -186,7 +180,6 @@ wrdata {folder}/transfer.txt v(outp) v(outn) v(out2p) v(out2n)
 .end
 """
 STEP1, STEP2 = 50e-9, 490e-9   # the input steps; integrator 2 leaves reset at 40 ns
-FIRST_STEPS = ("1p", "10p")
 REF_HIGH, REF_LOW = 1.35, 0.45     # refp and refn before the swap
 V1_HIGH, V1_LOW = 1.125, 0.675     # integrator 2's input, 0.5 FS
 # The swap moves the reference across Cs by twice its difference.
@@ -236,23 +229,15 @@ def input_noise(folder, fields, ota):
 
 
 def transfer(folder, fields):
-    """(Ron, step and 20-to-80% slope of integrator 1, the same of integrator 2) from one transient.
-    A start that stops on a timestep too small is run again with the next first step."""
+    """(Ron, step and 20-to-80% slope of integrator 1, the same of integrator 2) from one transient."""
     include, cmfb = integrator1_source(fields["netlist"])
     values = dict(title="Integrators 1 and 2, one transfer each", dummy="", integrator1=include,
-                  hold_cm=hold("cm", cmfb, "cmref", True), holds=integrator1_holds(True),
+                  hold_cm=hold("cm", cmfb, "cmref", True), holds=integrator1_holds(),
                   step1=STEP1, step1_end=STEP1 + 1e-9, step2=STEP2, step2_end=STEP2 + 1e-9,
                   p1e_end=STEP2 - 40e-9, p1e_fall=STEP2 - 39e-9, p1_end=STEP2 - 35e-9, p1_fall=STEP2 - 34e-9,
                   ref_high=REF_HIGH, ref_low=REF_LOW, v1_high=V1_HIGH, v1_low=V1_LOW,
                   stop=STEP2 + circuit.SETTLE_S + 20e-9, **fields)
-    for attempt, first in enumerate(FIRST_STEPS):
-        name = "transfer" if attempt == 0 else f"transfer_{first}"
-        try:
-            printout = simulate(folder, name, TRANSFER.format(first=first, **values))
-            break
-        except SystemExit:
-            if attempt == len(FIRST_STEPS) - 1 or not re.search(r"[Tt]imestep too small", (folder / f"{name}.log").read_text()):
-                raise
+    printout = simulate(folder, "transfer", TRANSFER.format(**values))
     ron = figures.printed(printout, "ron")
     time, outp, outn, out2p, out2n = figures.table(folder / "transfer.txt", 5).T
     step1, slope1 = figures.step_response(time, outp - outn, STEP1 + 0.5e-9)

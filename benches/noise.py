@@ -19,10 +19,9 @@ CS, CCDS, CF = 1.5e-12, 1.5e-12, 6e-12
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     fields = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, folder=folder)
-    integrating = blocks.simulate(folder, "integrating", blocks.INTEGRATING.format(
-        title="Integrator 1, integrating network", dummy=blocks.OTA2_DIODE,
-        hold_cm=blocks.hold("cm", "xint.xota.cmc", "cmref", False), holds=blocks.integrator1_holds(False), **fields))
-    ron = figures.printed(integrating, "ron")
+    switch = blocks.simulate(folder, "switch", blocks.SWITCH.format(
+        title="Transmission gate at mid-rail", dummy=blocks.OTA1_DIODE + "\n" + blocks.OTA2_DIODE, **fields))
+    ron = figures.printed(switch, "ron")
     nop, corner, omega_t, cin = blocks.input_noise(folder, fields, "ota1")
 
     beta = CF / (CF + CS + CCDS * cin / (CCDS + cin)) * CCDS / (CCDS + cin)

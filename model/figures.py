@@ -128,8 +128,8 @@ def without_gain_error(integrator, step):
 
 def first_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
     """Integrator 1 from the ota1 deck's figures, its step (V) from an input (FS), its slope (V/s),
-    Nop and Ron. The CDS
-    network of the noise model is the hold network, with beta_cds = Cf/(Cf + C_CDS + Cin)."""
+    Nop and Ron. The CDS network of the noise model is the hold network, with
+    beta_cds = Cf/(Cf + C_CDS + Cin)."""
     unity, pole = loop_unity(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"]), second_pole(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"])
     unity_cds = loop_unity(ota["ugf_hold_mhz"] * 1e6, ota["pm_hold_deg"])
     parts = noise.Integrator(CS1, ron, ota["beta_int"], ota["beta_hold"], unity, unity_cds, nop, temp_c).parts()

@@ -27,7 +27,7 @@ Every figure is simulated in the bench's own run folder at its corner, through t
 
 A missing, repeated or unparsable figure stops the bench (tests/test_figures.py).
 
-The transfer bench holds OTA1's CMFB control node at its settled level, and integrator 1's floating nodes at theirs, because the switched-capacitor CMFB sets that node only when clocked and the bench's phases are static. In its operating point each hold is a 1 S conductance; from 1 ns to 2 ns it opens, so the nodes keep their operating-point charge while the integrators step. Integrator 1 steps at 50 ns; integrator 2 leaves reset at 40 ns, samples until phi1 ends at 456 ns, and steps at 490 ns. The step is read only from a level that moved by at most 0.1% of the step (the settling bar) in the 20 ns before it, so a start or a reset still settling stops the bench instead of entering b. A start that stops on a timestep too small is run once more with a 10 ps first step in place of 1 ps. The holds were 1e12 H inductors until the CI run of commit 9513079, and read b1 7% low at ff_hot (doc/failures.md). A start from a clocked CMFB without the holds was not tried.
+The transfer bench holds OTA1's CMFB control node at its settled level, and integrator 1's floating nodes at theirs, because the switched-capacitor CMFB sets that node only when clocked and the bench's phases are static. In its operating point each hold is a 1 S conductance; from 1 ns to 2 ns it opens, so the nodes keep their operating-point charge while the integrators step. Integrator 1 steps at 50 ns; integrator 2 leaves reset at 40 ns, samples until phi1 ends at 456 ns, and steps at 490 ns. The step is read only from a level that moved by at most 0.1% of the step (the settling bar) in the 20 ns before it, so a start or a reset still settling stops the bench instead of entering b. The transient starts with a 1 ps step. A retry with a 10 ps first step, added for starts that stopped under the inductor holds, was never taken with the conductance holds (the model runs of the CI runs of f5b7001 and 09eb874, their Cf2 fault, and `make mismatch`) and was removed. The holds were 1e12 H inductors until the CI run of commit 9513079, and read b1 7% low at ff_hot (doc/failures.md). A start from a clocked CMFB without the holds was not tried.
 
 ## Results
 
