@@ -284,6 +284,12 @@ foreach k 1 2 3 4
   else
     echo "out_diff_{$case}_v = $&vdiff"
   end
+  set gain_{$case} = "$&gain"
 end
+
+* Worse edge of the loop's largest swing, 0.5 V differential (v1 for DC inputs up to 0.9 FS)
+compose swings values $gain_swing_pos $gain_swing_neg
+let gain_swing_db = vecmin(swings)
+echo "gain_swing_db = $&gain_swing_db"
 .endc
 .end

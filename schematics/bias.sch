@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l7 lab=pbias}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l8 lab=vdda}
 T {OUTPUTS} 580 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M3 L=2 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-T {4x M1 for 20 uA: OTA1 slews its differential load within 400 ns at ss_cold} 640 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M3 L=2 W=20 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2.5x M1 for 12.5 uA: the least multiple that settles every ss_cold mismatch sample to half the limit (doc/sizing.md)} 640 -360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l11 lab=ib1}

@@ -23,15 +23,15 @@ C {devices/ipin.sym} -1700 -410 0 0 {name=p14 lab=pdb_a}
 C {devices/iopin.sym} -1700 -380 0 0 {name=p15 lab=vdda}
 C {devices/iopin.sym} -1700 -350 0 0 {name=p16 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} -1100 -700 0 0 {name=MB5 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {narrow diode: 0.23 to 0.32 V across M3 over corners} -1160 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -700 0 0 {name=MB5 L=1 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode at ib/2: 0.36 V overdrive at tt, 0.44 V at ff 85 C, sets 0.18 to 0.31 V across M3 and 0.16 V on M6 at the 1.15 V swing edge} -1160 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -730 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -1120 -700 0 0 {name=l2 lab=vbpc}
 C {devices/lab_pin.sym} -1080 -670 0 1 {name=l3 lab=vbpc}
 C {devices/lab_pin.sym} -1080 -700 0 1 {name=l4 lab=vdda}
 
 C {sky130_fd_pr/pfet_01v8.sym} -850 -700 0 0 {name=MB3 L=1 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {1/5 of M3, 10 uA} -910 -660 0 0 0.2 0.2 {}
+T {1/5 of M3, 12.5 uA} -910 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -830 -730 0 1 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} -870 -700 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} -830 -670 0 1 {name=l7 lab=nb3}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} -830 -270 0 1 {name=l15 lab=nb2}
 C {devices/lab_pin.sym} -830 -300 0 1 {name=l16 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -850 -100 0 0 {name=MB2 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {equal to MB1, 10 uA} -910 -60 0 0 0.2 0.2 {}
+T {equal to MB1, 12.5 uA} -910 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -830 -130 0 1 {name=l17 lab=nb2}
 C {devices/lab_pin.sym} -870 -100 0 0 {name=l18 lab=ib}
 C {devices/lab_pin.sym} -830 -70 0 1 {name=l19 lab=vss}
@@ -65,36 +65,36 @@ C {devices/lab_pin.sym} -1370 -100 0 0 {name=l22 lab=ib}
 C {devices/lab_pin.sym} -1330 -70 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} -1330 -100 0 1 {name=l24 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 -100 0 0 {name=MB4 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {equal to MB1, 10 uA} -1160 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 -100 0 0 {name=MB4 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {half of MB1, 6.3 uA: the diode branches need no more} -1160 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -130 0 1 {name=l25 lab=vbpc}
 C {devices/lab_pin.sym} -1120 -100 0 0 {name=l26 lab=ib}
 C {devices/lab_pin.sym} -1080 -70 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} -1080 -100 0 1 {name=l28 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=MB6 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {copy of MB5, 10 uA; not from vbp, which would lock MB2C off} -660 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=MB6 L=1 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copy of MB5, 6.3 uA; not from vbp, which would lock MB2C off} -660 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -580 -730 0 1 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} -620 -700 0 0 {name=l30 lab=vbpc}
 C {devices/lab_pin.sym} -580 -670 0 1 {name=l31 lab=vbnc}
 C {devices/lab_pin.sym} -580 -700 0 1 {name=l32 lab=vdda}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -100 0 0 {name=MB7 L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {narrow diode: 0.24 to 0.29 V across the sinks} -660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -100 0 0 {name=MB7 L=4 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {long diode at ib/2: 0.19 to 0.35 V across the sinks over corners} -660 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -580 -130 0 1 {name=l33 lab=vbnc}
 C {devices/lab_pin.sym} -620 -100 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} -580 -70 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} -580 -100 0 1 {name=l36 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=M3 L=1 W=50 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
-T {50 uA, std Vt for 13 V Early voltage} -60 -660 0 0 0.2 0.2 {}
+T {62 uA, std Vt for 13 V Early voltage} -60 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l37 lab=vdda}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l38 lab=vbp}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l39 lab=foldn}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l40 lab=vdda}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M4 L=1 W=50 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
-T {50 uA, std Vt for 13 V Early voltage} 340 -660 0 0 0.2 0.2 {}
+T {62 uA, std Vt for 13 V Early voltage} 340 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l42 lab=vbp}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l43 lab=foldp}
@@ -115,28 +115,28 @@ C {devices/lab_pin.sym} 420 -470 0 1 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l52 lab=vdda}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=1 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {20 uA, intrinsic gain 75} -60 -260 0 0 0.2 0.2 {}
+T {25 uA, intrinsic gain 80} -60 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l53 lab=outn}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l54 lab=vbnc}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l55 lab=sinkn}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l56 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=M8 L=1 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {20 uA, intrinsic gain 75} 340 -260 0 0 0.2 0.2 {}
+T {25 uA, intrinsic gain 80} 340 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l57 lab=outp}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l58 lab=vbnc}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l59 lab=sinkp}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l60 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M9 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {fixed quarter of the sink, 5 uA} -60 -60 0 0 0.2 0.2 {}
+T {fixed quarter of the sink, 6.3 uA} -60 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l61 lab=sinkn}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l64 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M10 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {fixed quarter of the sink, 5 uA} 340 -60 0 0 0.2 0.2 {}
+T {fixed quarter of the sink, 6.3 uA} 340 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l65 lab=sinkp}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l66 lab=ib}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l67 lab=vss}
@@ -157,21 +157,21 @@ C {devices/lab_pin.sym} 420 130 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l76 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -500 0 0 {name=M1 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt: 0.17 V on the tail at 0.8 V CM, ss cold} 740 -460 0 0 0.2 0.2 {}
+T {lvt: 0.167 V on the tail at 0.8 V CM, ss cold} 740 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l77 lab=foldn}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=l78 lab=inp}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l79 lab=tail}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l80 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -500 0 0 {name=M2 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {weak inversion, Cin 0.11 pF} 1040 -460 0 0 0.2 0.2 {}
+T {weak inversion, Cin 70 fF} 1040 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l81 lab=foldp}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l82 lab=inn}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=l83 lab=tail}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l84 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -300 0 0 {name=M0 L=2 W=48 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {6 x MB1, 60 uA, wide for 0.1 V Vdsat} 890 -260 0 0 0.2 0.2 {}
+T {6 x MB1, 75 uA, wide for 0.14 V Vdsat} 890 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 970 -330 0 1 {name=l85 lab=tail}
 C {devices/lab_pin.sym} 930 -300 0 0 {name=l86 lab=ib}
 C {devices/lab_pin.sym} 970 -270 0 1 {name=l87 lab=vss}
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 1400 -220 0 0 {name=l296 lab=b2}
 T {Two banks take turns: the bank that senses was refreshed to vcm - ib in the phase before, so the output CM is right from the first phase after the bias starts. The CMFB is not gated by the integrator reset. Holding a bank at its references during reset would leave the CM loop open in phi1 while the gates are tied to the outputs.} 1800 -860 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -700 0 0 {name=MS1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {minimum TG, 0.2 pF settles in 5 ns} 1840 -655 0 0 0.2 0.2 {}
+T {minimum TG, 26 kOhm at 0.9 V at ss_cold: a 5 ns time constant on 0.2 pF} 1840 -655 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 -730 0 1 {name=l300 lab=outp}
 C {devices/lab_pin.sym} 1880 -700 0 0 {name=l301 lab=phi1}
 C {devices/lab_pin.sym} 1920 -670 0 1 {name=l302 lab=a1p}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} -330 250 0 1 {name=l212 lab=vdda}
 
 T {DIFFERENTIAL LOAD} 1400 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1000 0 0 {name=CL1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-T {six 0.5 pF units across the outputs band-limit the op-amp noise to 15 uV at ff_hot; half face each way so both outputs see one bottom plate} 1420 -1030 0 0 0.2 0.2 {}
+T {six 0.5 pF units across the outputs band-limit the op-amp part of the noise row to 8.3 uV at ff_hot; half face each way so both outputs see one bottom plate} 1420 -1030 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 -1030 0 0 {name=lcl1 lab=outp}
 C {devices/lab_pin.sym} 1400 -970 0 0 {name=lcl2 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -1000 0 0 {name=CL2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
