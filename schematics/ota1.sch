@@ -79,8 +79,8 @@ C {devices/lab_pin.sym} -620 -700 0 0 {name=l30 lab=vbpc}
 C {devices/lab_pin.sym} -580 -670 0 1 {name=l31 lab=vbnc}
 C {devices/lab_pin.sym} -580 -700 0 1 {name=l32 lab=vdda}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -100 0 0 {name=MB7 L=4 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {long diode at ib/2: 0.19 to 0.35 V across the sinks over corners} -660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -100 0 0 {name=MB7 L=2 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {narrow diode at ib/2: 0.19 to 0.35 V across the sinks over corners} -660 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -580 -130 0 1 {name=l33 lab=vbnc}
 C {devices/lab_pin.sym} -620 -100 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} -580 -70 0 1 {name=l35 lab=vss}
@@ -128,28 +128,28 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l58 lab=vbnc}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l59 lab=sinkp}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l60 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M9 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {fixed quarter of the sink, 6.3 uA} -60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M9 L=2 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {fixed quarter of the sink, 6.3 uA; two fingers, one each way} -60 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l61 lab=sinkn}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l64 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M10 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M10 L=2 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {fixed quarter of the sink, 6.3 uA} 340 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l65 lab=sinkp}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l66 lab=ib}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l68 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M11 L=2 W=12 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {CMFB three quarters, balanced at cmc = ib} -60 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M11 L=2 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {CMFB three quarters, balanced at cmc = ib; four fingers, two each way} -60 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l69 lab=sinkn}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l70 lab=cmc}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l72 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M12 L=2 W=12 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M12 L=2 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {CMFB three quarters, balanced at cmc = ib} 340 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l73 lab=sinkp}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l74 lab=cmc}

@@ -55,14 +55,51 @@ We band-limit OTA1 with a differential load of cap_mim_m3_1 units across its out
 | 6 units (3 pF) | 14.83 uV | 11.72 uV | 9.10 uV |
 | 8 units (4 pF) | 13.87 uV | 10.49 uV | 9.07 uV |
 
-Six units reach the 18 uV aim with margin. Settling then became slew-limited at ss_cold, where the constant-gm bias gives OTA1 half the current of ff_hot. With the bias unchanged, the integrator1 bench at ss_cold gave 0.119% at 400 ns and 0.65% in the worst of 10 mismatch samples, because v1 ramped for about 300 ns before it settled. We therefore doubled OTA1's bias current (the ib1 mirror of the bias cell, 20 uA at tt). The integrator1 bench at ss_cold then settles with 2.2e-5% in the worst of 10 mismatch samples. The extra current costs about 140 uA: the modulator bench at tt now draws 353.7 uA from vdda against 212.6 uA before, under the 500 uA limit. The gain stays near 69 dB because every branch of the OTA scales together.
+Six units reach the 18 uV aim with margin. Settling then became slew-limited at ss_cold, where the constant-gm bias gives OTA1 half the current of ff_hot, so OTA1's bias current sets settling rather than its gain.
 
-With six units and the doubled bias, the noise bench gives (runs of `signoff sim signoff/drivermonitor.toml noise --corner C` on this design):
+## OTA1 bias current
 
-| Corner | Noise | Op-amp part | Switch part | OTA1 unity gain (bench load) |
+OTA1 draws about 13 times its bias input ib1 (M3 and M4 at 5 ib1 each, the MB3 branch at ib1 and the two diode branches at ib1/2 each). The bias cell makes ib1 with its output mirror M3, in fingers equal to those of its core device M1 (5 uA a branch at tt). We chose the number of fingers from the integrator1 bench at ss_cold with its 10 fixed-seed mismatch samples, on the schematic, a full-scale transfer (b1 (x - y) = 0.5 FS) in which the OTA slews. The bar was a worst sample at half the 0.1% limit. Each line is one run of `signoff sim signoff/drivermonitor.toml integrator1 --corner ss_cold --schematic -j 3` on a working copy of this design (2026-12-23), the first five with OTA1's diode branches as signed off, the last two with the final ones below.
+
+| Fingers of the bias cell's M3 | ib1 at tt | OTA1 diode branches | Settling error, nominal | Worst of 10 samples |
 |---|---|---|---|---|
-| tt | 13.08 uV | 9.97 uV | 8.46 uV | 14.0 MHz |
-| ss_cold | 11.33 uV | 7.90 uV | 8.12 uV | 11.4 MHz |
-| ff_hot | 15.26 uV | 12.20 uV | 9.16 uV | 17.6 MHz |
+| 3 | 7.5 uA | as signed off | 0.381% | 2.13% |
+| 4 | 10 uA | as signed off | 0.0071% | 0.062% |
+| 5 | 12.5 uA | as signed off | 0.00013% | 0.0020% |
+| 6 | 15 uA | as signed off | 0.0000% | 0.000044% |
+| 8 (signed off) | 20 uA | as signed off | 0.000022% | 0.000022% |
+| 4 | 10 uA | final | 0.0116% | 0.094% |
+| 5 (chosen) | 12.5 uA | final | 0.00027% | 0.0035% |
+
+Five fingers are the least that meet the bar. Four meet the limit but not the bar, and three slew through most of the 400 ns. With five, the ota1 bench gives OTA1 150.0 uA at tt (ib1 12.9 uA), 101.3 uA at ss_cold and 215.5 uA at ff_hot, against 261 uA at tt with the bias as signed off.
+
+## OTA1 headroom at the swing edge
+
+The cascode bias vbpc is vdda less the Vsg of the diode MB5, so the voltage across the sources M3 and M4 is Vsg(MB5) - Vsg(M5). M5 carries more current density than MB5 but sits with 0.4 V of reverse body bias, so MB5 needs about 0.35 V of overdrive at tt for M3 to keep its saturation voltage with some margin. With the bias doubled, the signed-off MB5 (W 2, L 1) had 0.58 V of overdrive at ff, 1.62 V, 85 C, vbpc sat near 0.14 V, and M6 was left with 0.09 V at +0.25 V on its output. The gain at the edge of the loop's largest swing (0.5 V differential, v1's bound for DC inputs up to 0.9 FS) was 39.6 dB there.
+
+The diode branches now run at ib1/2 (MB4 half of MB1), which saves 13 uA at tt, with MB5 and MB6 at W 1.3, L 1 and MB7 at W 1, L 4. We tried the widths and lengths below at the ff, 1.62 V, 85 C crossing, where the headroom is least, each with `signoff sim signoff/drivermonitor.toml ota1 --corner ff_hot --schematic --at vdd=1.62 --at vddd=1.62` on a working copy with five bias fingers (2026-12-23). The gains are the lowest of the four networks at balance and the worse of the two swing edges.
+
+| MB5 and MB6 | Other change | Gain at balance | Gain at the swing edge |
+|---|---|---|---|
+| W 2 at ib1 (signed off) | bias as signed off | 61.7 dB | 39.6 dB |
+| W 2 at ib1 | | 67.0 dB | 48.1 dB |
+| W 3 at ib1 | | 65.0 dB | 55.9 dB |
+| W 3.5 at ib1 | | 63.2 dB | 57.0 dB |
+| W 4 at ib1 | | 61.4 dB | 56.7 dB |
+| W 4.5 at ib1 | | 59.7 dB | 55.8 dB |
+| W 3.5 at ib1 | M3, M4 and MB3 at L 0.8 | 64.6 dB | 58.4 dB |
+| W 4 at ib1 | M3, M4 and MB3 at L 0.8 | 63.2 dB | 58.5 dB |
+| W 3 at ib1 | M3 and M4 at W 60, MB3 at W 12 | 59.6 dB | 54.2 dB |
+| W 1.5 at ib1/2 | | 63.3 dB | 57.0 dB |
+| W 1.3 at ib1/2 (chosen) | | 64.7 dB | 56.2 dB |
+| W 1.2 at ib1/2 | | 65.3 dB | 55.3 dB |
+
+A wider MB5 moves headroom from M3 to the cascodes, which the swing edge wants and the balanced gain does not. At 1.62 V the 0.47 V between vdda and a 1.15 V output must hold M4's saturation voltage (0.23 V at 86 uA and 85 C) and M6's (0.13 V), which leaves about 0.1 V of margin to share, so neither device reaches the intrinsic gain that 60 dB needs. Shorter sources gain at most 2.3 dB over the chosen design, and wider ones lose gain. The swing-edge gain at this crossing therefore stays below the specification's 60 dB after three kinds of attempt (diode width, source length, source width); the best was 58.5 dB, with the sources redrawn at L 0.8. We kept L 1 and W 1.3, which hold the balanced gain near 68 dB at the signed-off corners. At those corners the schematic gives:
+
+| Corner | Gain at balance | Gain at the swing edge | OTA1 current |
+|---|---|---|---|
+| tt | 67.6 dB | 66.8 dB | 150.0 uA |
+| ss_cold | 65.6 dB | 64.7 dB | 101.3 uA |
+| ff_hot | 68.2 dB | 66.6 dB | 215.5 uA |
 
 The layout keeps Cs, C_CDS and Cf at the values above, so the switch part stays near 9 uV.
