@@ -147,15 +147,54 @@ set ota1_y_r4 34.8
 set ota1_y_r5 41.6
 set ota1_y_r6 48.7
 
-# Strip top and pad bottom of nf=1 devices drawn with one gate contact, measured from
-# the generator's origin, because the generator centres the whole cell, not the diffusion
-set ota1_offsets {
-    nfet_01v8_lvt,0.5,0.15 {0.405 -0.485}
-    pfet_01v8_lvt,1,0.35 {0.68 -0.755}
-    nfet_01v8,1,0.5 {0.655 -0.735}
-    pfet_01v8,1,0.5 {0.68 -0.755}
-    nfet_01v8_lvt,1,2 {0.655 -0.735}
-    pfet_01v8,2,1 {1.18 -1.255}
+# MATCHED ORDERS
+# One letter a unit, left to right at one pitch in its row: A is the first device of the
+# pair, B the second, C the bias device that shares the row. tests/test_layout.py reads
+# these lists and checks every centroid, so keep each on one line.
+#   input    XM1, XM2: two fingers about a shared drain
+#   source   XM3, XM4, XMB3: two fingers about a shared drain
+#   cascode  XM5, XM6: a two-finger device about its own drain
+#   sinkcas  XM7, XM8: a one-finger device, every one facing the same way
+#   mirror   XM9, XM10: one finger; the strips alternate drain and source from a drain at the
+#            left, so even and odd places face opposite ways
+#   cmfb     XM11, XM12: two fingers about a shared drain
+set ota1_orders {
+    input    {A B B A}
+    source   {A B B A B C A A B A B}
+    cascode  {A B B A A B B A}
+    sinkcas  {A B B A}
+    mirror   {A B B A}
+    cmfb     {A B B A}
+}
+
+# Strips of a row from its order: the drain of each letter's device, with the source between
+proc ota1_strips {order source drains} {
+    set strips $source
+    foreach unit [dict get $::ota1_orders $order] {
+        lappend strips [dict get $drains $unit] $source
+    }
+    return $strips
+}
+
+# Strips of a row of single fingers, drain and source in turn from a drain at the left. Two
+# fingers about a drain strip must be of one device.
+proc ota1_alternate {order source drains} {
+    set units [dict get $::ota1_orders $order]
+    set strips [list [dict get $drains [lindex $units 0]]]
+    for {set k 1} {$k <= [llength $units]} {incr k} {
+        if {$k % 2} {
+            lappend strips $source
+        } elseif {$k == [llength $units]} {
+            lappend strips [dict get $drains [lindex $units end]]
+        } else {
+            set left [lindex $units [expr {$k - 1}]]
+            if {$left ne [lindex $units $k]} {
+                error "order $order puts two devices about one drain at finger $k"
+            }
+            lappend strips [dict get $drains $left]
+        }
+    }
+    return $strips
 }
 
 # GEOMETRY HELPERS
@@ -325,8 +364,11 @@ proc ota1_dummy {x y} {
 # The gate contact is drawn on the side away from the shared channel, so the strips can
 # run straight into it. An up device has its strips rising and its gate stub falling.
 proc ota1_single {generator w l x y left gate right dir strip_channel gate_channel} {
-    global ota1_offsets
-    lassign [dict get $ota1_offsets "$generator,$w,$l"] top padlow
+    # The generator centres the whole cell, not the diffusion, so the strip top and the pad
+    # bottom sit off the origin by the one gate contact's half height.
+    set pmos [string match pfet* $generator]
+    set top [expr {$w / 2.0 + ($pmos ? 0.18 : 0.155)}]
+    set padlow [expr {-($w / 2.0 + ($pmos ? 0.255 : 0.235))}]
     set sx [expr {$l / 2.0 + 0.145}]
     if {$dir eq "up"} {
         ota1_place sky130_fd_pr__$generator $x $y w $w l $l nf 1 guard 0 topc 0 botc 1
@@ -409,7 +451,7 @@ proc ota1_riser {net x y bus} {
 proc draw_ota1 {} {
     global ota1_ports ota1_order ota1_inner ota1_wide ota1_pad_y ota1_top ota1_row_x
     global ota1_y_r1a ota1_y_r1b ota1_y_r2 ota1_y_r3 ota1_y_r4 ota1_y_r5 ota1_y_r6
-    global ota1_tracks ota1_columns ota1_spans
+    global ota1_tracks ota1_columns ota1_spans ota1_orders
 
     load ota1
     box -1000um -1000um 1000um 1000um
@@ -457,26 +499,36 @@ proc draw_ota1 {} {
 
     set x0 $ota1_row_x
 
-    # ROW 1A: TAIL SOURCE
+    # ROW 1A: TAIL SOURCE AND SINK MIRRORS
     set y $ota1_y_r1a
-    set over [dict create vss [expr {$y - 0.5}] tail [expr {$y + 0.5}]]
+    set over [ota1_over $y 0.5 0.5 {sinkn vss sinkp tail}]
     set strips {}
     for {set j 0} {$j < 12} {incr j} { lappend strips vss tail }
     lappend strips vss
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 13.885}] $y $strips \
         [lrepeat 12 ib] [lrepeat 12 t] $over $ch_r1
+    # XM9 (A) and XM10 (B), W = 4 each as two fingers of 2, so the pair can share a centroid
+    set strips [ota1_alternate mirror vss {A sinkn B sinkp}]
+    set fingers [expr {[llength $strips] - 1}]
+    set half [expr {$fingers * 1.145 + 0.145}]
+    set x [expr {$x0 + 27.77 + 0.6 + $half}]
+    ota1_mos sky130_fd_pr__nfet_01v8_lvt 2 2 $x $y $strips [lrepeat $fingers ib] [lrepeat $fingers t] \
+        $over $ch_r1
+    # the tap ring and the load capacitors follow the widest row
+    set ring_x [expr {$x + $half + 0.76}]
 
-    # ROW 1B: BIAS MIRRORS AND CURRENT SINKS
+    # ROW 1B: BIAS MIRRORS AND CMFB SINKS
     set y $ota1_y_r1b
-    set over [ota1_over $y 1.5 0.5 {vss ib nb2 vbpc sinkn sinkp}]
+    set over [ota1_over $y 1.5 0.5 {ib nb2 vbpc vss sinkn sinkp}]
     # XMB1, XMB2, XMB4
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 7.015}] $y \
         {vss ib vss nb2 vss vbpc vss} [lrepeat 6 ib] [lrepeat 6 t] $over $ch_r1r2
-    # XM9 and XM10 side by side, XM11 and XM12 about the middle
-    set gate_channel [dict merge $ch_r1 $ch_r1r2]
-    ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 14.03 + 0.6 + 9.305}] $y \
-        {vss sinkn vss sinkp vss sinkp vss sinkn vss} \
-        {cmc ib ib cmc cmc cmc cmc cmc} {b t t b b b b b} $over $gate_channel
+    # XM11 (A) and XM12 (B), W = 12 each as four fingers of 3, so both split their fingers
+    # two each way
+    set strips [ota1_strips cmfb vss {A sinkn B sinkp}]
+    set fingers [expr {[llength $strips] - 1}]
+    ota1_mos sky130_fd_pr__nfet_01v8_lvt 3 2 [expr {$x0 + 14.03 + 0.6 + $fingers * 1.145 + 0.145}] $y \
+        $strips [lrepeat $fingers cmc] [lrepeat $fingers b] $over $ch_r1
 
     # ROW 2: INPUT PAIR AND NMOS CASCODES
     set y $ota1_y_r2
@@ -488,20 +540,19 @@ proc draw_ota1 {} {
     set x [expr {$x + 1.435 + 0.6 + 0.79}]
     ota1_dummy $x $y
     set x [expr {$x + 0.79 + 0.6 + 5.305}]
-    # XM1 (inp, foldn) and XM2 (inn, foldp) in common centroid, both gates reached from below
-    ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y \
-        {tail foldn tail foldp tail foldp tail foldn tail} \
-        {inp inp inn inn inn inn inp inp} [lrepeat 8 b] $over $gate_channel
+    # XM1 (A: inp, foldn) and XM2 (B: inn, foldp), both gates reached from below
+    set gates {}
+    foreach unit [dict get $ota1_orders input] {
+        lappend gates {*}[lrepeat 2 [dict get {A inp B inn} $unit]]
+    }
+    ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y [ota1_strips input tail {A foldn B foldp}] \
+        $gates [lrepeat 8 b] $over $gate_channel
     set x [expr {$x + 5.305 + 0.6 + 0.79}]
     ota1_dummy $x $y
-    # XM7 (A) and XM8 (B) in ABBA units
-    foreach unit {A B B A} {
+    # XM7 (A) and XM8 (B)
+    foreach unit [dict get $ota1_orders sinkcas] {
         set x [expr {$x + 0.79 + 0.6 + 0.79}]
-        if {$unit eq "A"} {
-            set strips {sinkn outn}
-        } else {
-            set strips {sinkp outp}
-        }
+        set strips [dict get {A {sinkn outn} B {sinkp outp}} $unit]
         ota1_mos sky130_fd_pr__nfet_01v8_lvt 5 1 $x $y $strips {vbnc} {t} $over $gate_channel
     }
 
@@ -537,13 +588,9 @@ proc draw_ota1 {} {
     set y $ota1_y_r5
     set over [ota1_over $y 1.5 0.6 {foldn outn foldp outp nb3 vbp}]
     set x [expr {$x0 + 0.935}]
-    # XM5 (A) and XM6 (B) in ABBAABBA units
-    foreach unit {A B B A A B B A} {
-        if {$unit eq "A"} {
-            set strips {foldn outn foldn}
-        } else {
-            set strips {foldp outp foldp}
-        }
+    # XM5 (A) and XM6 (B)
+    foreach unit [dict get $ota1_orders cascode] {
+        set strips [dict get {A {foldn outn foldn} B {foldp outp foldp}} $unit]
         ota1_mos sky130_fd_pr__pfet_01v8 6 0.5 $x $y $strips {vbpc vbpc} {b b} $over $ch_r4r5
         set x [expr {$x + 2.47}]
     }
@@ -553,19 +600,17 @@ proc draw_ota1 {} {
         $over $ch_r4r5
 
     # ROW 6: PMOS SOURCES
-    # XM3 (A) and XM4 (B) interleaved by drain strip, XMB3 (C) in the middle
+    # XM3 (A), XM4 (B) and XMB3 (C)
     set y $ota1_y_r6
     set over [dict create vdda [expr {$y - 0.9}] foldn [expr {$y - 0.3}] foldp [expr {$y + 0.3}] \
         nb3 [expr {$y + 0.9}]]
-    set strips vdda
-    foreach unit {A B B A A C B B A A B} {
-        lappend strips [dict get {A foldn B foldp C nb3} $unit] vdda
-    }
-    ota1_mos sky130_fd_pr__pfet_01v8 5 1 [expr {$x0 + 14.335}] $y $strips [lrepeat 22 vbp] \
-        [lrepeat 22 b] $over $ch_r5r6
+    set strips [ota1_strips source vdda {A foldn B foldp C nb3}]
+    set fingers [expr {[llength $strips] - 1}]
+    ota1_mos sky130_fd_pr__pfet_01v8 5 1 [expr {$x0 + 14.335}] $y $strips [lrepeat $fingers vbp] \
+        [lrepeat $fingers b] $over $ch_r5r6
 
     # MIM UNITS
-    set x [expr {$x0 + 36.4}]
+    set x [expr {$ring_x + 2.4}]
     set top_row {outp outn outp}
     set bottom_row {outn outp outn}
     for {set c 0} {$c < 3} {incr c} {
@@ -617,10 +662,9 @@ proc draw_ota1 {} {
     }
 
     # WELLS AND TAP RINGS
-    set right [expr {$x0 + 34.0}]
-    ota1_rect nwell 0.0 27.8 [expr {$right + 0.8}] 53.4
-    ota1_ring psd psc 0.5 0.5 $right 26.8
-    ota1_ring nsd nsc 0.5 28.8 $right 52.6
+    ota1_rect nwell 0.0 27.8 [expr {$ring_x + 0.8}] 53.4
+    ota1_ring psd psc 0.5 0.5 $ring_x 26.8
+    ota1_ring nsd nsc 0.5 28.8 $ring_x 52.6
 
     # PINS
     set index 1
@@ -672,15 +716,16 @@ set pattern {
 set pitch_x 18.6
 set pitch_y 19.6
 
-# Top (met5 track) and bottom (met2 track) net of each unit kind
-array set top_net    {S ap s an C xp c xn F yp f yn}
-array set bottom_net {S xp s xn C gp c gn F outp f outn D vss}
+# Top (met5 track) and bottom (met2 track) net of each unit kind. Cs and Cf have their bottom
+# plates, with the plate's parasitic to the substrate, on driven nodes (ap, an and the outputs).
+array set top_net    {S xp s xn C xp c xn F yp f yn}
+array set bottom_net {S ap s an C gp c gn F outp f outn D vss}
 
 # Track offsets from a row's centre: met5 over the top plates, met2 under the bottom plates.
-# A floating node of one side never runs beside the other side's, and each OTA input runs
-# beside its own side's output and C_CDS top plate.
-array set top_track    {xp -8.0 yp -4.8 ap -1.6 an 1.6 yn 4.8 xn 8.0}
-array set bottom_track {xp -3.6 gp -2.4 outp -1.2 vss 0.0 outn 1.2 gn 2.4 xn 3.6}
+# A floating node of one side never runs beside the other side's. Each OTA input runs at the
+# outer edge beside its own side's output, away from the switched input nodes.
+array set top_track    {xp -8.0 yp -4.8 yn 4.8 xn 8.0}
+array set bottom_track {gp -3.6 outp -2.4 ap -1.2 vss 0.0 an 1.2 outn 2.4 gn 3.6}
 
 # Positive-side nets leave the array on the left, negative-side nets on the right
 proc side {net} {

@@ -16,10 +16,11 @@ xs5p yp gp phi1e phi1eb vdda vss tg
 xs4p yp xp phi2 phi2b vdda vss tg
 xrstp outp yp rst rstb vdda vss tg
 
-* Cs, 3 units of 0.5 pF: b1 = Cs/Cf = 1/4, size from the kT/C budget
-xcs1p ap xp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
-xcs2p ap xp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
-xcs3p ap xp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+* Cs, 3 units of 0.5 pF: b1 = Cs/Cf = 1/4, size from the kT/C budget. The bottom plate
+* (c1, met3) is on ap, which S1 and the DAC drive, to keep its parasitic off the summing side.
+xcs1p xp ap sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+xcs2p xp ap sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+xcs3p xp ap sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 
 * C_CDS, 3 units: at least 6 times the OTA input capacitance
 xcc1p xp gp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
@@ -49,9 +50,9 @@ xs5n yn gn phi1e phi1eb vdda vss tg
 xs4n yn xn phi2 phi2b vdda vss tg
 xrstn outn yn rst rstb vdda vss tg
 
-xcs1n an xn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
-xcs2n an xn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
-xcs3n an xn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+xcs1n xn an sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+xcs2n xn an sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+xcs3n xn an sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 
 xcc1n xn gn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 xcc2n xn gn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6

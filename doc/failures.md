@@ -130,3 +130,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: after the CI run of commit 9513079, the transfer waveform at ff_hot showed integrator 1's output common mode falling from 0.91 V to 0.53 V at the start, and a step of 0.4179 V where the other corners gave 0.4502 V, so the model at ff_hot ran with b1 7% low. On mismatch samples (make mismatch) the same transient stopped on a timestep too small at the start, and integrator 2, stepped 60 ns after leaving reset, had not settled (steps of 0.19 to 0.42 V for 0.112 V).
 - Cause: the bench held the CMFB control node and integrator 1's floating nodes through 1e12 H inductors in the transient too. An inductor sets its node from L di/dt, so the solver's tolerance on its current, times L, became volts: with 1e7 H the output still drifted by 2 mV before the step, and with 1e9 H by 100 mV. Integrator 2's reset release came too close to its step.
 - Fix: in the transient each hold is a conductance that opens between 1 and 2 ns (benches/blocks.py); the level before a step must be steady to 0.1% of the step or the bench stops (model/figures.py); integrator 2 samples for 415 ns before its step. At ff_hot the step is now 0.45001 V, flat to 3 uV before the step, and the model's SNDR there 83.39 dB (signoff sim of the model bench at ff_hot, this working copy).
+
+## OTA1 rows off centroid and Cs turned the wrong way
+
+- Failure: a design review of the drawn integrator 1 found XM3 and XM4 at centroids 5.8 and 6.2 units in row 6 (about 1 um apart), XM9 and XM10 facing opposite ways, XM11 and XM12 splitting their fingers 2 : 1 against 1 : 2, and Cs with its bottom plate on the summing side xp (79 fF to vss against 50 fF on ap). LVS was clean throughout, because it counts units and not places.
+- Cause: the row orders were written by hand in each row's code, and nothing checked a centroid. Single fingers of XM9 and XM10, and three fingers of XM11 and XM12, cannot share a centroid in one row at all.
+- Fix: the orders are one list in the script, which tests/test_layout.py checks, row 6 is A B B A B C A A B A B, XM9 and XM10 are two fingers of W = 2 each, XM11 and XM12 four fingers of W = 3 each, and Cs has its bottom plate on ap and an (doc/layout.md).

@@ -66,3 +66,16 @@ With six units and the doubled bias, the noise bench gives (runs of `signoff sim
 | ff_hot | 15.26 uV | 12.20 uV | 9.16 uV | 17.6 MHz |
 
 The layout keeps Cs, C_CDS and Cf at the values above, so the switch part stays near 9 uV.
+
+## Extracted MIM units
+
+Magic counts the met4 over met3 overlap inside each MIM unit a second time. We extracted one bare cap_unit cell (the kit's cap_mim_m3_1 at W = L = 15.6 um, drawn by layout/integrator1.tcl) alone with the kit's magicrc, capacitance only (`extract all`, `ext2spice cthresh 0`). It gives the device, which ngspice models at the kit's value, and beside it a capacitance of 22.17 fF from the top plate to the bottom plate.
+
+| Source | Top to bottom plate |
+|---|---|
+| Kit device, combined models at tt (ngspice AC run of one unit) | 496.1 fF |
+| Kit device, older ngspice model at typical (2.00 fF/um² area and 0.19 fF/um perimeter, from its parameters) | 497.0 fF |
+| Magic, extra capacitance beside the device | 22.17 fF |
+| Of which met4 over met3 area in Magic's rules (84.03 aF/um² × 231.3 um² of capm contact) | 19.44 fF |
+
+The rest of the 22.17 fF is the met4 edge fringe to met3. Over the capm area the top plate lies between met4 and met3 and shields them from each other, and the kit's value already holds the whole device, so this is a double count. An extracted unit is therefore 518 fF, 4.5% above the kit's device. Every unit carries it, so the ratios Cs : C_CDS : Cf hold, but the absolute capacitances in the extracted benches are 4.5% high. We leave signoff's extraction as it is.
