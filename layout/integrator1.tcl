@@ -520,9 +520,9 @@ proc draw_ota1 {} {
     # ROW 1B: BIAS MIRRORS AND CMFB SINKS
     set y $ota1_y_r1b
     set over [ota1_over $y 1.5 0.5 {ib nb2 vbpc vss sinkn sinkp}]
-    # XMB1, XMB2, XMB4
+    # XMB1, XMB2 (two fingers each) and XMB4 (one, for half the current)
     ota1_mos sky130_fd_pr__nfet_01v8_lvt 4 2 [expr {$x0 + 7.015}] $y \
-        {vss ib vss nb2 vss vbpc vss} [lrepeat 6 ib] [lrepeat 6 t] $over $ch_r1r2
+        {vss ib vss nb2 vss vbpc} [lrepeat 5 ib] [lrepeat 5 t] $over $ch_r1r2
     # XM11 (A) and XM12 (B), W = 12 each as four fingers of 3, so both split their fingers
     # two each way
     set strips [ota1_strips cmfb vss {A sinkn B sinkp}]
@@ -577,12 +577,12 @@ proc draw_ota1 {} {
         ota1_single nfet_01v8 1 0.5 $x $ota1_y_r3 $net pd_a vss up $shared $ch_r2r3
         set x [expr {$x + 1.5}]
     }
-    ota1_single nfet_01v8_lvt 1 2 [expr {$x0 + 24.19}] $ota1_y_r3 vbnc vbnc vss up $shared $ch_r2r3
+    ota1_single nfet_01v8_lvt 0.5 2 [expr {$x0 + 24.19}] $ota1_y_r3 vbnc vbnc vss up $shared $ch_r2r3
     # XMP4, XMP5, XMB5, XMB6
     ota1_single pfet_01v8 1 0.5 [expr {$x0 + 26.4}] $ota1_y_r4 vbp pdb_a vdda down $shared $ch_r4r5
     ota1_single pfet_01v8 1 0.5 [expr {$x0 + 27.9}] $ota1_y_r4 vbpc pdb_a vdda down $shared $ch_r4r5
-    ota1_single pfet_01v8 2 1 [expr {$x0 + 29.6}] $ota1_y_r4 vbpc vbpc vdda down $shared $ch_r4r5
-    ota1_single pfet_01v8 2 1 [expr {$x0 + 31.6}] $ota1_y_r4 vbnc vbpc vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 1.3 1 [expr {$x0 + 29.6}] $ota1_y_r4 vbpc vbpc vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 1.3 1 [expr {$x0 + 31.6}] $ota1_y_r4 vbnc vbpc vdda down $shared $ch_r4r5
 
     # ROW 5: PMOS CASCODES
     set y $ota1_y_r5
