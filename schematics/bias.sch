@@ -98,3 +98,21 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l50 lab=inject}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l51 lab=pdb_a}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l53 lab=vss}
+T {ESTIMATED WIRE LOADS
+0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3 lines,
+lengths from this block's estimated size (Sizing of integrator 1, Wire loads)} -20 400 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 550 0 0 {name=Cwpbias m=1 value=6f}
+C {devices/lab_pin.sym} 0 520 0 0 {name=lwpbias1 lab=pbias}
+C {devices/lab_pin.sym} 0 580 0 0 {name=lwpbias2 lab=vss}
+C {devices/capa.sym} 200 550 0 0 {name=Cwnbias m=1 value=5f}
+C {devices/lab_pin.sym} 200 520 0 0 {name=lwnbias1 lab=nbias}
+C {devices/lab_pin.sym} 200 580 0 0 {name=lwnbias2 lab=vss}
+C {devices/capa.sym} 400 550 0 0 {name=Cwpdb_a m=1 value=5f}
+C {devices/lab_pin.sym} 400 520 0 0 {name=lwpdb_a1 lab=pdb_a}
+C {devices/lab_pin.sym} 400 580 0 0 {name=lwpdb_a2 lab=vss}
+C {devices/capa.sym} 600 550 0 0 {name=Cwib1 m=1 value=3f}
+C {devices/lab_pin.sym} 600 520 0 0 {name=lwib11 lab=ib1}
+C {devices/lab_pin.sym} 600 580 0 0 {name=lwib12 lab=vss}
+C {devices/capa.sym} 800 550 0 0 {name=Cwib2 m=1 value=3f}
+C {devices/lab_pin.sym} 800 520 0 0 {name=lwib21 lab=ib2}
+C {devices/lab_pin.sym} 800 580 0 0 {name=lwib22 lab=vss}

@@ -563,3 +563,45 @@ C {devices/lab_pin.sym} 280 2900 0 0 {name=l405 lab=phi1b}
 C {devices/lab_pin.sym} 320 2930 0 1 {name=l406 lab=vss}
 C {devices/lab_pin.sym} 320 2900 0 1 {name=l407 lab=vss}
 T {matches M64} 180 2945 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS
+0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3 lines,
+lengths from this block's estimated size (Sizing of integrator 1, Wire loads)} -20 3200 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 3350 0 0 {name=Cwpd m=1 value=8f}
+C {devices/lab_pin.sym} 0 3320 0 0 {name=lwpd1 lab=pd}
+C {devices/lab_pin.sym} 0 3380 0 0 {name=lwpd2 lab=vss}
+C {devices/capa.sym} 200 3350 0 0 {name=Cwclk_n m=1 value=5f}
+C {devices/lab_pin.sym} 200 3320 0 0 {name=lwclk_n1 lab=clk_n}
+C {devices/lab_pin.sym} 200 3380 0 0 {name=lwclk_n2 lab=vss}
+C {devices/capa.sym} 400 3350 0 0 {name=Cwreq1 m=1 value=6f}
+C {devices/lab_pin.sym} 400 3320 0 0 {name=lwreq11 lab=req1}
+C {devices/lab_pin.sym} 400 3380 0 0 {name=lwreq12 lab=vss}
+C {devices/capa.sym} 600 3350 0 0 {name=Cwhold1 m=1 value=5f}
+C {devices/lab_pin.sym} 600 3320 0 0 {name=lwhold11 lab=hold1}
+C {devices/lab_pin.sym} 600 3380 0 0 {name=lwhold12 lab=vss}
+C {devices/capa.sym} 800 3350 0 0 {name=Cwfb1 m=1 value=6f}
+C {devices/lab_pin.sym} 800 3320 0 0 {name=lwfb11 lab=fb1}
+C {devices/lab_pin.sym} 800 3380 0 0 {name=lwfb12 lab=vss}
+C {devices/capa.sym} 1000 3350 0 0 {name=Cwfb2 m=1 value=6f}
+C {devices/lab_pin.sym} 1000 3320 0 0 {name=lwfb21 lab=fb2}
+C {devices/lab_pin.sym} 1000 3380 0 0 {name=lwfb22 lab=vss}
+C {devices/capa.sym} 1200 3350 0 0 {name=Cwphi1 m=1 value=5f}
+C {devices/lab_pin.sym} 1200 3320 0 0 {name=lwphi11 lab=phi1}
+C {devices/lab_pin.sym} 1200 3380 0 0 {name=lwphi12 lab=vss}
+C {devices/capa.sym} 1400 3350 0 0 {name=Cwphi1b m=1 value=5f}
+C {devices/lab_pin.sym} 1400 3320 0 0 {name=lwphi1b1 lab=phi1b}
+C {devices/lab_pin.sym} 1400 3380 0 0 {name=lwphi1b2 lab=vss}
+C {devices/capa.sym} 1600 3350 0 0 {name=Cwphi2 m=1 value=5f}
+C {devices/lab_pin.sym} 1600 3320 0 0 {name=lwphi21 lab=phi2}
+C {devices/lab_pin.sym} 1600 3380 0 0 {name=lwphi22 lab=vss}
+C {devices/capa.sym} 1800 3350 0 0 {name=Cwphi2b m=1 value=3f}
+C {devices/lab_pin.sym} 1800 3320 0 0 {name=lwphi2b1 lab=phi2b}
+C {devices/lab_pin.sym} 1800 3380 0 0 {name=lwphi2b2 lab=vss}
+C {devices/capa.sym} 2000 3350 0 0 {name=Cwphi1e m=1 value=5f}
+C {devices/lab_pin.sym} 2000 3320 0 0 {name=lwphi1e1 lab=phi1e}
+C {devices/lab_pin.sym} 2000 3380 0 0 {name=lwphi1e2 lab=vss}
+C {devices/capa.sym} 2200 3350 0 0 {name=Cwphi1eb m=1 value=3f}
+C {devices/lab_pin.sym} 2200 3320 0 0 {name=lwphi1eb1 lab=phi1eb}
+C {devices/lab_pin.sym} 2200 3380 0 0 {name=lwphi1eb2 lab=vss}
+C {devices/capa.sym} 2400 3350 0 0 {name=Cwstrobe m=1 value=3f}
+C {devices/lab_pin.sym} 2400 3320 0 0 {name=lwstrobe1 lab=strobe}
+C {devices/lab_pin.sym} 2400 3380 0 0 {name=lwstrobe2 lab=vss}

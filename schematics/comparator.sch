@@ -207,3 +207,21 @@ C {devices/lab_pin.sym} 1980 500 0 0 {name=l106 lab=q}
 C {devices/lab_pin.sym} 2020 530 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=l108 lab=vss}
 T {matches M22} 1880 545 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS
+0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3 lines,
+lengths from this block's estimated size (Sizing of integrator 1, Wire loads)} -20 800 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 950 0 0 {name=Cwstrobe m=1 value=5f}
+C {devices/lab_pin.sym} 0 920 0 0 {name=lwstrobe1 lab=strobe}
+C {devices/lab_pin.sym} 0 980 0 0 {name=lwstrobe2 lab=vss}
+C {devices/capa.sym} 200 950 0 0 {name=Cwxp m=1 value=2f}
+C {devices/lab_pin.sym} 200 920 0 0 {name=lwxp1 lab=xp}
+C {devices/lab_pin.sym} 200 980 0 0 {name=lwxp2 lab=vss}
+C {devices/capa.sym} 400 950 0 0 {name=Cwxn m=1 value=2f}
+C {devices/lab_pin.sym} 400 920 0 0 {name=lwxn1 lab=xn}
+C {devices/lab_pin.sym} 400 980 0 0 {name=lwxn2 lab=vss}
+C {devices/capa.sym} 600 950 0 0 {name=Cwq m=1 value=3f}
+C {devices/lab_pin.sym} 600 920 0 0 {name=lwq1 lab=q}
+C {devices/lab_pin.sym} 600 980 0 0 {name=lwq2 lab=vss}
+C {devices/capa.sym} 800 950 0 0 {name=Cwqb m=1 value=3f}
+C {devices/lab_pin.sym} 800 920 0 0 {name=lwqb1 lab=qb}
+C {devices/lab_pin.sym} 800 980 0 0 {name=lwqb2 lab=vss}

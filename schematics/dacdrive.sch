@@ -156,3 +156,27 @@ C {devices/lab_pin.sym} 1180 450 0 0 {name=l78 lab=na}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l80 lab=vss}
 T {matches M6} 1080 495 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS
+0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3 lines,
+lengths from this block's estimated size (Sizing of integrator 1, Wire loads)} -20 900 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 1050 0 0 {name=Cwphi2 m=1 value=5f}
+C {devices/lab_pin.sym} 0 1020 0 0 {name=lwphi21 lab=phi2}
+C {devices/lab_pin.sym} 0 1080 0 0 {name=lwphi22 lab=vss}
+C {devices/capa.sym} 200 1050 0 0 {name=Cwpn m=1 value=3f}
+C {devices/lab_pin.sym} 200 1020 0 0 {name=lwpn1 lab=pn}
+C {devices/lab_pin.sym} 200 1080 0 0 {name=lwpn2 lab=vss}
+C {devices/capa.sym} 400 1050 0 0 {name=Cwnn m=1 value=3f}
+C {devices/lab_pin.sym} 400 1020 0 0 {name=lwnn1 lab=nn}
+C {devices/lab_pin.sym} 400 1080 0 0 {name=lwnn2 lab=vss}
+C {devices/capa.sym} 600 1050 0 0 {name=Cwdp m=1 value=2f}
+C {devices/lab_pin.sym} 600 1020 0 0 {name=lwdp1 lab=dp}
+C {devices/lab_pin.sym} 600 1080 0 0 {name=lwdp2 lab=vss}
+C {devices/capa.sym} 800 1050 0 0 {name=Cwdpb m=1 value=2f}
+C {devices/lab_pin.sym} 800 1020 0 0 {name=lwdpb1 lab=dpb}
+C {devices/lab_pin.sym} 800 1080 0 0 {name=lwdpb2 lab=vss}
+C {devices/capa.sym} 1000 1050 0 0 {name=Cwdn m=1 value=2f}
+C {devices/lab_pin.sym} 1000 1020 0 0 {name=lwdn1 lab=dn}
+C {devices/lab_pin.sym} 1000 1080 0 0 {name=lwdn2 lab=vss}
+C {devices/capa.sym} 1200 1050 0 0 {name=Cwdnb m=1 value=2f}
+C {devices/lab_pin.sym} 1200 1020 0 0 {name=lwdnb1 lab=dnb}
+C {devices/lab_pin.sym} 1200 1080 0 0 {name=lwdnb2 lab=vss}

@@ -73,3 +73,15 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l37 lab=pdb_a}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l38 lab=latch}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l40 lab=vss}
+T {ESTIMATED WIRE LOADS
+0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3 lines,
+lengths from this block's estimated size (Sizing of integrator 1, Wire loads)} -20 300 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 450 0 0 {name=Cwpd m=1 value=2f}
+C {devices/lab_pin.sym} 0 420 0 0 {name=lwpd1 lab=pd}
+C {devices/lab_pin.sym} 0 480 0 0 {name=lwpd2 lab=vss}
+C {devices/capa.sym} 200 450 0 0 {name=Cwpd_a m=1 value=2f}
+C {devices/lab_pin.sym} 200 420 0 0 {name=lwpd_a1 lab=pd_a}
+C {devices/lab_pin.sym} 200 480 0 0 {name=lwpd_a2 lab=vss}
+C {devices/capa.sym} 400 450 0 0 {name=Cwpdb_a m=1 value=2f}
+C {devices/lab_pin.sym} 400 420 0 0 {name=lwpdb_a1 lab=pdb_a}
+C {devices/lab_pin.sym} 400 480 0 0 {name=lwpdb_a2 lab=vss}

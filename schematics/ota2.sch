@@ -189,3 +189,30 @@ C {devices/lab_pin.sym} 2120 220 0 0 {name=l107 lab=vdda}
 C {devices/lab_pin.sym} 2080 250 0 0 {name=l108 lab=pdb_a}
 C {devices/lab_pin.sym} 2120 280 0 0 {name=l109 lab=drive_n}
 C {devices/lab_pin.sym} 2120 250 0 0 {name=l110 lab=vdda}
+T {ESTIMATED WIRE LOADS
+0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3 lines,
+lengths from this block's estimated size (Sizing of integrator 1, Wire loads)} -20 700 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 850 0 0 {name=Cwib m=1 value=10f}
+C {devices/lab_pin.sym} 0 820 0 0 {name=lwib1 lab=ib}
+C {devices/lab_pin.sym} 0 880 0 0 {name=lwib2 lab=vss}
+C {devices/capa.sym} 200 850 0 0 {name=Cwoutp m=1 value=10f}
+C {devices/lab_pin.sym} 200 820 0 0 {name=lwoutp1 lab=outp}
+C {devices/lab_pin.sym} 200 880 0 0 {name=lwoutp2 lab=vss}
+C {devices/capa.sym} 400 850 0 0 {name=Cwoutn m=1 value=10f}
+C {devices/lab_pin.sym} 400 820 0 0 {name=lwoutn1 lab=outn}
+C {devices/lab_pin.sym} 400 880 0 0 {name=lwoutn2 lab=vss}
+C {devices/capa.sym} 600 850 0 0 {name=Cwdrive_p m=1 value=5f}
+C {devices/lab_pin.sym} 600 820 0 0 {name=lwdrive_p1 lab=drive_p}
+C {devices/lab_pin.sym} 600 880 0 0 {name=lwdrive_p2 lab=vss}
+C {devices/capa.sym} 800 850 0 0 {name=Cwdrive_n m=1 value=5f}
+C {devices/lab_pin.sym} 800 820 0 0 {name=lwdrive_n1 lab=drive_n}
+C {devices/lab_pin.sym} 800 880 0 0 {name=lwdrive_n2 lab=vss}
+C {devices/capa.sym} 1000 850 0 0 {name=Cwcmfb m=1 value=5f}
+C {devices/lab_pin.sym} 1000 820 0 0 {name=lwcmfb1 lab=cmfb}
+C {devices/lab_pin.sym} 1000 880 0 0 {name=lwcmfb2 lab=vss}
+C {devices/capa.sym} 1200 850 0 0 {name=Cwsense m=1 value=5f}
+C {devices/lab_pin.sym} 1200 820 0 0 {name=lwsense1 lab=sense}
+C {devices/lab_pin.sym} 1200 880 0 0 {name=lwsense2 lab=vss}
+C {devices/capa.sym} 1400 850 0 0 {name=Cwpdb_a m=1 value=6f}
+C {devices/lab_pin.sym} 1400 820 0 0 {name=lwpdb_a1 lab=pdb_a}
+C {devices/lab_pin.sym} 1400 880 0 0 {name=lwpdb_a2 lab=vss}

@@ -60,3 +60,21 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l27 lab=bottom}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l28 lab=pdb_a}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l29 lab=refn}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l30 lab=vss}
+T {ESTIMATED WIRE LOADS
+0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3 lines,
+lengths from this block's estimated size (Sizing of integrator 1, Wire loads)} -20 400 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 550 0 0 {name=Cwvcm m=1 value=8f}
+C {devices/lab_pin.sym} 0 520 0 0 {name=lwvcm1 lab=vcm}
+C {devices/lab_pin.sym} 0 580 0 0 {name=lwvcm2 lab=vss}
+C {devices/capa.sym} 200 550 0 0 {name=Cwtop m=1 value=6f}
+C {devices/lab_pin.sym} 200 520 0 0 {name=lwtop1 lab=top}
+C {devices/lab_pin.sym} 200 580 0 0 {name=lwtop2 lab=vss}
+C {devices/capa.sym} 400 550 0 0 {name=Cwbottom m=1 value=6f}
+C {devices/lab_pin.sym} 400 520 0 0 {name=lwbottom1 lab=bottom}
+C {devices/lab_pin.sym} 400 580 0 0 {name=lwbottom2 lab=vss}
+C {devices/capa.sym} 600 550 0 0 {name=Cwpd_a m=1 value=6f}
+C {devices/lab_pin.sym} 600 520 0 0 {name=lwpd_a1 lab=pd_a}
+C {devices/lab_pin.sym} 600 580 0 0 {name=lwpd_a2 lab=vss}
+C {devices/capa.sym} 800 550 0 0 {name=Cwpdb_a m=1 value=6f}
+C {devices/lab_pin.sym} 800 520 0 0 {name=lwpdb_a1 lab=pdb_a}
+C {devices/lab_pin.sym} 800 580 0 0 {name=lwpdb_a2 lab=vss}

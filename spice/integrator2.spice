@@ -41,7 +41,8 @@ xrgp gp vcm rst rstb vdda vss tg
 xrgn gn vcm rst rstb vdda vss tg
 xro outp outn rst rstb vdda vss tg
 
-* ESTIMATED WIRE LOADS
+* ESTIMATED WIRE LOADS: 0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3
+* lines, lengths from this block's estimated size (Sizing of integrator 1, Wire loads)
 cwap ap vss 10f
 cwan an vss 10f
 cwbp bp vss 10f
@@ -50,5 +51,14 @@ cwgp gp vss 10f
 cwgn gn vss 10f
 cwop outp vss 20f
 cwon outn vss 20f
+cwphi1 phi1 vss 15f
+cwphi1b phi1b vss 15f
+cwphi1e phi1e vss 15f
+cwphi1eb phi1eb vss 15f
+cwphi2 phi2 vss 15f
+cwphi2b phi2b vss 15f
+cwrst rst vss 15f
+cwrstb rstb vss 15f
+cwvcm vcm vss 15f
 
 .ends

@@ -29,8 +29,18 @@ xc1n b1n sn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=8
 xc2p b2p sp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=16
 xc2n b2n sn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=16
 
-* ESTIMATED WIRE LOADS
-cwsp sp vss 10f
-cwsn sn vss 10f
+* ESTIMATED WIRE LOADS: 0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3
+* lines, lengths from this block's estimated size (Sizing of integrator 1, Wire loads)
+cwsp sp vss 30f
+cwsn sn vss 30f
+cwb1p b1p vss 10f
+cwb1n b1n vss 10f
+cwb2p b2p vss 15f
+cwb2n b2n vss 15f
+cwphi1 phi1 vss 10f
+cwphi1b phi1b vss 10f
+cwphi2 phi2 vss 10f
+cwphi2b phi2b vss 10f
+cwvcm vcm vss 10f
 
 .ends

@@ -66,3 +66,61 @@ With six units and the doubled bias, the noise bench gives (runs of `signoff sim
 | ff_hot | 15.26 uV | 12.20 uV | 9.16 uV | 17.6 MHz |
 
 The layout keeps Cs, C_CDS and Cf at the values above, so the switch part stays near 9 uV.
+
+## Wire loads
+
+Every block that is not drawn carries estimated wire loads, as plain capacitors to vss on the nets that run long (the `cw` lines of the SPICE cells and the `Cw` capacitors of the schematics). Each load is the capacitance per unit length of integrator 1's drawn lines times an estimated length. The lengths are estimates from a floor plan that has not been drawn, so the loads must be replaced by extraction once a block is laid out.
+
+The capacitance per unit length comes from integrator 1 as drawn. We extracted it with Magic, capacitance only and hierarchically, so that the nets of its top cell hold only its own routing (`gds read build/layout/integrator1.gds`, `load integrator1`, `extract all`, `ext2spice cthresh 0` in a scratch folder, on the layout of commit 57a6cc6). The 17 control, clock, reference and bias lines of its channel (phi1, phi1b, phi1e, phi1eb, phi2, phi2b, rst, rstb, dp, dpb, dn, dnb, refp, refn, vcm, pd_a, pdb_a) are 0.4 um met2 at 1 um pitch with 0.5 um met3 bus lines. Their lengths, taken as each net's met2 and met3 area over its width, add up to 7,674 um, and their extracted capacitance, coupling to the neighbouring lines included, to 1,134 fF. That is 0.148 fF/um, from 0.11 to 0.16 fF/um line by line, and we use 0.15 fF/um. Loads on the top cell are rounded to 5 fF, and those inside a block to 1 fF.
+
+Block sizes are scaled from OTA1, whose 61 devices take about 60 × 56 um as drawn, with the MIM capacitors and long resistors added by their own area:
+
+| Block | Devices | Estimated size |
+|---|---|---|
+| ota2 | 31, two 1.25 pF MIM, 1 mm of 0.35 um resistor | 70 × 70 um |
+| comparator | 27 | 35 × 35 um |
+| clockgen | 78, three MIM | 60 × 55 um |
+| bias | 14 | 40 × 35 um |
+| vcm | 9, 4 pF MIM, four 81 um resistors | 55 × 55 um |
+| dacdrive | 20 | 30 × 30 um |
+| levelshift | 10 | 20 × 15 um |
+| integrator 2 | OTA2, 11 switches, 10 MIM units of 11 um | 120 × 100 um |
+| summer | 14 switches, 50 MIM units of 5 um | 80 × 80 um |
+| sequencer | 27 standard cells | 40 × 30 um |
+
+In the floor plan, integrator 1 (265 × 219 um) sits at the left. Its channel lines reach both of its side edges, so the clocks, DAC drives, resets, bias and vcm enter it at its right edge, about 70 um above its bottom. Integrator 2 sits to its right at the top, and the summer to the right of integrator 2. The comparator, the DAC drive and the sequencer are placed below the summer, and the clock generator, bias, level shifter and vcm divider below integrator 2. The macro is then about 490 × 220 um. Integrator 1 has its outp on its left bus line, so v1p (and likewise vinp) crosses the whole of integrator 1 and is the longest signal line.
+
+| Net group | Length | Load |
+|---|---|---|
+| phi1, phi1b, phi2b (clock generator to integrators 1 and 2 and the summer) | 250 um | 40 fF |
+| phi2 (the same, and the DAC drive) | 290 um | 45 fF |
+| phi1e, phi1eb (to integrators 1 and 2) | 110 um | 15 fF |
+| strobe (to the comparator) | 100 um | 15 fF |
+| sp, sn (summer to comparator) | 20 um | 5 fF |
+| q (comparator to DAC drive and sequencer), qb | 50, 20 um | 10, 5 fF |
+| dp, dpb, dn, dnb (DAC drive to integrator 1) | 220 um | 35 fF |
+| rst, rstb (sequencer to integrators 1 and 2) | 200 um | 30 fF |
+| v1p, v1n (integrator 1 to integrator 2 and the summer) | 500, 260 um | 75, 40 fF |
+| v2p, v2n (integrator 2 to the summer) | 20 um | 5 fF |
+| vcm (divider to integrators 1 and 2 and the summer) | 300 um | 45 fF |
+| ib1, ib2 (bias to integrators 1 and 2) | 100, 65 um | 15, 10 fF |
+| pd_a, pdb_a (level shifter to bias, vcm, integrators 1 and 2) | 250 um | 40 fF |
+| vinp, vinn (pins to integrator 1 and the summer) | 500, 300 um | 75, 45 fF |
+| refp, refn, clk, pd (pins to their blocks) | 100 to 170 um | 15 to 25 fF |
+| integrator 2: ap, an, bp, bn, gp, gn | 65 um | 10 fF |
+| integrator 2: outp, outn (across Cf2 to the reset switch) | 130 um | 20 fF |
+| integrator 2: clocks, rst, rstb, vcm (both switch banks) | 100 um | 15 fF |
+| summer: sp, sn (top plates of 25 units, 5 × 5 at 7 um pitch) | 210 um | 30 fF |
+| summer: b1, b2 bottom plates (8 and 16 units) | 60, 110 um | 10, 15 fF |
+| summer: clocks and vcm (switch bank) | 70 um | 10 fF |
+| ota2: ib; outp, outn | 70 um | 10 fF |
+| ota2: drive_p, drive_n, cmfb, sense; pdb_a | 35, 40 um | 5, 6 fF |
+| comparator: strobe; q, qb; xp, xn | 35, 20, 15 um | 5, 3, 2 fF |
+| clockgen: pd; req1, fb1, fb2; clk_n, hold1, phi1, phi1b, phi1e, phi2 | 50, 40, 30 um | 8, 6, 5 fF |
+| clockgen: phi2b, phi1eb, strobe (to the cell edge) | 20 um | 3 fF |
+| bias: pbias; nbias, pdb_a; ib1, ib2 | 40, 30, 20 um | 6, 5, 3 fF |
+| vcm: vcm; top, bottom, pd_a, pdb_a | 55, 40 um | 8, 6 fF |
+| dacdrive: phi2; pn, nn; dp, dpb, dn, dnb | 30, 20, 15 um | 5, 3, 2 fF |
+| levelshift: pd, pd_a, pdb_a | 15 um | 2 fF |
+
+Integrator 2 kept the loads it had, which agree with these lengths, and gained its clock, reset and vcm lines. The summer's top plates went from 10 to 30 fF. The load on sp and sn attenuates the three weights alike, so the comparator's sign does not change.
