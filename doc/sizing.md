@@ -124,3 +124,18 @@ In the floor plan, integrator 1 (265 × 219 um) sits at the left. Its channel li
 | levelshift: pd, pd_a, pdb_a | 15 um | 2 fF |
 
 Integrator 2 kept the loads it had, which agree with these lengths, and gained its clock, reset and vcm lines. The summer's top plates went from 10 to 30 fF. The load on sp and sn attenuates the three weights alike, so the comparator's sign does not change.
+
+The loads moved the block benches little. We ran each bench once before and once after the loads, on commit 57a6cc6 and on commit 5af7dff (`signoff sim signoff/drivermonitor.toml BENCH --corner C`):
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| clockgen, tt | gap12_ns, gap21_ns | 12.83, 12.88 ns | 12.95, 13.08 ns |
+| clockgen, ss_cold | gap12_ns, gap21_ns | 20.66, 21.36 ns | 20.85, 21.70 ns |
+| comparator, tt | t_decide_ns, kick_mv | 1.56 ns, 0.29 mV | 1.74 ns, 0.37 mV |
+| comparator, ss_cold | t_decide_ns, kick_mv | 2.37 ns, 0.23 mV | 2.71 ns, 0.30 mV |
+| ota2, tt | pm_deg, cm_pm_deg | 80.46, 65.60 deg | 80.16, 64.87 deg |
+| bias, tt | start_us (worst mismatch sample) | 0.00547 (0.00557) us | 0.00572 (0.00582) us |
+| pd, tt | ipd_na | 5.68 nA | 6.01 nA |
+| switch, tt | ron_900 | 563.4 Ω | 563.4 Ω |
+
+The clockgen bench loads the phases with its own switch-gate capacitors and not with the top cell's wiring. A copy of its ss_cold deck with the top cell's clock wiring added (65 to 75 fF on each main phase, 30 fF on the early phases, 15 fF on the strobe), run in ngspice in a scratch folder, gave gaps of 20.97 and 21.79 ns, inside the 8 to 25 ns budget. The whole modulator at tt (`signoff sim signoff/drivermonitor.toml modulator --corner tt`, commit 5af7dff) woke in 7.207 us with no early valid bit and no retiming error, a DC error of 0.31% FS and 354.3 uA from vdda, and its bitstream mean differed from the model's by one bit in 256 (0.78% FS).
