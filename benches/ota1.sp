@@ -198,7 +198,9 @@ foreach k 1 2 3 4
   meas ac phase_{$net} find tph at=ugf_{$net}_hz
   meas ac loopgain_{$net}_db find tdb at=100
   meas ac gain_{$net}_db find adb at=100
-  let pm_{$net}_deg = 180 + phase_{$net}
+* cph unwraps from 100 Hz, where the bench's DC holds can leave the phase a turn away, so the
+* phase at the crossover is taken within one turn below zero
+  let pm_{$net}_deg = 180 + phase_{$net} - 360*ceil(phase_{$net}/360)
   let ugf_{$net}_mhz = ugf_{$net}_hz/1e6
   let beta_{$net} = mag(t[0])/mag(av[0])
   let pm = pm_{$net}_deg
@@ -228,7 +230,7 @@ foreach k 1 2 3 4
   let tcmph = 180/pi*cph(tcm)
   meas ac cm_ugf_{$net}_hz when tcmdb=0 fall=1
   meas ac cm_phase_{$net} find tcmph at=cm_ugf_{$net}_hz
-  let cm_pm_{$net}_deg = 180 + cm_phase_{$net}
+  let cm_pm_{$net}_deg = 180 + cm_phase_{$net} - 360*ceil(cm_phase_{$net}/360)
   let pm = cm_pm_{$net}_deg
   echo "cm_pm_{$net}_deg = $&pm"
   set cmpm_{$net} = "$&pm"

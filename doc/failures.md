@@ -136,3 +136,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: a design review of the drawn integrator 1 found XM3 and XM4 at centroids 5.8 and 6.2 units in row 6 (about 1 um apart), XM9 and XM10 facing opposite ways, XM11 and XM12 splitting their fingers 2 : 1 against 1 : 2, and Cs with its bottom plate on the summing side xp (79 fF to vss against 50 fF on ap). LVS was clean throughout, because it counts units and not places.
 - Cause: the row orders were written by hand in each row's code, and nothing checked a centroid. Single fingers of XM9 and XM10, and three fingers of XM11 and XM12, cannot share a centroid in one row at all.
 - Fix: the orders are one list in the script, which tests/test_layout.py checks, row 6 is A B B A B C A A B A B, XM9 and XM10 are two fingers of W = 2 each, XM11 and XM12 four fingers of W = 3 each, and Cs has its bottom plate on ap and an (doc/layout.md).
+
+## OTA1 common-mode margin read a turn high
+
+- Failure: with OTA1 at its new bias, the ota1 bench on the extracted OTA1 printed a common-mode phase margin of 437 deg at ss_cold (446 to 452 deg in the other networks), which the row took as met.
+- Cause: ngspice's cph unwraps the phase from the first point at 100 Hz, where the bench's DC holds shape the loop gain. At ss_cold the phase there sat just above +180 deg instead of just below -180 deg, so every later phase, and the margin 180 deg plus the phase at the crossover, came out one turn high.
+- Fix: the bench takes the phase at each crossover within one turn below zero before adding 180 deg, for the differential and the common-mode loops. The margin at ss_cold is now 77.0 deg, in line with 80.0 deg at tt and 82.8 deg at ff_hot (`signoff sim signoff/drivermonitor.toml ota1 --corner tt,ss_cold,ff_hot`, extracted OTA1).
