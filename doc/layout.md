@@ -22,7 +22,7 @@ XM9 and XM10 were single fingers of W = 4, side by side and facing opposite ways
 - XM9 and XM10 as two fingers of W = 2 each, in row 1A to the right of the tail source, which has the same L, gate and source. Each device has one finger each way.
 - XM11 and XM12 as four fingers of W = 3 each, in row 1B where the sinks were. Each has two fingers each way.
 
-Netgen adds the widths of parallel fingers, so LVS is clean against the schematic's XM9 (W = 4, nf = 1) and XM11 (W = 12, nf = 3). The schematic's junction areas are still those of its own finger counts. The OTA's tap ring and the load capacitors moved 4.6 um to the right to make room in row 1A.
+The schematic now gives XM9 and XM10 two fingers and XM11 and XM12 four, as drawn, so its junction areas follow the drawing. The OTA's tap ring and the load capacitors moved 4.6 um to the right to make room in row 1A.
 
 ## Capacitor array
 
@@ -56,7 +56,7 @@ Cs was turned so that its bottom plate is on ap and an, which S1 and the DAC swi
 
 The integrator figures are from `signoff sim signoff/integrator1.toml integrator1 --corner ss_cold` and the OTA1 figures from `signoff sim signoff/drivermonitor.toml ota1 --corner tt`, both on the extracted layout. The middle column is a scratch copy of this working copy with the Cs turn alone undone, in the script and in spice/integrator1.spice. So the common-mode shift of 13 mV comes from the redrawn CMFB sinks, and the change of step from the Cs turn. The integrator bench gives no β. The OTA1 bench closes its loop through a network of its own (its Cs already has the bottom plate on the input side, with 10 fF wire estimates), so it does not see the Cs turn, and its small changes come from the OTA1 redraw alone.
 
-The step fell by 1.3%. The coupling from ap to yp acted as about 45 fF of extra sampling capacitance in the old drawing, about 3% of Cs. With that gone the charge per step falls, so b1 of integrator 1 is now about 1.3% below 1/4. The loop's model reads b1 from its transfer bench, so it follows.
+The step fell by 1.3%. The coupling from ap to yp acted as about 45 fF of extra sampling capacitance in the old drawing, about 3% of Cs. With that gone the charge per step falls, so b1 of integrator 1 is now about 1.3% below 1/4. The loop's model reads b1 from its transfer bench, so it follows. A b1 that is low by a few percent scales v1 and v2, and with them the k1 and k2 paths into the comparator, together. A 1-bit quantizer absorbs such a gain, so the NTF is unchanged, and only the direct path of x is 1.3% heavier than the rest, which moves the STF slightly out of band.
 
 ## Centroid test
 
@@ -68,13 +68,13 @@ The single-finger bias devices are each one `ota1_single` call in the script (ge
 
 | Device | Where | Size | What a change takes |
 |---|---|---|---|
-| XMB5 | row 4, x0 + 29.6 | W 2, L 1 | W up to 4 in place was DRC-clean in Magic and KLayout (trial below). A longer L moves the device right by half the change and XMB6 by the whole of it: the x pitch of two single devices is (L1 + L2) / 2 + 1.0 um. |
-| XMB6 | row 4, x0 + 31.6 | W 2, L 1 | As XMB5. About 5 um is free to its right, up to the tap ring. |
-| XMB7 | row 3, x0 + 24.19 | W 1, L 2 | Its gate stub shares a via with the third XM7/XM8 unit below. W 1.5 in place was clean. Its diffusion rises towards the vss tap ring, so a W above about 1.7 needs the device drawn elsewhere. A longer L needs room from XMP3 on its left. |
+| XMB5 | row 4, x0 + 29.6 | W 1.3, L 1 | W up to 4 in place was DRC-clean in Magic and KLayout (trial below). A longer L moves the device right by half the change and XMB6 by the whole of it: the x pitch of two single devices is (L1 + L2) / 2 + 1.0 um. |
+| XMB6 | row 4, x0 + 31.6 | W 1.3, L 1 | As XMB5. About 5 um is free to its right, up to the tap ring. |
+| XMB7 | row 3, x0 + 24.19 | W 0.5, L 2 | Its gate stub shares a via with the third XM7/XM8 unit below. W 1.5 in place was clean. Its diffusion rises towards the vss tap ring, so a W above about 1.7 needs the device drawn elsewhere. A longer L needs room from XMP3 on its left. |
 | XMB3 | row 6, letter C of `source` | W 10, nf 2, L 1 | The same finger as XM3 and XM4 (W 5, L 1). A change of W in steps of 10 adds C units to the order, placed so that A and B stay centred. Another L needs a row of its own. |
-| XMB4 | row 1B, first `ota1_mos` call | W 8, nf 2, L 2 | The bank of XMB1, XMB2 and XMB4, strips {vss ib vss nb2 vss vbpc vss}. Its finger is W 4, L 2. More fingers add strips and move the bank's centre by the added width. |
+| XMB4 | row 1B, first `ota1_mos` call | W 4, nf 1, L 2 | The bank of XMB1, XMB2 (two fingers each) and XMB4, strips {vss ib vss nb2 vss vbpc}. Its finger is W 4, L 2. More fingers add strips and move the bank's centre by the added width. |
 | XM3, XM4 | row 6, letters A and B of `source` | W 50, nf 10, L 1 | W or L of the finger is the `ota1_mos` call's; a change of finger count is a change of the order. |
 
 A finger count other than 1 for XMB5, XMB6 or XMB7 needs the device drawn with `ota1_mos` instead, which the script does for every multi-finger device.
 
-The trial was a copy of this script with XMB5 at W 4, L 1.5 and x0 + 29.9, XMB6 at W 4, L 1 and x0 + 32.15, and XMB7 at W 1.5, L 2, checked with `signoff run signoff/integrator1.toml --only drc` (LVS not run, since the schematic differs). XMB5 at L 1.5 in its old place broke the diffusion spacing to XMP5.
+The sizes above are those of OTA1 at its new bias (doc/sizing.md), drawn in place and clean in DRC and LVS (`signoff run signoff/integrator1.toml --only drc,lvs`, 2026-12-23). The trial was a copy of this script with XMB5 at W 4, L 1.5 and x0 + 29.9, XMB6 at W 4, L 1 and x0 + 32.15, and XMB7 at W 1.5, L 2, checked with `signoff run signoff/integrator1.toml --only drc` (LVS not run, since the schematic differs). XMB5 at L 1.5 in its old place broke the diffusion spacing to XMP5.
