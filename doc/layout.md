@@ -44,17 +44,17 @@ Cs was turned so that its bottom plate is on ap and an, which S1 and the DAC swi
 
 ## Effect of the redraw
 
-| Figure | Before (57a6cc6) | OTA1 redrawn, Cs as before | After (this working copy) |
-|---|---|---|---|
-| Integrator 1 settling error at 400 ns, ss_cold | 2.2e-05 % | 0 % | 0 % |
-| Integrator 1 step for 0.5 FS (ideal 0.45 V), ss_cold | 0.45012 V | 0.45010 V | 0.44409 V |
-| Integrator 1 static error against 0.45 V, ss_cold | 0.027 % | 0.022 % | 1.31 % |
-| Integrator 1 gate and output common mode, ss_cold | 0.903 V, 0.905 V | 0.916 V, 0.915 V | 0.916 V, 0.915 V |
-| OTA1 bench beta_int, tt | 0.76589 | | 0.76833 |
-| OTA1 bench phase margin (worst network), tt | 81.86 deg | | 80.50 deg |
-| OTA1 bench DC gain, tt | 69.88 dB | | 69.22 dB |
+| Figure | Before (57a6cc6) | OTA1 redrawn, Cs as before | Cs turned | With OTA1 at its new bias |
+|---|---|---|---|---|
+| Integrator 1 settling error at 400 ns, ss_cold | 2.2e-05 % | 0 % | 0 % | 0 % |
+| Integrator 1 step for 0.5 FS (ideal 0.45 V), ss_cold | 0.45012 V | 0.45010 V | 0.44409 V | 0.44397 V |
+| Integrator 1 static error against 0.45 V, ss_cold | 0.027 % | 0.022 % | 1.31 % | 1.34 % |
+| Integrator 1 gate and output common mode, ss_cold | 0.903 V, 0.905 V | 0.916 V, 0.915 V | 0.916 V, 0.915 V | 0.916 V, 0.915 V |
+| OTA1 bench beta_int, tt | 0.76589 | | 0.76833 | 0.76595 |
+| OTA1 bench phase margin (worst network), tt | 81.86 deg | | 80.50 deg | 83.05 deg |
+| OTA1 bench DC gain, tt | 69.88 dB | | 69.22 dB | 67.30 dB |
 
-The integrator figures are from `signoff sim signoff/integrator1.toml integrator1 --corner ss_cold` and the OTA1 figures from `signoff sim signoff/drivermonitor.toml ota1 --corner tt`, both on the extracted layout. The middle column is a scratch copy of this working copy with the Cs turn alone undone, in the script and in spice/integrator1.spice. So the common-mode shift of 13 mV comes from the redrawn CMFB sinks, and the change of step from the Cs turn. The integrator bench gives no β. The OTA1 bench closes its loop through a network of its own (its Cs already has the bottom plate on the input side, with 10 fF wire estimates), so it does not see the Cs turn, and its small changes come from the OTA1 redraw alone.
+The integrator figures are from `signoff sim signoff/integrator1.toml integrator1 --corner ss_cold` and the OTA1 figures from `signoff sim signoff/drivermonitor.toml ota1 --corner tt`, both on the extracted layout. The last column is this design after OTA1's bias and diode branches changed (2026-12-23), the one before it the layout work alone. The second column is a scratch copy with the Cs turn alone undone, in the script and in spice/integrator1.spice. So the common-mode shift of 13 mV comes from the redrawn CMFB sinks, and the change of step from the Cs turn. The integrator bench gives no β. The OTA1 bench closes its loop through a network of its own (its Cs already has the bottom plate on the input side, with 10 fF wire estimates), so it does not see the Cs turn, and its small changes come from the OTA1 redraw alone.
 
 The step fell by 1.3%. The coupling from ap to yp acted as about 45 fF of extra sampling capacitance in the old drawing, about 3% of Cs. With that gone the charge per step falls, so b1 of integrator 1 is now about 1.3% below 1/4. The loop's model reads b1 from its transfer bench, so it follows. A b1 that is low by a few percent scales v1 and v2, and with them the k1 and k2 paths into the comparator, together. A 1-bit quantizer absorbs such a gain, so the NTF is unchanged, and only the direct path of x is 1.3% heavier than the rest, which moves the STF slightly out of band.
 
