@@ -23,14 +23,14 @@ C {devices/ipin.sym} -1700 -410 0 0 {name=p14 lab=pdb_a}
 C {devices/iopin.sym} -1700 -380 0 0 {name=p15 lab=vdda}
 C {devices/iopin.sym} -1700 -350 0 0 {name=p16 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} -1100 -700 0 0 {name=MB5 L=1 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {diode at ib/2: 0.36 V overdrive at tt, 0.44 V at ff 85 C, sets 0.18 to 0.31 V across M3 and 0.16 V on M6 at the 1.15 V swing edge} -1160 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -700 0 0 {name=MB5 L=1 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode at ib/2: 0.24 to 0.40 V overdrive over corners, so 0.16 to 0.28 V across M3 and 0.19 V on M6 at a 1.15 V output at 1.62 V, 85 C} -1160 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -730 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -1120 -700 0 0 {name=l2 lab=vbpc}
 C {devices/lab_pin.sym} -1080 -670 0 1 {name=l3 lab=vbpc}
 C {devices/lab_pin.sym} -1080 -700 0 1 {name=l4 lab=vdda}
 
-C {sky130_fd_pr/pfet_01v8.sym} -850 -700 0 0 {name=MB3 L=1 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -850 -700 0 0 {name=MB3 L=1 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 T {1/5 of M3, 12.5 uA} -910 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -830 -730 0 1 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} -870 -700 0 0 {name=l6 lab=vbp}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} -1120 -100 0 0 {name=l26 lab=ib}
 C {devices/lab_pin.sym} -1080 -70 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} -1080 -100 0 1 {name=l28 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=MB6 L=1 W=1.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=MB6 L=1 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {copy of MB5, 6.3 uA; not from vbp, which would lock MB2C off} -660 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -580 -730 0 1 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} -620 -700 0 0 {name=l30 lab=vbpc}
@@ -86,15 +86,15 @@ C {devices/lab_pin.sym} -620 -100 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} -580 -70 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} -580 -100 0 1 {name=l36 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=M3 L=1 W=50 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
-T {62 uA, std Vt for 13 V Early voltage} -60 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=M3 L=1 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+T {62 uA, std Vt for 13 V Early voltage; W/L 100 for 0.10 to 0.17 V Vdsat, so M3 and M6 share 0.47 V at the swing edge} -60 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l37 lab=vdda}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l38 lab=vbp}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l39 lab=foldn}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l40 lab=vdda}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M4 L=1 W=50 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
-T {62 uA, std Vt for 13 V Early voltage} 340 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M4 L=1 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as M3} 340 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l42 lab=vbp}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l43 lab=foldp}
