@@ -59,7 +59,7 @@ Six units reach the 18 uV aim with margin. Settling then became slew-limited at 
 
 ## OTA1 bias current
 
-OTA1 draws about 13 times its bias input ib1 (M3 and M4 at 5 ib1 each, the MB3 branch at ib1 and the two diode branches at ib1/2 each). The bias cell makes ib1 with its output mirror M3, in fingers equal to those of its core device M1 (5 uA a branch at tt). We chose the number of fingers from the integrator1 bench at ss_cold with its 10 fixed-seed mismatch samples, on the schematic, a full-scale transfer (b1 (x - y) = 0.5 FS) in which the OTA slews. The bar was a worst sample at half the 0.1% limit. Each line is one run of `signoff sim signoff/drivermonitor.toml integrator1 --corner ss_cold --schematic -j 3` on a working copy of this design (2026-12-23), the first five with OTA1's diode branches as signed off, the last two with the final ones below.
+OTA1 draws about 12 times its bias input ib1 (M3 and M4 at 5 ib1 each, the MB3 branch at ib1 and the two diode branches at ib1/2 each). The bias cell makes ib1 with its output mirror M3, in fingers equal to those of its core device M1 (5 uA a branch at tt). We chose the number of fingers from the integrator1 bench at ss_cold with its 10 fixed-seed mismatch samples, on the schematic, a full-scale transfer (b1 (x - y) = 0.5 FS) in which the OTA slews. The bar was a worst sample at half the 0.1% limit. Each line is one run of `signoff sim signoff/drivermonitor.toml integrator1 --corner ss_cold --schematic -j 3` on a working copy of this design (2026-12-23), the first five with OTA1's diode branches as signed off, the next two with the diode branches at ib1/2 and the sources still at W/L 50, and the last with the final sizes below.
 
 | Fingers of the bias cell's M3 | ib1 at tt | OTA1 diode branches | Settling error, nominal | Worst of 10 samples |
 |---|---|---|---|---|
@@ -68,16 +68,17 @@ OTA1 draws about 13 times its bias input ib1 (M3 and M4 at 5 ib1 each, the MB3 b
 | 5 | 12.5 uA | as signed off | 0.00013% | 0.0020% |
 | 6 | 15 uA | as signed off | 0.0000% | 0.000044% |
 | 8 (signed off) | 20 uA | as signed off | 0.000022% | 0.000022% |
-| 4 | 10 uA | final | 0.0116% | 0.094% |
-| 5 (chosen) | 12.5 uA | final | 0.00027% | 0.0035% |
+| 4 | 10 uA | at ib1/2 | 0.0116% | 0.094% |
+| 5 | 12.5 uA | at ib1/2 | 0.00027% | 0.0035% |
+| 5 (chosen) | 12.5 uA | final | 0.00018% | 0.0022% |
 
-Five fingers are the least that meet the bar. Four meet the limit but not the bar, and three slew through most of the 400 ns. With five, the ota1 bench gives OTA1 150.0 uA at tt (ib1 12.9 uA), 101.3 uA at ss_cold and 215.5 uA at ff_hot, against 261 uA at tt with the bias as signed off.
+Five fingers are the least that meet the bar. Four meet the limit but not the bar, and three slew through most of the 400 ns. With five, the ota1 bench gives OTA1 150.3 uA at tt (ib1 12.9 uA), 101.8 uA at ss_cold and 215.4 uA at ff_hot, against 261 uA at tt with the bias as signed off.
 
 ## OTA1 headroom at the swing edge
 
 The cascode bias vbpc is vdda less the Vsg of the diode MB5, so the voltage across the sources M3 and M4 is Vsg(MB5) - Vsg(M5). M5 carries more current density than MB5 but sits with 0.4 V of reverse body bias, so MB5 needs about 0.35 V of overdrive at tt for M3 to keep its saturation voltage with some margin. With the bias doubled, the signed-off MB5 (W 2, L 1) had 0.58 V of overdrive at ff, 1.62 V, 85 C, vbpc sat near 0.14 V, and M6 was left with 0.09 V at +0.25 V on its output. The gain at the edge of the loop's largest swing (0.5 V differential, v1's bound for DC inputs up to 0.9 FS) was 39.6 dB there.
 
-The diode branches now run at ib1/2 (MB4 half of MB1), which saves 13 uA at tt, with MB5 and MB6 at W 1.3, L 1 and MB7 at W 1, L 4. We tried the widths and lengths below at the ff, 1.62 V, 85 C crossing, where the headroom is least, each with `signoff sim signoff/drivermonitor.toml ota1 --corner ff_hot --schematic --at vdd=1.62 --at vddd=1.62` on a working copy with five bias fingers (2026-12-23). The gains are the lowest of the four networks at balance and the worse of the two swing edges.
+The diode branches now run at ib1/2 (MB4 half of MB1), which saves 13 uA at tt. We tried the sizes below at the ff, 1.62 V, 85 C crossing, where the headroom is least, each with `signoff sim signoff/drivermonitor.toml ota1 --corner ff_hot --schematic --at vdd=1.62 --at vddd=1.62` on a working copy with five bias fingers (2026-12-23). The gains are the lowest of the four networks at balance and the worse of the two swing edges. M3 and M4 are W 50 and MB3 W 10 unless the line says otherwise.
 
 | MB5 and MB6 | Other change | Gain at balance | Gain at the swing edge |
 |---|---|---|---|
@@ -89,20 +90,24 @@ The diode branches now run at ib1/2 (MB4 half of MB1), which saves 13 uA at tt, 
 | W 4.5 at ib1 | | 59.7 dB | 55.8 dB |
 | W 3.5 at ib1 | M3, M4 and MB3 at L 0.8 | 64.6 dB | 58.4 dB |
 | W 4 at ib1 | M3, M4 and MB3 at L 0.8 | 63.2 dB | 58.5 dB |
-| W 3 at ib1 | M3 and M4 at W 60, MB3 at W 12 | 59.6 dB | 54.2 dB |
 | W 1.5 at ib1/2 | | 63.3 dB | 57.0 dB |
-| W 1.3 at ib1/2 (chosen) | | 64.7 dB | 56.2 dB |
+| W 1.3 at ib1/2 | | 64.7 dB | 56.2 dB |
 | W 1.2 at ib1/2 | | 65.3 dB | 55.3 dB |
+| W 1.3 at ib1/2 | M3, M4 at W 100 (nf 20), MB3 at W 20 | 67.0 dB | 59.1 dB |
+| W 1.6 at ib1/2 | M3, M4 at W 100 (nf 20), MB3 at W 20 | 66.2 dB | 61.0 dB |
+| W 1.6 at ib1/2 | M3, M4 at W 150 (nf 30), MB3 at W 30 | 67.3 dB | 62.3 dB |
+| W 1.45 at ib1/2 | M3, M4 at W 100 (nf 10), MB3 at W 20 (nf 2) | 67.5 dB | 61.3 dB |
+| W 1.6 at ib1/2 (chosen) | M3, M4 at W 100 (nf 10), MB3 at W 20 (nf 2) | 67.1 dB | 62.0 dB |
+| W 1.8 at ib1/2 | M3, M4 at W 100 (nf 10), MB3 at W 20 (nf 2) | 66.5 dB | 62.3 dB |
 
-A wider MB5 moves headroom from M3 to the cascodes, which the swing edge wants and the balanced gain does not. At 1.62 V the 0.47 V between vdda and a 1.15 V output must hold M4's saturation voltage (0.23 V at 86 uA and 85 C) and M6's (0.13 V), which leaves about 0.1 V of margin to share, so neither device reaches the intrinsic gain that 60 dB needs. Shorter sources gain at most 2.3 dB over the chosen design, and wider ones lose gain. The swing-edge gain at this crossing therefore stays below the specification's 60 dB after three kinds of attempt (diode width, source length, source width); the best was 58.5 dB, with the sources redrawn at L 0.8. We kept L 1 and W 1.3, which hold the balanced gain near 68 dB at the signed-off corners. At those corners the schematic gives:
+At 1.62 V the 0.47 V between vdda and a 1.15 V output must hold the saturation voltages of M4 and M6. With W/L 50, M4 needed 0.23 V at 86 uA and 85 C and M6 0.13 V, which left about 0.1 V of margin to share, so a wider MB5 only moved headroom from M3 to the cascode and shorter sources gained at most 2 dB. Doubling the sources' W/L brings M4's saturation voltage to 0.17 V there, and the swing edge then clears 60 dB. MB3 stays a fifth of M3. We kept ten fingers of W 10 rather than twenty of W 5, so that the drawn row keeps its order and only grows taller. At the chosen sizes the schematic gives:
 
 | Corner | Gain at balance | Gain at the swing edge | OTA1 current |
 |---|---|---|---|
-| tt | 67.6 dB | 66.8 dB | 150.0 uA |
-| ss_cold | 65.6 dB | 64.7 dB | 101.3 uA |
-| ff_hot | 68.2 dB | 66.6 dB | 215.5 uA |
-
-The layout keeps Cs, C_CDS and Cf at the values above, so the switch part stays near 9 uV.
+| tt | 70.0 dB | 69.3 dB | 150.3 uA |
+| ss_cold | 68.4 dB | 67.6 dB | 101.8 uA |
+| ff_hot | 70.2 dB | 68.6 dB | 215.4 uA |
+| ff, 1.62 V, 85 C | 67.1 dB | 62.0 dB | 205.5 uA |
 
 ## Extracted MIM units
 
