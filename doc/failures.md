@@ -142,3 +142,15 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: with OTA1 at its new bias, the ota1 bench on the extracted OTA1 printed a common-mode phase margin of 437 deg at ss_cold (446 to 452 deg in the other networks), which the row took as met.
 - Cause: ngspice's cph unwraps the phase from the first point at 100 Hz, where the bench's DC holds shape the loop gain. At ss_cold the phase there sat just above +180 deg instead of just below -180 deg, so every later phase, and the margin 180 deg plus the phase at the crossover, came out one turn high.
 - Fix: the bench takes the phase at each crossover within one turn below zero before adding 180 deg, for the differential and the common-mode loops. The margin at ss_cold is now 77.0 deg, in line with 80.0 deg at tt and 82.8 deg at ff_hot (`signoff sim signoff/drivermonitor.toml ota1 --corner tt,ss_cold,ff_hot`, extracted OTA1).
+
+## OTA1 gain at the edge of its swing
+
+- Failure: at ff, 1.62 V, 85 C, a crossing that the specification's ranges allow, OTA1 gave 61.7 dB at balance and 39.6 dB at 0.5 V differential, the edge of v1's swing for DC inputs up to 0.9 FS. No row watched the gain over the swing.
+- Cause: OTA1's bias had been doubled against slewing while its diodes kept their sizes. MB5 (W 2, L 1) then needed a Vsg of 1.47 V, vbpc sat at 0.14 V, and the cascode M6 kept 0.09 V at +0.25 V on its output. The sources M3 and M4 (W/L 50) also needed 0.23 V of saturation voltage at that current, so the 0.47 V above a 1.15 V output could not hold both devices.
+- Fix: the bias multiple from a recorded sweep (2.5 times the core branch in place of 4), the diode branches at half current with MB5 and MB6 sized for the swing edge, and the sources at W/L 100 (doc/sizing.md). The schematic gives 62.0 dB at the swing edge at that crossing. A project row holds the swing-edge gain at 60 dB at every corner, and a row of the crossings configuration at the crossings.
+
+## OTA1 current over its budget
+
+- Failure: OTA1 drew 261 uA at tt against the 150 uA of its budget in the architecture, and the analog supply reached 354 uA at tt and 506 uA at ff_hot, while the settling error at 400 ns was four orders of magnitude under its limit.
+- Cause: the bias current had been doubled in one step without a sweep.
+- Fix: the smallest multiple whose worst ss_cold mismatch sample settles to half the limit (doc/sizing.md), and the diode branches at half current. OTA1 draws 150 uA at tt.
