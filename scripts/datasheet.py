@@ -60,6 +60,8 @@ ROWS = [
         "integrator 1 configuration", config="integrator1", spec=("settling",)),
     Row("Integrator 1 static error against Cs/Cf", "integrator1.static_error_pct", "%", "held φ2"),
     Row("OTA1 DC gain", "ota1.gain_db", "dB", "worst network, at 100 Hz", spec=("ota1_gain",)),
+    Row("OTA1 gain at the swing edge", "ota1.gain_swing_db", "dB", "0.5 V differential, worse edge, at 100 Hz",
+        spec=("ota1_gain_swing",)),
     Row("OTA1 loop unity-gain frequency", "ota1.ugf_int_mhz", "MHz", "integrating network (φ2)"),
     Row("OTA1 phase margin", "ota1.pm_deg", "deg", "worst of hold, integrate, reset", spec=("ota1_pm",)),
     Row("OTA1 CM loop phase margin", "ota1.cm_pm_deg", "deg", "worst phase", spec=("ota1_cm_pm",)),
