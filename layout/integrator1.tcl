@@ -134,8 +134,11 @@ set ota1_ports {inp inn outp outn vcm ib phi1 phi1b phi2 phi2b pd_a pdb_a vdda v
 set ota1_order {inp shield inn shield outp outn vcm ib phi1 phi1b phi2 phi2b pd_a pdb_a vdda vss}
 set ota1_inner {foldn foldp tail sinkn sinkp cmc nb2 nb3 vbp vbpc vbnc a1p a1n b1 a2p a2n b2}
 set ota1_wide {vdda 1.0 vss 1.0}
-set ota1_pad_y 56.6
-set ota1_top 57.1
+# Row 6 and everything above it (n-well edge, vdda ring, upper bus, pads) stand this much
+# higher than when the source fingers were W = 5, to make room for fingers of W = 10
+set ota1_rise 5.0
+set ota1_pad_y [expr {56.6 + $ota1_rise}]
+set ota1_top [expr {57.1 + $ota1_rise}]
 
 # ROW ORIGINS
 set ota1_row_x 30.2
@@ -145,7 +148,7 @@ set ota1_y_r2 19.0
 set ota1_y_r3 25.2
 set ota1_y_r4 34.8
 set ota1_y_r5 41.6
-set ota1_y_r6 48.7
+set ota1_y_r6 [expr {48.7 + $ota1_rise / 2.0}]
 
 # MATCHED ORDERS
 # One letter a unit, left to right at one pitch in its row: A is the first device of the
@@ -449,7 +452,7 @@ proc ota1_riser {net x y bus} {
 
 # CELL
 proc draw_ota1 {} {
-    global ota1_ports ota1_order ota1_inner ota1_wide ota1_pad_y ota1_top ota1_row_x
+    global ota1_ports ota1_order ota1_inner ota1_wide ota1_pad_y ota1_top ota1_row_x ota1_rise
     global ota1_y_r1a ota1_y_r1b ota1_y_r2 ota1_y_r3 ota1_y_r4 ota1_y_r5 ota1_y_r6
     global ota1_tracks ota1_columns ota1_spans ota1_orders
 
@@ -495,7 +498,12 @@ proc draw_ota1 {} {
     }
     set ch_r4r5 {phi1b 36.5 phi2b 36.96 pdb_a 37.42 vbpc 37.88}
     set ch_r5r6 {vbp 45.5}
-    set bus_high {a1p 53.8 b1 54.26 a1n 54.72 outp 55.18 outn 55.64}
+    set bus_high [dict create]
+    set i 0
+    foreach net {a1p b1 a1n outp outn} {
+        dict set bus_high $net [expr {53.8 + $ota1_rise + 0.46 * $i}]
+        incr i
+    }
 
     set x0 $ota1_row_x
 
@@ -581,8 +589,8 @@ proc draw_ota1 {} {
     # XMP4, XMP5, XMB5, XMB6
     ota1_single pfet_01v8 1 0.5 [expr {$x0 + 26.4}] $ota1_y_r4 vbp pdb_a vdda down $shared $ch_r4r5
     ota1_single pfet_01v8 1 0.5 [expr {$x0 + 27.9}] $ota1_y_r4 vbpc pdb_a vdda down $shared $ch_r4r5
-    ota1_single pfet_01v8 1.3 1 [expr {$x0 + 29.6}] $ota1_y_r4 vbpc vbpc vdda down $shared $ch_r4r5
-    ota1_single pfet_01v8 1.3 1 [expr {$x0 + 31.6}] $ota1_y_r4 vbnc vbpc vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 1.6 1 [expr {$x0 + 29.6}] $ota1_y_r4 vbpc vbpc vdda down $shared $ch_r4r5
+    ota1_single pfet_01v8 1.6 1 [expr {$x0 + 31.6}] $ota1_y_r4 vbnc vbpc vdda down $shared $ch_r4r5
 
     # ROW 5: PMOS CASCODES
     set y $ota1_y_r5
@@ -606,7 +614,7 @@ proc draw_ota1 {} {
         nb3 [expr {$y + 0.9}]]
     set strips [ota1_strips source vdda {A foldn B foldp C nb3}]
     set fingers [expr {[llength $strips] - 1}]
-    ota1_mos sky130_fd_pr__pfet_01v8 5 1 [expr {$x0 + 14.335}] $y $strips [lrepeat $fingers vbp] \
+    ota1_mos sky130_fd_pr__pfet_01v8 10 1 [expr {$x0 + 14.335}] $y $strips [lrepeat $fingers vbp] \
         [lrepeat $fingers b] $over $ch_r5r6
 
     # MIM UNITS
@@ -648,23 +656,24 @@ proc draw_ota1 {} {
     foreach net $ota1_ports {
         ota1_span $net $ota1_pad_y
     }
-    foreach {net y} {vss 0.5 vss 26.8 vdda 28.8 vdda 52.6} {
+    set ring_top [expr {52.6 + $ota1_rise}]
+    foreach {net y} [list vss 0.5 vss 26.8 vdda 28.8 vdda $ring_top] {
         ota1_span $net $y
         ota1_tie [dict get $ota1_columns $net] $y
     }
     ota1_draw_tracks
     ota1_draw_columns
     foreach x $shields {
-        ota1_rect metal1 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] 56.0
+        ota1_rect metal1 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {56.0 + $ota1_rise}]
         foreach y {0.5 26.8} {
             ota1_square mcon $x $y 0.17
         }
     }
 
     # WELLS AND TAP RINGS
-    ota1_rect nwell 0.0 27.8 [expr {$ring_x + 0.8}] 53.4
+    ota1_rect nwell 0.0 27.8 [expr {$ring_x + 0.8}] [expr {$ring_top + 0.8}]
     ota1_ring psd psc 0.5 0.5 $ring_x 26.8
-    ota1_ring nsd nsc 0.5 28.8 $ring_x 52.6
+    ota1_ring nsd nsc 0.5 28.8 $ring_x $ring_top
 
     # PINS
     set index 1
