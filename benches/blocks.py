@@ -1,6 +1,3 @@
-"""Block simulations at one corner for the noise, model and modulator benches, run through signoff's
-header and netlist in the bench's own run folder."""
-
 import dataclasses
 import os
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""SNDR of the model at this corner, from block simulations made here, with its parts."""
-
 import argparse
 import dataclasses
 import math

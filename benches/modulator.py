@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Whole DriverMonitor on transistors: power-down, wake-up and 256 bits of a DC input."""
-
 import argparse
 import concurrent.futures
 import os

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Input-referred in-band noise of integrator 1: eq. 3.66 fed from .op, .ac and .noise at this corner."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Sequencer testbench and reset test in Icarus, on the RTL and on the synthesised gate netlist."""
-
 import argparse
 import os
 import re

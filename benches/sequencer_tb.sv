@@ -1,4 +1,3 @@
-// Self-checking testbench of the wake-up sequencer against a reference model of its wake-up.
 `timescale 1ns / 1ps
 
 module sequencer_tb;

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-circuit slice runs at several integration settings against a 1 ns gear run."""
-
 import argparse
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-# ORFS design configuration of the wake-up sequencer on sky130hd
 PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 

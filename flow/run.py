@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Place and route the sequencer's gate netlist with the stock ORFS flow on sky130hd, then time it."""
-
 import filecmp
 import json
 import os

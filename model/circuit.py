@@ -1,5 +1,3 @@
-"""The CIFF loop of doc/loop.md with the errors and noise of its circuit, in units of full scale."""
-
 import cmath
 import dataclasses
 import math

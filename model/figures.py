@@ -1,5 +1,3 @@
-"""Block-simulation figures read from ngspice's output and turned into the model's parameters."""
-
 import dataclasses
 import math
 import re

@@ -1,5 +1,3 @@
-"""Second-order CIFF loop of DriverMonitor as difference equations, in units of full scale."""
-
 import numpy as np
 
 FS_HZ = 1.024e6

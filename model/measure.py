@@ -1,5 +1,3 @@
-"""Figures of a whole-modulator transient: edges, bits, wake-up and the loop check."""
-
 import dataclasses
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Sampled thermal noise of the CDS integrator, after the integrator noise model (eqs. 3.46 to 3.68)."""
-
 import dataclasses
 import math
 

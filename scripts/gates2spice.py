@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write a gate-level Verilog netlist of sky130_fd_sc_hd cells as a SPICE subcircuit."""
-
 import argparse
 import os
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Print the model's SNDR against input level from a `make sweep` run folder as a Markdown table."""
-
 import sys
 from pathlib import Path
 
