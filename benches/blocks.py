@@ -12,6 +12,7 @@ STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 import sys  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from model import circuit, figures, loop  # noqa: E402
+from model.measure import crossings, sample  # noqa: E402
 
 COMMON = """* {title}
 .include "{header}"
@@ -60,8 +61,10 @@ CMFB_AID = """
 ecm cmref 0 vol='v(ib1) + 0.5*(v(outp)+v(outn)) - v(vcm)'
 """
 
-OTA2_DIODE = "xdummy ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8"
-OTA1_DIODE = "xdummy ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4"
+# Kit devices of the size of each OTA's ib diode (OTA1's MB1, OTA2's M11) load the bias outputs
+# of an OTA that a bench leaves out. They only keep the bias cell's mirrors in saturation.
+OTA1_DIODE = "xdummy1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"
+OTA2_DIODE = "xdummy2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74"
 
 RON = """
 * SWITCH ON-RESISTANCE AT MID-RAIL
@@ -184,6 +187,107 @@ INPUT1_FS = 2 * (REF_HIGH - REF_LOW) / loop.FULL_SCALE_V
 INPUT2_FS = (V1_HIGH - V1_LOW) / loop.FULL_SCALE_V
 
 
+# Integrators 1 and 2 clocked as in the loop, for b1 and b2. The clock generator and the DAC
+# drive are the circuit's own, the decisions come from a source, and the states are read in
+# phi1, 10 ns before each clk fall, where the whole-circuit run reads them.
+CLOCKED = """* {title}
+.include "{header}"
+.include "{netlist}"
+{integrator1}
+.include "{root}/spice/integrator2.spice"
+.include "{root}/spice/summer.spice"
+.option klu
+
+* SUPPLIES, BIAS AND REFERENCES
+vvdda vdda 0 {{vdd}}
+vvddd vddd 0 {{vddd}}
+vpd pd 0 0
+xls pd pd_a pdb_a vddd vdda 0 levelshift
+.nodeset v(xls.latch)=0 v(xls.latch_b)={{vdd}} v(xls.pdb_d)={{vddd}} v(pd_a)=0 v(pdb_a)={{vdd}}
+xbias ib1 ib2 pd_a pdb_a vdda 0 bias
+vrefp refp_source 0 {ref_high}
+rrefp refp_source refp 10
+vrefn refn_source 0 {ref_low}
+rrefn refn_source refn 10
+xvcm refp refn vcm pd_a pdb_a vdda 0 vcm
+
+* INPUT, CLOCK, DECISIONS AND RESET THROUGH 100 OHM
+vinp inp_source 0 {vin_high}
+rinp inp_source vinp 100
+vinn inn_source 0 {vin_low}
+rinn inn_source vinn 100
+vclk clk_source 0 pulse(0 {{vddd}} {half:.6e} 1n 1n {high:.6e} {period:.6e})
+rclk clk_source clk 100
+vq q_source 0 {q}
+rq q_source q 100
+vqb qb_source 0 {qb}
+rqb qb_source qb 100
+vrst rst_source 0 pwl(0 {{vddd}} {release:.6e} {{vddd}} {release_end:.6e} 0)
+rrst rst_source rst 100
+vrstb rstb_source 0 pwl(0 0 {release:.6e} 0 {release_end:.6e} {{vddd}})
+rrstb rstb_source rstb 100
+
+* THE LOOP WITHOUT ITS COMPARATOR DECISION
+xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b strobe vddd 0 clockgen
+xdac phi2 q qb dp dpb dn dnb vdda 0 dacdrive
+xint vinp vinn outp outn vcm refp refn ib1 phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb pd_a pdb_a vdda 0 integrator1
+xint2 outp outn out2p out2n vcm ib2 phi1 phi1b phi1e phi1eb phi2 phi2b rst rstb pd_a pdb_a vdda 0 integrator2
+xsum vinp vinn outp outn out2p out2n sp sn vcm phi1 phi1b phi2 phi2b vdda 0 summer
+xcmp sp sn strobe qc qcb vdda 0 comparator
+""" + CMFB_AID + """{holds}
+
+.control
+save v(clk) v(outp) v(outn) v(out2p) v(out2n)
+tran 1n {stop:.6e} 0 10n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {folder}/clocked.txt v(clk) v(outp) v(outn) v(out2p) v(out2n)
+.endc
+.end
+"""
+CLOCKED_INPUT_FS = 0.3
+RESET_CYCLES, CLOCKED_CYCLES = 4, 16
+STATE_LEAD = 10e-9
+
+
+def decisions(levels, vdd, falls, delay=2e-9):
+    """PWL of a decision that takes levels[k] (+-1) just after clk fall k and holds it through the phi2 after."""
+    points = [(0.0, levels[0])]
+    for fall, (before, after) in zip(falls[1:], zip(levels[:-1], levels[1:])):
+        if after != before:
+            points += [(fall + delay, before), (fall + delay + 1e-9, after)]
+    return "pwl(" + " ".join(f"{time:.6e} {vdd if level > 0 else 0}" for time, level in points) + ")"
+
+
+def clocked(folder, fields):
+    """(x, bits, v1, v2): the input and decisions of CLOCKED_CYCLES cycles of integrators 1 and 2
+    after a reset, with the states each decision saw (FS)."""
+    period = 1 / loop.FS_HZ
+    include, cmfb = integrator1_source(fields["netlist"])
+    bits = loop.run(np.full(CLOCKED_CYCLES, CLOCKED_INPUT_FS))[0]
+    # The clk source falls at whole periods; rst falls on the rising edge before the first decision.
+    falls = [(RESET_CYCLES + 1 + k) * period for k in range(CLOCKED_CYCLES)]
+    release = RESET_CYCLES * period + period / 2
+    differential = CLOCKED_INPUT_FS * loop.FULL_SCALE_V
+    values = dict(title="Integrators 1 and 2 clocked with set decisions", integrator1=include,
+                  hold_cm=hold("cm", cmfb, "cmref", True), holds=integrator1_holds(),
+                  ref_high=REF_HIGH, ref_low=REF_LOW, vin_high=f"{0.9 + differential / 2:.6f}", vin_low=f"{0.9 - differential / 2:.6f}",
+                  half=period / 2, high=period / 2 - 1e-9, period=period,
+                  q=decisions(bits, "{vdd}", falls), qb=decisions(-bits, "{vdd}", falls),
+                  release=release, release_end=release + 1e-9, stop=falls[-1] + 20e-9, **fields)
+    simulate(folder, "clocked", CLOCKED.format(**values))
+    time, clk, outp, outn, out2p, out2n = figures.table(folder / "clocked.txt", 6).T
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    seen = crossings(time, clk, vddd / 2, rising=False)
+    if len(seen) != RESET_CYCLES + CLOCKED_CYCLES or np.max(np.abs(seen[RESET_CYCLES:] - falls)) > 5e-9:
+        raise SystemExit(f"the clocked integrators saw {len(seen)} clk falls, not the {RESET_CYCLES + CLOCKED_CYCLES} set")
+    held = seen[RESET_CYCLES:] - STATE_LEAD
+    v1 = (sample(time, outp, held) - sample(time, outn, held)) / loop.FULL_SCALE_V
+    v2 = (sample(time, out2p, held) - sample(time, out2n, held)) / loop.FULL_SCALE_V
+    return CLOCKED_INPUT_FS, bits, v1, v2
+
+
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -203,12 +307,15 @@ def deck(folder, path, header, netlist, includes=()):
 
 def integrator1_source(netlist):
     """(include line, CMFB node) for integrator 1: its extraction is flat, so OTA1's nodes are
-    prefixed xota_, while the schematic keeps OTA1 as the instance xota."""
+    prefixed xota_, while the schematic keeps OTA1 as the instance xota. The schematic is in the
+    netlist when the bench runs on schematics, and is included otherwise."""
     text = Path(netlist).read_text()
     if re.search(r"(?mi)^\.subckt\s+integrator1\s", text):
-        if "xota_cmc" not in text:
-            raise SystemExit("the extracted integrator1 has no net xota_cmc")
-        return "", "xint.xota_cmc"
+        if "xota_cmc" in text:
+            return "", "xint.xota_cmc"
+        if not re.search(r"(?mi)^xota\s", text):
+            raise SystemExit("the netlist's integrator1 has neither the net xota_cmc nor the instance xota")
+        return "", "xint.xota.cmc"
     return f'.include "{ROOT}/spice/integrator1.spice"', "xint.xota.cmc"
 
 
@@ -264,16 +371,21 @@ def measure(folder):
     nop2, corner2, _, _ = input_noise(folder, fields, "ota2")
 
     ron, step1, slope1, step2, slope2 = transfer(folder, fields)
+    x, bits, v1, v2 = clocked(folder, fields)
 
     first, parts1 = figures.first_integrator(ota1, step1, INPUT1_FS, slope1, nop1, ron, temp)
     second, parts2 = figures.second_integrator(ota2, step2, INPUT2_FS, slope2, nop2, ron, temp)
+    static = first.b, second.b
+    first, second = figures.fitted(first, second, x, bits, v1, v2)
     printout = {
         "ota1_gain_db": ota1["gain_hold_db"], "ota1_unity_mhz": first.unity / 2e6 / np.pi, "ota1_pm_deg": ota1["pm_int_deg"],
         "ota1_beta": ota1["beta_int"], "ota1_nop_nv": np.sqrt(nop1) * 1e9, "ota1_flicker_corner_khz": corner1 / 1e3,
         "ota1_slope_v_per_us": slope1 * 1e-6,
-        "ota2_gain_db": ota2["gain_db"], "ota2_unity_mhz": second.unity / 2e6 / np.pi, "ota2_pm_deg": ota2["pm_integrate_deg"],
+        "ota2_gain_db": ota2["gain_db"], "ota2_gain_edge_db": min(ota2["gain_swing_pos_db"], ota2["gain_swing_neg_db"]),
+        "ota2_edge_fs": second.edge, "ota2_unity_mhz": second.unity / 2e6 / np.pi, "ota2_pm_deg": ota2["pm_integrate_deg"],
         "ota2_beta": ota2["beta_integrate"], "ota2_nop_nv": np.sqrt(nop2) * 1e9,
         "ota2_slope_v_per_us": slope2 * 1e-6,
         "ron_kohm": ron / 1e3, "comparator_offset_mv": offset_mv,
+        "b1": first.b, "b2": second.b, "b1_static": static[0], "b2_static": static[1],
     }
     return Blocks(first, second, figures.comparator_offset(offset_mv * 1e-3), {1: parts1, 2: parts2}, printout)

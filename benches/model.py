@@ -12,44 +12,51 @@ import blocks
 from blocks import ROOT
 
 sys.path.insert(0, str(ROOT))
-from model import circuit, loop  # noqa: E402
+from model import circuit, figures, loop  # noqa: E402
 
 SAMPLES = 1 << 16
 AMPLITUDE = 0.5           # -6 dBFS
-SEED = 1
+SEEDS = range(1, 9)
+SEED = SEEDS[0]           # the sweep and the spectrum
 SWEEP_DBFS = np.arange(-100, 1, 5)
 
 
-def locked_harmonics(first, second, offset, tone, runs=8):
-    """Harmonic power over tone power that stays when the complex spectra of records with
-    different noise seeds are averaged, which keeps what is locked to the tone."""
+def records(first, second, offset, tone):
+    """One -6 dBFS record for each noise seed."""
     x = loop.sine(SAMPLES, AMPLITUDE, tone)
-    records = [circuit.run(x, first, second, offset, seed=seed)[0] for seed in range(SEED, SEED + runs)]
-    signal, harmonics, _ = loop.band_powers(records, tone)
-    return harmonics / signal
+    return np.array([circuit.run(x, first, second, offset, seed=seed)[0] for seed in SEEDS])
 
 
-def parts(found, tone):
-    """In-band parts at -6 dBFS (uV rms at the input). Distortion is the harmonic power locked to
-    the tone, beside that of ideal integrators with the same noise (the 1-bit loop's own), and
-    quantization is the rest of the model with its noise generators off. Switch and op-amp noise
-    come from the generators' variances."""
+def figures_of(found, tone):
+    """SNDR over the seeds and its parts (uV rms at the input) from the same records. The switch
+    and op-amp parts are the generators' in-band powers, distortion is the harmonic power locked
+    to the tone, and quantization is the rest of the records' mean in-band error, so the parts add
+    up to parts_sndr_db. Beside them stand the quantization of the loop with its noise generators
+    off and the locked distortion of ideal integrators with the same noise (the 1-bit loop's own)."""
+    bits = records(found.first, found.second, found.offset, tone)
+    worst, mean = figures.sndr_over_seeds(bits, tone)
+    stages = ((1, found.first), (2, found.second))
+    noise_powers = {
+        "switch_noise": sum(circuit.in_band_power(stage.switch_rms, number) for number, stage in stages),
+        "opamp_noise": sum(circuit.in_band_power(stage.opamp_rms, number) for number, stage in stages),
+    }
+    parts = figures.error_parts(bits, tone, AMPLITUDE, noise_powers)
+
     quiet, _, _ = circuit.run(loop.sine(SAMPLES, AMPLITUDE, tone), found.first, found.second, found.offset, noisy=False)
-    signal, harmonics, rest = loop.band_powers(quiet, tone)
-    distortion = locked_harmonics(found.first, found.second, found.offset, tone)
+    quiet_error = loop.band_powers(quiet, tone)
     ideal = [dataclasses.replace(circuit.Integrator.ideal(stage.b), switch_rms=stage.switch_rms, opamp_rms=stage.opamp_rms)
              for stage in (found.first, found.second)]
-    loop_distortion = locked_harmonics(*ideal, 0.0, tone)
+    signal, loop_harmonics, _ = loop.band_powers(records(*ideal, 0.0, tone), tone)
+
     signal_v = AMPLITUDE * loop.FULL_SCALE_V / math.sqrt(2)
-    stages = ((1, found.first), (2, found.second))
-    switches = sum(circuit.in_band_power(stage.switch_rms, number) for number, stage in stages)
-    opamp = sum(circuit.in_band_power(stage.opamp_rms, number) for number, stage in stages)
+    uv = {f"{name}_uv": signal_v * math.sqrt(share) * 1e6 for name, share in parts.items()}
     return {
-        "quantization_uv": signal_v * math.sqrt(max((harmonics + rest) / signal - distortion, 0)) * 1e6,
-        "distortion_uv": signal_v * math.sqrt(distortion) * 1e6,
-        "ideal_loop_distortion_uv": signal_v * math.sqrt(loop_distortion) * 1e6,
-        "switch_noise_uv": math.sqrt(switches) * loop.FULL_SCALE_V * 1e6,
-        "opamp_noise_uv": math.sqrt(opamp) * loop.FULL_SCALE_V * 1e6,
+        "sndr_db": worst,
+        "sndr_mean_db": mean,
+        **uv,
+        "parts_sndr_db": -10 * math.log10(sum(parts.values())),
+        "quiet_quantization_uv": signal_v * math.sqrt((quiet_error[1] + quiet_error[2]) / quiet_error[0]) * 1e6,
+        "ideal_loop_distortion_uv": signal_v * math.sqrt(loop_harmonics / signal) * 1e6,
         "integrator2_noise_uv": math.sqrt(circuit.in_band_power(math.hypot(found.second.switch_rms, found.second.opamp_rms), 2))
         * loop.FULL_SCALE_V * 1e6,
     }
@@ -81,9 +88,7 @@ def main():
     found = blocks.measure(folder)
     tone = loop.coherent_tone(SAMPLES)
 
-    bits, _, _ = circuit.run(loop.sine(SAMPLES, AMPLITUDE, tone), found.first, found.second, found.offset, seed=SEED)
-    print(f"sndr_db = {loop.sndr_db(bits, tone):.2f}")
-    for name, value in parts(found, tone).items():
+    for name, value in figures_of(found, tone).items():
         print(f"{name} = {value:.3f}")
     for name, value in found.printout.items():
         print(f"{name} = {value:.5g}")

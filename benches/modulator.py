@@ -13,7 +13,7 @@ import blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import circuit, loop, measure  # noqa: E402
+from model import figures, loop, measure  # noqa: E402
 
 PERIOD = 1 / loop.FS_HZ
 PD_RELEASE = 5e-6
@@ -154,12 +154,12 @@ def main():
     print(f"ivdda_ua = {current * 1e6:.3f}")
 
     # MODEL OVER THE SAME WINDOW
-    # The window opens on the first decision after the reset, so the model starts with both integrators at zero.
     found = blocks_run.result()
-    model_bits, _, _ = circuit.run(np.full(len(window), INPUT_FS), found.first, found.second, found.offset)
-    print(f"model_bit_mean = {loop.window_mean(model_bits):.5f}")
-    print(f"mean_diff_pct = {measure.mean_difference_pct(model_bits, window):.4f}")
-
+    bits, v1, v2 = measure.window(conversion)
+    for name, value in figures.against_transistors(INPUT_FS, bits, v1, v2, found.first, found.second, found.offset).items():
+        print(f"{name} = {value:.5g}")
+    print(f"model_start_v1_fs = {v1[0]:.4g}")
+    print(f"model_start_v2_fs = {v2[0]:.4g}")
 
 if __name__ == "__main__":
     main()

@@ -48,8 +48,10 @@ vinjnhold innhold sumnhold dc 0 ac 0.5 180
 iinjphold 0 sumphold dc 0 ac 0
 iinjnhold 0 sumnhold dc 0 ac 0
 vrefhold refhold 0 0.9 ac 0
+* The bias cell's ib1 output feeds OTA1's diode (MB1), modelled by a kit device of its size. It only
+* keeps the ib1 mirror in saturation, and no figure here depends on its exact size.
 xbiashold dummyhold ibhold 0 vdda vdda 0 bias
-xdummyhold dummyhold dummyhold 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4
+xdummyhold dummyhold dummyhold 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xotahold inphold innhold outphold outnhold refhold ibhold 0 vddota vddota 0 ota2
 
 * INTEGRATE (PHASE 2)
@@ -60,7 +62,7 @@ iinjpint 0 sumpint dc 0 ac 0
 iinjnint 0 sumnint dc 0 ac 0
 vrefint refint 0 0.9 ac 0
 xbiasint dummyint ibint 0 vdda vdda 0 bias
-xdummyint dummyint dummyint 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4
+xdummyint dummyint dummyint 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xotaint inpint innint outpint outnint refint ibint 0 vdda vdda 0 ota2
 
 * RESET IN PHASE 1
@@ -71,18 +73,21 @@ iinjpreset 0 sumpreset dc 0 ac 0
 iinjnreset 0 sumnreset dc 0 ac 0
 vrefreset refreset 0 0.9 ac 0
 xbiasreset dummyreset ibreset 0 vdda vdda 0 bias
-xdummyreset dummyreset dummyreset 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4
+xdummyreset dummyreset dummyreset 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xotareset inpreset innreset outpreset outnreset refreset ibreset 0 vdda vdda 0 ota2
 
 * OPEN LOOP: DC feedback through L, AC drive through C
-lopenp outpopen innopen 1g
-lopenn outnopen inpopen 1g
+* The sources in the DC feedback set the differential output for the gain at the swing edges.
+lopenp outpopen ofsp 1g
+vofsp ofsp innopen 0
+lopenn outnopen ofsn 1g
+vofsn ofsn inpopen 0
 copenp inpopen drivep 1
 copenn innopen driven 1
 vdrivep drivep vcm dc 0 ac 0.5
 vdriven driven vcm dc 0 ac 0.5 180
 xbiasopen dummyopen ibopen 0 vdda vdda 0 bias
-xdummyopen dummyopen dummyopen 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4
+xdummyopen dummyopen dummyopen 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xotaopen inpopen innopen outpopen outnopen vcm ibopen 0 vdda vdda 0 ota2
 xloadp outpopen vcm sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xloadn outnopen vcm sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
@@ -231,6 +236,28 @@ print cm_pm_deg cm_pm_hold_deg cm_pm_integrate_deg cm_pm_reset_deg cm_ugf_hold_m
 ac lin 1 10 10
 let gain_db = db((v(outpopen)-v(outnopen))/(v(inpopen)-v(innopen)))
 print gain_db
+
+* GAIN AT THE EDGES OF THE SWING
+* v2 reaches 0.78 FS (0.702 V differential) for DC inputs up to 0.9 FS, so the edges are taken
+* there. The DC feedback puts the differential output at vofsp - vofsn.
+alter vofsp dc = 0.351
+alter vofsn dc = -0.351
+op
+let vdiff = v(outpopen)-v(outnopen)
+set opplot = $curplot
+ac lin 1 10 10
+let gain_swing_pos_db = db((v(outpopen)-v(outnopen))/(v(inpopen)-v(innopen)))
+let out_diff_swing_pos_v = {$opplot}.vdiff
+print gain_swing_pos_db out_diff_swing_pos_v
+alter vofsp dc = -0.351
+alter vofsn dc = 0.351
+op
+let vdiff = v(outpopen)-v(outnopen)
+set opplot = $curplot
+ac lin 1 10 10
+let gain_swing_neg_db = db((v(outpopen)-v(outnopen))/(v(inpopen)-v(innopen)))
+let out_diff_swing_neg_v = {$opplot}.vdiff
+print gain_swing_neg_db out_diff_swing_neg_v
 
 .endc
 

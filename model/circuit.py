@@ -119,6 +119,19 @@ def run(x, first, second, offset=0.0, seed=1, noisy=True, v1=0.0, v2=0.0):
     return y, states[:, 0], states[:, 1]
 
 
+def track(integrator, inputs, start):
+    """States of an integrator fed the given inputs (FS) from the state start, with no noise: one
+    state before each input."""
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 1 or len(inputs) < 2 or not np.all(np.isfinite(inputs)) or not math.isfinite(start):
+        raise ValueError("tracking needs two or more finite inputs and a finite starting state")
+    states = np.empty(len(inputs))
+    for n, u in enumerate(inputs):
+        states[n] = start
+        start = integrator.update(start, u)
+    return states
+
+
 def in_band_power(rms, stage, osr=loop.OSR, b1=loop.B1):
     """In-band power at the modulator input (FS^2) of white noise of the given rms per sample
     added at the input of integrator `stage` (1 or 2). With NTF = (1 - z^-1)^2 the first

@@ -15,7 +15,7 @@ STEADY = 1e-3          # largest move before a transfer's step, as a share of th
 
 OTA1 = ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db", "out_diff_swing_pos_v", "beta_hold", "beta_int",
         "ugf_hold_mhz", "pm_hold_deg", "ugf_int_mhz", "pm_int_deg")
-OTA2 = ("gain_db", "beta_hold", "beta_integrate", "ugf_hold_mhz", "pm_hold_deg", "ugf_integrate_mhz", "pm_integrate_deg")
+OTA2 = ("gain_db", "gain_swing_pos_db", "gain_swing_neg_db", "out_diff_swing_pos_v", "out_diff_swing_neg_v", "beta_hold", "beta_integrate", "ugf_hold_mhz", "pm_hold_deg", "ugf_integrate_mhz", "pm_integrate_deg")
 
 
 def printed(text, name):
@@ -146,10 +146,19 @@ def second_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
     pole = second_pole(ota["ugf_integrate_mhz"] * 1e6, ota["pm_integrate_deg"])
     parts = noise.Integrator(CS2, ron, ota["beta_integrate"], 0.0, unity, 0.0, nop, temp_c).parts()
     switches, opamp = sampled_noise(parts)
-    gain = 10 ** (ota["gain_db"] / 20)
-    measured = circuit.Integrator(coefficient(step, input_fs), gain, gain, gain, 1.0, ota["beta_hold"], ota["beta_integrate"],
+    swing = swing_edge(ota["out_diff_swing_pos_v"], ota["out_diff_swing_neg_v"])
+    gain = [10 ** (ota[name] / 20) for name in ("gain_db", "gain_swing_pos_db", "gain_swing_neg_db")]
+    measured = circuit.Integrator(coefficient(step, input_fs), *gain, swing, ota["beta_hold"], ota["beta_integrate"],
                                   unity, pole, slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp)
     return without_gain_error(measured, step), parts
+
+
+def swing_edge(positive_v, negative_v):
+    """The output (FS) at which the edge gains were taken: one level for both edges, as the
+    integrator's parabola takes it, from a positive and a negative differential output."""
+    if not positive_v > 0 > negative_v or abs(positive_v + negative_v) > 0.02 * positive_v:
+        raise ValueError(f"the edge gains were taken at {positive_v} V and {negative_v} V, not at one level of either sign")
+    return (positive_v - negative_v) / 2 / loop.FULL_SCALE_V
 
 
 def comparator_offset(offset_v):
@@ -178,3 +187,84 @@ def _numeric(row):
     except ValueError:
         return False
     return True
+
+
+def sndr_over_seeds(records, cycles):
+    """(worst, mean) SNDR in dB of records of one tone that differ only in their noise seed."""
+    records = np.asarray(records, dtype=float)
+    if records.ndim != 2 or len(records) < 2:
+        raise ValueError("SNDR over seeds needs two or more records")
+    values = [loop.sndr_db(record, cycles) for record in records]
+    return float(min(values)), float(np.mean(values))
+
+
+def error_parts(records, cycles, amplitude, noise_powers):
+    """Shares of the tone power (power ratios) that add up to the mean in-band error of records of
+    one tone of the given amplitude (FS) with different noise seeds: 'distortion', the harmonic
+    power that stays when their complex spectra are averaged (locked to the tone); each named noise
+    power of noise_powers, given as in-band power at the input (FS^2); and 'quantization', the rest."""
+    records = np.asarray(records, dtype=float)
+    if records.ndim != 2 or len(records) < 2:
+        raise ValueError("the parts need two or more records")
+    if not amplitude > 0 or not noise_powers or not all(power >= 0 and math.isfinite(power) for power in noise_powers.values()):
+        raise ValueError(f"the parts need a tone amplitude and noise powers that are finite and not negative: {noise_powers}")
+    each = np.array([loop.band_powers(record, cycles) for record in records])
+    total = float(np.mean((each[:, 1] + each[:, 2]) / each[:, 0]))
+    signal, harmonics, _ = loop.band_powers(records, cycles)
+    parts = {"distortion": float(harmonics / signal)}
+    parts |= {name: power / (amplitude ** 2 / 2) for name, power in noise_powers.items()}
+    rest = total - sum(parts.values())
+    if rest < 0:
+        raise ValueError(f"the parts exceed the records' mean in-band error ({total:.3g} of the tone power)")
+    return {"quantization": rest, **parts}
+
+
+def fitted(first, second, x, bits, v1, v2, rounds=2):
+    """The two integrators with b1 and b2 set so that the model, fed the decisions and input of a
+    clocked record from its first states, fits the record's own b1 and b2 (measure.fit_coefficients).
+    Integrator 2 is fed the record's v1, its own input in the circuit."""
+    target = measure.fit_coefficients(x, bits, v1, v2)
+    for _ in range(rounds):
+        got = model_fit(first, second, x, bits, v1, v2)
+        first = dataclasses.replace(first, b=coefficient_in_range(first.b * target[0] / got[0]))
+        second = dataclasses.replace(second, b=coefficient_in_range(second.b * target[1] / got[1]))
+    return first, second
+
+
+def model_fit(first, second, x, bits, v1, v2):
+    """(b1, b2) of the model's own states, fitted as the record's are: integrator 1 fed the
+    record's input and decisions, integrator 2 the record's v1, each from the record's first state."""
+    drive = np.broadcast_to(np.asarray(x, dtype=float), np.shape(bits)) - np.asarray(bits, dtype=float)
+    model1, model2 = circuit.track(first, drive, v1[0]), circuit.track(second, v1, v2[0])
+    return measure.fit_coefficients(x, bits, model1, model2)[0], measure.fit_coefficients(x, bits, v1, model2)[1]
+
+
+def coefficient_in_range(b):
+    if not 0 < b < 1:
+        raise ValueError(f"a fitted coefficient of {b} lies outside 0 to 1")
+    return b
+
+
+def against_transistors(x, bits, v1, v2, first, second, offset):
+    """The model against a transistor record of a DC input x: its decisions (+-1) and the states
+    v1, v2 that each saw (FS). The model starts from the record's first states with no noise, as
+    the transistors carry none. Its bitstream mean is set against the record's, its integrators,
+    fed the record's inputs (x and the decisions for integrator 1, v1 for integrator 2), track the
+    record's states, and b1 and b2 fitted to the record stand against the same fit of the model."""
+    bits, v1, v2 = (np.asarray(column, dtype=float) for column in (bits, v1, v2))
+    if not bits.shape == v1.shape == v2.shape or bits.ndim != 1:
+        raise ValueError("the record's decisions and states differ in length")
+    model_bits, _, _ = circuit.run(np.full(len(bits), x), first, second, offset, noisy=False, v1=v1[0], v2=v2[0])
+    tracked1 = circuit.track(first, x - bits, v1[0])
+    tracked2 = circuit.track(second, v1, v2[0])
+    fit = measure.fit_coefficients(x, bits, v1, v2)
+    model = model_fit(first, second, x, bits, v1, v2)
+    return {
+        "model_bit_mean": loop.window_mean(model_bits),
+        "mean_diff_pct": measure.mean_difference_pct(model_bits, bits),
+        "model_tracks_v1_pct": measure.tracking_pct(tracked1, v1),
+        "model_tracks_v2_pct": measure.tracking_pct(tracked2, v2),
+        "b1_fit": fit[0], "b2_fit": fit[1], "b1_model": model[0], "b2_model": model[1],
+        "b1_fit_error_pct": abs(fit[0] / model[0] - 1) * 100,
+        "b2_fit_error_pct": abs(fit[1] / model[1] - 1) * 100,
+    }

@@ -147,3 +147,34 @@ def mean_difference_pct(model_bits, circuit_bits):
     if len(model_bits) != len(circuit_bits):
         raise ValueError("the two windows differ in length")
     return abs(loop.window_mean(model_bits) - loop.window_mean(circuit_bits)) * 100
+
+
+def window(conversion, count=256):
+    """(bits, v1, v2) of the first count flagged bits, each with the states its decision saw."""
+    flagged = np.flatnonzero(conversion.valid)
+    if len(flagged) == 0 or flagged[0] + count > len(conversion.bits):
+        raise ValueError(f"fewer than {count} valid bits")
+    span = slice(flagged[0], flagged[0] + count)
+    return conversion.bits[span], conversion.v1[span], conversion.v2[span]
+
+
+def tracking_pct(model, circuit):
+    """100 times the largest difference of two state records of equal length (% FS)."""
+    model, circuit = np.asarray(model, dtype=float), np.asarray(circuit, dtype=float)
+    if model.shape != circuit.shape or model.ndim != 1 or len(model) == 0 or not np.all(np.isfinite(model - circuit)):
+        raise ValueError("tracking compares two finite state records of equal length")
+    return float(np.max(np.abs(model - circuit)) * 100)
+
+
+def fit_coefficients(x, bits, v1, v2):
+    """(b1, b2) that fit the steps of a state record by least squares: v1[n+1] - v1[n] = b1 (x - y[n])
+    and v2[n+1] - v2[n] = b2 v1[n]."""
+    bits, v1, v2 = (np.asarray(column, dtype=float) for column in (bits, v1, v2))
+    x = np.broadcast_to(np.asarray(x, dtype=float), bits.shape)
+    if (len(bits) < 3 or not bits.shape == v1.shape == v2.shape or not np.all(np.isin(bits, (-1.0, 1.0)))
+            or not np.all(np.isfinite(v1)) or not np.all(np.isfinite(v2)) or not np.all(np.isfinite(x))):
+        raise ValueError("the fit needs three or more decisions of +-1 with finite states and input")
+    drive1, drive2 = (x - bits)[:-1], v1[:-1]
+    if not np.any(drive2):
+        raise ValueError("v1 never moves, so b2 has nothing to fit")
+    return float(drive1 @ np.diff(v1) / (drive1 @ drive1)), float(drive2 @ np.diff(v2) / (drive2 @ drive2))

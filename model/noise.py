@@ -12,7 +12,7 @@ class Integrator:
     beta_cds: float     # feedback factor of the sampling (CDS) network
     omega_int: float    # equivalent first-order closed-loop bandwidth, integrating network (rad/s)
     omega_cds: float    # the same, sampling network (rad/s)
-    nop: float          # OTA input-referred white noise density (V^2/Hz)
+    nop: float          # OTA's differential input-referred white noise density (V^2/Hz)
     temp_c: float
 
     @property
@@ -24,16 +24,18 @@ class Integrator:
         return 1 / (2 * self.ron * self.cs)
 
     def parts(self):
-        """Mean-square noise on Cs of one side (V^2), by source, summed as in eq. 3.66."""
+        """Mean-square noise on Cs of one side (V^2), by source, summed as in eq. 3.66. The OTA's
+        differential density splits between the two halves, so each side's op-amp terms take Nop/2."""
         kt_cs = self.kt / self.cs
+        nop_side = self.nop / 2
         sw3_on_cs = kt_cs / 2                                                                          # eq. 3.47
         sw3_on_cds = kt_cs * (self.omega_cds / self.omega_sam * (1 - self.beta_cds ** 2) + self.beta_cds)  # eq. 3.64
         return {
             "sw1": kt_cs / 2,                                                                          # eq. 3.46
             "sw3": abs(sw3_on_cs - sw3_on_cds),
             "sw2": kt_cs * (self.omega_int / self.omega_sam * (1 - self.beta ** 2) + self.beta),        # eq. 3.56
-            "op_int": self.nop * self.omega_int / 4,                                                   # eq. 3.60
-            "op_cds": self.nop * self.omega_cds / 4,                                                   # eq. 3.65
+            "op_int": nop_side * self.omega_int / 4,                                                   # eq. 3.60
+            "op_cds": nop_side * self.omega_cds / 4,                                                   # eq. 3.65
         }
 
     def total(self):

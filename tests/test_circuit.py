@@ -137,3 +137,18 @@ def test_empty_or_garbled_input_is_refused():
         circuit.run([], integrator(), integrator())
     with pytest.raises(ValueError):
         circuit.run([0.1, math.nan], integrator(), integrator())
+
+
+# TRACKING
+def test_track_feeds_the_inputs_from_the_start_state():
+    ideal = circuit.Integrator.ideal(0.25)
+    states = circuit.track(ideal, [1.3, -0.7, -0.7], 0.01)
+    assert states == pytest.approx([0.01, 0.01 + 0.325, 0.01 + 0.325 - 0.175])
+    stage = integrator(gain=100.0, gain_high=100.0, gain_low=100.0, unity=INF)
+    assert circuit.track(stage, [0.4, 0.0], 0.2)[1] == pytest.approx(stage.update(0.2, 0.4), rel=1e-12)
+
+
+@pytest.mark.parametrize("inputs, start", [([0.3], 0.0), ([0.3, math.nan], 0.0), ([0.3, 0.3], math.inf), ([[0.3, 0.3]], 0.0)])
+def test_track_refuses_short_or_garbled_records(inputs, start):
+    with pytest.raises(ValueError):
+        circuit.track(circuit.Integrator.ideal(0.25), inputs, start)

@@ -1,5 +1,8 @@
 import cmath
+import dataclasses
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,7 +11,8 @@ from model import circuit, figures, loop
 
 OTA1 = dict(gain_hold_db=70.0, gain_swing_pos_db=68.0, gain_swing_neg_db=67.0, out_diff_swing_pos_v=0.5, beta_hold=0.785,
             beta_int=0.766, ugf_hold_mhz=9.96, pm_hold_deg=87.5, ugf_int_mhz=9.84, pm_int_deg=87.6)
-OTA2 = dict(gain_db=64.3, beta_hold=0.93, beta_integrate=0.74, ugf_hold_mhz=7.15, pm_hold_deg=81.2, ugf_integrate_mhz=5.81,
+OTA2 = dict(gain_db=64.3, gain_swing_pos_db=63.8, gain_swing_neg_db=63.5, out_diff_swing_pos_v=0.7016, out_diff_swing_neg_v=-0.7016,
+            beta_hold=0.93, beta_integrate=0.74, ugf_hold_mhz=7.15, pm_hold_deg=81.2, ugf_integrate_mhz=5.81,
             pm_integrate_deg=91.3)
 
 
@@ -159,6 +163,12 @@ def test_integrators_from_block_figures():
 
     second, parts = figures.second_integrator(OTA2, 0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
     assert second.b == pytest.approx(0.25, rel=1e-3) and second.pole == math.inf and second.slew == math.inf
+    assert second.gain == pytest.approx(10 ** (64.3 / 20)) and second.edge == pytest.approx(0.7016 / 0.9)
+    assert second.gain_high == pytest.approx(10 ** (63.8 / 20)) and second.gain_low == pytest.approx(10 ** (63.5 / 20))
+    # the edge gain holds at the edge on its own side, the balanced gain at zero
+    assert 1 / second.inverse_gain(0.7016 / 0.9) == pytest.approx(10 ** (63.8 / 20))
+    assert 1 / second.inverse_gain(-0.7016 / 0.9) == pytest.approx(10 ** (63.5 / 20))
+    assert 1 / second.inverse_gain(0.0) == pytest.approx(10 ** (64.3 / 20))
     assert parts["sw3"] == pytest.approx(parts["sw1"]) and parts["op_cds"] == 0
 
 
@@ -184,7 +194,18 @@ def test_the_model_integrator_repeats_the_transfer_it_was_read_from(step):
     assert 3e-4 < held_error < 6e-4 and first.b == pytest.approx(0.25 * (1 + held_error), rel=1e-9)
 
 
+@pytest.mark.parametrize("positive, negative", [(0.7, 0.7), (-0.7, -0.7), (0.7, -0.5), (0.0, 0.0), (math.nan, -0.7)])
+def test_swing_edge_refuses_edges_of_one_sign_or_unequal(positive, negative):
+    with pytest.raises(ValueError):
+        figures.swing_edge(positive, negative)
+
+
 def test_a_missing_or_garbled_block_figure_fails():
+    for name in ("gain_swing_pos_db", "out_diff_swing_neg_v"):
+        missing = dict(OTA2)
+        del missing[name]
+        with pytest.raises(KeyError):
+            figures.second_integrator(missing, 0.1125, 0.5, 2.06e6, 1e-16, 563.0, 27.0)
     missing = dict(OTA1)
     del missing["beta_int"]
     with pytest.raises(KeyError):
@@ -204,3 +225,123 @@ def test_settling_of_the_measured_loop_is_far_below_the_row():
     first, _ = figures.first_integrator(OTA1, 0.45, 2.0, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
     assert abs(first.residual(0.375)) < 1e-6 * 0.375
     assert circuit.SETTLE_S == 400e-9
+
+
+# SNDR OVER SEEDS AND ITS PARTS
+def seeded_records(noise_rms, harmonic=1e-3, count=4, samples=1 << 16, tone=65):
+    """A tone of 0.5 FS with a locked third harmonic and white noise of a different seed in each record."""
+    phase = 2 * np.pi * tone * np.arange(samples) / samples
+    locked = 0.5 * np.sin(phase) + harmonic * np.sin(3 * phase)
+    return np.array([locked + noise_rms * np.random.default_rng(seed).standard_normal(samples) for seed in range(count)]), tone
+
+
+def test_sndr_over_seeds_is_the_worst_in_either_order():
+    records, tone = seeded_records(1e-3, harmonic=0.0)
+    louder = records.copy()
+    louder[0] += 1e-2 * np.random.default_rng(99).standard_normal(records.shape[1])
+    values = [loop.sndr_db(record, tone) for record in louder]
+    for order in (louder, louder[::-1]):
+        worst, mean = figures.sndr_over_seeds(order, tone)
+        assert worst == pytest.approx(min(values)) and worst < max(values) - 10
+        assert mean == pytest.approx(np.mean(values))
+
+
+def test_error_parts_add_up_to_the_mean_error_of_the_records():
+    records, tone = seeded_records(1e-3)
+    parts = figures.error_parts(records, tone, 0.5, {"white": 1e-9})
+    each = [loop.band_powers(record, tone) for record in records]
+    assert sum(parts.values()) == pytest.approx(np.mean([(h + r) / s for s, h, r in each]), rel=1e-9)
+    assert parts["white"] == pytest.approx(1e-9 / 0.125)
+    # the locked harmonic, 1e-3 FS, is 54 dB under the tone; the averaged noise in its bins adds little
+    assert parts["distortion"] == pytest.approx((1e-3) ** 2 / 2 / 0.125, rel=0.1)
+
+
+def test_error_parts_leave_white_noise_as_the_rest():
+    # Each bin of a 2^16 record holds 2 s^2 / N of white noise of rms s per sample. The error counts
+    # the 247 bins from 3 to 256 outside the tone's seven.
+    records, tone = seeded_records(1e-3, harmonic=0.0)
+    parts = figures.error_parts(records, tone, 0.5, {"white": 0.0})
+    assert parts["quantization"] == pytest.approx(2 * (1e-3) ** 2 / (1 << 16) * 247 / 0.125, rel=0.15)
+    assert parts["distortion"] < 0.1 * parts["quantization"]
+
+
+@pytest.mark.parametrize("noise_powers", [{}, {"white": -1e-12}, {"white": math.nan}, {"white": 1.0}])
+def test_error_parts_refuse_garbled_or_excessive_noise(noise_powers):
+    records, tone = seeded_records(1e-3)
+    with pytest.raises(ValueError):
+        figures.error_parts(records, tone, 0.5, noise_powers)
+
+
+def test_seed_figures_refuse_a_single_record():
+    records, tone = seeded_records(1e-3)
+    with pytest.raises(ValueError):
+        figures.sndr_over_seeds(records[:1], tone)
+    with pytest.raises(ValueError):
+        figures.error_parts(records[0], tone, 0.5, {"white": 0.0})
+
+
+# MODEL AGAINST TRANSISTORS
+def stages(b1=0.248, b2=0.2499):
+    first, _ = figures.first_integrator(OTA1, 0.45, 2.0, 8e6, (13.6e-9) ** 2, 563.0, 27.0)
+    second, _ = figures.second_integrator(OTA2, 0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
+    return dataclasses.replace(first, b=b1), dataclasses.replace(second, b=b2)
+
+
+def transistor_record(first, second, drift=0.0, x=0.3, count=256, v1=0.0036, v2=0.0):
+    """A record of the loop made by the given integrators, with a steady v1 drift per cycle such as
+    an offset of the circuit gives (the tt run of doc/model.md drifts by -2.3e-5 FS a cycle)."""
+    bits, states = np.empty(count), np.empty((count, 2))
+    for n in range(count):
+        states[n] = v1, v2
+        bits[n] = 1.0 if x + loop.K1 * v1 + loop.K2 * v2 >= 0 else -1.0
+        v1, v2 = first.update(v1, x - bits[n]) + drift, second.update(v2, v1)
+    return bits, states[:, 0], states[:, 1]
+
+
+def limit(row):
+    with open(Path(__file__).resolve().parent.parent / "signoff/drivermonitor.toml", "rb") as file:
+        return next(spec["max"] for spec in tomllib.load(file)["spec"] if spec["name"] == row)
+
+
+def test_the_model_of_a_record_tracks_it_exactly():
+    first, second = stages()
+    bits, v1, v2 = transistor_record(first, second)
+    got = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
+    assert got["mean_diff_pct"] == 0 and got["model_bit_mean"] == pytest.approx(bits.mean())
+    assert got["model_tracks_v1_pct"] < 1e-9 and got["model_tracks_v2_pct"] < 1e-9
+    assert got["b1_fit_error_pct"] < 1e-9 and got["b2_fit_error_pct"] < 1e-9
+    assert got["b1_fit"] == pytest.approx(0.248, rel=2e-3) and got["b2_fit"] == pytest.approx(0.2499, rel=2e-3)
+
+
+@pytest.mark.parametrize("share", [1.05, 0.95])
+def test_either_coefficient_off_by_5_percent_fails_its_rows(share):
+    first, second = stages()
+    bits, v1, v2 = transistor_record(first, second, drift=-2.3e-5)
+    right = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
+    assert right["model_tracks_v1_pct"] < limit("model_tracks_v1") / 2
+    assert right["model_tracks_v2_pct"] < limit("model_tracks_v2") / 2
+    assert right["b1_fit_error_pct"] < limit("b1_fit") / 4 and right["b2_fit_error_pct"] < limit("b2_fit") / 4
+    wrong1 = dataclasses.replace(first, b=first.b * share)
+    got = figures.against_transistors(0.3, bits, v1, v2, wrong1, second, 0.0)
+    assert got["model_tracks_v1_pct"] > limit("model_tracks_v1") and got["b1_fit_error_pct"] > limit("b1_fit")
+    wrong2 = dataclasses.replace(second, b=second.b * share)
+    got = figures.against_transistors(0.3, bits, v1, v2, first, wrong2, 0.0)
+    assert got["model_tracks_v2_pct"] > limit("model_tracks_v2") and got["b2_fit_error_pct"] > limit("b2_fit")
+
+
+def test_against_transistors_refuses_records_of_unequal_length():
+    first, second = stages()
+    bits, v1, v2 = transistor_record(first, second, count=32)
+    with pytest.raises(ValueError):
+        figures.against_transistors(0.3, bits, v1[:-1], v2, first, second, 0.0)
+
+
+def test_fitted_sets_the_coefficients_that_repeat_the_record():
+    first, second = stages()
+    bits, v1, v2 = transistor_record(first, second, count=17)
+    start1, start2 = stages(b1=0.2502, b2=0.2503)
+    got1, got2 = figures.fitted(start1, start2, 0.3, bits, v1, v2)
+    assert got1.b == pytest.approx(0.248, rel=1e-6) and got2.b == pytest.approx(0.2499, rel=1e-6)
+    assert got1.gain == first.gain and got2.slew == second.slew
+    with pytest.raises(ValueError):
+        figures.fitted(start1, start2, 0.3, bits, v1 * 8, v2 * 8)

@@ -235,3 +235,49 @@ def test_mean_difference_of_two_windows():
 def test_mean_difference_refuses_garbled_windows(model, circuit):
     with pytest.raises(ValueError):
         measure.mean_difference_pct(model, circuit)
+
+
+# MODEL AGAINST TRANSISTORS
+def test_window_takes_the_first_flagged_bits_with_their_states():
+    bits, valid, v1, v2 = ideal(count=300, lead=5)
+    conversion = measure.Conversion(np.arange(len(bits)), bits, valid, v1, v2)
+    got = measure.window(conversion)
+    assert np.array_equal(got[0], bits[5:261]) and np.array_equal(got[1], v1[5:261]) and np.array_equal(got[2], v2[5:261])
+    with pytest.raises(ValueError):
+        measure.window(conversion, count=301)
+
+
+def test_tracking_is_the_largest_difference_wherever_it_lies():
+    circuit = np.zeros(6)
+    for model in ([0, 0.002, -0.005, 0, 0, 0], [0, 0, 0, 0, 0.002, -0.005], [-0.005, 0.002, 0, 0, 0, 0]):
+        assert measure.tracking_pct(model, circuit) == pytest.approx(0.5)
+        assert measure.tracking_pct(circuit, model) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("model, circuit", [([0.1, 0.2], [0.1]), ([], []), ([0.1, np.nan], [0.1, 0.2])])
+def test_tracking_refuses_unequal_or_garbled_records(model, circuit):
+    with pytest.raises(ValueError):
+        measure.tracking_pct(model, circuit)
+
+
+@pytest.mark.parametrize("b1, b2", [(0.25, 0.25), (0.2375, 0.2625), (0.2625, 0.2375)])
+def test_fit_recovers_the_coefficients_of_a_record(b1, b2):
+    y, v1, v2 = loop.run(np.full(256, 0.3), b1=b1, b2=b2, k1=2 / b1, k2=1 / (b1 * b2), v1=0.004)
+    assert measure.fit_coefficients(0.3, y, v1, v2) == pytest.approx((b1, b2), rel=1e-12)
+    # a swapped decision sign or states one cycle late give a different fit
+    assert measure.fit_coefficients(0.3, -y, v1, v2)[0] < 0
+    assert measure.fit_coefficients(0.3, y[1:], v1[:-1], v2[:-1])[0] != pytest.approx(b1, rel=0.01)
+
+
+def test_fit_refuses_garbled_records():
+    y, v1, v2 = loop.run(np.full(16, 0.3))
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, y[:2], v1[:2], v2[:2])
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, y, v1[:-1], v2)
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, np.where(y > 0, 1.0, 0.0), v1, v2)
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, y, np.where(np.arange(16) == 3, np.nan, v1), v2)
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, y, np.zeros(16), v2)

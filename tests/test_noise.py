@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model import noise
+from model import figures, loop, noise
 
 
 def integrator(**changes):
@@ -31,9 +31,23 @@ def test_correlated_term_is_the_magnitude_of_the_difference_in_both_orders():
     assert low.parts()["sw3"] != pytest.approx(high.parts()["sw3"])
 
 
-def test_op_amp_terms():
+def test_op_amp_terms_take_half_the_differential_density_on_each_side():
     one = integrator()
-    assert one.parts()["op_int"] == pytest.approx((8e-9) ** 2 * 2 * math.pi * 10e6 / 4)
+    assert one.parts()["op_int"] == pytest.approx((8e-9) ** 2 / 2 * 2 * math.pi * 10e6 / 4)
+    assert one.parts()["op_cds"] == pytest.approx((8e-9) ** 2 / 2 * 2 * math.pi * 12e6 / 4)
+
+
+def test_op_amp_noise_of_a_differential_integrator_is_the_single_ended_formula_with_the_differential_density():
+    # At 0 K only the OTA is left. Its differential input-referred density Nop, sampled through
+    # omega_int and omega_cds, gives Nop (omega_int + omega_cds) / 4 at the differential input
+    # (eq. 3.68), of which 1/OSR falls in the band. Counting Nop on each side would give sqrt(2) more.
+    quiet = integrator(temp_c=-273.15)
+    assert quiet.parts()["sw1"] == 0 and quiet.parts()["sw2"] == 0 and quiet.parts()["sw3"] == 0
+    single_ended = math.sqrt((8e-9) ** 2 * 2 * math.pi * (10e6 + 12e6) / 4 / 128)
+    assert noise.in_band_rms(quiet.total(), 128) == pytest.approx(single_ended, rel=1e-9)
+    switches, opamp = figures.sampled_noise(quiet.parts())
+    assert switches == 0
+    assert opamp == pytest.approx(math.sqrt((8e-9) ** 2 * 2 * math.pi * (10e6 + 12e6) / 4) / loop.FULL_SCALE_V, rel=1e-9)
 
 
 def test_in_band_rms():

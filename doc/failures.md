@@ -130,3 +130,26 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: after the CI run of commit 9513079, the transfer waveform at ff_hot showed integrator 1's output common mode falling from 0.91 V to 0.53 V at the start, and a step of 0.4179 V where the other corners gave 0.4502 V, so the model at ff_hot ran with b1 7% low. On mismatch samples (make mismatch) the same transient stopped on a timestep too small at the start, and integrator 2, stepped 60 ns after leaving reset, had not settled (steps of 0.19 to 0.42 V for 0.112 V).
 - Cause: the bench held the CMFB control node and integrator 1's floating nodes through 1e12 H inductors in the transient too. An inductor sets its node from L di/dt, so the solver's tolerance on its current, times L, became volts: with 1e7 H the output still drifted by 2 mV before the step, and with 1e9 H by 100 mV. Integrator 2's reset release came too close to its step.
 - Fix: in the transient each hold is a conductance that opens between 1 and 2 ns (benches/blocks.py); the level before a step must be steady to 0.1% of the step or the bench stops (model/figures.py); integrator 2 samples for 415 ns before its step. At ff_hot the step is now 0.45001 V, flat to 3 uV before the step, and the model's SNDR there 83.39 dB (signoff sim of the model bench at ff_hot, this working copy).
+
+## Model's b1 read 0.9% high by the static transfer
+
+- Failure: b1 fitted by least squares to the v1 steps of the whole-circuit runs in the CI run of commit 57a6cc6 was 0.2480, 0.2482 and 0.2477 at tt, ss_cold and ff_hot, against the model's 0.2502 to 0.2503, which the static transfer bench gave. The agreement row could not see it, because every 256-bit window at 0.3 FS holds 166 or 167 ones.
+- Cause: two parasitics of the drawn integrator 1 that the static bench reads differently from the clocked circuit, found by removing them from the extracted netlist one group at a time at tt (a clocked bench of both integrators beside the static one, this working copy). The input plate of Cs couples to the Cf node y (ap to yp 47 fF, an to yp 16 fF, and the same on the other side). In the static bench, whose only step is on the reference, that coupling adds to Cs. In the loop the input plate returns to vin every phi1, so the coupling gives its charge back and integrates nothing. Removing it lowered the static b1 by 2.0% and left the clocked one unchanged. OTA1's input G couples to the outputs (gp to outp 41 fF, gp to outn 17 fF). Removing that raised the clocked b1 by 1.1% and the static one by 2.3%, because the static bench reads the integrating phase and the loop reads the hold phase, where part of the charge comes back. Together the static b1 came out 0.85% above the clocked one. With the schematic integrator 1 both benches gave 0.2499.
+- Fix: b1 and b2 now come from the clocked bench (benches/blocks.py). It runs the circuit's clock generator and DAC drive with set decisions for 16 cycles after a reset, reads the states 10 ns before each clk fall as the whole-circuit run does, and sets b1 and b2 so that the model's own fit equals the bench's. The static transfer still gives the slopes. The clocked bench gives b1 0.24807, 0.24829 and 0.24781 at tt, ss_cold and ff_hot (model bench, `signoff sim signoff/drivermonitor.toml model --corner C`, this working copy), and the fit of the tt whole-circuit run agrees with the model's own to 0.02% (doc/model.md).
+
+## Op-amp noise counted twice
+
+- Failure: the noise row and the model's op-amp generators took the whole differential input-referred density Nop of OTA1 on each side of the integrator, and then added the two sides in power.
+- Cause: the open-loop .noise gives the differential density. Each half of a fully differential integrator carries Nop/2.
+- Fix: each side's op-amp terms (eqs. 3.60 and 3.65) take Nop/2 (model/noise.py), with a test that a differential integrator with only op-amp noise gives the single-ended formula with the differential density. The noise row at ff_hot fell from 14.91 uV to 12.35 uV (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, this working copy).
+
+## Dummy ib diodes swapped
+
+- Failure: the block benches of the model and noise benches loaded the bias cell's ib1 output with a copy of OTA2's ib diode (nfet_01v8 W=10 nf=4) and ib2 with a copy of OTA1's (nfet_01v8_lvt W=8), and the ota2 deck loaded ib1 with OTA2's diode.
+- Cause: the two strings were written under each other's names.
+- Fix: each dummy is now the diode of the OTA whose bias output it loads, with its junction areas, in benches/blocks.py and benches/ota2.sp. They only keep the bias mirrors in saturation.
+
+## SNDR from one noise seed
+
+- Failure: the model's SNDR row read the record of seed 1, and over seeds 1 to 8 that seed gave the highest SNDR at ff_hot. The parts printed beside it came from other records and did not add up to it.
+- Fix: the model bench runs eight seeds and sndr_db is the worst, with sndr_mean_db beside it. The parts come from the same eight records and add up to parts_sndr_db (doc/model.md).

@@ -1,6 +1,6 @@
 # Model of errors and noise
 
-The model (model/circuit.py) runs the CIFF loop of doc/loop.md sample by sample, in units of full scale, with the errors of the circuit that the block simulations at the same corner describe. The `model` bench (benches/model.py) simulates the blocks, builds the two integrators from their figures and runs 2^16 samples of a -6 dBFS sine in bin 65. The modulator bench runs the same model over the 256 bits after wake-up at 0.3 FS and prints mean_diff_pct against the transistor bitstream.
+The model (model/circuit.py) runs the CIFF loop of doc/loop.md sample by sample, in units of full scale, with the errors of the circuit that the block simulations at the same corner describe. The `model` bench (benches/model.py) simulates the blocks, builds the two integrators from their figures and runs 2^16 samples of a -6 dBFS sine in bin 65 with eight noise seeds. The modulator bench runs the same model against the transistor run over the 256 cycles after wake-up at 0.3 FS.
 
 ## Equations
 
@@ -8,9 +8,9 @@ With y = sgn(x + k1 v1 + k2 v2 - u_os), k1 = 8 and k2 = 16, each integrator take
 
     v' (1 + 1/(A(v') beta_int)) = v (1 + 1/(A(v) beta_hold)) + b u
 
-which is charge conservation at the summing node, whose error is -v/A in both phases. A(v) falls parabolically from the gain at zero output to the gain that the ota1 bench measures at the edge of the swing. The step v' - v then settles for 400 ns through the two-pole loop beta omega_t / (s (1 + s/p2)), whose crossover and phase margin are the bench's; p2 follows from the margin, and a margin of 90 deg or more is a single pole. Where the measured 20-to-80% slope of the transfer falls below 90% of the linear loop's, the OTA slews at that rate until the rest of the step can settle linearly.
+which is charge conservation at the summing node, whose error is -v/A in both phases. A(v) falls parabolically from the gain at zero output to the gain at the edge of the swing on each side, which the ota1 and ota2 decks measure. The step v' - v then settles for 400 ns through the two-pole loop beta omega_t / (s (1 + s/p2)), whose crossover and phase margin are the bench's; p2 follows from the margin, and a margin of 90 deg or more is a single pole. Where the measured 20-to-80% slope of the transfer falls below 90% of the linear loop's, the OTA slews at that rate until the rest of the step can settle linearly.
 
-Each integrator has two seeded white noise generators at its input. The switch generator holds the switch parts of the sampled-noise budget of the CDS integrator ("Σ∆ Modelling at Black-Box Level", section 3.6.1, eqs. 3.46 to 3.66: sw1, sw2 and the correlated difference sw3), and the op-amp generator holds op_int and op_cds from Nop, omega_t and PM. Integrator 2 has no CDS network, so its sampling terms drop out. The comparator's offset enters as the trip point u_os, scaled through the passive summer.
+Each integrator has two seeded white noise generators at its input. The switch generator holds the switch parts of the sampled-noise budget of the CDS integrator ("Σ∆ Modelling at Black-Box Level", section 3.6.1, eqs. 3.46 to 3.66: sw1, sw2 and the correlated difference sw3), and the op-amp generator holds op_int and op_cds from Nop, omega_t and PM. Nop is the OTA's differential input-referred density from an open-loop .noise, so each half of the integrator carries Nop/2 and the two halves add in power to Nop (omega_int + omega_cds)/4 at the differential input, as eq. 3.68 gives for one side with the differential density. Integrator 2 has no CDS network, so its sampling terms drop out. The comparator's offset enters as the trip point u_os, scaled through the passive summer.
 
 ## Parameters
 
@@ -19,29 +19,36 @@ Every figure is simulated in the bench's own run folder at its corner, through t
 | Figure | Source |
 |---|---|
 | OTA1 gain at zero and at the swing edge, crossover, PM and beta in the hold and integrating networks | the ota1 deck |
-| OTA2 gain, crossover, PM and beta | the ota2 deck |
+| OTA2 gain at zero and at ±0.702 V differential, crossover, PM and beta | the ota2 deck |
 | Nop and 1/f corner of OTA1 and OTA2 | .noise of each OTA in open loop |
-| b1 and b2, and the slope of each transfer | a transient of both integrators: integrator 1 takes a swap of refp and refn (2 FS on Cs), integrator 2 samples 0.5 FS, both inputs computed from the levels the deck applies; b is the settled output step over that input, with the static gain error 1/(A beta_int) that the step holds divided out, because the update applies it |
+| b1 and b2 | the clocked bench of both integrators (below) |
+| slope of each transfer, for the slew rate | a static transient of both integrators: integrator 1 takes a swap of refp and refn (2 FS on Cs), integrator 2 samples 0.5 FS |
 | switch on-resistance at 0.9 V | .op of one transmission gate |
 | comparator offset | the comparator_offset deck at nominal devices |
 
 A missing, repeated or unparsable figure stops the bench (tests/test_figures.py).
 
-The transfer bench holds OTA1's CMFB control node at its settled level, and integrator 1's floating nodes at theirs, because the switched-capacitor CMFB sets that node only when clocked and the bench's phases are static. In its operating point each hold is a 1 S conductance; from 1 ns to 2 ns it opens, so the nodes keep their operating-point charge while the integrators step. Integrator 1 steps at 50 ns; integrator 2 leaves reset at 40 ns, samples until phi1 ends at 456 ns, and steps at 490 ns. The step is read only from a level that moved by at most 0.1% of the step (the settling bar) in the 20 ns before it, so a start or a reset still settling stops the bench instead of entering b. The transient starts with a 1 ps step. A retry with a 10 ps first step, added for starts that stopped under the inductor holds, was never taken with the conductance holds (the model runs of the CI runs of f5b7001 and 09eb874, their Cf2 fault, and `make mismatch`) and was removed. The holds were 1e12 H inductors until the CI run of commit 9513079, and read b1 7% low at ff_hot (doc/failures.md). A start from a clocked CMFB without the holds was not tried.
+OTA2's edge gain is taken at ±0.702 V differential (0.78 FS), which v2 reaches for DC inputs up to 0.9 FS. DC feedback sources in the deck's open-loop copy set the output there. At tt the gain falls from 64.32 dB to 63.81 dB, at ss_cold from 64.46 dB to 63.49 dB and at ff_hot from 61.39 dB to 60.94 dB (model bench at each corner, this working copy).
+
+The clocked bench runs integrators 1 and 2 with the summer and comparator as loads, the circuit's clock generator and DAC drive, and the ideal loop's decisions for 0.3 FS from a source. After four cycles in reset it runs 16 cycles and reads the states 10 ns before each clk fall, where the whole-circuit run reads them. b1 and b2 are fitted to these states by least squares on Δv1 = b1 (x - y) and Δv2 = b2 v1, and the model's b1 and b2 are then set so that the same fit of the model's own states, fed the same decisions from the same start, gives the bench's values. The static transfer read b1 0.85% high at tt (doc/failures.md), because two parasitics of the drawn integrator 1 act on its static reference step and on the clocked circuit differently. With the schematic integrator 1 both benches give 0.2499.
+
+The static transfer bench holds OTA1's CMFB control node and integrator 1's floating nodes at their settled levels, because the switched-capacitor CMFB sets that node only when clocked and the bench's phases are static. In its operating point each hold is a 1 S conductance; from 1 ns to 2 ns it opens, so the nodes keep their operating-point charge while the integrators step. The clocked bench starts from the same holds and then clocks the CMFB itself. In the static transfer integrator 1 steps at 50 ns; integrator 2 leaves reset at 40 ns, samples until phi1 ends at 456 ns, and steps at 490 ns. The step is read only from a level that moved by at most 0.1% of the step in the 20 ns before it, so a start or a reset still settling stops the bench.
 
 ## Results
 
-The model bench in the clean-clone `.ci/run` of commit f5b7001 (2026-12-23) gave, at -6 dBFS:
+The model bench at -6 dBFS, `signoff sim signoff/drivermonitor.toml model --corner C` on this working copy (branch model, after commit a465b1f), gave:
 
-| Corner | SNDR (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) |
-|---|---|---|---|---|---|
-| tt | 83.56 | 18.81 | 8.49 | 9.56 | 6.77 |
-| ss_cold | 84.31 | 17.45 | 8.09 | 7.62 | 7.40 |
-| ff_hot | 83.39 | 19.71 | 9.14 | 11.60 | 6.46 |
+| Corner | b1 | b2 | SNDR, worst of 8 seeds (dB) | SNDR, mean (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) | Parts as SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.24807 | 0.25006 | 82.31 | 83.15 | 18.58 | 8.49 | 6.76 | 5.84 | 83.09 |
+| ss_cold | 0.24829 | 0.24995 | 82.66 | 83.48 | 18.03 | 8.09 | 5.39 | 6.17 | 83.45 |
+| ff_hot | 0.24781 | 0.25006 | 81.84 | 82.66 | 18.92 | 9.14 | 8.20 | 6.70 | 82.62 |
 
-The distortion is the harmonic power that stays locked to the tone when eight records with different noise seeds are averaged. The ideal loop with the same noise gives 6.0 to 7.2 uV of it, so nearly all of it is the 1-bit loop's own. Quantization noise and distortion move by a few uV between corners because the measured b1 and b2 move in their fourth digit, which shifts the limit cycles near this tone bin. With the transfer bench's holds mended (doc/failures.md), SNDR moved from 82.70, 84.47 and 82.28 dB (CI run of commit 9513079) to 83.56, 84.31 and 83.39 dB at tt, ss_cold and ff_hot; at ff_hot b1 had been 7% low. The stretch SNDR of 82 dB is met at every corner, by 1.39 dB at ff_hot.
+sndr_db is the worst of seeds 1 to 8 and sndr_mean_db their mean in dB. The parts come from the same eight records. Switch and op-amp noise are the generators' in-band powers, distortion is the harmonic power that stays locked to the tone when the complex spectra of the eight records are averaged, and quantization is the rest of the records' mean in-band error, so the parts add up to the last column. The loop with its noise generators off gives 20.41, 18.35 and 18.39 uV of quantization noise at the three corners (quiet_quantization_uv). Its limit cycles at this tone differ from those of the noisy records, so it is printed beside the parts and not among them. Ideal integrators with the same noise leave 5.8 to 7.4 uV of locked distortion, so nearly all of it is the 1-bit loop's own.
 
-SNDR against input level, from `make sweep` (2026-12-23, at commit f5b7001, whose -6 dBFS points repeat the CI figures above):
+The stretch SNDR of 82 dB is missed at ff_hot by 0.17 dB on the worst seed, and met on the mean. The CI run of commit f5b7001 gave 83.39 dB at ff_hot from seed 1 alone, with b1 0.9% high and OTA1's noise counted twice. Over seeds 1 to 8 the op-amp part fell from 11.60 uV to 8.20 uV when each side took Nop/2, and the worst seed took the place of seed 1.
+
+SNDR against input level, from `make sweep` (2026-12-23, at commit f5b7001, one seed per level), before the clocked bench and the noise fix:
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
@@ -58,4 +65,28 @@ SNDR against input level, from `make sweep` (2026-12-23, at commit f5b7001, whos
 
 ## Agreement with the transistors
 
-The modulator bench runs the model over the 256 bits after wake-up at 0.3 FS, with its block figures simulated at the same corner beside the transient. In the clean-clone `.ci/run` of commit f5b7001 the two means were equal at tt (0.30469), and one bit apart at ss_cold (transistors 0.29688, model 0.30469) and at ff_hot (transistors 0.30469, model 0.29688), so mean_diff_pct was 0, 0.7812 and 0.7812% FS against the 1% limit. One bit in the 256-bit window is the finest difference the row can see. In the CI run of commit 9513079, with the inductor holds, the means were equal at all three corners; in the six mismatch runs of `make mismatch` at commit 4150089 they were equal in every sample (doc/crossings.md).
+The modulator bench runs the model beside the whole circuit at 0.3 FS, with its block figures simulated at the same corner. The model starts from the transistors' v1 and v2 at the first flagged bit and runs with no noise, because the transistors carry none in a transient. From zero the ideal loop meets an exact decision tie at bit 3. Four rows hold the model to the transistors over the same 256 cycles:
+
+| Row | Figure | Limit |
+|---|---|---|
+| agreement | difference of the bitstream means | 1% FS |
+| model_tracks_v1 | largest difference of v1, with the model's integrator 1 fed x and the transistors' decisions | 1.5% FS |
+| model_tracks_v2 | largest difference of v2, with the model's integrator 2 fed the transistors' v1 | 0.3% FS |
+| b1_fit, b2_fit | b1 and b2 fitted to the transistor states (Δv1 = b1 (x - y), Δv2 = b2 v1) against the same fit of the model's tracked states | 0.5% |
+
+Each integrator is tracked on its own inputs, so an error of one does not pile up in the other. Integrator 1 integrates whatever input offset the circuit has: the tt run below steps v1 by -2.3e-5 FS a cycle beyond b1 (x - y), which drifts 0.58% FS over the 256 cycles and takes most of the v1 limit's margin.
+
+`signoff sim signoff/drivermonitor.toml modulator --corner tt` on this working copy gave transistor and model bitstream means of 0.30469 and 0.29688 (mean_diff_pct 0.78% FS, one bit of the window), v1 tracked to 0.580% FS and v2 to 0.025% FS, b1 fitted as 0.24801 against the model's 0.24796 (0.019%) and b2 as 0.2499 against 0.24987 (0.011%). The model started from v1 = 0.00358 FS and v2 = -1.2e-6 FS. The other corners were not run.
+
+The same run, replayed from its run folder with b1 or b2 of the model scaled (figures.against_transistors, no new simulation), shows what the rows can tell apart:
+
+| Model | b1 | b2 | v1 tracking (% FS) | v2 tracking (% FS) | b1 fit error (%) | b2 fit error (%) | Mean difference (% FS) |
+|---|---|---|---|---|---|---|---|
+| as simulated | 0.24807 | 0.25006 | 0.580 | 0.025 | 0.02 | 0.01 | 0.78 |
+| b1 +5% | 0.26047 | 0.25006 | 2.358 | 0.025 | 4.74 | 0.01 | 0.78 |
+| b1 -5% | 0.23566 | 0.25006 | 2.379 | 0.025 | 5.28 | 0.01 | 0.78 |
+| b2 +5% | 0.24807 | 0.26256 | 0.580 | 0.750 | 0.02 | 4.75 | 0.78 |
+| b2 -5% | 0.24807 | 0.23755 | 0.580 | 0.731 | 0.02 | 5.27 | 0.78 |
+| b1, b2 of the static transfer | 0.25021 | 0.25046 | 0.820 | 0.036 | 0.84 | 0.15 | 0.78 |
+
+Either coefficient off by 5% fails its tracking row and its fit row, the static transfer's b1 fails b1_fit, and the mean difference cannot see any of them. tests/test_figures.py repeats the ±5% cases on a record that the model makes itself, with the same v1 drift, against the limits in the configuration.

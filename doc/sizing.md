@@ -11,15 +11,15 @@ Cs is sized from the sampled-noise budget of the CDS integrator ("Σ∆ Modellin
 
 The phases of the reference are named the other way round. Here φ1 samples and φ2 integrates.
 
-Sampled noise is white up to fs/2, so 1/OSR of it lies in the band, and the two halves add in power. With the planning values (Ron 3.2 kΩ, OTA unity-gain frequency 15 MHz, Nop = (10 nV)²/Hz, 85 C, Cf = 4 Cs, C_CDS = Cs, Cin = 0.25 pF), `python3 -m model.noise` gives:
+Sampled noise is white up to fs/2, so 1/OSR of it lies in the band, and the two halves add in power. The OTA's differential input-referred density Nop, which an open-loop .noise gives, splits between the halves, so each side's OTA terms take Nop/2. With the planning values (Ron 3.2 kΩ, OTA unity-gain frequency 15 MHz, Nop = (10 nV)²/Hz, 85 C, Cf = 4 Cs, C_CDS = Cs, Cin = 0.25 pF), `python3 -m model.noise` gives:
 
 | Cs | Switches | OTA | Total, in band |
 |---|---|---|---|
-| 1.0 pF | 11.9 uV | 7.2 uV | 13.9 uV |
-| 1.5 pF | 10.3 uV | 7.4 uV | 12.7 uV |
-| 2.0 pF | 9.4 uV | 7.4 uV | 12.0 uV |
+| 1.0 pF | 11.9 uV | 5.1 uV | 12.9 uV |
+| 1.5 pF | 10.3 uV | 5.2 uV | 11.5 uV |
+| 2.0 pF | 9.4 uV | 5.3 uV | 10.8 uV |
 
-We take Cs = 1.5 pF. It leaves margin under the design budget of 14 uV at the hot corner, which together with about 20 uV of quantization noise gives 81 to 82 dB at -6 dBFS. Larger Cs buys little because the OTA terms do not fall with it. The noise row itself is measured by the noise bench, which takes Ron, Nop and the two closed-loop bandwidths from simulations at its corner.
+We take Cs = 1.5 pF. It leaves margin under the design budget of 14 uV at the hot corner, which together with about 20 uV of quantization noise gives 81 to 82 dB at -6 dBFS. Larger Cs buys little because the OTA terms do not fall with it. The noise row itself is measured by the noise bench, which takes Ron, Nop and the two closed-loop bandwidths from simulations at its corner. The noise and op-amp figures of the OTA1 tables below were made while each side still took the whole of Nop, so their op-amp parts are sqrt(2) too high. With Nop/2 a side the noise bench gives 12.35 uV at ff_hot, of which 8.35 uV is op-amp noise and 9.10 uV switch noise (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, working copy of the model branch after commit 57a6cc6).
 
 ## Switch resistance
 
