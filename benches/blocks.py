@@ -253,6 +253,8 @@ STATE_LEAD = 10e-9
 
 def decisions(levels, vdd, falls, delay=2e-9):
     """PWL of a decision that takes levels[k] (+-1) just after clk fall k and holds it through the phi2 after."""
+    if len(levels) == 0 or len(levels) != len(falls) or any(level not in (-1.0, 1.0) for level in levels):
+        raise ValueError("the decisions must be +-1, one for each clk fall")
     points = [(0.0, levels[0])]
     for fall, (before, after) in zip(falls[1:], zip(levels[:-1], levels[1:])):
         if after != before:

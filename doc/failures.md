@@ -133,15 +133,15 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 
 ## Model's b1 read 0.9% high by the static transfer
 
-- Failure: b1 fitted by least squares to the v1 steps of the whole-circuit runs in the CI run of commit 57a6cc6 was 0.2480, 0.2482 and 0.2477 at tt, ss_cold and ff_hot, against the model's 0.2502 to 0.2503, which the static transfer bench gave. The agreement row could not see it, because every 256-bit window at 0.3 FS holds 166 or 167 ones.
-- Cause: two parasitics of the drawn integrator 1 that the static bench reads differently from the clocked circuit, found by removing them from the extracted netlist one group at a time at tt (a clocked bench of both integrators beside the static one, this working copy). The input plate of Cs couples to the Cf node y (ap to yp 47 fF, an to yp 16 fF, and the same on the other side). In the static bench, whose only step is on the reference, that coupling adds to Cs. In the loop the input plate returns to vin every phi1, so the coupling gives its charge back and integrates nothing. Removing it lowered the static b1 by 2.0% and left the clocked one unchanged. OTA1's input G couples to the outputs (gp to outp 41 fF, gp to outn 17 fF). Removing that raised the clocked b1 by 1.1% and the static one by 2.3%, because the static bench reads the integrating phase and the loop reads the hold phase, where part of the charge comes back. Together the static b1 came out 0.85% above the clocked one. With the schematic integrator 1 both benches gave 0.2499.
-- Fix: b1 and b2 now come from the clocked bench (benches/blocks.py). It runs the circuit's clock generator and DAC drive with set decisions for 16 cycles after a reset, reads the states 10 ns before each clk fall as the whole-circuit run does, and sets b1 and b2 so that the model's own fit equals the bench's. The static transfer still gives the slopes. The clocked bench gives b1 0.24807, 0.24829 and 0.24781 at tt, ss_cold and ff_hot (model bench, `signoff sim signoff/drivermonitor.toml model --corner C`, this working copy), and the fit of the tt whole-circuit run agrees with the model's own to 0.02% (doc/model.md).
+- Failure: b1 fitted by least squares to the v1 steps of the whole-circuit runs in the CI run of commit 57a6cc6 was 0.2480, 0.2482 and 0.2477 (the design review of the landed macro) at tt, ss_cold and ff_hot, against the model's 0.2502 to 0.2503, which the static transfer bench gave. The agreement row could not see it, because every 256-bit window at 0.3 FS holds 166 or 167 ones.
+- Cause: two parasitics of the drawn integrator 1 that the static bench reads differently from the clocked circuit, found at tt by removing groups of them from a copy of the extracted netlist and running the clocked bench below and the static one on each copy (ngspice run by hand on the modulator run's header and netlist, outside signoff, with scripts kept out of the repository). The input plate of Cs couples to the Cf node y (ap to yp 47 fF, an to yp 16 fF, and the same on the other side). In the static bench, whose only step is on the reference, that coupling adds to Cs. In the loop the input plate returns to vin every phi1, so the coupling gives its charge back and integrates nothing. Removing it lowered the static b1 by 2.0% and left the clocked one unchanged. OTA1's input G couples to the outputs (gp to outp 41 fF, gp to outn 17 fF). Removing that raised the clocked b1 by 1.1% and the static one by 2.3%, because the static bench reads the integrating phase and the loop reads the hold phase, where part of the charge comes back. Together the static b1 came out 0.85% above the clocked one. With the schematic integrator 1 both benches gave 0.2499.
+- Fix: b1 and b2 now come from the clocked bench (benches/blocks.py). It runs the circuit's clock generator and DAC drive with set decisions for 16 cycles after a reset, reads the states 10 ns before each clk fall as the whole-circuit run does, and sets b1 and b2 so that the model's own fit equals the bench's. The static transfer still gives the slopes. The clocked bench gives b1 0.24807, 0.24829 and 0.24781 at tt, ss_cold and ff_hot (model bench, `signoff sim signoff/drivermonitor.toml model --corner C`, the working copy committed as 46add76), and the fit of the tt whole-circuit run agrees with the model's own to 0.02% (doc/model.md).
 
 ## Op-amp noise counted twice
 
 - Failure: the noise row and the model's op-amp generators took the whole differential input-referred density Nop of OTA1 on each side of the integrator, and then added the two sides in power.
 - Cause: the open-loop .noise gives the differential density. Each half of a fully differential integrator carries Nop/2.
-- Fix: each side's op-amp terms (eqs. 3.60 and 3.65) take Nop/2 (model/noise.py), with a test that a differential integrator with only op-amp noise gives the single-ended formula with the differential density. The noise row at ff_hot fell from 14.91 uV to 12.35 uV (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, this working copy).
+- Fix: each side's op-amp terms (eqs. 3.60 and 3.65) take Nop/2 (model/noise.py), with a test that a differential integrator with only op-amp noise gives the single-ended formula with the differential density. The noise row at ff_hot fell from 14.91 uV to 12.35 uV (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, the working copy committed as 46add76).
 
 ## Dummy ib diodes swapped
 

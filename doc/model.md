@@ -10,7 +10,7 @@ With y = sgn(x + k1 v1 + k2 v2 - u_os), k1 = 8 and k2 = 16, each integrator take
 
 which is charge conservation at the summing node, whose error is -v/A in both phases. A(v) falls parabolically from the gain at zero output to the gain at the edge of the swing on each side, which the ota1 and ota2 decks measure. The step v' - v then settles for 400 ns through the two-pole loop beta omega_t / (s (1 + s/p2)), whose crossover and phase margin are the bench's; p2 follows from the margin, and a margin of 90 deg or more is a single pole. Where the measured 20-to-80% slope of the transfer falls below 90% of the linear loop's, the OTA slews at that rate until the rest of the step can settle linearly.
 
-Each integrator has two seeded white noise generators at its input. The switch generator holds the switch parts of the sampled-noise budget of the CDS integrator ("Σ∆ Modelling at Black-Box Level", section 3.6.1, eqs. 3.46 to 3.66: sw1, sw2 and the correlated difference sw3), and the op-amp generator holds op_int and op_cds from Nop, omega_t and PM. Nop is the OTA's differential input-referred density from an open-loop .noise, so each half of the integrator carries Nop/2 and the two halves add in power to Nop (omega_int + omega_cds)/4 at the differential input, as eq. 3.68 gives for one side with the differential density. Integrator 2 has no CDS network, so its sampling terms drop out. The comparator's offset enters as the trip point u_os, scaled through the passive summer.
+Each integrator has two seeded white noise generators at its input. The switch generator holds the switch parts of the sampled-noise budget of the CDS integrator ("Σ∆ Modelling at Black-Box Level", section 3.6.1, eqs. 3.46 to 3.66: sw1, sw2 and the correlated difference sw3), and the op-amp generator holds op_int and op_cds from Nop, omega_t and PM. Nop is the OTA's differential input-referred density from an open-loop .noise, so each half of the integrator carries Nop/2 and the two halves add in power to Nop (omega_int + omega_cds)/4 at the differential input, as eq. 3.68 gives for one side with the differential density. Until commit 46add76 each side took the whole of Nop, which counted the op-amp noise twice. With Nop/2 a side the noise row at ff_hot fell from 14.91 uV (CI run of commit f5b7001) to 12.35 uV (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, the working copy committed as 46add76), and the model's op-amp part by sqrt(2). Integrator 2 has no CDS network, so its sampling terms drop out. The comparator's offset enters as the trip point u_os, scaled through the passive summer.
 
 ## Parameters
 
@@ -28,7 +28,7 @@ Every figure is simulated in the bench's own run folder at its corner, through t
 
 A missing, repeated or unparsable figure stops the bench (tests/test_figures.py).
 
-OTA2's edge gain is taken at ±0.702 V differential (0.78 FS), which v2 reaches for DC inputs up to 0.9 FS. DC feedback sources in the deck's open-loop copy set the output there. At tt the gain falls from 64.32 dB to 63.81 dB, at ss_cold from 64.46 dB to 63.49 dB and at ff_hot from 61.39 dB to 60.94 dB (model bench at each corner, this working copy).
+OTA2's edge gain is taken at ±0.702 V differential (0.78 FS), which v2 reaches for DC inputs up to 0.9 FS. DC feedback sources in the deck's open-loop copy set the output there. At tt the gain falls from 64.32 dB to 63.81 dB, at ss_cold from 64.46 dB to 63.49 dB and at ff_hot from 61.39 dB to 60.94 dB (model bench at each corner, the working copy committed as 46add76).
 
 The clocked bench runs integrators 1 and 2 with the summer and comparator as loads, the circuit's clock generator and DAC drive, and the ideal loop's decisions for 0.3 FS from a source. After four cycles in reset it runs 16 cycles and reads the states 10 ns before each clk fall, where the whole-circuit run reads them. b1 and b2 are fitted to these states by least squares on Δv1 = b1 (x - y) and Δv2 = b2 v1, and the model's b1 and b2 are then set so that the same fit of the model's own states, fed the same decisions from the same start, gives the bench's values. The static transfer read b1 0.85% high at tt (doc/failures.md), because two parasitics of the drawn integrator 1 act on its static reference step and on the clocked circuit differently. With the schematic integrator 1 both benches give 0.2499.
 
@@ -36,7 +36,7 @@ The static transfer bench holds OTA1's CMFB control node and integrator 1's floa
 
 ## Results
 
-The model bench at -6 dBFS, `signoff sim signoff/drivermonitor.toml model --corner C` on this working copy (branch model, after commit a465b1f), gave:
+The model bench at -6 dBFS, `signoff sim signoff/drivermonitor.toml model --corner C` on the working copy committed as 46add76, gave:
 
 | Corner | b1 | b2 | SNDR, worst of 8 seeds (dB) | SNDR, mean (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) | Parts as SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -48,18 +48,18 @@ sndr_db is the worst of seeds 1 to 8 and sndr_mean_db their mean in dB. The part
 
 The stretch SNDR of 82 dB is missed at ff_hot by 0.17 dB on the worst seed, and met on the mean. The CI run of commit f5b7001 gave 83.39 dB at ff_hot from seed 1 alone, with b1 0.9% high and OTA1's noise counted twice. Over seeds 1 to 8 the op-amp part fell from 11.60 uV to 8.20 uV when each side took Nop/2, and the worst seed took the place of seed 1.
 
-SNDR against input level, from `make sweep` (2026-12-23, at commit f5b7001, one seed per level), before the clocked bench and the noise fix:
+SNDR against input level, from the runs of `make sweep` (`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 2 -D model_options=--sweep --out build/sweep`, run with two jobs in place of the target's three, on the same working copy), one record of seed 1 at each level:
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
-| -100 | -8.0 | -6.2 | -8.7 |
-| -80 | 6.5 | 7.8 | 5.7 |
-| -60 | 31.5 | 32.6 | 30.4 |
-| -40 | 50.5 | 51.6 | 49.9 |
-| -20 | 71.2 | 70.8 | 70.2 |
-| -10 | 80.5 | 80.4 | 79.6 |
-| -5 | 82.6 | 83.3 | 83.0 |
-| 0 | 45.4 | 45.4 | 45.2 |
+| -100 | -6.8 | -5.0 | -7.0 |
+| -80 | 8.4 | 7.1 | 6.7 |
+| -60 | 32.1 | 31.7 | 31.0 |
+| -40 | 51.9 | 51.7 | 51.0 |
+| -20 | 71.3 | 72.7 | 70.4 |
+| -10 | 81.3 | 82.5 | 80.1 |
+| -5 | 83.3 | 82.6 | 83.5 |
+| 0 | 45.6 | 45.7 | 45.5 |
 
 `make sweep` prints every 5 dB step (scripts/sweep_table.py); the plots are in the datasheet.
 
@@ -76,7 +76,7 @@ The modulator bench runs the model beside the whole circuit at 0.3 FS, with its 
 
 Each integrator is tracked on its own inputs, so an error of one does not pile up in the other. Integrator 1 integrates whatever input offset the circuit has: the tt run below steps v1 by -2.3e-5 FS a cycle beyond b1 (x - y), which drifts 0.58% FS over the 256 cycles and takes most of the v1 limit's margin.
 
-`signoff sim signoff/drivermonitor.toml modulator --corner tt` on this working copy gave transistor and model bitstream means of 0.30469 and 0.29688 (mean_diff_pct 0.78% FS, one bit of the window), v1 tracked to 0.580% FS and v2 to 0.025% FS, b1 fitted as 0.24801 against the model's 0.24796 (0.019%) and b2 as 0.2499 against 0.24987 (0.011%). The model started from v1 = 0.00358 FS and v2 = -1.2e-6 FS. The other corners were not run.
+`signoff sim signoff/drivermonitor.toml modulator --corner tt` on the working copy committed as 46add76 gave transistor and model bitstream means of 0.30469 and 0.29688 (mean_diff_pct 0.78% FS, one bit of the window), v1 tracked to 0.580% FS and v2 to 0.025% FS, b1 fitted as 0.24801 against the model's 0.24796 (0.019%) and b2 as 0.2499 against 0.24987 (0.011%). The model started from v1 = 0.00358 FS and v2 = -1.2e-6 FS. The other corners were not run.
 
 The same run, replayed from its run folder with b1 or b2 of the model scaled (figures.against_transistors, no new simulation), shows what the rows can tell apart:
 

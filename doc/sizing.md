@@ -19,7 +19,7 @@ Sampled noise is white up to fs/2, so 1/OSR of it lies in the band, and the two 
 | 1.5 pF | 10.3 uV | 5.2 uV | 11.5 uV |
 | 2.0 pF | 9.4 uV | 5.3 uV | 10.8 uV |
 
-We take Cs = 1.5 pF. It leaves margin under the design budget of 14 uV at the hot corner, which together with about 20 uV of quantization noise gives 81 to 82 dB at -6 dBFS. Larger Cs buys little because the OTA terms do not fall with it. The noise row itself is measured by the noise bench, which takes Ron, Nop and the two closed-loop bandwidths from simulations at its corner. The noise and op-amp figures of the OTA1 tables below were made while each side still took the whole of Nop, so their op-amp parts are sqrt(2) too high. With Nop/2 a side the noise bench gives 12.35 uV at ff_hot, of which 8.35 uV is op-amp noise and 9.10 uV switch noise (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, working copy of the model branch after commit 57a6cc6).
+We take Cs = 1.5 pF. It leaves margin under the design budget of 14 uV at the hot corner, which together with about 20 uV of quantization noise gives 81 to 82 dB at -6 dBFS. Larger Cs buys little because the OTA terms do not fall with it. The noise row itself is measured by the noise bench, which takes Ron, Nop and the two closed-loop bandwidths from simulations at its corner. The noise and op-amp figures of the OTA1 tables below were made while each side still took the whole of Nop, so their op-amp parts are sqrt(2) too high. With Nop/2 a side the noise bench gives 12.35 uV at ff_hot, of which 8.35 uV is op-amp noise and 9.10 uV switch noise (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, the working copy committed as 46add76).
 
 ## Switch resistance
 
