@@ -1,5 +1,3 @@
-"""The CIFF loop of doc/loop.md with the errors and noise of its circuit, in units of full scale."""
-
 import cmath
 import dataclasses
 import math
@@ -119,6 +117,19 @@ def run(x, first, second, offset=0.0, seed=1, noisy=True, v1=0.0, v2=0.0):
         y[n] = 1.0 if x[n] + loop.K1 * v1 + loop.K2 * v2 >= offset else -1.0
         v1, v2 = first.update(v1, into_first[n] - y[n]), second.update(v2, v1 + into_second[n])
     return y, states[:, 0], states[:, 1]
+
+
+def track(integrator, inputs, start):
+    """States of an integrator fed the given inputs (FS) from the state start, with no noise: one
+    state before each input."""
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 1 or len(inputs) < 2 or not np.all(np.isfinite(inputs)) or not math.isfinite(start):
+        raise ValueError("tracking needs two or more finite inputs and a finite starting state")
+    states = np.empty(len(inputs))
+    for n, u in enumerate(inputs):
+        states[n] = start
+        start = integrator.update(start, u)
+    return states
 
 
 def in_band_power(rms, stage, osr=loop.OSR, b1=loop.B1):
