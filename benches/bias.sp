@@ -14,8 +14,8 @@ xbias1 ib1_1 ib2_1 pd_a1 pdb_a1 vdda1 0 bias
 vsense11 ib1_1 diode11 0
 vsense21 ib2_1 diode21 0
 * the input diodes of OTA1 (ib1) and OTA2 (ib2) as the loads
-xdiode11 diode11 diode11 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2
-xdiode21 diode21 diode21 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4
+xdiode11 diode11 diode11 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdiode21 diode21 diode21 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * SUPPLY RAMP WITH PD LOW
 vdda2 vdda2 0 pwl(0 0 10u {vdd})
@@ -25,8 +25,8 @@ xshift2 pd2 pd_a2 pdb_a2 vddd2 vdda2 0 levelshift
 xbias2 ib1_2 ib2_2 pd_a2 pdb_a2 vdda2 0 bias
 vsense12 ib1_2 diode12 0
 vsense22 ib2_2 diode22 0
-xdiode12 diode12 diode12 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2
-xdiode22 diode22 diode22 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4
+xdiode12 diode12 diode12 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdiode22 diode22 diode22 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 .control
 save v(vddd1) v(vdda1) v(pd1) v(vdda2) i(vdda1) i(vsense11) i(vsense21) i(vsense12) i(vsense22)

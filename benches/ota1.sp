@@ -19,7 +19,7 @@ rinb vinsrc vinb 1k
 * BIAS
 * The second output feeds OTA2's diode, modelled by a kit device of its size
 xbias ibs ib2out pd_a pdb_a vdda 0 bias
-xdiode2 ib2out ib2out 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
+xdiode2 ib2out ib2out 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 vsib ibs ib 0
 
 * Power-down inactive
@@ -133,7 +133,7 @@ vtst tstac 0 dc 0 ac 0
 * by a name that survives extraction, which renumbers and splits the OTA's devices.
 erg replica_gate 0 xdut.cmc 0 1
 erd replica_drain 0 xdut.sinkn 0 1
-xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 .control
 save i(vsib) v(ga) v(gb) v(inp) v(inn) v(outp) v(outn) i(vza) i(vzb) v(xdut.cmc) v(tst) v(xdut.tail) i(vsota) v(vdddn)
