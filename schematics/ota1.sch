@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 820 -470 0 1 {name=l79 lab=tail}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l80 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -500 0 0 {name=M2 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {weak inversion, Cin 70 fF} 1040 -460 0 0 0.2 0.2 {}
+T {weak inversion, Cin 70 fF, 89 fF extracted} 1040 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l81 lab=foldp}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l82 lab=inn}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=l83 lab=tail}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} -330 250 0 1 {name=l212 lab=vdda}
 
 T {DIFFERENTIAL LOAD} 1400 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1000 0 0 {name=CL1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-T {six 0.5 pF units across the outputs band-limit the op-amp part of the noise row to 8.3 uV at ff_hot; half face each way so both outputs see one bottom plate} 1420 -1030 0 0 0.2 0.2 {}
+T {six 0.5 pF units across the outputs band-limit the op-amp part of the noise row to 8.2 uV at ff_hot; half face each way so both outputs see one bottom plate} 1420 -1030 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 -1030 0 0 {name=lcl1 lab=outp}
 C {devices/lab_pin.sym} 1400 -970 0 0 {name=lcl2 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -1000 0 0 {name=CL2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}

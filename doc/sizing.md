@@ -19,7 +19,7 @@ Sampled noise is white up to fs/2, so 1/OSR of it lies in the band, and the two 
 | 1.5 pF | 10.3 uV | 5.2 uV | 11.5 uV |
 | 2.0 pF | 9.4 uV | 5.3 uV | 10.8 uV |
 
-We take Cs = 1.5 pF. It leaves margin under the design budget of 14 uV at the hot corner, which together with about 20 uV of quantization noise gives 81 to 82 dB at -6 dBFS. Larger Cs buys little because the OTA terms do not fall with it. The noise row itself is measured by the noise bench, which takes Ron, Nop and the two closed-loop bandwidths from simulations at its corner. The noise and op-amp figures of the OTA1 tables below were made while each side still took the whole of Nop, so their op-amp parts are sqrt(2) too high. With Nop/2 a side the noise bench gives 12.35 uV at ff_hot, of which 8.35 uV is op-amp noise and 9.10 uV switch noise (`signoff sim signoff/drivermonitor.toml noise --corner ff_hot`, the working copy committed as 46add76).
+We take Cs = 1.5 pF. It leaves margin under the design budget of 14 uV at the hot corner, which together with about 20 uV of quantization noise gives 81 to 82 dB at -6 dBFS. Larger Cs buys little because the OTA terms do not fall with it. The noise row itself is measured by the noise bench, which takes Ron, Nop and the two closed-loop bandwidths from simulations at its corner. The load table of OTA1 below was made while each side still took the whole of Nop, so its op-amp parts are sqrt(2) too high, though it ranks the loads all the same. The noise of the design as it stands is under its own heading below.
 
 ## Switch resistance
 
@@ -108,6 +108,18 @@ At 1.62 V the 0.47 V between vdda and a 1.15 V output must hold the saturation v
 | ss_cold | 68.4 dB | 67.6 dB | 101.8 uA |
 | ff_hot | 70.2 dB | 68.6 dB | 215.4 uA |
 | ff, 1.62 V, 85 C | 67.1 dB | 62.0 dB | 205.5 uA |
+
+## Noise of the design
+
+With OTA1 at its new bias and each half taking Nop/2, the noise bench on the extracted OTA1 and switches gives (`signoff sim signoff/drivermonitor.toml noise --corner C`, this working copy, 2026-12-23):
+
+| Corner | Noise | Op-amp part | Switch part | OTA1 unity gain (bench load) | OTA1 input capacitance |
+|---|---|---|---|---|---|
+| tt | 10.75 uV | 6.79 uV | 8.34 uV | 9.8 MHz | 89 fF |
+| ss_cold | 9.47 uV | 5.39 uV | 7.79 uV | 7.7 MHz | 90 fF |
+| ff_hot | 12.24 uV | 8.23 uV | 9.06 uV | 12.7 MHz | 89 fF |
+
+In the CI run of the signed-off design (commit 57a6cc6) the row read 14.91 uV at ff_hot. Nearly all of the fall is the op-amp part, which had counted the differential density once on each side. OTA1's lower bias moved its unity gain from 17.6 to 12.7 MHz at ff_hot, which changes the op-amp part little, because its sampled noise is set by the load and not by gm. The switch part stays near 9 uV, as Cs, C_CDS and Cf are unchanged.
 
 ## Extracted MIM units
 
