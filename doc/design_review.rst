@@ -98,3 +98,151 @@ A second reading of the plan raised two cases. Each was simulated on the whole c
        and both integrator steps, read from the transistor waveforms). Flagged bits before it are counted.
      - modulator bench (wake_us, early_valid_bits), row valid_not_early at every corner; measurement tests
        in tests/test_measure.py.
+
+Review of the landed macro
+--------------------------
+
+A review of the signed-off macro read its netlists, benches and CI run folders and rebuilt the model from
+them. Each finding below names its failing case, the fix and the row, test or run that now covers it. The
+figures of the last column are from the runs named in doc/sizing.md, doc/layout.md and doc/model.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ff, 1.62 V, 85 C the diode MB5 (W 2, L 1) needed a Vsg near 1.48 V at the doubled bias, vbpc sat
+       near 0.14 V and the cascode M6 kept under 0.1 V at +0.25 V on one output. OTA1's gain was 61.7 dB at
+       balance and 39.6 dB at 0.5 V differential, and no row watched the gain over the loop's swing.
+     - high
+     - Bias back to 2.5 times the core branch, the diode branches at half current with MB5 and MB6 sized for
+       the swing edge, and the sources M3 and M4 at W/L 100 so that they and the cascodes fit in the 0.47 V
+       above a 1.15 V output.
+     - Project row ota1_gain_swing (ota1 bench, gain_swing_db, at least 60 dB, extracted, every corner). The
+       crossings configuration holds the balanced and the swing-edge gain at ff_hot_1v62 and the other
+       crossings (``make crossings``, doc/crossings.md). The attempts are in doc/sizing.md.
+   * - R2
+     - OTA1 drew 261 uA at tt against its budget of 150 uA, and the analog supply 354 uA at tt, while
+       settling was four orders of magnitude under its limit.
+     - medium
+     - Bias multiple chosen from a recorded sweep at ss_cold with the 10 mismatch samples, slew included, as
+       the least whose worst sample settles to half the limit. OTA1 now draws 150 uA at tt.
+     - The sweep in doc/sizing.md (integrator1 bench at ss_cold, schematic). Row active_current (modulator
+       bench, tt) and row settling_mismatch.
+   * - R3
+     - The ota1 schematic's comments gave the currents of the bias before it was doubled, 0.17 V on the tail
+       where the bench gave 0.148 V, Cin 0.11 pF where it was 91 fF, and "settles in 5 ns" for one time
+       constant. The noise table of doc/sizing.md predated the last landing.
+     - low
+     - Every comment of the ota1 schematic restated from the bench's operating point of the new sizes, and
+       the noise table made again.
+     - doc/sizing.md (Noise of the design, from the noise bench at each corner).
+   * - R4
+     - M3 and M4 were not in common centroid: the order A B B A A C B B A A B put their centroids at units 5.8
+       and 6.2, about 1 um apart.
+     - medium
+     - Order A B B A B C A A B A B, both at unit 6.
+     - tests/test_layout.py (test_ota1_rows_are_common_centroid, test_old_source_order_is_caught).
+   * - R5
+     - M9 and M10 faced opposite ways, and M11 and M12 split their fingers 2 : 1 against 1 : 2.
+     - low
+     - M9 and M10 as two fingers each and M11 and M12 as four, each device with as many fingers each way,
+       in common centroid; the schematic's finger counts follow the drawing.
+     - tests/test_layout.py (test_sink_mirrors_face_alike, test_mirror_directions_in_both_orders); LVS.
+   * - R6
+     - Nothing guarded common centroid. LVS only counts units, so two units of one side swapped stay clean.
+     - medium
+     - A test reads the orders and the capacitor map from the layout script and checks every centroid and
+       the 180-degree turn of the array.
+     - tests/test_layout.py, with a hand-made map of known centroids, two swapped units, the planted
+       fault's map, and a missing or garbled map, which must fail.
+   * - R7
+     - Cs put its bottom plate on the summing-side node xp (79 fF to vss against 50 fF on ap).
+     - low
+     - Cs turned, with its bottom plate on the driven node ap (an). xp to vss fell to 53.5 fF. The coupling
+       from ap to the Cf node went with the old track, so integrator 1's step is 1.3% below Cs/Cf, which the
+       1-bit loop absorbs as a gain and the model reads from its own bench.
+     - doc/layout.md (Effect of the redraw: integrator1 bench at ss_cold and ota1 bench at tt, before and
+       after).
+   * - R8
+     - Magic's extraction appeared to count the met3-met4 overlap under capm again, about 20 fF a unit.
+     - low
+     - Checked on one extracted unit against the kit's model: Magic adds 22.2 fF to the kit's 496 fF, 4.5%
+       high and the same on every unit, so the ratios hold. Not worked round.
+     - doc/sizing.md (Extracted MIM units).
+   * - R9
+     - OTA1 changes, so the drawn integrator 1 must be DRC and LVS clean again and its layout fault still
+       caught.
+     - medium
+     - Redrawn with the new sizes and the row 6 fingers at W 10.
+     - signoff run signoff/integrator1.toml in CI (DRC, LVS, extraction, the settling row and the layout
+       fault); doc/layout.png.
+   * - R10
+     - The agreement row could not tell a right model from a wrong one: models with b1 off by 20% or b2 by
+       28% passed at 0.78% FS, and the model started from zero where the transistors started near
+       v1 = +0.004 FS.
+     - high
+     - The model starts from the transistors' v1 and v2 at the first flagged bit. New rows from the same
+       transient: the model's integrators fed the transistors' input and decisions must track v1 and v2,
+       and b1 and b2 fitted to the waveforms must match the same fit of the model.
+     - Project rows model_tracks_v1, model_tracks_v2, b1_fit and b2_fit (modulator bench, every corner);
+       tests/test_figures.py (test_either_coefficient_off_by_5_percent_fails_its_rows); doc/model.md.
+   * - R11
+     - b1 fitted to the transistors was 0.2480, 0.2482 and 0.2477 at tt, ss_cold and ff_hot against the
+       model's 0.2502.
+     - medium
+     - The static transfer bench counted two parasitics of the drawn integrator 1 (Cs's input plate to the
+       Cf node, and OTA1's inputs to its outputs) otherwise than the clocked circuit does. b1 and b2 now
+       come from a clocked bench of the circuit's own clock generator and DAC drive.
+     - Rows b1_fit and b2_fit; doc/failures.md (Model's b1 read 0.9% high by the static transfer).
+   * - R12
+     - The SNDR row read one noise seed, the highest of eight at ff_hot, and its parts did not add up to the
+       figure printed.
+     - medium
+     - The model bench runs eight seeds, sndr_db is the worst and the mean is printed beside it, and the parts
+       come from the same records.
+     - Rows sndr and sndr_stretch (model bench); tests/test_figures.py
+       (test_error_parts_add_up_to_the_mean_error_of_the_records).
+   * - R13
+     - Op-amp noise was counted twice: each side's sampled-noise sum took the whole differential density.
+     - medium
+     - Each half takes Nop/2, in the model and in the noise bench. The noise row fell from 14.9 to about
+       12.2 uV at ff_hot.
+     - tests/test_noise.py (test_op_amp_noise_of_a_differential_integrator_is_the_single_ended_formula_with_the_differential_density);
+       row noise; doc/sizing.md.
+   * - R14
+     - OTA2's gain at the edge of its swing was never measured, and the model used the balanced gain at both
+       edges with the swing set to 1.0 FS.
+     - low
+     - The ota2 bench measures the gain at 0.78 FS, v2's bound for DC inputs up to 0.9 FS, and the model
+       uses it.
+     - ota2 bench (gain_swing_pos_db and gain_swing_neg_db, every corner), read by the model bench.
+   * - R15
+     - The dummy diodes OTA1_DIODE and OTA2_DIODE of the block benches held each other's devices.
+     - low
+     - Swapped back, and every dummy ib diode of the benches given its OTA's own size and junction areas.
+     - tests/test_blocks.py (test_each_dummy_diode_is_the_diode_of_the_ota_whose_bias_it_loads).
+   * - R16
+     - The netlists of ota2, comparator, clockgen, bias, vcm, dacdrive and levelshift carried no estimated
+       wire load, nor did the top cell's clock lines or the comparator's inputs and outputs.
+     - medium
+     - Wire loads at 0.15 fF/um, from the extracted lines of the drawn integrator 1, on lengths from an
+       estimated floor plan.
+     - doc/sizing.md (Wire loads, with the block benches before and after); every row in CI.
+   * - R17
+     - Python modules, benches, the testbench and the flow configuration began with a header, which this
+       team keeps for RTL files only.
+     - low
+     - Headers removed.
+     - Read; not a check.
+   * - R18
+     - Found while mending R1: the ota1 bench printed a common-mode margin of 437 deg at ss_cold, because
+       cph unwrapped from a point a turn away, and the row took it as met.
+     - medium
+     - The phase at each crossover is taken within one turn below zero.
+     - Rows ota1_pm and ota1_cm_pm; doc/failures.md (OTA1 common-mode margin read a turn high).
