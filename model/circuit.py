@@ -41,7 +41,7 @@ class Integrator:
     gain: float              # OTA DC gain at zero output (V/V)
     gain_high: float         # at +edge
     gain_low: float          # at -edge
-    edge: float              # output at which the two gains above were taken
+    edge: float              # output at which gain_high was taken
     beta_hold: float         # feedback factor holding (phi1)
     beta_int: float          # feedback factor integrating (phi2)
     unity: float             # loop unity-gain frequency while integrating, beta omega_t (rad/s)
@@ -49,13 +49,18 @@ class Integrator:
     slew: float              # output slew rate (FS/s), inf where it does not bind
     switch_rms: float        # sampled switch noise per sample, referred to the integrator input
     opamp_rms: float         # sampled op-amp noise per sample, the same
+    edge_low: float = math.nan   # size of the negative output at which gain_low was taken, edge where not given
+    offset: float = 0.0          # input-referred offset added to each input (FS)
     settled: float = dataclasses.field(init=False, repr=False)   # share of a linear step left at SETTLE_S
     linear: float = dataclasses.field(init=False, repr=False)    # largest step that does not slew
 
     def __post_init__(self):
-        values = (self.b, self.gain, self.gain_high, self.gain_low, self.edge, self.beta_hold, self.beta_int,
+        if math.isnan(self.edge_low):
+            object.__setattr__(self, "edge_low", self.edge)
+        values = (self.b, self.gain, self.gain_high, self.gain_low, self.edge, self.edge_low, self.beta_hold, self.beta_int,
                   self.unity, self.pole, self.slew)
-        if not all(value > 0 for value in values) or not (self.switch_rms >= 0 and self.opamp_rms >= 0):
+        if (not all(value > 0 for value in values) or not (self.switch_rms >= 0 and self.opamp_rms >= 0)
+                or not math.isfinite(self.offset)):
             raise ValueError(f"integrator figures must be positive: {self}")
         object.__setattr__(self, "settled", step_residual(SETTLE_S, self.unity, self.pole))
         linear = math.inf if math.isinf(self.slew) else self.slew / peak_rate(self.unity, self.pole)
@@ -68,8 +73,8 @@ class Integrator:
 
     def inverse_gain(self, v):
         """1/A at output v, parabolic between the gain at zero and the gain at the edge on v's side."""
-        edge_gain = self.gain_high if v >= 0 else self.gain_low
-        return 1 / self.gain + (1 / edge_gain - 1 / self.gain) * (v / self.edge) ** 2
+        edge_gain, edge = (self.gain_high, self.edge) if v >= 0 else (self.gain_low, self.edge_low)
+        return 1 / self.gain + (1 / edge_gain - 1 / self.gain) * (v / edge) ** 2
 
     def residual(self, step):
         """Part of an output step not reached at the end of the integrating phase. The OTA slews
@@ -85,10 +90,11 @@ class Integrator:
     def update(self, v, u):
         """State after one transfer of input u into the integrator holding v. Charge conservation at
         the summing node, whose error is -v/A in both phases, gives
-        v' (1 + 1/(A beta_int)) = v (1 + 1/(A beta_hold)) + b u."""
-        goal = v + self.b * u
+        v' (1 + 1/(A beta_int)) = v (1 + 1/(A beta_hold)) + b (u + offset)."""
+        charge = self.b * (u + self.offset)
+        goal = v + charge
         held = v * (1 + self.inverse_gain(v) / self.beta_hold)
-        target = (held + self.b * u) / (1 + self.inverse_gain(goal) / self.beta_int)
+        target = (held + charge) / (1 + self.inverse_gain(goal) / self.beta_int)
         return target - self.residual(target - v)
 
 

@@ -13,7 +13,7 @@ SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
 WHITE_HZ = 5e6
 STEADY = 1e-3          # largest move before a transfer's step, as a share of the step: the settling bar
 
-OTA1 = ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db", "out_diff_swing_pos_v", "beta_hold", "beta_int",
+OTA1 = ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db", "out_diff_swing_pos_v", "out_diff_swing_neg_v", "beta_hold", "beta_int",
         "ugf_hold_mhz", "pm_hold_deg", "ugf_int_mhz", "pm_int_deg")
 OTA2 = ("gain_db", "gain_swing_pos_db", "gain_swing_neg_db", "out_diff_swing_pos_v", "out_diff_swing_neg_v", "beta_hold", "beta_integrate", "ugf_hold_mhz", "pm_hold_deg", "ugf_integrate_mhz", "pm_integrate_deg")
 
@@ -132,10 +132,10 @@ def first_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
     unity_cds = loop_unity(ota["ugf_hold_mhz"] * 1e6, ota["pm_hold_deg"])
     parts = noise.Integrator(CS1, ron, ota["beta_int"], ota["beta_hold"], unity, unity_cds, nop, temp_c).parts()
     switches, opamp = sampled_noise(parts)
-    swing = abs(ota["out_diff_swing_pos_v"]) / loop.FULL_SCALE_V
+    high, low = swing_edges(ota["out_diff_swing_pos_v"], ota["out_diff_swing_neg_v"])
     gain = [10 ** (ota[name] / 20) for name in ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db")]
-    measured = circuit.Integrator(coefficient(step, input_fs), *gain, swing, ota["beta_hold"], ota["beta_int"], unity, pole,
-                                  slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp)
+    measured = circuit.Integrator(coefficient(step, input_fs), *gain, high, ota["beta_hold"], ota["beta_int"], unity, pole,
+                                  slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp, low)
     return without_gain_error(measured, step), parts
 
 
@@ -146,19 +146,20 @@ def second_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
     pole = second_pole(ota["ugf_integrate_mhz"] * 1e6, ota["pm_integrate_deg"])
     parts = noise.Integrator(CS2, ron, ota["beta_integrate"], 0.0, unity, 0.0, nop, temp_c).parts()
     switches, opamp = sampled_noise(parts)
-    swing = swing_edge(ota["out_diff_swing_pos_v"], ota["out_diff_swing_neg_v"])
+    high, low = swing_edges(ota["out_diff_swing_pos_v"], ota["out_diff_swing_neg_v"])
     gain = [10 ** (ota[name] / 20) for name in ("gain_db", "gain_swing_pos_db", "gain_swing_neg_db")]
-    measured = circuit.Integrator(coefficient(step, input_fs), *gain, swing, ota["beta_hold"], ota["beta_integrate"],
-                                  unity, pole, slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp)
+    measured = circuit.Integrator(coefficient(step, input_fs), *gain, high, ota["beta_hold"], ota["beta_integrate"],
+                                  unity, pole, slew_rate(step, slope, unity, pole) / loop.FULL_SCALE_V, switches, opamp, low)
     return without_gain_error(measured, step), parts
 
 
-def swing_edge(positive_v, negative_v):
-    """The output (FS) at which the edge gains were taken: one level for both edges, as the
-    integrator's parabola takes it, from a positive and a negative differential output."""
-    if not positive_v > 0 > negative_v or abs(positive_v + negative_v) > 0.02 * positive_v:
-        raise ValueError(f"the edge gains were taken at {positive_v} V and {negative_v} V, not at one level of either sign")
-    return (positive_v - negative_v) / 2 / loop.FULL_SCALE_V
+def swing_edges(positive_v, negative_v):
+    """(positive, negative) sizes in FS of the differential outputs at which the edge gains were
+    taken. The bench sets them by offsets in its DC feedback, so an OTA's own offset makes them
+    differ a little; they must still lie on either side of zero and within 20% of each other."""
+    if not positive_v > 0 > negative_v or abs(positive_v + negative_v) > 0.2 * min(positive_v, -negative_v):
+        raise ValueError(f"the edge gains were taken at {positive_v} V and {negative_v} V, not at two levels of either sign")
+    return positive_v / loop.FULL_SCALE_V, -negative_v / loop.FULL_SCALE_V
 
 
 def comparator_offset(offset_v):
@@ -245,6 +246,17 @@ def coefficient_in_range(b):
     return b
 
 
+def own_offset(integrator, inputs, states, rounds=3):
+    """(states, offset): the integrator fed the inputs from the record's first state, with the
+    input offset (FS) that leaves no steady drift against the record's states. The drift is taken
+    again from each new track, because the integrator's gain error depends on its state."""
+    offset = 0.0
+    for _ in range(rounds):
+        tracked = circuit.track(dataclasses.replace(integrator, offset=offset), inputs, states[0])
+        offset += measure.drift(states - tracked) / integrator.b
+    return circuit.track(dataclasses.replace(integrator, offset=offset), inputs, states[0]), offset
+
+
 def against_transistors(x, bits, v1, v2, first, second, offset):
     """The model against a transistor record of a DC input x: its decisions (+-1) and the states
     v1, v2 that each saw (FS). The model starts from the record's first states with no noise, as
@@ -255,9 +267,13 @@ def against_transistors(x, bits, v1, v2, first, second, offset):
     if not bits.shape == v1.shape == v2.shape or bits.ndim != 1:
         raise ValueError("the record's decisions and states differ in length")
     model_bits, _, _ = circuit.run(np.full(len(bits), x), first, second, offset, noisy=False, v1=v1[0], v2=v2[0])
-    tracked1 = circuit.track(first, x - bits, v1[0])
-    tracked2 = circuit.track(second, v1, v2[0])
-    fit = measure.fit_coefficients(x, bits, v1, v2)
+    # Offsets are untrimmed and differ from sample to sample, so each tracking integrator takes the
+    # record's own: the input offset that turns the steady drift of the model against the record
+    # into none. An offset of 0.01 FS at integrator 2 alone moves v2 by 0.6 FS over 256 cycles.
+    tracked1, offset1 = own_offset(first, x - bits, v1)
+    tracked2, offset2 = own_offset(second, v1, v2)
+    b1, _, b2, _ = measure.fit_steps(x, bits, v1, v2)
+    fit = b1, b2
     model = model_fit(first, second, x, bits, v1, v2)
     return {
         "model_bit_mean": loop.window_mean(model_bits),
@@ -267,4 +283,5 @@ def against_transistors(x, bits, v1, v2, first, second, offset):
         "b1_fit": fit[0], "b2_fit": fit[1], "b1_model": model[0], "b2_model": model[1],
         "b1_fit_error_pct": abs(fit[0] / model[0] - 1) * 100,
         "b2_fit_error_pct": abs(fit[1] / model[1] - 1) * 100,
+        "v1_offset_fs": offset1, "v2_offset_fs": offset2,
     }

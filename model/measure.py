@@ -166,15 +166,38 @@ def tracking_pct(model, circuit):
     return float(np.max(np.abs(model - circuit)) * 100)
 
 
-def fit_coefficients(x, bits, v1, v2):
-    """(b1, b2) that fit the steps of a state record by least squares: v1[n+1] - v1[n] = b1 (x - y[n])
-    and v2[n+1] - v2[n] = b2 v1[n]."""
+def fit_steps(x, bits, v1, v2):
+    """(b1, offset1, b2, offset2) that fit the steps of a state record by least squares:
+    v1[n+1] - v1[n] = b1 (x - y[n] + offset1) and v2[n+1] - v2[n] = b2 (v1[n] + offset2). The
+    offsets are those of the circuit, referred to each integrator's input (FS)."""
     bits, v1, v2 = (np.asarray(column, dtype=float) for column in (bits, v1, v2))
     x = np.broadcast_to(np.asarray(x, dtype=float), bits.shape)
     if (len(bits) < 3 or not bits.shape == v1.shape == v2.shape or not np.all(np.isin(bits, (-1.0, 1.0)))
             or not np.all(np.isfinite(v1)) or not np.all(np.isfinite(v2)) or not np.all(np.isfinite(x))):
         raise ValueError("the fit needs three or more decisions of +-1 with finite states and input")
-    drive1, drive2 = (x - bits)[:-1], v1[:-1]
-    if not np.any(drive2):
-        raise ValueError("v1 never moves, so b2 has nothing to fit")
-    return float(drive1 @ np.diff(v1) / (drive1 @ drive1)), float(drive2 @ np.diff(v2) / (drive2 @ drive2))
+    fits = []
+    for drive, state in (((x - bits)[:-1], v1), (v1[:-1], v2)):
+        columns = np.column_stack([drive, np.ones(len(drive))])
+        if np.linalg.matrix_rank(columns) < 2:
+            raise ValueError("an integrator's input never moves, so its coefficient has nothing to fit")
+        (b, intercept), *_ = np.linalg.lstsq(columns, np.diff(state), rcond=None)
+        if b == 0:
+            raise ValueError("an integrator's state does not follow its input")
+        fits += [float(b), float(intercept / b)]
+    return tuple(fits)
+
+
+def drift(difference):
+    """Steady drift per cycle of a difference that starts at zero: the least-squares slope through
+    the origin over the cycle count."""
+    difference = np.asarray(difference, dtype=float)
+    if difference.ndim != 1 or len(difference) < 2 or not np.all(np.isfinite(difference)):
+        raise ValueError("a drift needs two or more finite differences")
+    cycles = np.arange(len(difference))
+    return float(cycles @ difference / (cycles @ cycles))
+
+
+def fit_coefficients(x, bits, v1, v2):
+    """(b1, b2) of fit_steps."""
+    b1, _, b2, _ = fit_steps(x, bits, v1, v2)
+    return b1, b2

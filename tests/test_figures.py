@@ -9,7 +9,8 @@ import pytest
 
 from model import circuit, figures, loop
 
-OTA1 = dict(gain_hold_db=70.0, gain_swing_pos_db=68.0, gain_swing_neg_db=67.0, out_diff_swing_pos_v=0.5, beta_hold=0.785,
+OTA1 = dict(gain_hold_db=70.0, gain_swing_pos_db=68.0, gain_swing_neg_db=67.0, out_diff_swing_pos_v=0.5,
+            out_diff_swing_neg_v=-0.5, beta_hold=0.785,
             beta_int=0.766, ugf_hold_mhz=9.96, pm_hold_deg=87.5, ugf_int_mhz=9.84, pm_int_deg=87.6)
 OTA2 = dict(gain_db=64.3, gain_swing_pos_db=63.8, gain_swing_neg_db=63.5, out_diff_swing_pos_v=0.7016, out_diff_swing_neg_v=-0.7016,
             beta_hold=0.93, beta_integrate=0.74, ugf_hold_mhz=7.15, pm_hold_deg=81.2, ugf_integrate_mhz=5.81,
@@ -194,10 +195,25 @@ def test_the_model_integrator_repeats_the_transfer_it_was_read_from(step):
     assert 3e-4 < held_error < 6e-4 and first.b == pytest.approx(0.25 * (1 + held_error), rel=1e-9)
 
 
-@pytest.mark.parametrize("positive, negative", [(0.7, 0.7), (-0.7, -0.7), (0.7, -0.5), (0.0, 0.0), (math.nan, -0.7)])
-def test_swing_edge_refuses_edges_of_one_sign_or_unequal(positive, negative):
+@pytest.mark.parametrize("positive, negative", [(0.7, 0.7), (-0.7, -0.7), (0.7, -0.5), (0.5, -0.7), (0.0, 0.0),
+                                                (math.nan, -0.7)])
+def test_swing_edges_refuse_edges_of_one_sign_or_far_apart(positive, negative):
     with pytest.raises(ValueError):
-        figures.swing_edge(positive, negative)
+        figures.swing_edges(positive, negative)
+
+
+def test_swing_edges_keep_each_side_in_both_orders():
+    # an offset in the OTA leaves the two edges of a mismatch sample a few percent apart
+    assert figures.swing_edges(0.7124, -0.6908) == pytest.approx((0.7124 / 0.9, 0.6908 / 0.9))
+    assert figures.swing_edges(0.6908, -0.7124) == pytest.approx((0.6908 / 0.9, 0.7124 / 0.9))
+
+
+def test_each_edge_gain_holds_at_its_own_level():
+    second, _ = figures.second_integrator(dict(OTA2, out_diff_swing_pos_v=0.72, out_diff_swing_neg_v=-0.68),
+                                          0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
+    assert 1 / second.inverse_gain(0.72 / 0.9) == pytest.approx(10 ** (63.8 / 20))
+    assert 1 / second.inverse_gain(-0.68 / 0.9) == pytest.approx(10 ** (63.5 / 20))
+    assert 1 / second.inverse_gain(-0.72 / 0.9) < 10 ** (63.5 / 20)
 
 
 def test_a_missing_or_garbled_block_figure_fails():
@@ -308,8 +324,10 @@ def test_the_model_of_a_record_tracks_it_exactly():
     bits, v1, v2 = transistor_record(first, second)
     got = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
     assert got["mean_diff_pct"] == 0 and got["model_bit_mean"] == pytest.approx(bits.mean())
-    assert got["model_tracks_v1_pct"] < 1e-9 and got["model_tracks_v2_pct"] < 1e-9
-    assert got["b1_fit_error_pct"] < 1e-9 and got["b2_fit_error_pct"] < 1e-9
+    # the straight-line fit of a finite-gain integrator's steps leaves an offset of about 1e-6 FS
+    assert got["model_tracks_v1_pct"] < 1e-3 and got["model_tracks_v2_pct"] < 1e-3
+    assert abs(got["v1_offset_fs"]) < 1e-5 and abs(got["v2_offset_fs"]) < 1e-5
+    assert got["b1_fit_error_pct"] < 1e-3 and got["b2_fit_error_pct"] < 1e-3
     assert got["b1_fit"] == pytest.approx(0.248, rel=2e-3) and got["b2_fit"] == pytest.approx(0.2499, rel=2e-3)
 
 
@@ -327,6 +345,18 @@ def test_either_coefficient_off_by_5_percent_fails_its_rows(share):
     wrong2 = dataclasses.replace(second, b=second.b * share)
     got = figures.against_transistors(0.3, bits, v1, v2, first, wrong2, 0.0)
     assert got["model_tracks_v2_pct"] > limit("model_tracks_v2") and got["b2_fit_error_pct"] > limit("b2_fit")
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_offsets_of_the_record_are_its_own_and_do_not_fail_the_rows(offset):
+    # a mismatch sample of the whole circuit gave integrator 2 about 0.01 FS of input offset
+    first, second = stages()
+    bits, v1, v2 = transistor_record(first, dataclasses.replace(second, offset=offset), drift=-2.3e-5)
+    got = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
+    assert got["v2_offset_fs"] == pytest.approx(offset, rel=0.01)
+    assert got["v1_offset_fs"] == pytest.approx(-2.3e-5 / first.b, rel=0.05)
+    assert got["model_tracks_v1_pct"] < limit("model_tracks_v1") / 4
+    assert got["model_tracks_v2_pct"] < limit("model_tracks_v2") / 4
 
 
 def test_against_transistors_refuses_records_of_unequal_length():

@@ -177,3 +177,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 
 - Failure: the model's SNDR row read the record of seed 1, and over seeds 1 to 8 that seed gave the highest SNDR at ff_hot. The parts printed beside it came from other records and did not add up to it.
 - Fix: the model bench runs eight seeds and sndr_db is the worst, with sndr_mean_db beside it. The parts come from the same eight records and add up to parts_sndr_db (doc/model.md).
+
+## Model rows on mismatch samples
+
+- Failure: in `make mismatch` four of six whole-modulator runs gave no model figures, because the model refused OTA2's swing-edge gains taken at +0.712 V and -0.691 V, and the two that ran tracked v1 to 1.5 and 3.1% FS and v2 to 69 and 73% FS against limits of 1.5 and 0.3% FS.
+- Cause: each sample's own offsets. The ota2 bench sets the swing edges by offsets in its DC feedback, so OTA2's offset moves the two edges apart, and the model took one level for both. The tracking integrators had no input offset, so an integrator 2 offset of about 0.01 FS drifted v2 by b2 times 0.01 FS a cycle.
+- Fix: each edge gain holds at its own level (figures.swing_edges), and each tracking integrator takes the record's own input offset, the one that leaves no steady drift, while the fits of b1 and b2 carry an intercept. tests/test_figures.py has a record with 0.01 FS at integrator 2 of either sign, which must pass, beside the 5% coefficient errors, which must still fail.

@@ -72,13 +72,13 @@ The modulator bench runs the model beside the whole circuit at 0.3 FS, with its 
 | agreement | difference of the bitstream means | 1% FS |
 | model_tracks_v1 | largest difference of v1, with the model's integrator 1 fed x and the transistors' decisions | 1.5% FS |
 | model_tracks_v2 | largest difference of v2, with the model's integrator 2 fed the transistors' v1 | 0.3% FS |
-| b1_fit, b2_fit | b1 and b2 fitted to the transistor states (Δv1 = b1 (x - y), Δv2 = b2 v1) against the same fit of the model's tracked states | 0.5% |
+| b1_fit, b2_fit | b1 and b2 fitted to the transistor states (Δv1 = b1 (x - y + offset1), Δv2 = b2 (v1 + offset2)) against the same fit of the model's tracked states | 0.5% |
 
-Each integrator is tracked on its own inputs, so an error of one does not pile up in the other. Integrator 1 integrates whatever input offset the circuit has: the tt run below steps v1 by -2.3e-5 FS a cycle beyond b1 (x - y), which drifts 0.58% FS over the 256 cycles and takes most of the v1 limit's margin.
+Each integrator is tracked on its own inputs, so an error of one does not pile up in the other. Each also integrates whatever input offset the circuit has, which is untrimmed, differs from one mismatch sample to the next and is not modelled: the tt run below steps v1 by -2.3e-5 FS a cycle beyond b1 (x - y), and on a mismatch sample of `make mismatch` integrator 2 saw about 0.01 FS, which moved v2 by 0.7 FS against the model over the 256 cycles. So each tracking integrator takes the input offset of the record that leaves no steady drift against it (figures.own_offset), found in three rounds because the integrator's gain error depends on its state, and the bench prints it (v1_offset_fs, v2_offset_fs). A wrong b gives an error that follows the integrator's own excursion, not the cycle count, so the offset does not take it up. The fits of b1 and b2 carry an intercept for the same offsets (measure.fit_steps). The agreement row runs the model with no offset, as its block figures give it.
 
 `signoff sim signoff/drivermonitor.toml modulator --corner tt` on the working copy committed as 46add76 gave transistor and model bitstream means of 0.30469 and 0.29688 (mean_diff_pct 0.78% FS, one bit of the window), v1 tracked to 0.580% FS and v2 to 0.025% FS, b1 fitted as 0.24801 against the model's 0.24796 (0.019%) and b2 as 0.2499 against 0.24987 (0.011%). The model started from v1 = 0.00358 FS and v2 = -1.2e-6 FS. The other corners were not run.
 
-The same run, replayed from its run folder with b1 or b2 of the model scaled (figures.against_transistors, no new simulation), shows what the rows can tell apart:
+The same run, replayed from its run folder with b1 or b2 of the model scaled (figures.against_transistors, no new simulation, before the tracking took the record's offsets), shows what the rows can tell apart:
 
 | Model | b1 | b2 | v1 tracking (% FS) | v2 tracking (% FS) | b1 fit error (%) | b2 fit error (%) | Mean difference (% FS) |
 |---|---|---|---|---|---|---|---|
