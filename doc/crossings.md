@@ -15,68 +15,82 @@ The configuration corners/crossings.toml holds the same cells, benches and simul
 
     make crossings
 
-On 2026-12-23 (18:54 to 19:05 UTC, commit 4150089) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch`, and ended SIGNOFF PASS: 12 of 12 rows met and the three printed rows measured, in 656 s. Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec).
+On 2026-12-23 (23:22 to 23:38 UTC, commit 640cdf7) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 919 s. The rows now include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec).
 
 ## Results
 
-No block stopped working and no row was missed.
-
 | Figure | Limit | ss_cold_rc_typ | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
-| OTA1 DC gain (dB) | ≥ 60 | 68.70 | 61.73 | 66.94 | 70.86 |
-| OTA1 phase margin, worst network (deg) | ≥ 60 | 72.38 | 79.73 | 71.37 | 85.68 |
-| OTA1 CM loop phase margin (deg) | ≥ 45 | 77.42 | 87.79 | 76.17 | 83.40 |
-| OTA1 supply current (uA) | | 206.4 | 341.0 | 252.3 | 250.8 |
-| OTA2 phase margin, worst network (deg) | ≥ 60 | 82.91 | 77.79 | 82.01 | 80.63 |
-| OTA2 CM loop phase margin (deg) | ≥ 45 | 75.68 | 68.95 | 74.27 | 68.23 |
+| OTA1 DC gain (dB) | ≥ 60 | 68.49 | 67.14 | 68.50 | 70.63 |
+| OTA1 gain at the swing edge (dB) | ≥ 60 | 67.63 | 62.11 | 67.54 | 69.93 |
+| OTA1 phase margin, worst network (deg) | ≥ 60 | 76.11 | 80.69 | 75.53 | 86.17 |
+| OTA1 CM loop phase margin (deg) | ≥ 45 | 79.69 | 83.30 | 78.03 | 82.96 |
+| OTA1 supply current (uA) | | 121.4 | 205.6 | 152.1 | 144.1 |
+| OTA2 phase margin, worst network (deg) | ≥ 60 | 82.63 | 77.45 | 81.69 | 80.35 |
+| OTA2 CM loop phase margin (deg) | ≥ 45 | 75.11 | 68.35 | 73.66 | 67.56 |
 | OTA2 DC gain (dB) | | 64.43 | 60.69 | 64.31 | 62.22 |
-| Bias start-up, worse of pd release and supply ramp (us) | ≤ 5 | 0.0071 | 0.0075 | 0.0321 | 0.0044 |
-| Bias current to OTA1 (uA) | | 17.04 | 27.94 | 21.25 | 19.56 |
-| Integrator 1 settling error at 400 ns (%) | ≤ 0.1 | 0.0000 | 0.00007 | 0.0000 | 0.00004 |
-| Integrator 1 static error against Cs/Cf (%) | | 0.009 | 0.322 | 0.021 | 0.020 |
-| Integrator 1 gate CM, held φ2 (V) | | 0.903 | 0.915 | 0.904 | 0.912 |
-| OTA1 tail voltage, held φ2 (V) | | 0.219 | 0.274 | 0.207 | 0.302 |
-| Input-referred in-band noise, estimate (uV) | ≤ 35 | 11.60 | 14.94 | 12.18 | 13.66 |
-| Power-down current (nA) | ≤ 100 | not run | 18.02 | not run | 9.86 |
-| Analog current before power-down, pd bench (uA) | | not run | 467.7 | not run | 340.1 |
-| Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 7.207 |
+| Bias start-up, worse of pd release and supply ramp (us) | ≤ 5 | 0.0064 | 0.0066 | 0.0244 | 0.0039 |
+| Bias current to OTA1 (uA) | | 10.65 | 17.49 | 13.28 | 12.23 |
+| Integrator 1 settling error at 400 ns (%) | ≤ 0.1 | 0.00005 | 0.00007 | 0.00002 | 0.0029 |
+| Integrator 1 static error against Cs/Cf (%) | | 1.48 | 1.69 | 1.68 | 1.31 |
+| Integrator 1 gate CM, held φ2 (V) | | 0.914 | 0.914 | 0.916 | 0.907 |
+| OTA1 tail voltage, held φ2 (V) | | 0.253 | 0.310 | 0.244 | 0.331 |
+| Input-referred in-band noise, estimate (uV) | ≤ 35 | 9.82 | 12.38 | 10.27 | 11.49 |
+| Power-down current (nA) | ≤ 100 | not run | 22.27 | not run | 13.12 |
+| Analog current before power-down, pd bench (uA) | | not run | 321.9 | not run | 226.4 |
+| Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 4.277 |
 | Flagged bits before the loop obeys its equations | 0 | 0 | 0 | 0 | 0 |
 | Retiming errors over 40 edges | 0 | 0 | 0 | 0 | 0 |
 | Switch on-resistance at 0.9 V (Ω) | | 2955 | 826 | 2955 | 314 |
-| Comparator decision for 1 mV, slower sign (ns) | | 2.374 | 1.631 | 2.375 | 1.228 |
+| Comparator decision for 1 mV, slower sign (ns) | | 2.715 | 1.809 | 2.717 | 1.354 |
 | Comparator sign right for +1 mV and -1 mV | | yes | yes | yes | yes |
-| Clock non-overlap gap φ1 to φ2 (ns) | | 16.77 | 10.00 | 13.26 | 16.13 |
-| Clock non-overlap gap φ2 to φ1 (ns) | | 17.43 | 10.10 | 13.89 | 15.83 |
+| Clock non-overlap gap φ1 to φ2 (ns) | | 16.93 | 10.11 | 13.40 | 16.23 |
+| Clock non-overlap gap φ2 to φ1 (ns) | | 17.75 | 10.30 | 14.20 | 15.99 |
 
 The pd bench was not run at the two slow crossings, since its row is held at the fast ones.
 
 ## Findings
 
-- OTA1's DC gain is lowest at ff_hot_1v62, 61.7 dB against the specification's 60 dB. Its bias current is then 28 uA (low-valued resistors set the constant-gm current) and the low supply leaves the least headroom; at the edge of the 0.5 V differential swing its gain falls to 39.6 dB there (ota1 bench, gain_swing_pos_db), against 63 to 68 dB at the other crossings. The static error of integrator 1 rises to 0.32% there, while its settling error stays at 0.00007%.
-- The analog current before power-down in the pd bench is 468 uA at ff_hot_1v62. The specification's 500 uA limit is set at the typical corner only, so no row is missed, but the margin at this crossing is small.
-- The wake-up is 7.207 us at every crossing. In the earlier run with the 25 ns step and integrator 1 from its schematic it was one cycle later at ff_hot_rc_high (8.18 us).
-- The integrator 1 bench prints a settling error of exactly zero at the two slow crossings. The output at 400 ns and at 4.9 us into the held phase are then equal to the printed digits, so the error lies below the bench's numerical resolution rather than at zero.
-- The clock generator's non-overlap gap falls to 10.0 ns at ff_hot_1v62, inside the 8 to 25 ns budget of the clock generator in DriverMonitor architecture, section Blocks.
+- OTA1's gain at the edge of its swing is lowest at ff_hot_1v62, 62.1 dB, where the signed-off design gave 39.6 dB (doc/sizing.md, OTA1 headroom at the swing edge). Its balanced gain there is 67.1 dB against 61.7 dB before.
+- The static error of integrator 1 against Cs/Cf is now 1.3 to 1.7%, from 0.01 to 0.3% before. It comes from turning Cs (doc/layout.md) and is a gain of the first integrator, which the model reads from its own bench.
+- At ff_hot_rc_high the sequencer released the integrators three cycles early: valid rose 4.28 us after the pd release, where the counter allows no less than 7.21 us. The loop still obeyed its equations from the first flagged bit, so no row was missed. Probes of the sequencer's flops in the deck of a run with a 5 ns step, which woke at the same 4.28 us, showed the reset counter stepping 0, 1, 3, 4, and a run with a 1 ns step (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high -D max_step=1e-9`) also woke early (valid at 5.74 us, off a clk edge), so it is the circuit and not the step. The flops of the synthesised netlist take clk straight from the pin (1 ns edges through the bench's 100 Ω and the clk wire load now estimated), with no clock buffer, so the counter has a hold race at the fast corner. The routed sequencer has a clock tree; simulating it in the whole-circuit runs is the repair, and it is planned with the sequencer's logic repairs. In the run of commit 4150089, without the estimated wire loads, this crossing woke at 7.207 us.
+- The analog current before power-down in the pd bench is 322 uA at ff_hot_1v62, against 468 uA before OTA1's bias came down.
+- The integrator 1 bench prints settling errors below 1e-4 % at three crossings, which lie near the bench's numerical resolution.
+- The clock generator's non-overlap gap falls to 10.1 ns at ff_hot_1v62, inside the 8 to 25 ns budget of the clock generator in DriverMonitor architecture, section Blocks.
 - The switch has no resistor or capacitor, so its figures at ss_cold_rc_low equal those at ss_cold_rc_typ.
 
 ## Mismatch of the whole modulator
 
-The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS, gear integration, 10 ns maximum step, integrator 1, OTA1 and the switches extracted) runs on three fixed-seed mismatch samples at tt and at ss_cold. The configuration corners/mismatch.toml holds every sample to the specification's limits for the DC error and the wake-up, and to the project's row of no early valid bit. The active current is held at tt only, where the specification sets its limit.
+The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS, gear integration, 10 ns maximum step, integrator 1, OTA1 and the switches extracted) runs on three fixed-seed mismatch samples at tt and at ss_cold. The configuration corners/mismatch.toml holds every sample to the specification's limits for the DC error and the wake-up, to the project's row of no early valid bit, and to the agreement and the model rows (tracking of v1 and v2, fitted b1 and b2). The active current is held at tt only, where the specification sets its limit.
 
     make mismatch
 
-On 2026-12-23 (18:54 to 19:05 UTC, commit 4150089) `make mismatch` ran `signoff run corners/mismatch.toml -j 6`, the six runs side by side on the 8-core machine, and ended SIGNOFF PASS: 4 of 4 rows met by every sample, in 662 s. The modulator bench also ran the model on each sample's own block simulations over the same 256 bits.
+On 2026-12-24 (00:08 to 00:28 UTC, commit 2448c7c) `make mismatch` ran `signoff run corners/mismatch.toml -j 6`, the six runs side by side beside three slices, and ended SIGNOFF FAIL: four samples met every row, and two runs stopped because valid fell for one cycle while converting.
 
-| Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | valid_us | early_valid_bits (0) | ivdda_ua (≤ 500 at tt) | retime_errors | mean_diff_pct, model against transistors | analysis_s |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 0.3125 | 7.207 | 7.207 | 0 | 335.3 | 0 | 0.0000 | 620.5 |
-| tt, 2 | 0.4688 | 7.207 | 7.207 | 0 | 343.6 | 0 | 0.0000 | 614.0 |
-| tt, 3 | 0.3125 | 7.207 | 7.207 | 0 | 371.3 | 0 | 0.0000 | 654.2 |
-| ss_cold, 1 | 0.3125 | 7.207 | 7.208 | 0 | 224.9 | 0 | 0.0000 | 656.2 |
-| ss_cold, 2 | 0.3125 | 7.207 | 7.208 | 0 | 230.9 | 0 | 0.0000 | 650.3 |
-| ss_cold, 3 | 0.3125 | 7.207 | 7.208 | 0 | 254.8 | 0 | 0.0000 | 650.5 |
+| Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | early_valid_bits (0) | ivdda_ua (≤ 500 at tt) | mean_diff_pct (≤ 1) | v1, v2 tracking (% FS) | b1, b2 fit error (%) | v1, v2 offset (FS) | analysis_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 0.3125 | 6.231 | 0 | 228.0 | 0.7812 | 0.028, 0.010 | 0.046, 0.031 | -4.9e-4, -0.0118 | 953.6 |
+| tt, 2 | 0.3125 | 7.207 | 0 | 236.2 | 0 | 0.044, 0.012 | 0.028, 0.014 | -1.5e-5, -7.2e-4 | 966.4 |
+| tt, 3 | stopped: valid fell | | | | | | | | 997.1 |
+| ss_cold, 1 | 0.3125 | 7.207 | 0 | 154.7 | 0 | 0.023, 0.024 | 0.031, 0.021 | -2.4e-4, -0.0111 | 992.1 |
+| ss_cold, 2 | stopped: valid fell | | | | | | | | 952.0 |
+| ss_cold, 3 | 0.4688 | 7.207 | 0 | 168.6 | 0 | 0.025, 0.013 | 0.051, 0.094 | -2.8e-5, 2.5e-4 | 974.4 |
 
-An earlier run of this configuration, with the 25 ns step, integrator 1 from its schematic and the loop check's trip point taken at zero, failed on sample 1 (wake 16.97 us at tt and 21.86 us at ss_cold, 10 and 15 early bits); doc/failures.md, "Loop check against a comparator offset", gives its cause and the check's fix. The run of the previous session on the drawn integrator 1 met every transistor row, but its model thread stopped on the transfer bench's start (doc/failures.md, "Model's transfer read b1 7% low at ff_hot"), so it ended SIGNOFF FAIL; its figures were not kept.
+We reran the first 40 cycles of the tt and ss_cold samples at other steps, through a scratch copy of this configuration with the slice bench (`--cycles 40 --max-step S`, the same samples), to separate the circuit from the simulator:
+
+| Sample | 10 ns, bypass | 5 ns, bypass | 2 ns, bypass | 1 ns, strict |
+|---|---|---|---|---|
+| tt, 1 | wake 6.231 us | 7.207 us | 6.231 us | 6.231 us |
+| tt, 2 | 7.207 us | 7.207 us | 7.207 us | 7.207 us |
+| tt, 3 | valid fell | 7.207 us | 7.207 us | 7.207 us |
+| ss_cold, 1 | (whole run: 7.207 us) | valid fell | not run | 7.207 us |
+| ss_cold, 2 | (whole run: valid fell) | 7.208 us | not run | 7.207 us |
+| ss_cold, 3 | (whole run: 7.207 us) | 7.208 us | not run | 7.207 us |
+
+- A valid that falls for one cycle is no behaviour of the sequencer's RTL, and it came and went with the step, never at the strict 1 ns step. Probes of the flops showed the valid flop taking a high output from a low D. We take it as the simulation of the kit's flops, whose internal nodes have no junction or wire capacitance, as in the earlier entries of doc/failures.md.
+- Sample 1 at tt wakes one cycle early (6.231 us) at 10, 2 and 1 ns. That is the circuit, the same hold race of the unbuffered sequencer as at ff_hot_rc_high; the loop obeyed from the first flagged bit.
+- With each record's own offsets, the model tracks every sample's v1 and v2 to under 0.05% FS, and its b1 and b2 match the fits to under 0.1%. Integrator 2 of sample 1 at both corners has an input offset of about 0.011 to 0.012 FS, which moved v2 by up to 0.73 FS against the model before the tracking took the record's offsets (doc/failures.md, Model rows on mismatch samples).
+- Each whole-circuit transient took 950 to 1000 s of analysis with eight runs beside it on the 8-core machine, against 614 to 656 s in the run of commit 4150089.
 
 ## Offset
 

@@ -183,3 +183,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: in `make mismatch` four of six whole-modulator runs gave no model figures, because the model refused OTA2's swing-edge gains taken at +0.712 V and -0.691 V, and the two that ran tracked v1 to 1.5 and 3.1% FS and v2 to 69 and 73% FS against limits of 1.5 and 0.3% FS.
 - Cause: each sample's own offsets. The ota2 bench sets the swing edges by offsets in its DC feedback, so OTA2's offset moves the two edges apart, and the model took one level for both. The tracking integrators had no input offset, so an integrator 2 offset of about 0.01 FS drifted v2 by b2 times 0.01 FS a cycle.
 - Fix: each edge gain holds at its own level (figures.swing_edges), and each tracking integrator takes the record's own input offset, the one that leaves no steady drift, while the fits of b1 and b2 carry an intercept. tests/test_figures.py has a record with 0.01 FS at integrator 2 of either sign, which must pass, beside the 5% coefficient errors, which must still fail.
+
+## Sequencer woke early at ff_hot_rc_high
+
+- Failure: with the estimated wire loads, the 40-cycle slice at the ff_hot_rc_high crossing raised valid 4.28 us after the pd release, three cycles before the reset counter allows, and mismatch sample 1 at tt woke one cycle early. No row was missed, because the loop obeyed its equations from the first flagged bit.
+- Cause: the synthesised sequencer has no clock buffer, so its eight flops take clk straight from the pin, whose edge the bench's 100 Ω source and the clk wire load slow. At the fast corner the reset counter has a hold race and skips counts (0, 1, 3, 4). A 1 ns step gives the same, so it is the circuit.
+- Fix: not yet made. The whole-circuit runs are to simulate the routed sequencer, whose clock tree gives its flops one sharp edge, together with the sequencer's other logic repairs. doc/crossings.md records the runs.
