@@ -188,4 +188,5 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 
 - Failure: with the estimated wire loads, the 40-cycle slice at the ff_hot_rc_high crossing raised valid 4.28 us after the pd release, three cycles before the reset counter allows, and mismatch sample 1 at tt woke one cycle early. No row was missed, because the loop obeyed its equations from the first flagged bit.
 - Cause: the synthesised sequencer has no clock buffer, so its eight flops take clk straight from the pin, whose edge the bench's 100 Ω source and the clk wire load slow. At the fast corner the reset counter has a hold race and skips counts (0, 1, 3, 4). A 1 ns step gives the same, so it is the circuit.
-- Fix: not yet made. The whole-circuit runs are to simulate the routed sequencer, whose clock tree gives its flops one sharp edge, together with the sequencer's other logic repairs. doc/crossings.md records the runs.
+- The same race stopped the clean-clone CI run of commit 2448c7c: at ff_hot the modulator bench woke at 3.30 us, and at tt valid fell for a cycle at 72.8 us, so every row of that run gave no value.
+- Fix: the top cell drives the sequencer's clk through a kit clock buffer (sky130_fd_sc_hd__clkbuf_4), and its rst and rstb outputs through kit buffers (sky130_fd_sc_hd__buf_4), so every flop sees one sharp edge and the reset flop no longer drives the switch gates itself. The 40-cycle slice then woke at 7.207 us at ff_hot and tt, where it had woken at 3.30 us at ff_hot (`signoff sim signoff/drivermonitor.toml slice --corner C` on working copies with and without the buffers). The routed sequencer, with its own clock tree, is still to replace the synthesised netlist in the whole-circuit runs.
