@@ -246,3 +246,14 @@ figures of the last column are from the runs named in doc/sizing.md, doc/layout.
      - medium
      - The phase at each crossover is taken within one turn below zero.
      - Rows ota1_pm and ota1_cm_pm; doc/failures.md (OTA1 common-mode margin read a turn high).
+   * - R19
+     - Found while rerunning every row with the wire loads: the synthesised sequencer's flops take clk
+       from the pin with no clock buffer, and its reset flop drives 0.18 pF of switch gates and wire. At
+       ff_hot the counter skipped counts and valid rose 3.30 us after the pd release; at tt valid fell for a
+       cycle at 72.8 us (clean-clone CI run of commit 2448c7c).
+     - high
+     - The top cell drives the sequencer's clk through a kit clock buffer and its rst and rstb through kit
+       buffers. The routed sequencer, with its own clock tree, is still to replace the synthesised netlist
+       in the whole-circuit runs.
+     - Rows wake, valid_not_early, retiming and their wake_rails rows at every corner; doc/crossings.md
+       (the ff_hot_rc_high crossing and the mismatch samples); doc/failures.md.

@@ -11,7 +11,7 @@ DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY13
  clk --> clockgen (phi1, phi1e, phi2, strobe)      pd --> levelshift --> bias, vcm
 ```
 
-The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correlated-double-sampling integrator around a folded-cascode OTA with switched-capacitor CMFB, integrator 2 a parasitic-insensitive integrator around a two-stage Miller OTA. A StrongARM comparator reads a passive summer. The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's transistor cells in the whole-circuit run.
+The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correlated-double-sampling integrator around a folded-cascode OTA with switched-capacitor CMFB, integrator 2 a parasitic-insensitive integrator around a two-stage Miller OTA. A StrongARM comparator reads a passive summer. The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's transistor cells in the whole-circuit run, with a kit clock buffer on its clock and kit buffers on its reset lines.
 
 ## Ports
 

@@ -53,7 +53,7 @@ The pd bench was not run at the two slow crossings, since its row is held at the
 
 - OTA1's gain at the edge of its swing is lowest at ff_hot_1v62, 62.1 dB, where the signed-off design gave 39.6 dB (doc/sizing.md, OTA1 headroom at the swing edge). Its balanced gain there is 67.1 dB against 61.7 dB before.
 - The static error of integrator 1 against Cs/Cf is now 1.3 to 1.7%, from 0.01 to 0.3% before. It comes from turning Cs (doc/layout.md) and is a gain of the first integrator, which the model reads from its own bench.
-- At ff_hot_rc_high the sequencer released the integrators three cycles early: valid rose 4.28 us after the pd release, where the counter allows no less than 7.21 us. The loop still obeyed its equations from the first flagged bit, so no row was missed. Probes of the sequencer's flops in the deck of a run with a 5 ns step, which woke at the same 4.28 us, showed the reset counter stepping 0, 1, 3, 4, and a run with a 1 ns step (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high -D max_step=1e-9`) also woke early (valid at 5.74 us, off a clk edge), so it is the circuit and not the step. The flops of the synthesised netlist take clk straight from the pin (1 ns edges through the bench's 100 Ω and the clk wire load now estimated), with no clock buffer, so the counter has a hold race at the fast corner. The routed sequencer has a clock tree; simulating it in the whole-circuit runs is the repair, and it is planned with the sequencer's logic repairs. In the run of commit 4150089, without the estimated wire loads, this crossing woke at 7.207 us.
+- At ff_hot_rc_high the sequencer released the integrators three cycles early: valid rose 4.28 us after the pd release, where the counter allows no less than 7.21 us. The loop still obeyed its equations from the first flagged bit, so no row was missed. Probes of the sequencer's flops in the deck of a run with a 5 ns step, which woke at the same 4.28 us, showed the reset counter stepping 0, 1, 3, 4, and a run with a 1 ns step (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high -D max_step=1e-9`) also woke early (valid at 5.74 us, off a clk edge), so it is the circuit and not the step. The flops of the synthesised netlist take clk straight from the pin (1 ns edges through the bench's 100 Ω and the clk wire load now estimated), with no clock buffer, so the counter has a hold race at the fast corner. The routed sequencer has a clock tree; simulating it in the whole-circuit runs is the repair, and it is planned with the sequencer's logic repairs. In the run of commit 4150089, without the estimated wire loads, this crossing woke at 7.207 us. The same race then stopped the clean-clone CI run of commit 2448c7c, and the top cell now buffers the sequencer's clock and reset lines (doc/failures.md, Sequencer woke early at ff_hot_rc_high). The crossings were not run again as a whole after that. The slice at ff_hot_rc_high alone, with the buffers (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high`, commit 22dd1d4), still woke at 5.25 us. Its own deck with the print step cut from 1 ns to 0.1 ns and the sequencer's flops probed counted 0 to 4 on the buffered clock and raised valid at 7.207 us, so the remaining early wake at this crossing follows the simulator's time points. It is left open with the sequencer's logic repairs.
 - The analog current before power-down in the pd bench is 322 uA at ff_hot_1v62, against 468 uA before OTA1's bias came down.
 - The integrator 1 bench prints settling errors below 1e-4 % at three crossings, which lie near the bench's numerical resolution.
 - The clock generator's non-overlap gap falls to 10.1 ns at ff_hot_1v62, inside the 8 to 25 ns budget of the clock generator in DriverMonitor architecture, section Blocks.
@@ -88,7 +88,7 @@ We reran the first 40 cycles of the tt and ss_cold samples at other steps, throu
 | ss_cold, 3 | (whole run: 7.207 us) | 7.208 us | not run | 7.207 us |
 
 - A valid that falls for one cycle is no behaviour of the sequencer's RTL, and it came and went with the step, never at the strict 1 ns step. Probes of the flops showed the valid flop taking a high output from a low D. We take it as the simulation of the kit's flops, whose internal nodes have no junction or wire capacitance, as in the earlier entries of doc/failures.md.
-- Sample 1 at tt wakes one cycle early (6.231 us) at 10, 2 and 1 ns. That is the circuit, the same hold race of the unbuffered sequencer as at ff_hot_rc_high; the loop obeyed from the first flagged bit.
+- Sample 1 at tt wakes one cycle early (6.231 us) at 10, 2 and 1 ns. That is the circuit, the same hold race of the unbuffered sequencer as at ff_hot_rc_high; the loop obeyed from the first flagged bit. With the clock and reset buffers of commit 22dd1d4, the slices of the three tt samples at 10 ns woke at 7.207 us and valid stayed high (`signoff sim` of the scratch slice configuration, tt, 3 samples). The whole mismatch run was not repeated after that.
 - With each record's own offsets, the model tracks every sample's v1 and v2 to under 0.05% FS, and its b1 and b2 match the fits to under 0.1%. Integrator 2 of sample 1 at both corners has an input offset of about 0.011 to 0.012 FS, which moved v2 by up to 0.73 FS against the model before the tracking took the record's offsets (doc/failures.md, Model rows on mismatch samples).
 - Each whole-circuit transient took 950 to 1000 s of analysis with eight runs beside it on the 8-core machine, against 614 to 656 s in the run of commit 4150089.
 

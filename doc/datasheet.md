@@ -38,7 +38,7 @@ The loop is a CIFF modulator with b1 = b2 = 1/4 and feed-forward weights k1 = 8 
 - A passive summer weights x, v1 and v2 by 1 : 8 : 16 in units of 52 fF. A StrongARM comparator with an SR latch reads it at the fall of φ1, and the DAC drive switches refp or refn onto Cs in φ2.
 - The clock generator makes the non-overlapping phases, the early phase φ1e and the comparator strobe from clk. φ1 is high while clk is high.
 - A constant-gm bias with start-up feeds both OTAs. pd reaches the analog blocks through a level shifter with no static current.
-- The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd. It synchronises the pd release in two flops, holds both integrators in reset for five cycles, and releases them just before a φ1. The first decision after that is the first valid bit.
+- The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd, with a kit clock buffer on its clock and kit buffers on its reset lines. It synchronises the pd release in two flops, holds both integrators in reset for five cycles, and releases them just before a φ1. The first decision after that is the first valid bit.
 
 ## Ports
 
@@ -139,7 +139,7 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 
 ## Offset
 
-Offset is not trimmed and binds nothing. Two benches measure it on three fixed-seed mismatch samples at each corner (doc/crossings.md, Offset), run on 2026-12-23 as `signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 2`.
+Offset is not trimmed and binds nothing. Two benches measure it on three fixed-seed mismatch samples at each corner (doc/crossings.md, Offset), run on 2026-12-23 as `signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 2`, before OTA1's bias and sizes changed (not run again since).
 
 | Corner | Comparator offset, mean (mV) | Comparator offset, sigma (mV) | Input-referred offset, mean (% FS) | Input-referred offset, sigma (% FS) |
 |---|---|---|---|---|
