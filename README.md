@@ -34,8 +34,8 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 <!-- results begin -->
 | Row | Limit | Result | Worst at | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Analog supply current, converting (transistors) | ≤ 500 uA at tt | 354.1 uA | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 9.526 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Analog supply current, converting (transistors) | ≤ 500 uA at tt | 236.2 uA | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 23.47 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Power-down release to first valid bit (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Power-down release to first valid bit, stretch (transistors) | ≤ 10 us (stretch) | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic (stretch) | A |
 | Flagged bits before the loop obeys its equations (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
@@ -43,22 +43,27 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | Power-down release to first valid bit, OTA2 outputs starting at vss and at vdda (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Flagged bits before the loop obeys its equations, OTA2 outputs starting at a rail (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | As retiming, in the wake-ups with OTA2's outputs starting at vss and at vdda (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.4688 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.4688 % FS | tt, ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Input-referred in-band noise, rms (estimate from .noise and sampled-noise terms, schematic) | ≤ 35 uV | 14.91 uV | ff_hot | schematic, OTA1 and switches extracted | met on the schematic | A |
-| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 2.2e-05 % | tt | extracted | met on the schematic | A |
-| Integrator 1 settling error at 400 ns, mismatch samples | ≤ 0.1 % | 6.7e-05 % | tt_sample_7 | extracted | met on the schematic | A |
-| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 8.9e-05 % | tt | extracted | met | B |
-| OTA1 DC gain (extracted) | ≥ 60 dB | 68.83 dB | ff_hot | extracted | met on the schematic | A |
-| OTA1 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 73.17 deg | ss_cold | extracted | met on the schematic | A |
-| OTA1 common-mode loop phase margin, worst phase | ≥ 45 deg | 78.82 deg | ss_cold | extracted | met on the schematic | A |
-| OTA2 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 78.53 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
-| OTA2 common-mode loop phase margin, worst phase | ≥ 45 deg | 60.86 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
-| Constant-gm bias start-up to 95% of its current | ≤ 5 us | 0.006934 us | ss_cold | schematic | met on the schematic | A |
-| Constant-gm bias start-up, mismatch samples | ≤ 5 us | 0.005568 us | tt_sample_14 | schematic | met on the schematic | A |
-| SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 83.39 dB | ff_hot | model | met on the schematic | A |
-| SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 83.39 dB | ff_hot | model | met on the schematic (stretch) | A |
-| Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | ss_cold, ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.3125 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.3125 % FS | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Input-referred in-band noise, rms (estimate from .noise and sampled-noise terms, schematic) | ≤ 35 uV | 12.24 uV | ff_hot | schematic, OTA1 and switches extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 0.003918 % | ss_cold | extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns, mismatch samples | ≤ 0.1 % | 0.001391 % | tt_sample_5 | extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 4.5e-05 % | tt | extracted | met | B |
+| OTA1 DC gain (extracted) | ≥ 60 dB | 68.38 dB | ss_cold | extracted | met on the schematic | A |
+| OTA1 gain at the edge of the loop's largest swing, 0.5 V differential (extracted) | ≥ 60 dB | 67.56 dB | ss_cold | extracted | met on the schematic | A |
+| OTA1 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 76.67 deg | ss_cold | extracted | met on the schematic | A |
+| OTA1 common-mode loop phase margin, worst phase | ≥ 45 deg | 80.86 deg | ss_cold | extracted | met on the schematic | A |
+| OTA2 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 78.19 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
+| OTA2 common-mode loop phase margin, worst phase | ≥ 45 deg | 60.09 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
+| Constant-gm bias start-up to 95% of its current | ≤ 5 us | 0.006239 us | ss_cold | schematic | met on the schematic | A |
+| Constant-gm bias start-up, mismatch samples | ≤ 5 us | 0.004956 us | tt_sample_14 | schematic | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 82.09 dB | ss_cold | model | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 82.09 dB | ss_cold | model | met on the schematic (stretch) | A |
+| Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles (transistors against model) | ≤ 1.5 % FS | 0.03312 % FS | ss_cold | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles (transistors against model) | ≤ 0.3 % FS | 0.02124 % FS | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b1 fitted to the v1 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.03166 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b2 fitted to the v2 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.01674 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Self-checking and reset benches of the sequencer RTL in Icarus | ≤ 0 at tt | 0 | tt | RTL and gates in Icarus | met | A |
 | Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.602 ns | tt | routed | met | A |
 | Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.0954 ns | tt | routed | met | A |
@@ -66,14 +71,14 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit f5b7001, which passed in 801 s |
-| B | `signoff run signoff/integrator1.toml` | 2026-12-23 | the same .ci/run |
-| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-23 | – |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 8ec311f, which passed in 775 s |
+| B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
+| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
 <!-- results end -->
 
-Runs A and B are the clean-clone `.ci/run` of commit f5b7001 (2026-12-23, empty HOME, nothing else running), which passed in 801 s: `signoff run signoff/drivermonitor.toml` met all 26 spec items, caught its three planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The model against the transistors gave equal bitstream means at tt and one bit of difference in the 256-bit window at ss_cold and ff_hot (0.78% FS against the 1% limit), the finest difference the row can see (doc/model.md). A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
+Runs A and B are the clean-clone `.ci/run` of commit 8ec311f (2026-12-24, empty HOME, nothing else running), which passed in 775 s: `signoff run signoff/drivermonitor.toml` met all 31 spec items, caught its three planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The model against the transistors gave one bit of difference in the 256-bit window at every corner (0.78% FS against the 1% limit), the finest difference that row can see; fed the transistors' own decisions, the model's integrators tracked v1 to 0.033% FS and v2 to 0.021% FS, and its b1 and b2 matched the ones fitted to the transistor states to 0.032% (doc/model.md). The SNDR is the worst of eight noise seeds. A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
 
-The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.8 × 218.7 um (57,914 um², OTA1 7,021 um²). The planted faults (OTA2's Miller capacitors at a quarter, caught by the OTA2 phase-margin row, and a C_CDS unit on the wrong side of the array map, caught by LVS) were caught in the same run. The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
+The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.7 × 223.8 um (59,238 um², OTA1 7,921 um², run B). The planted faults were caught in the same runs: OTA2's Miller capacitors at a quarter (OTA2 phase-margin row), a reset counter started from the first synchroniser stage, so valid rises a cycle early (sequencer bench), integrator 2's feedback capacitor at half, so b2 is 1/2 (SNDR row), and a C_CDS unit on the wrong side of the array map (LVS). The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 
 ![Integrator 1 as drawn](doc/layout.png)
 

@@ -90,41 +90,47 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 <!-- characteristics begin -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Analog supply current, converting | 0.3 FS DC input | 240.2 (ss_cold) | 354.1 | 506 (ff_hot) | uA | ≤ 500 uA at tt | schematic, integrator 1 and switches extracted | A |
-| Analog supply current, power-down | clk running, ff_hot only | 9.526 (ff_hot) | – | 9.526 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
+| Analog supply current, converting | 0.3 FS DC input | 161.4 (ss_cold) | 236.2 | 337 (ff_hot) | uA | ≤ 500 uA at tt | schematic, integrator 1 and switches extracted | A |
+| Analog supply current, power-down | clk running, ff_hot only | 23.47 (ff_hot) | – | 23.47 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
 | Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic, integrator 1 and switches extracted | A |
 | Flagged bits before the loop obeys its equations | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Edges where bs differs from the decision | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Wake-up, OTA2 outputs starting at vss and at vdda | worse of the two | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us | schematic, integrator 1 and switches extracted | A |
 | Flagged bits before the loop obeys its equations, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Edges where bs differs from the decision, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
-| DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (ss_cold) | 0.4688 | 0.4688 (tt, ff_hot) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic, integrator 1 and switches extracted | A |
-| Input-referred in-band noise, rms | estimate from .noise and sampled-noise terms | 11.12 (ss_cold) | 12.82 | 14.91 (ff_hot) | uV | ≤ 35 uV | schematic, OTA1 and switches extracted | A |
-| Switch part of the noise | estimate | 8.025 (ss_cold) | 8.397 | 9.095 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
-| Op-amp part of the noise | estimate | 7.699 (ss_cold) | 9.685 | 11.81 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
-| Integrator 1 settling error at 400 ns | in the loop bench | 0 (ss_cold, ff_hot) | 2.2e-05 | 2.2e-05 (tt) | % | ≤ 0.1 % | extracted | A |
-| Integrator 1 settling error at 400 ns, mismatch | 10 samples at tt | 0 (tt_sample_3, tt_sample_4, tt_sample_8) | – | 6.7e-05 (tt_sample_7) | % | ≤ 0.1 % | extracted | A |
-| Integrator 1 settling error at 400 ns, drawn integrator 1 alone | integrator 1 configuration | 2.2e-05 (ss_cold) | 8.9e-05 | 8.9e-05 (tt) | % | ≤ 0.1 % | extracted | B |
-| Integrator 1 static error against Cs/Cf | held φ2 | 0.01215 (tt) | 0.01215 | 0.02966 (ff_hot) | % | – | extracted | A |
-| OTA1 DC gain | worst network, at 100 Hz | 68.83 (ff_hot) | 69.88 | 69.88 (tt) | dB | ≥ 60 dB | extracted | A |
-| OTA1 loop unity-gain frequency | integrating network (φ2) | 7.962 (ss_cold) | 9.843 | 12.09 (ff_hot) | MHz | – | extracted | A |
-| OTA1 phase margin | worst of hold, integrate, reset | 73.17 (ss_cold) | 81.86 | 84.36 (ff_hot) | deg | ≥ 60 deg | extracted | A |
-| OTA1 CM loop phase margin | worst phase | 78.82 (ss_cold) | 82.63 | 87.58 (ff_hot) | deg | ≥ 45 deg | extracted | A |
-| OTA1 supply current | operating point | 175.3 (ss_cold) | 260.6 | 373.7 (ff_hot) | uA | – | extracted | A |
+| DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (all) | 0.3125 | 0.3125 (all) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic, integrator 1 and switches extracted | A |
+| Input-referred in-band noise, rms | estimate from .noise and sampled-noise terms | 9.474 (ss_cold) | 10.75 | 12.24 (ff_hot) | uV | ≤ 35 uV | schematic, OTA1 and switches extracted | A |
+| Switch part of the noise | estimate | 7.79 (ss_cold) | 8.34 | 9.059 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
+| Op-amp part of the noise | estimate | 5.392 (ss_cold) | 6.785 | 8.227 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
+| Integrator 1 settling error at 400 ns | in the loop bench | 2.3e-05 (ff_hot) | 0.00018 | 0.003918 (ss_cold) | % | ≤ 0.1 % | extracted | A |
+| Integrator 1 settling error at 400 ns, mismatch | 10 samples at tt | 9e-05 (tt_sample_8) | – | 0.001391 (tt_sample_5) | % | ≤ 0.1 % | extracted | A |
+| Integrator 1 settling error at 400 ns, drawn integrator 1 alone | integrator 1 configuration | 0 (ss_cold) | 4.5e-05 | 4.5e-05 (tt) | % | ≤ 0.1 % | extracted | B |
+| Integrator 1 static error against Cs/Cf | held φ2 | 1.319 (ss_cold) | 1.476 | 1.68 (ff_hot) | % | – | extracted | A |
+| OTA1 DC gain | worst network, at 100 Hz | 68.38 (ss_cold) | 69.93 | 70.2 (ff_hot) | dB | ≥ 60 dB | extracted | A |
+| OTA1 gain at the swing edge | 0.5 V differential, worse edge, at 100 Hz | 67.56 (ss_cold) | 69.3 | 69.3 (tt) | dB | ≥ 60 dB | extracted | A |
+| OTA1 loop unity-gain frequency | integrating network (φ2) | 5.678 (ss_cold) | 7.282 | 9.27 (ff_hot) | MHz | – | extracted | A |
+| OTA1 phase margin | worst of hold, integrate, reset | 76.67 (ss_cold) | 82.69 | 85.18 (ff_hot) | deg | ≥ 60 deg | extracted | A |
+| OTA1 CM loop phase margin | worst phase | 80.86 (ss_cold) | 82.25 | 83.92 (ff_hot) | deg | ≥ 45 deg | extracted | A |
+| OTA1 supply current | operating point | 101.7 (ss_cold) | 150.3 | 215.5 (ff_hot) | uA | – | extracted | A |
 | OTA2 DC gain | – | 61.39 (ff_hot) | 64.32 | 64.46 (ss_cold) | dB | – | schematic, switches extracted | A |
-| OTA2 phase margin | worst of hold, integrate, reset | 78.53 (ff_hot) | 80.46 | 83.65 (ss_cold) | deg | ≥ 60 deg | schematic, switches extracted | A |
-| OTA2 CM loop phase margin | worst phase | 60.86 (ff_hot) | 65.6 | 76.15 (ss_cold) | deg | ≥ 45 deg | schematic, switches extracted | A |
-| Comparator decision for 1 mV, slower sign | from the strobe | 1.228 (ff_hot) | 1.56 | 2.372 (ss_cold) | ns | – | schematic | C |
+| OTA2 phase margin | worst of hold, integrate, reset | 78.19 (ff_hot) | 80.16 | 83.4 (ss_cold) | deg | ≥ 60 deg | schematic, switches extracted | A |
+| OTA2 CM loop phase margin | worst phase | 60.09 (ff_hot) | 64.87 | 75.59 (ss_cold) | deg | ≥ 45 deg | schematic, switches extracted | A |
+| Comparator decision for 1 mV, slower sign | from the strobe | 1.356 (ff_hot) | 1.737 | 2.712 (ss_cold) | ns | – | schematic | C |
 | Switch on-resistance at 0.9 V | transmission gate, mid-rail | 313.8 (ff_hot) | 563.4 | 2955 (ss_cold) | Ω | – | extracted | C |
-| Bias start-up to 95% of its current | worse of pd release and supply ramp | 0.004627 (ff_hot) | 0.005469 | 0.006934 (ss_cold) | us | ≤ 5 us | schematic | A |
-| Bias start-up, mismatch | 20 samples at tt | 0.005333 (tt_sample_5) | – | 0.005568 (tt_sample_14) | us | ≤ 5 us | schematic | A |
-| OTA1 bias current | ib1 output of the bias cell | 14.32 (ss_cold) | 20.59 | 29.12 (ff_hot) | uA | – | schematic | A |
-| SNDR in 4 kHz | -6 dBFS sine, 2^16 samples | 83.39 (ff_hot) | 83.56 | 84.31 (ss_cold) | dB | ≥ 76 dB, ≥ 82 dB (stretch) | model | A |
-| Quantization noise in 4 kHz | -6 dBFS sine | 17.45 (ss_cold) | 18.8 | 19.71 (ff_hot) | uV | – | model | A |
-| Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.464 (ff_hot) | 6.774 | 7.402 (ss_cold) | uV | – | model | A |
-| Switch noise in 4 kHz, both integrators | sampled-noise terms | 8.085 (ss_cold) | 8.489 | 9.139 (ff_hot) | uV | – | model | A |
-| Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 7.617 (ss_cold) | 9.562 | 11.6 (ff_hot) | uV | – | model | A |
-| Model against transistors, 256-bit means | 0.3 FS DC input | 0 (tt) | 0 | 0.7812 (ss_cold, ff_hot) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
+| Bias start-up to 95% of its current | worse of pd release and supply ramp | 0.004113 (ff_hot) | 0.004882 | 0.006239 (ss_cold) | us | ≤ 5 us | schematic | A |
+| Bias start-up, mismatch | 20 samples at tt | 0.004764 (tt_sample_5) | – | 0.004956 (tt_sample_14) | us | ≤ 5 us | schematic | A |
+| OTA1 bias current | ib1 output of the bias cell | 8.952 (ss_cold) | 12.88 | 18.22 (ff_hot) | uA | – | schematic | A |
+| SNDR in 4 kHz | -6 dBFS sine, 2^16 samples, worst of 8 noise seeds | 82.09 (ss_cold) | 82.46 | 82.46 (tt) | dB | ≥ 76 dB, ≥ 82 dB (stretch) | model | A |
+| SNDR in 4 kHz, mean of the seeds | -6 dBFS sine, 8 noise seeds | 83 (ff_hot) | 83.23 | 83.61 (ss_cold) | dB | – | model | A |
+| Quantization noise in 4 kHz | -6 dBFS sine | 17.65 (ss_cold) | 18.03 | 18.03 (tt) | uV | – | model | A |
+| Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.459 (tt) | 6.459 | 6.614 (ss_cold) | uV | – | model | A |
+| Switch noise in 4 kHz, both integrators | sampled-noise terms | 7.879 (ss_cold) | 8.494 | 9.22 (ff_hot) | uV | – | model | A |
+| Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 5.351 (ss_cold) | 6.709 | 8.089 (ff_hot) | uV | – | model | A |
+| Model against transistors, 256-bit means | 0.3 FS DC input | 0.7812 (all) | 0.7812 | 0.7812 (all) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 1 against v1 of the transistors | largest difference over 256 cycles, fed x and the decisions | 0.02679 (ff_hot) | 0.02727 | 0.03312 (ss_cold) | % FS | ≤ 1.5 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 2 against v2 of the transistors | largest difference over 256 cycles, fed v1 | 0.01129 (tt) | 0.01129 | 0.02124 (ff_hot) | % FS | ≤ 0.3 % FS | schematic, integrator 1 and switches extracted | A |
+| b1 fitted to the transistors against the model's | 256 cycles | 0.009018 (ff_hot) | 0.03166 | 0.03166 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| b2 fitted to the transistors against the model's | 256 cycles | 0.002688 (ss_cold) | 0.01674 | 0.01674 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
 | Sequencer cycles unlike the reference model, and unknown outputs after reset | RTL and gate netlist | 0 (tt) | 0 | 0 (tt) | cycles | ≤ 0 at tt | RTL and gates in Icarus | A |
 | Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.602 (tt) | 9.602 | 9.602 (tt) | ns | ≥ 0 ns at tt | routed | A |
 | Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.0954 (tt) | 0.0954 | 0.0954 (tt) | ns | ≥ 0 ns at tt | routed | A |
@@ -132,9 +138,9 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-23 | the clean-clone .ci/run of commit f5b7001, which passed in 801 s |
-| B | `signoff run signoff/integrator1.toml` | 2026-12-23 | the same .ci/run |
-| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-23 | – |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 8ec311f, which passed in 775 s |
+| B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
+| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
 <!-- characteristics end -->
 
 ## Offset
@@ -184,5 +190,5 @@ Integrator 1 as drawn in Magic (layout/integrator1.tcl): OTA1, its CMFB, the swi
 | wake_up.png | run A |
 | ota1_loop_gain.png | `signoff sim signoff/drivermonitor.toml ota1 --corner tt -j 1 --out build/datasheet/ota1_loop` |
 
-Drawn by `make datasheet` (scripts/plots.py) on 2026-12-23, from the runs listed under the electrical characteristics.
+Drawn by `make datasheet` (scripts/plots.py) on 2026-12-24, from the runs listed under the electrical characteristics.
 <!-- curves end -->

@@ -36,30 +36,30 @@ The static transfer bench holds OTA1's CMFB control node and integrator 1's floa
 
 ## Results
 
-The model bench at -6 dBFS, `signoff sim signoff/drivermonitor.toml model --corner C` on the working copy committed as 46add76, gave:
+The model bench at -6 dBFS in run A of the README (the clean-clone `.ci/run` of commit 8ec311f, 2026-12-24) gave:
 
 | Corner | b1 | b2 | SNDR, worst of 8 seeds (dB) | SNDR, mean (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) | Parts as SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.24807 | 0.25006 | 82.31 | 83.15 | 18.58 | 8.49 | 6.76 | 5.84 | 83.09 |
-| ss_cold | 0.24829 | 0.24995 | 82.66 | 83.48 | 18.03 | 8.09 | 5.39 | 6.17 | 83.45 |
-| ff_hot | 0.24781 | 0.25006 | 81.84 | 82.66 | 18.92 | 9.14 | 8.20 | 6.70 | 82.62 |
+| tt | 0.24844 | 0.25009 | 82.46 | 83.23 | 18.03 | 8.49 | 6.71 | 6.46 | 83.21 |
+| ss_cold | 0.24861 | 0.24994 | 82.09 | 83.61 | 17.65 | 7.88 | 5.35 | 6.61 | 83.56 |
+| ff_hot | 0.24823 | 0.25007 | 82.30 | 83.00 | 17.78 | 9.22 | 8.09 | 6.59 | 82.98 |
 
-sndr_db is the worst of seeds 1 to 8 and sndr_mean_db their mean in dB. The parts come from the same eight records. Switch and op-amp noise are the generators' in-band powers, distortion is the harmonic power that stays locked to the tone when the complex spectra of the eight records are averaged, and quantization is the rest of the records' mean in-band error, so the parts add up to the last column. The loop with its noise generators off gives 20.41, 18.35 and 18.39 uV of quantization noise at the three corners (quiet_quantization_uv). Its limit cycles at this tone differ from those of the noisy records, so it is printed beside the parts and not among them. Ideal integrators with the same noise leave 5.8 to 7.4 uV of locked distortion, so nearly all of it is the 1-bit loop's own.
+sndr_db is the worst of seeds 1 to 8 and sndr_mean_db their mean in dB. The parts come from the same eight records. Switch and op-amp noise are the generators' in-band powers, distortion is the harmonic power that stays locked to the tone when the complex spectra of the eight records are averaged, and quantization is the rest of the records' mean in-band error, so the parts add up to the last column. The loop with its noise generators off gives 20.06, 19.95 and 19.24 uV of quantization noise at the three corners (quiet_quantization_uv). Its limit cycles at this tone differ from those of the noisy records, so it is printed beside the parts and not among them. Ideal integrators with the same noise leave 5.9 to 7.1 uV of locked distortion (ideal_loop_distortion_uv), so nearly all of it is the 1-bit loop's own.
 
-The stretch SNDR of 82 dB is missed at ff_hot by 0.17 dB on the worst seed, and met on the mean. The CI run of commit f5b7001 gave 83.39 dB at ff_hot from seed 1 alone, with b1 0.9% high and OTA1's noise counted twice. Over seeds 1 to 8 the op-amp part fell from 11.60 uV to 8.20 uV when each side took Nop/2, and the worst seed took the place of seed 1.
+The stretch SNDR of 82 dB is met at every corner in that run, by 0.09 dB on the worst seed at ss_cold. On the working copy committed as 46add76, which predates OTA1 as finally drawn and the estimated wire loads, the worst seed at ff_hot gave 81.84 dB, 0.17 dB short; the margin is a few tenths of a dB and moves with the seeds' draws. The CI run of commit f5b7001 gave 83.39 dB at ff_hot from seed 1 alone, with b1 0.9% high and OTA1's noise counted twice. Over seeds 1 to 8 the op-amp part at ff_hot fell from 11.60 uV to 8.09 uV when each side took Nop/2, and the worst seed took the place of seed 1.
 
-SNDR against input level, from the runs of `make sweep` (`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 2 -D model_options=--sweep --out build/sweep`, run with two jobs in place of the target's three, on the same working copy), one record of seed 1 at each level:
+SNDR against input level, from `make sweep` (`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3 -D model_options=--sweep --out build/sweep`) run on 2026-12-24 in the clone of commit 8ec311f after its CI run, one record of seed 1 at each level:
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
-| -100 | -6.8 | -5.0 | -7.0 |
-| -80 | 8.4 | 7.1 | 6.7 |
-| -60 | 32.1 | 31.7 | 31.0 |
-| -40 | 51.9 | 51.7 | 51.0 |
-| -20 | 71.3 | 72.7 | 70.4 |
-| -10 | 81.3 | 82.5 | 80.1 |
-| -5 | 83.3 | 82.6 | 83.5 |
-| 0 | 45.6 | 45.7 | 45.5 |
+| -100 | -6.8 | -5.8 | -7.2 |
+| -80 | 6.2 | 7.7 | 7.2 |
+| -60 | 31.7 | 32.5 | 31.0 |
+| -40 | 51.1 | 50.5 | 50.4 |
+| -20 | 71.7 | 72.1 | 71.3 |
+| -10 | 80.3 | 82.4 | 81.5 |
+| -5 | 83.2 | 83.2 | 83.0 |
+| 0 | 45.5 | 45.4 | 45.5 |
 
 `make sweep` prints every 5 dB step (scripts/sweep_table.py); the plots are in the datasheet.
 
@@ -76,7 +76,17 @@ The modulator bench runs the model beside the whole circuit at 0.3 FS, with its 
 
 Each integrator is tracked on its own inputs, so an error of one does not pile up in the other. Each also integrates whatever input offset the circuit has, which is untrimmed, differs from one mismatch sample to the next and is not modelled: the tt run below steps v1 by -2.3e-5 FS a cycle beyond b1 (x - y), and on a mismatch sample of `make mismatch` integrator 2 saw about 0.01 FS, which moved v2 by 0.7 FS against the model over the 256 cycles. So each tracking integrator takes the input offset of the record that leaves no steady drift against it (figures.own_offset), found in three rounds because the integrator's gain error depends on its state, and the bench prints it (v1_offset_fs, v2_offset_fs). A wrong b gives an error that follows the integrator's own excursion, not the cycle count, so the offset does not take it up. The fits of b1 and b2 carry an intercept for the same offsets (measure.fit_steps). The agreement row runs the model with no offset, as its block figures give it.
 
-`signoff sim signoff/drivermonitor.toml modulator --corner tt` on the working copy committed as 46add76 gave transistor and model bitstream means of 0.30469 and 0.29688 (mean_diff_pct 0.78% FS, one bit of the window), v1 tracked to 0.580% FS and v2 to 0.025% FS, b1 fitted as 0.24801 against the model's 0.24796 (0.019%) and b2 as 0.2499 against 0.24987 (0.011%). The model started from v1 = 0.00358 FS and v2 = -1.2e-6 FS. The other corners were not run.
+Run A of the README (the clean-clone `.ci/run` of commit 8ec311f) gave at each corner:
+
+| Corner | Bitstream means, transistors and model | Mean difference (% FS) | v1, v2 tracking (% FS) | b1 fitted, model's | b2 fitted, model's | Model's start v1, v2 (FS) |
+|---|---|---|---|---|---|---|
+| tt | 0.29688, 0.30469 | 0.78 | 0.027, 0.011 | 0.24842, 0.24834 | 0.24995, 0.24991 | 2.6e-4, 1.9e-5 |
+| ss_cold | 0.29688, 0.30469 | 0.78 | 0.033, 0.012 | 0.24855, 0.24849 | 0.24976, 0.24976 | 2.3e-4, 1.2e-5 |
+| ff_hot | 0.29688, 0.30469 | 0.78 | 0.027, 0.021 | 0.24815, 0.24813 | 0.24984, 0.24982 | 3.4e-4, -1.7e-5 |
+
+The fit errors are at most 0.032% for b1 and 0.017% for b2. The mean difference is one bit of the window at each corner: the transistors give 166 ones in 256 and the model 167 (means of 0.2969 and 0.3047 in ±1 bits), where 0.3 FS would be 166.4.
+
+`signoff sim signoff/drivermonitor.toml modulator --corner tt` on the working copy committed as 46add76 gave transistor and model bitstream means of 0.30469 and 0.29688 (mean_diff_pct 0.78% FS, one bit of the window), v1 tracked to 0.580% FS and v2 to 0.025% FS, b1 fitted as 0.24801 against the model's 0.24796 (0.019%) and b2 as 0.2499 against 0.24987 (0.011%). The model started from v1 = 0.00358 FS and v2 = -1.2e-6 FS.
 
 The same run, replayed from its run folder with b1 or b2 of the model scaled (figures.against_transistors, no new simulation, before the tracking took the record's offsets), shows what the rows can tell apart:
 

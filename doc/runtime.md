@@ -55,6 +55,8 @@ The rows above were taken on an earlier machine of the same kind (8 cores). The 
 | modulator bench in the clean-clone `.ci/run` of commit 9513079, beside the rest of the spec check on 8 cores (`analysis_s`) | KLU | 269 us | 604 s at tt, 611 s at ss_cold, 588 s at ff_hot |
 | the same in the clean-clone `.ci/run` of commit f5b7001 | KLU | 269 us | 677 s at tt, 662 s at ss_cold, 690 s at ff_hot |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 98 to 131 s |
+| modulator bench in the clean-clone `.ci/run` of commit 8ec311f, with OTA1 at 150 uA, the wire loads and the sequencer's buffers (`analysis_s`) | KLU | 269 us | 574 s at tt, 570 s at ss_cold, 572 s at ff_hot |
+| wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 85 to 89 s |
 | modulator bench on the six mismatch samples of `make mismatch` at commit 4150089, side by side with each other and with `make crossings` on 8 cores (`analysis_s`) | KLU | 269 us | 614 to 654 s at tt, 650 to 656 s at ss_cold; the whole run 662 s wall |
 
 The same deck at ss_cold took 1,496 CPU s on the earlier machine and about 500 s of transient on the later one. Eight copies of the cut ran no slower than one, so the load of the other benches does not explain the difference; the earlier machine was slower.
@@ -72,3 +74,5 @@ A clean-clone `.ci/run` of the state with bypass, the model and the sequencer (2
 A clean-clone `.ci/run` of commit 9513079 (2026-12-23, empty HOME, nothing else running, on the later machine) passed in 741 s, which it printed. `signoff run signoff/drivermonitor.toml` met all 26 spec items in 620 s and caught all three faults in 112 s, and `signoff run signoff/integrator1.toml` passed beside it. The CI that landed commit 3300a51, whose code differs from 9513079 only in the model's b (doc/model.md) and the printed analysis time, passed in 2,088 s on a machine we do not see. The time of a CI run thus depends on its machine by a factor of about three, and the same state can fall either side of the 30 minutes we aim at.
 
 A clean-clone `.ci/run` of commit f5b7001 (2026-12-23, empty HOME, nothing else running, the same machine as 9513079) passed in 801 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 26 spec items in 699 s and caught all three faults in 93 s, and `signoff run signoff/integrator1.toml` passed beside it.
+
+A clean-clone `.ci/run` of commit 8ec311f (2026-12-24, empty HOME, nothing else running, on the same kind of 8-core machine) passed in 775 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 31 spec items in 581 s and caught all three faults in 183 s, and `signoff run signoff/integrator1.toml` passed beside it.
