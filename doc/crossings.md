@@ -15,7 +15,7 @@ The configuration corners/crossings.toml holds the same cells, benches and simul
 
     make crossings
 
-On 2026-12-23 (23:22 to 23:38 UTC, commit 640cdf7) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 919 s. The rows now include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec).
+On 2026-12-24 (01:59 to 02:13 UTC, in the clone of commit 8ec311f after its CI run) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 748 s. The rows include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec). The run before it, of commit 640cdf7 (2026-12-23, before the sequencer's clock and reset buffers), also ended SIGNOFF PASS with the same analog figures.
 
 ## Results
 
@@ -29,23 +29,24 @@ On 2026-12-23 (23:22 to 23:38 UTC, commit 640cdf7) `make crossings` ran `signoff
 | OTA2 phase margin, worst network (deg) | ≥ 60 | 82.63 | 77.45 | 81.69 | 80.35 |
 | OTA2 CM loop phase margin (deg) | ≥ 45 | 75.11 | 68.35 | 73.66 | 67.56 |
 | OTA2 DC gain (dB) | | 64.43 | 60.69 | 64.31 | 62.22 |
+| OTA2 gain at ±0.70 V differential (dB) | | 63.33 | 56.90 | 63.00 | 61.87 |
 | Bias start-up, worse of pd release and supply ramp (us) | ≤ 5 | 0.0064 | 0.0066 | 0.0244 | 0.0039 |
 | Bias current to OTA1 (uA) | | 10.65 | 17.49 | 13.28 | 12.23 |
-| Integrator 1 settling error at 400 ns (%) | ≤ 0.1 | 0.00005 | 0.00007 | 0.00002 | 0.0029 |
+| Integrator 1 settling error at 400 ns (%) | ≤ 0.1 | 4.5e-05 | 6.8e-05 | 2.3e-05 | 0.0029 |
 | Integrator 1 static error against Cs/Cf (%) | | 1.48 | 1.69 | 1.68 | 1.31 |
 | Integrator 1 gate CM, held φ2 (V) | | 0.914 | 0.914 | 0.916 | 0.907 |
 | OTA1 tail voltage, held φ2 (V) | | 0.253 | 0.310 | 0.244 | 0.331 |
 | Input-referred in-band noise, estimate (uV) | ≤ 35 | 9.82 | 12.38 | 10.27 | 11.49 |
-| Power-down current (nA) | ≤ 100 | not run | 22.27 | not run | 13.12 |
-| Analog current before power-down, pd bench (uA) | | not run | 321.9 | not run | 226.4 |
-| Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 4.277 |
+| Power-down current (nA) | ≤ 100 | not run | 22.61 | not run | 12.99 |
+| Analog current before power-down, pd bench (uA) | | not run | 322.0 | not run | 226.4 |
+| Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 5.254 |
 | Flagged bits before the loop obeys its equations | 0 | 0 | 0 | 0 | 0 |
 | Retiming errors over 40 edges | 0 | 0 | 0 | 0 | 0 |
 | Switch on-resistance at 0.9 V (Ω) | | 2955 | 826 | 2955 | 314 |
 | Comparator decision for 1 mV, slower sign (ns) | | 2.715 | 1.809 | 2.717 | 1.354 |
-| Comparator sign right for +1 mV and -1 mV | | yes | yes | yes | yes |
 | Clock non-overlap gap φ1 to φ2 (ns) | | 16.93 | 10.11 | 13.40 | 16.23 |
 | Clock non-overlap gap φ2 to φ1 (ns) | | 17.75 | 10.30 | 14.20 | 15.99 |
+| Comparator sign right for +1 mV and -1 mV | | yes | yes | yes | yes |
 
 The pd bench was not run at the two slow crossings, since its row is held at the fast ones.
 
@@ -53,7 +54,8 @@ The pd bench was not run at the two slow crossings, since its row is held at the
 
 - OTA1's gain at the edge of its swing is lowest at ff_hot_1v62, 62.1 dB, where the signed-off design gave 39.6 dB (doc/sizing.md, OTA1 headroom at the swing edge). Its balanced gain there is 67.1 dB against 61.7 dB before.
 - The static error of integrator 1 against Cs/Cf is now 1.3 to 1.7%, from 0.01 to 0.3% before. It comes from turning Cs (doc/layout.md) and is a gain of the first integrator, which the model reads from its own bench.
-- At ff_hot_rc_high the sequencer released the integrators three cycles early: valid rose 4.28 us after the pd release, where the counter allows no less than 7.21 us. The loop still obeyed its equations from the first flagged bit, so no row was missed. Probes of the sequencer's flops in the deck of a run with a 5 ns step, which woke at the same 4.28 us, showed the reset counter stepping 0, 1, 3, 4, and a run with a 1 ns step (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high -D max_step=1e-9`) also woke early (valid at 5.74 us, off a clk edge), so it is the circuit and not the step. The flops of the synthesised netlist take clk straight from the pin (1 ns edges through the bench's 100 Ω and the clk wire load now estimated), with no clock buffer, so the counter has a hold race at the fast corner. The routed sequencer has a clock tree; simulating it in the whole-circuit runs is the repair, and it is planned with the sequencer's logic repairs. In the run of commit 4150089, without the estimated wire loads, this crossing woke at 7.207 us. The same race then stopped the clean-clone CI run of commit 2448c7c, and the top cell now buffers the sequencer's clock and reset lines (doc/failures.md, Sequencer woke early at ff_hot_rc_high). The crossings were not run again as a whole after that. The slice at ff_hot_rc_high alone, with the buffers (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high`, commit 22dd1d4), still woke at 5.25 us. Its own deck with the print step cut from 1 ns to 0.1 ns and the sequencer's flops probed counted 0 to 4 on the buffered clock and raised valid at 7.207 us, so the remaining early wake at this crossing follows the simulator's time points. It is left open with the sequencer's logic repairs.
+- At ff_hot_rc_high the sequencer releases the integrators two cycles early: valid rose 5.25 us after the pd release, where the counter allows no less than 7.21 us. The loop still obeyed its equations from the first flagged bit, so no row was missed. In the run of commit 640cdf7, before the sequencer's clock and reset buffers, it woke at 4.28 us. Probes of the sequencer's flops in the deck of that run with a 5 ns step, which woke at the same 4.28 us, showed the reset counter stepping 0, 1, 3, 4, and a run with a 1 ns step (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high -D max_step=1e-9`) also woke early (valid at 5.74 us, off a clk edge). The flops of the synthesised netlist then took clk straight from the pin (1 ns edges through the bench's 100 Ω and the estimated clk wire load), with no clock buffer, so the counter had a hold race at the fast corner; the same race stopped the clean-clone CI run of commit 2448c7c, and the top cell now buffers the sequencer's clock and reset lines (doc/failures.md, Sequencer woke early at ff_hot_rc_high). With the buffers the slice at this crossing alone (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high`, commit 22dd1d4) woke at 5.25 us, as in the whole run above. Its own deck with the print step cut from 1 ns to 0.1 ns and the sequencer's flops probed counted 0 to 4 on the buffered clock and raised valid at 7.207 us, so the remaining early wake at this crossing follows the simulator's time points. It is left open for the sequencer's logic repairs, which simulate the routed sequencer in the whole-circuit runs.
+- OTA2's gain at ±0.70 V differential, the edge of v2's swing for DC inputs up to 0.9 FS, falls to 56.9 dB at ff_hot_1v62 (60.7 dB balanced). No row holds OTA2's gain; the model reads it at the three signed-off corners (60.9 dB at ff_hot), and the model was not run at this crossing, so what the lower gain costs in SNDR there was not measured.
 - The analog current before power-down in the pd bench is 322 uA at ff_hot_1v62, against 468 uA before OTA1's bias came down.
 - The integrator 1 bench prints settling errors below 1e-4 % at three crossings, which lie near the bench's numerical resolution.
 - The clock generator's non-overlap gap falls to 10.1 ns at ff_hot_1v62, inside the 8 to 25 ns budget of the clock generator in DriverMonitor architecture, section Blocks.

@@ -190,3 +190,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Cause: the synthesised sequencer has no clock buffer, so its eight flops take clk straight from the pin, whose edge the bench's 100 Ω source and the clk wire load slow. At the fast corner the reset counter has a hold race and skips counts (0, 1, 3, 4). A 1 ns step gives the same, so it is the circuit.
 - The same race stopped the clean-clone CI run of commit 2448c7c: at ff_hot the modulator bench woke at 3.30 us, and at tt valid fell for a cycle at 72.8 us, so every row of that run gave no value.
 - Fix: the top cell drives the sequencer's clk through a kit clock buffer (sky130_fd_sc_hd__clkbuf_4), and its rst and rstb outputs through kit buffers (sky130_fd_sc_hd__buf_4), so every flop sees one sharp edge and the reset flop no longer drives the switch gates itself. The 40-cycle slice then woke at 7.207 us at ff_hot and tt, where it had woken at 3.30 us at ff_hot (`signoff sim signoff/drivermonitor.toml slice --corner C` on working copies with and without the buffers). The routed sequencer, with its own clock tree, is still to replace the synthesised netlist in the whole-circuit runs.
+
+## A kit flop flipped under device bypass
+
+- Failure: in `make mismatch` after the sequencer's buffers (the clone of commit 8ec311f, 2026-12-24), mismatch sample 1 at ss_cold gave one retiming error, and through it a v1 tracking of 32.9% FS (limit 1.5) and a b1 fit error of 0.57% (limit 0.5), so the run ended SIGNOFF FAIL. At the rising clk edge at 226.07 us bs took q (low) correctly, and 19 ns later, with clk, q and rstb steady, the bs flop's output rose again, with no clock edge. The model's tracking integrators take the transistors' decisions from bs, so one wrong bit moved the tracked v1 by 2 b1.
+- Cause: ngspice's device bypass (`.option bypass=1`), which the whole-circuit benches had used since the step study to save about a fifth of the run time. It skips a transistor's evaluation while its terminals move less than the Newton tolerances, and the kit flops' internal nodes carry no capacitance. The same transient deck run again without bypass at the same 10 ns step, and with bypass at a 5 ns step (ngspice in scratch folders, alone on the machine), gave no retiming error and no bs change away from a clk edge in 270 cycles, and woke at 7.207 us. Every earlier spurious valid drop (doc/crossings.md, the mismatch runs of commit 2448c7c) came from runs with bypass, and none from a strict run.
+- Fix: the whole-circuit benches run with ngspice's own tolerances (benches/modulator.py, the tolerances variable of signoff/drivermonitor.toml), at the same 10 ns step with gear and KLU. The deck without bypass took 680 s of analysis at ss_cold beside one other run.
