@@ -20,9 +20,10 @@ PD_RELEASE = 5e-6
 INPUT_FS = 0.3
 # Gear integration is set in the configuration's [spice] options; doc/runtime.md has the step study.
 MAX_STEP = 10e-9
-# ngspice's own tolerances: device bypass, a fifth faster, flipped a kit flop with its inputs held
-# (doc/failures.md), and looser truncation-error or relative tolerances upset the kit's flops.
-TOLERANCES = ""
+# ngspice's own tolerances, and 1 fF from every node to ground: the kit's cell netlists carry no
+# junction or wire capacitance, and on their bare internal nodes a flop flipped with its inputs held
+# (doc/failures.md). Device bypass and looser tolerances upset the kit's flops too.
+TOLERANCES = "cshunt=1e-15"
 COLUMNS = ["clk", "pd", "bs", "valid", "q", "v1p", "v1n", "v2p", "v2n", "ivdda"]
 PROBES = ["v(clk)", "v(pd)", "v(bs)", "v(valid)", "v(xdm.q)", "v(xdm.v1p)", "v(xdm.v1n)", "v(xdm.v2p)", "v(xdm.v2n)", "ivdda"]
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

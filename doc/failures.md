@@ -191,8 +191,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - The same race stopped the clean-clone CI run of commit 2448c7c: at ff_hot the modulator bench woke at 3.30 us, and at tt valid fell for a cycle at 72.8 us, so every row of that run gave no value.
 - Fix: the top cell drives the sequencer's clk through a kit clock buffer (sky130_fd_sc_hd__clkbuf_4), and its rst and rstb outputs through kit buffers (sky130_fd_sc_hd__buf_4), so every flop sees one sharp edge and the reset flop no longer drives the switch gates itself. The 40-cycle slice then woke at 7.207 us at ff_hot and tt, where it had woken at 3.30 us at ff_hot (`signoff sim signoff/drivermonitor.toml slice --corner C` on working copies with and without the buffers). The routed sequencer, with its own clock tree, is still to replace the synthesised netlist in the whole-circuit runs.
 
-## A kit flop flipped under device bypass
+## A kit flop flipped with its inputs held
 
-- Failure: in `make mismatch` after the sequencer's buffers (the clone of commit 8ec311f, 2026-12-24), mismatch sample 1 at ss_cold gave one retiming error, and through it a v1 tracking of 32.9% FS (limit 1.5) and a b1 fit error of 0.57% (limit 0.5), so the run ended SIGNOFF FAIL. At the rising clk edge at 226.07 us bs took q (low) correctly, and 19 ns later, with clk, q and rstb steady, the bs flop's output rose again, with no clock edge. The model's tracking integrators take the transistors' decisions from bs, so one wrong bit moved the tracked v1 by 2 b1.
-- Cause: ngspice's device bypass (`.option bypass=1`), which the whole-circuit benches had used since the step study to save about a fifth of the run time. It skips a transistor's evaluation while its terminals move less than the Newton tolerances, and the kit flops' internal nodes carry no capacitance. The same transient deck run again without bypass at the same 10 ns step, and with bypass at a 5 ns step (ngspice in scratch folders, alone on the machine), gave no retiming error and no bs change away from a clk edge in 270 cycles, and woke at 7.207 us. Every earlier spurious valid drop (doc/crossings.md, the mismatch runs of commit 2448c7c) came from runs with bypass, and none from a strict run.
-- Fix: the whole-circuit benches run with ngspice's own tolerances (benches/modulator.py, the tolerances variable of signoff/drivermonitor.toml), at the same 10 ns step with gear and KLU. The deck without bypass took 680 s of analysis at ss_cold beside one other run.
+- Failure: in `make mismatch` after the sequencer's buffers (the clone of commit 8ec311f, 2026-12-24), mismatch sample 1 at ss_cold gave one retiming error, and through it a v1 tracking of 32.9% FS (limit 1.5) and a b1 fit error of 0.57% (limit 0.5), so the run ended SIGNOFF FAIL. At the rising clk edge at 226.07 us bs took q (low) correctly, and 19 ns later, with clk, q and the flop's reset steady, bs rose again with no clock edge. The model's tracking integrators take the transistors' decisions from bs, so one wrong bit moved the tracked v1 by 2 b1.
+- First attempt: the same deck without device bypass (`.option bypass=1`, which the whole-circuit benches had used since the step study), or with bypass at a 5 ns step, gave no retiming error in 270 cycles (ngspice in scratch folders). With bypass dropped, the clean-clone CI run of commit 20a3a79 failed: the wake_rails run from vss at ss_cold showed the same flip 18 ns after a rising clk edge at 15.14 us, so its first 4 flagged bits did not obey the loop and one edge was a retiming error.
+- Cause: the kit's cell netlists carry no junction or wire capacitance. Probes of the bs flop (sky130_fd_sc_hd__dfrtp_1) in the failing deck show the node between the two series PMOS of its slave keeper pumped to 1.87 V, above the 1.62 V supply, and then both latches changing state within one time point when the analog blocks switch at φ1, with every input of the flop steady. That is no behaviour of a circuit whose nodes have capacitance; it is a Newton step that lands on the latch's other state where almost nothing holds the node.
+- Fix: the whole-circuit decks add 1 fF from every node to ground (`.option cshunt=1e-15`, benches/modulator.py and the tolerances variable of signoff/drivermonitor.toml), of the order of the diffusion and wire capacitance of an internal node of the kit's cells, and keep ngspice's own tolerances. The failing wake_rails deck, cut to 16 us, ran clean with it, and also with reltol tightened to 1e-4 in place of it, at 1.8 times the run time; with 1 fF it ran no slower. With it the wake_rails bench at tt, ss_cold and ff_hot (`signoff sim signoff/drivermonitor.toml wake_rails --corner tt,ss_cold,ff_hot`) woke at 7.207 us from both rails with no early bit and no retiming error, and the 40-cycle slice at the ff_hot_rc_high crossing, which had woken two cycles early with the buffered sequencer (doc/crossings.md), woke at 7.207 us. The analog nodes already carry tens of fF of extracted or estimated load, so 1 fF moves them little.

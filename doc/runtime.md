@@ -25,7 +25,7 @@ The first bit that differs from the reference only marks where two correct runs 
 - A looser truncation-error factor (trtol 14 and 30, default 7) upsets the kit's flops. Valid rose three cycles early at 14 and never at 30, and the wake_rails bench at ff_hot never raised valid under either, so trtol stays at its default. A looser reltol (2e-3) failed the same way on an earlier 10-cycle cut.
 - The wake_rails bench at ff_hot under `bypass=1` woke as with the strict settings (valid and the first good bit at 7.207 us from both rails, no retiming error; `signoff sim` on a scratch configuration with `-D tolerances=...`).
 
-The whole-circuit benches then used gear, a 10 ns maximum step, KLU and `bypass=1`. On 2026-12-24 bypass flipped the bs flop of the sequencer with its inputs held, in a mismatch run at ss_cold, while the same deck without bypass, or with bypass at a 5 ns step, did not (doc/failures.md, A kit flop flipped under device bypass). Every spurious valid drop recorded before came from runs with bypass too. The whole-circuit benches now use gear, a 10 ns maximum step, KLU and ngspice's own tolerances; the rows of the cost tables below that name bypass were taken with it. The maximum step was first 25 ns. With integrator 1 drawn and KLU, the wake_rails run from vss at ff_hot then raised valid 2.3 us after the pd release, five cycles before the sequencer can release it, while 10 ns gave the right wake-up for 7% more CPU time. Steps above 25 ns gave nothing.
+The whole-circuit benches then used gear, a 10 ns maximum step, KLU and `bypass=1`. On 2026-12-24 a kit flop in the sequencer flipped with its inputs held, first in a mismatch run with bypass and then, with bypass dropped, in the CI run's wake_rails bench at ss_cold (doc/failures.md, A kit flop flipped with its inputs held). The whole-circuit benches now use gear, a 10 ns maximum step, KLU, ngspice's own tolerances and 1 fF from every node to ground (`cshunt=1e-15`); the rows of the cost tables below that name bypass were taken with it. The maximum step was first 25 ns. With integrator 1 drawn and KLU, the wake_rails run from vss at ff_hot then raised valid 2.3 us after the pd release, five cycles before the sequencer can release it, while 10 ns gave the right wake-up for 7% more CPU time. Steps above 25 ns gave nothing.
 
 ## Cost of a run
 
