@@ -257,3 +257,13 @@ figures of the last column are from the runs named in doc/sizing.md, doc/layout.
        in the whole-circuit runs.
      - Rows wake, valid_not_early, retiming and their wake_rails rows at every corner; doc/crossings.md
        (the ff_hot_rc_high crossing and the mismatch samples); doc/failures.md.
+   * - R20
+     - Found while rerunning make mismatch after R19: in mismatch sample 1 at ss_cold, and without device
+       bypass in the CI run of commit 20a3a79's wake_rails bench at ss_cold, the bs flop changed state
+       18 to 19 ns after a clk edge with its inputs held, on internal nodes that the kit's cell netlists
+       leave without junction or wire capacitance.
+     - high
+     - The whole-circuit decks put 1 fF from every node to ground and keep ngspice's own tolerances.
+     - Rows retiming, rails_retiming and the model rows at every corner in CI; make mismatch and make
+       crossings of commit d7becc4 (doc/crossings.md); doc/failures.md (A kit flop flipped with its inputs
+       held).

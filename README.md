@@ -60,10 +60,10 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 82.09 dB | ss_cold | model | met on the schematic | A |
 | SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 82.09 dB | ss_cold | model | met on the schematic (stretch) | A |
 | Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles (transistors against model) | ≤ 1.5 % FS | 0.03312 % FS | ss_cold | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles (transistors against model) | ≤ 0.3 % FS | 0.02124 % FS | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| b1 fitted to the v1 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.03166 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| b2 fitted to the v2 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.01674 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles (transistors against model) | ≤ 1.5 % FS | 0.009938 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles (transistors against model) | ≤ 0.3 % FS | 0.00129 % FS | ss_cold | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b1 fitted to the v1 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.002255 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b2 fitted to the v2 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.005761 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Self-checking and reset benches of the sequencer RTL in Icarus | ≤ 0 at tt | 0 | tt | RTL and gates in Icarus | met | A |
 | Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.602 ns | tt | routed | met | A |
 | Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.0954 ns | tt | routed | met | A |
@@ -71,12 +71,12 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 8ec311f, which passed in 775 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit d7becc4, which passed in 1,198 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
 <!-- results end -->
 
-Runs A and B are the clean-clone `.ci/run` of commit 8ec311f (2026-12-24, empty HOME, nothing else running), which passed in 775 s: `signoff run signoff/drivermonitor.toml` met all 31 spec items, caught its three planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The model against the transistors gave one bit of difference in the 256-bit window at every corner (0.78% FS against the 1% limit), the finest difference that row can see; fed the transistors' own decisions, the model's integrators tracked v1 to 0.033% FS and v2 to 0.021% FS, and its b1 and b2 matched the ones fitted to the transistor states to 0.032% (doc/model.md). The SNDR is the worst of eight noise seeds. A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
+Runs A and B are the clean-clone `.ci/run` of commit d7becc4 (2026-12-24, empty HOME, nothing else running), which passed in 1,198 s: `signoff run signoff/drivermonitor.toml` met all 31 spec items, caught its three planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The model against the transistors gave one bit of difference in the 256-bit window at every corner (0.78% FS against the 1% limit), the finest difference that row can see; fed the transistors' own decisions, the model's integrators tracked v1 to 0.010% FS and v2 to 0.0013% FS, and its b1 and b2 matched the ones fitted to the transistor states to 0.006% (doc/model.md). The SNDR is the worst of eight noise seeds. A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
 
 The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.7 × 223.8 um (59,238 um², OTA1 7,921 um², run B). The planted faults were caught in the same runs: OTA2's Miller capacitors at a quarter (OTA2 phase-margin row), a reset counter started from the first synchroniser stage, so valid rises a cycle early (sequencer bench), integrator 2's feedback capacitor at half, so b2 is 1/2 (SNDR row), and a C_CDS unit on the wrong side of the array map (LVS). The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 

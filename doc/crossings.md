@@ -15,7 +15,7 @@ The configuration corners/crossings.toml holds the same cells, benches and simul
 
     make crossings
 
-On 2026-12-24 (01:59 to 02:13 UTC, in the clone of commit 8ec311f after its CI run) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 748 s. The rows include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec). The run before it, of commit 640cdf7 (2026-12-23, before the sequencer's clock and reset buffers), also ended SIGNOFF PASS with the same analog figures.
+On 2026-12-24 (03:57 to 04:16 UTC, in the clone of commit d7becc4 after its CI run) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch` and `make datasheet`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 1,142 s. The rows include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec). The two runs before it also ended SIGNOFF PASS with the same figures but one: the run of commit 640cdf7 (2026-12-23, before the sequencer's clock and reset buffers) woke at 4.28 us at ff_hot_rc_high, and that of commit 8ec311f (2026-12-24, 01:59 to 02:13 UTC, with the buffers and device bypass, 748 s) at 5.25 us.
 
 ## Results
 
@@ -39,7 +39,7 @@ On 2026-12-24 (01:59 to 02:13 UTC, in the clone of commit 8ec311f after its CI r
 | Input-referred in-band noise, estimate (uV) | ≤ 35 | 9.82 | 12.38 | 10.27 | 11.49 |
 | Power-down current (nA) | ≤ 100 | not run | 22.61 | not run | 12.99 |
 | Analog current before power-down, pd bench (uA) | | not run | 322.0 | not run | 226.4 |
-| Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 5.254 |
+| Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 7.207 |
 | Flagged bits before the loop obeys its equations | 0 | 0 | 0 | 0 | 0 |
 | Retiming errors over 40 edges | 0 | 0 | 0 | 0 | 0 |
 | Switch on-resistance at 0.9 V (Ω) | | 2955 | 826 | 2955 | 314 |
@@ -54,7 +54,7 @@ The pd bench was not run at the two slow crossings, since its row is held at the
 
 - OTA1's gain at the edge of its swing is lowest at ff_hot_1v62, 62.1 dB, where the signed-off design gave 39.6 dB (doc/sizing.md, OTA1 headroom at the swing edge). Its balanced gain there is 67.1 dB against 61.7 dB before.
 - The static error of integrator 1 against Cs/Cf is now 1.3 to 1.7%, from 0.01 to 0.3% before. It comes from turning Cs (doc/layout.md) and is a gain of the first integrator, which the model reads from its own bench.
-- At ff_hot_rc_high the sequencer releases the integrators two cycles early: valid rose 5.25 us after the pd release, where the counter allows no less than 7.21 us. The loop still obeyed its equations from the first flagged bit, so no row was missed. In the run of commit 640cdf7, before the sequencer's clock and reset buffers, it woke at 4.28 us. Probes of the sequencer's flops in the deck of that run with a 5 ns step, which woke at the same 4.28 us, showed the reset counter stepping 0, 1, 3, 4, and a run with a 1 ns step (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high -D max_step=1e-9`) also woke early (valid at 5.74 us, off a clk edge). The flops of the synthesised netlist then took clk straight from the pin (1 ns edges through the bench's 100 Ω and the estimated clk wire load), with no clock buffer, so the counter had a hold race at the fast corner; the same race stopped the clean-clone CI run of commit 2448c7c, and the top cell now buffers the sequencer's clock and reset lines (doc/failures.md, Sequencer woke early at ff_hot_rc_high). With the buffers the slice at this crossing alone (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high`, commit 22dd1d4) woke at 5.25 us, as in the whole run above. Its own deck with the print step cut from 1 ns to 0.1 ns and the sequencer's flops probed counted 0 to 4 on the buffered clock and raised valid at 7.207 us, so the remaining early wake at this crossing follows the simulator's time points. It is left open for the sequencer's logic repairs, which simulate the routed sequencer in the whole-circuit runs.
+- At ff_hot_rc_high the sequencer released the integrators early in the two runs before this one: three cycles early (valid at 4.28 us after the pd release, where the counter allows no less than 7.21 us) at commit 640cdf7, and two cycles early (5.25 us) at commit 8ec311f. The loop obeyed its equations from the first flagged bit, so no row was missed. At 640cdf7 the synthesised sequencer's flops took clk straight from the pin, with no clock buffer, and probes showed the reset counter stepping 0, 1, 3, 4, also at a 1 ns step; the same hold race stopped the clean-clone CI run of commit 2448c7c, and the top cell now buffers the sequencer's clock and reset lines (doc/failures.md, Sequencer woke early at ff_hot_rc_high). The remaining early wake at 8ec311f followed the simulator's time points: the slice's own deck with a 0.1 ns print step woke at 7.207 us. It was the flop artefact of doc/failures.md (A kit flop flipped with its inputs held): with 1 fF from every node to ground and ngspice's own tolerances in place of device bypass, the slice alone (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high`, the working copy committed as d7becc4) and this whole run woke at 7.207 us.
 - OTA2's gain at ±0.70 V differential, the edge of v2's swing for DC inputs up to 0.9 FS, falls to 56.9 dB at ff_hot_1v62 (60.7 dB balanced). No row holds OTA2's gain; the model reads it at the three signed-off corners (60.9 dB at ff_hot), and the model was not run at this crossing, so what the lower gain costs in SNDR there was not measured.
 - The analog current before power-down in the pd bench is 322 uA at ff_hot_1v62, against 468 uA before OTA1's bias came down.
 - The integrator 1 bench prints settling errors below 1e-4 % at three crossings, which lie near the bench's numerical resolution.
@@ -63,9 +63,22 @@ The pd bench was not run at the two slow crossings, since its row is held at the
 
 ## Mismatch of the whole modulator
 
-The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS, gear integration, 10 ns maximum step, integrator 1, OTA1 and the switches extracted) runs on three fixed-seed mismatch samples at tt and at ss_cold. The configuration corners/mismatch.toml holds every sample to the specification's limits for the DC error and the wake-up, to the project's row of no early valid bit, and to the agreement and the model rows (tracking of v1 and v2, fitted b1 and b2). The active current is held at tt only, where the specification sets its limit.
+The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS, gear integration, 10 ns maximum step, 1 fF from every node to ground, integrator 1, OTA1 and the switches extracted) runs on three fixed-seed mismatch samples at tt and at ss_cold. The configuration corners/mismatch.toml holds every sample to the specification's limits for the DC error and the wake-up, to the project's row of no early valid bit, and to the agreement and the model rows (tracking of v1 and v2, fitted b1 and b2). The active current is held at tt only, where the specification sets its limit.
 
     make mismatch
+
+On 2026-12-24 (03:57 to 04:20 UTC, in the clone of commit d7becc4 after its CI run) `make mismatch` ran `signoff run corners/mismatch.toml -j 6` beside `make crossings` and `make datasheet`, and ended SIGNOFF PASS: every sample met all nine rows, in 1,341 s. The bench prints its retiming errors, which no row of this configuration holds.
+
+| Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | early_valid_bits (0) | retime_errors | ivdda_ua (≤ 500 at tt) | mean_diff_pct (≤ 1) | v1, v2 tracking (% FS) | b1, b2 fit error (%) | v1, v2 offset (FS) | analysis_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 0.4688 | 7.207 | 0 | 0 | 228.0 | 0 | 0.011, 0.005 | 0.015, 0.020 | -0.00026, -0.012 | 1329.7 |
+| tt, 2 | 0.3125 | 7.207 | 0 | 0 | 236.2 | 0.7812 | 0.005, 0.002 | 0.004, 0.012 | 0.00012, -0.00071 | 1253.9 |
+| tt, 3 | 0.4688 | 7.207 | 0 | 0 | 244.6 | 0 | 0.012, 0.008 | 0.030, 0.081 | 3.4e-05, -1.2e-05 | 1224.2 |
+| ss_cold, 1 | 0.3125 | 7.207 | 0 | 0 | 154.7 | 0.7812 | 0.010, 0.002 | 0.008, 0.020 | -0.00014, -0.011 | 1333.8 |
+| ss_cold, 2 | 0.3125 | 7.207 | 0 | 0 | 161.7 | 0 | 0.003, 0.003 | 0.001, 0.007 | 3.7e-05, -0.00099 | 1324.3 |
+| ss_cold, 3 | 0.3125 | 7.207 | 0 | 0 | 168.6 | 0.7812 | 0.015, 0.008 | 0.031, 0.085 | 4.8e-05, 0.00024 | 1265.0 |
+
+Two runs came before it. In the run of commit 8ec311f (2026-12-24, 01:59 to 02:11 UTC, with the sequencer's buffers and device bypass) all six samples woke at 7.207 us, and sample 1 at ss_cold failed its v1 tracking (32.9% FS) and b1 fit (0.57%) rows through one retiming error, where the bs flop changed state 19 ns after a clk edge with its inputs held; that run ended SIGNOFF FAIL (doc/failures.md, A kit flop flipped with its inputs held). The run of commit 2448c7c came before the buffers:
 
 On 2026-12-24 (00:08 to 00:28 UTC, commit 2448c7c) `make mismatch` ran `signoff run corners/mismatch.toml -j 6`, the six runs side by side beside three slices, and ended SIGNOFF FAIL: four samples met every row, and two runs stopped because valid fell for one cycle while converting.
 
@@ -89,10 +102,10 @@ We reran the first 40 cycles of the tt and ss_cold samples at other steps, throu
 | ss_cold, 2 | (whole run: valid fell) | 7.208 us | not run | 7.207 us |
 | ss_cold, 3 | (whole run: 7.207 us) | 7.208 us | not run | 7.207 us |
 
-- A valid that falls for one cycle is no behaviour of the sequencer's RTL, and it came and went with the step, never at the strict 1 ns step. Probes of the flops showed the valid flop taking a high output from a low D. We take it as the simulation of the kit's flops, whose internal nodes have no junction or wire capacitance, as in the earlier entries of doc/failures.md.
+- A valid that falls for one cycle is no behaviour of the sequencer's RTL, and it came and went with the step, never at the strict 1 ns step. Probes of the flops showed the valid flop taking a high output from a low D. We take it as the simulation of the kit's flops, whose internal nodes have no junction or wire capacitance, as in the earlier entries of doc/failures.md. The whole-circuit decks now put 1 fF on every node (doc/failures.md, A kit flop flipped with its inputs held), and the run of d7becc4 above showed no such drop.
 - Sample 1 at tt wakes one cycle early (6.231 us) at 10, 2 and 1 ns. That is the circuit, the same hold race of the unbuffered sequencer as at ff_hot_rc_high; the loop obeyed from the first flagged bit. With the clock and reset buffers of commit 22dd1d4, the slices of the three tt samples at 10 ns woke at 7.207 us and valid stayed high (`signoff sim` of the scratch slice configuration, tt, 3 samples). The whole mismatch run was not repeated after that.
 - With each record's own offsets, the model tracks every sample's v1 and v2 to under 0.05% FS, and its b1 and b2 match the fits to under 0.1%. Integrator 2 of sample 1 at both corners has an input offset of about 0.011 to 0.012 FS, which moved v2 by up to 0.73 FS against the model before the tracking took the record's offsets (doc/failures.md, Model rows on mismatch samples).
-- Each whole-circuit transient took 950 to 1000 s of analysis with eight runs beside it on the 8-core machine, against 614 to 656 s in the run of commit 4150089.
+- Each whole-circuit transient took 950 to 1000 s of analysis with eight runs beside it on the 8-core machine, against 614 to 656 s in the run of commit 4150089. In the run of d7becc4, without device bypass and beside the crossings and the datasheet's block runs, each took 1,224 to 1,334 s.
 
 ## Offset
 

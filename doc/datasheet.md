@@ -127,10 +127,10 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | Switch noise in 4 kHz, both integrators | sampled-noise terms | 7.879 (ss_cold) | 8.494 | 9.22 (ff_hot) | uV | – | model | A |
 | Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 5.351 (ss_cold) | 6.709 | 8.089 (ff_hot) | uV | – | model | A |
 | Model against transistors, 256-bit means | 0.3 FS DC input | 0.7812 (all) | 0.7812 | 0.7812 (all) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
-| Model's integrator 1 against v1 of the transistors | largest difference over 256 cycles, fed x and the decisions | 0.02679 (ff_hot) | 0.02727 | 0.03312 (ss_cold) | % FS | ≤ 1.5 % FS | schematic, integrator 1 and switches extracted | A |
-| Model's integrator 2 against v2 of the transistors | largest difference over 256 cycles, fed v1 | 0.01129 (tt) | 0.01129 | 0.02124 (ff_hot) | % FS | ≤ 0.3 % FS | schematic, integrator 1 and switches extracted | A |
-| b1 fitted to the transistors against the model's | 256 cycles | 0.009018 (ff_hot) | 0.03166 | 0.03166 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
-| b2 fitted to the transistors against the model's | 256 cycles | 0.002688 (ss_cold) | 0.01674 | 0.01674 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 1 against v1 of the transistors | largest difference over 256 cycles, fed x and the decisions | 0.00434 (ff_hot) | 0.009938 | 0.009938 (tt) | % FS | ≤ 1.5 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 2 against v2 of the transistors | largest difference over 256 cycles, fed v1 | 0.00065 (ff_hot) | 0.001133 | 0.00129 (ss_cold) | % FS | ≤ 0.3 % FS | schematic, integrator 1 and switches extracted | A |
+| b1 fitted to the transistors against the model's | 256 cycles | 0.00066 (ff_hot) | 0.002255 | 0.002255 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| b2 fitted to the transistors against the model's | 256 cycles | 0.001642 (ff_hot) | 0.005761 | 0.005761 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
 | Sequencer cycles unlike the reference model, and unknown outputs after reset | RTL and gate netlist | 0 (tt) | 0 | 0 (tt) | cycles | ≤ 0 at tt | RTL and gates in Icarus | A |
 | Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.602 (tt) | 9.602 | 9.602 (tt) | ns | ≥ 0 ns at tt | routed | A |
 | Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.0954 (tt) | 0.0954 | 0.0954 (tt) | ns | ≥ 0 ns at tt | routed | A |
@@ -138,7 +138,7 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 8ec311f, which passed in 775 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit d7becc4, which passed in 1,198 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
 <!-- characteristics end -->

@@ -36,7 +36,7 @@ The static transfer bench holds OTA1's CMFB control node and integrator 1's floa
 
 ## Results
 
-The model bench at -6 dBFS in run A of the README (the clean-clone `.ci/run` of commit 8ec311f, 2026-12-24) gave:
+The model bench at -6 dBFS in run A of the README (the clean-clone `.ci/run` of commit d7becc4, 2026-12-24; the CI run of 8ec311f gave the same figures) gave:
 
 | Corner | b1 | b2 | SNDR, worst of 8 seeds (dB) | SNDR, mean (dB) | Quantization (uV) | Switches (uV) | Op-amp (uV) | Distortion (uV) | Parts as SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ sndr_db is the worst of seeds 1 to 8 and sndr_mean_db their mean in dB. The part
 
 The stretch SNDR of 82 dB is met at every corner in that run, by 0.09 dB on the worst seed at ss_cold. On the working copy committed as 46add76, which predates OTA1 as finally drawn and the estimated wire loads, the worst seed at ff_hot gave 81.84 dB, 0.17 dB short; the margin is a few tenths of a dB and moves with the seeds' draws. The CI run of commit f5b7001 gave 83.39 dB at ff_hot from seed 1 alone, with b1 0.9% high and OTA1's noise counted twice. Over seeds 1 to 8 the op-amp part at ff_hot fell from 11.60 uV to 8.09 uV when each side took Nop/2, and the worst seed took the place of seed 1.
 
-SNDR against input level, from `make sweep` (`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3 -D model_options=--sweep --out build/sweep`) run on 2026-12-24 in the clone of commit 8ec311f after its CI run, one record of seed 1 at each level:
+SNDR against input level, from `make sweep` (`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3 -D model_options=--sweep --out build/sweep`) run on 2026-12-24 in the clone of commit 8ec311f after its CI run (the model and its block benches are the same at d7becc4), one record of seed 1 at each level:
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
@@ -76,15 +76,15 @@ The modulator bench runs the model beside the whole circuit at 0.3 FS, with its 
 
 Each integrator is tracked on its own inputs, so an error of one does not pile up in the other. Each also integrates whatever input offset the circuit has, which is untrimmed, differs from one mismatch sample to the next and is not modelled: the tt run below steps v1 by -2.3e-5 FS a cycle beyond b1 (x - y), and on a mismatch sample of `make mismatch` integrator 2 saw about 0.01 FS, which moved v2 by 0.7 FS against the model over the 256 cycles. So each tracking integrator takes the input offset of the record that leaves no steady drift against it (figures.own_offset), found in three rounds because the integrator's gain error depends on its state, and the bench prints it (v1_offset_fs, v2_offset_fs). A wrong b gives an error that follows the integrator's own excursion, not the cycle count, so the offset does not take it up. The fits of b1 and b2 carry an intercept for the same offsets (measure.fit_steps). The agreement row runs the model with no offset, as its block figures give it.
 
-Run A of the README (the clean-clone `.ci/run` of commit 8ec311f) gave at each corner:
+Run A of the README (the clean-clone `.ci/run` of commit d7becc4) gave at each corner:
 
 | Corner | Bitstream means, transistors and model | Mean difference (% FS) | v1, v2 tracking (% FS) | b1 fitted, model's | b2 fitted, model's | Model's start v1, v2 (FS) |
 |---|---|---|---|---|---|---|
-| tt | 0.29688, 0.30469 | 0.78 | 0.027, 0.011 | 0.24842, 0.24834 | 0.24995, 0.24991 | 2.6e-4, 1.9e-5 |
-| ss_cold | 0.29688, 0.30469 | 0.78 | 0.033, 0.012 | 0.24855, 0.24849 | 0.24976, 0.24976 | 2.3e-4, 1.2e-5 |
-| ff_hot | 0.29688, 0.30469 | 0.78 | 0.027, 0.021 | 0.24815, 0.24813 | 0.24984, 0.24982 | 3.4e-4, -1.7e-5 |
+| tt | 0.29688, 0.30469 | 0.78 | 0.0099, 0.0011 | 0.24835, 0.24834 | 0.24992, 0.24991 | 2.7e-4, -9.5e-7 |
+| ss_cold | 0.29688, 0.30469 | 0.78 | 0.0047, 0.0013 | 0.24849, 0.24849 | 0.24977, 0.24976 | 2.3e-4, 9.1e-7 |
+| ff_hot | 0.29688, 0.30469 | 0.78 | 0.0043, 0.0006 | 0.24813, 0.24813 | 0.24982, 0.24982 | 3.2e-4, -9.5e-6 |
 
-The fit errors are at most 0.032% for b1 and 0.017% for b2. The mean difference is one bit of the window at each corner: the transistors give 166 ones in 256 and the model 167 (means of 0.2969 and 0.3047 in ±1 bits), where 0.3 FS would be 166.4.
+The fit errors are at most 0.0023% for b1 and 0.0058% for b2. The mean difference is one bit of the window at each corner: the transistors give 166 ones in 256 and the model 167 (means of 0.2969 and 0.3047 in ±1 bits), where 0.3 FS would be 166.4. In the CI run of commit 8ec311f, whose whole-circuit decks used device bypass, v1 tracked to 0.033% FS and v2 to 0.021% FS, with b1 fit errors up to 0.032%, and the tracking integrators took input offsets up to 8.8e-5 FS for v1 and 2.9e-5 FS for v2; with ngspice's own tolerances and 1 fF a node (doc/runtime.md) they take at most 5.5e-5 and 1e-6 FS.
 
 `signoff sim signoff/drivermonitor.toml modulator --corner tt` on the working copy committed as 46add76 gave transistor and model bitstream means of 0.30469 and 0.29688 (mean_diff_pct 0.78% FS, one bit of the window), v1 tracked to 0.580% FS and v2 to 0.025% FS, b1 fitted as 0.24801 against the model's 0.24796 (0.019%) and b2 as 0.2499 against 0.24987 (0.011%). The model started from v1 = 0.00358 FS and v2 = -1.2e-6 FS.
 

@@ -57,13 +57,15 @@ The rows above were taken on an earlier machine of the same kind (8 cores). The 
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 98 to 131 s |
 | modulator bench in the clean-clone `.ci/run` of commit 8ec311f, with OTA1 at 150 uA, the wire loads and the sequencer's buffers (`analysis_s`) | KLU | 269 us | 574 s at tt, 570 s at ss_cold, 572 s at ff_hot |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 85 to 89 s |
+| modulator bench in the clean-clone `.ci/run` of commit d7becc4, with ngspice's own tolerances and 1 fF a node in place of bypass (`analysis_s`) | KLU | 269 us | 951 s at tt, 969 s at ss_cold, 911 s at ff_hot |
+| wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 135 to 163 s |
 | modulator bench on the six mismatch samples of `make mismatch` at commit 4150089, side by side with each other and with `make crossings` on 8 cores (`analysis_s`) | KLU | 269 us | 614 to 654 s at tt, 650 to 656 s at ss_cold; the whole run 662 s wall |
 
 The same deck at ss_cold took 1,496 CPU s on the earlier machine and about 500 s of transient on the later one. Eight copies of the cut ran no slower than one, so the load of the other benches does not explain the difference; the earlier machine was slower.
 
 KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in their deck; the noise bench keeps the default solver, because KLU breaks .noise). A run spends most of its time at the clock edges: about 85 time points follow each edge within 30 ns while the clock generator, the comparator and the sequencer switch, against about 40 points in the rest of a cycle. The 10-cycle cut at ff_hot with `.option acct` shows where the time goes: 3,685 equations, 4,098 accepted and 1,125 rejected time points, 5.5 Newton iterations an accepted point, and 77% of the analysis in loading the matrix, that is in evaluating the transistor models. Device bypass attacks that part.
 
-We aimed at 10 CPU minutes for one modulator run at its slowest corner, ss_cold. On the earlier machine that was missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept): with bypass the bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs. On the later machine, alone, the whole bench at ss_cold took 557 CPU s, within the aim. In the CI run of 9513079, beside the other benches, its transient took 611 s at ss_cold and 604 s at tt, 2% over the aim; in the CI run of f5b7001, with the same deck, 662 s at ss_cold and 690 s at ff_hot, 15% over it. The aim is missed by that much beside the other benches, and met alone; it is a benchmark, and no row reads it. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
+We aimed at 10 CPU minutes for one modulator run at its slowest corner, ss_cold. On the earlier machine that was missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept): with bypass the bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs. On the later machine, alone, the whole bench at ss_cold took 557 CPU s, within the aim. In the CI run of 9513079, beside the other benches, its transient took 611 s at ss_cold and 604 s at tt, 2% over the aim; in the CI run of f5b7001, with the same deck, 662 s at ss_cold and 690 s at ff_hot, 15% over it. The aim is missed by that much beside the other benches, and met alone; it is a benchmark, and no row reads it. Since commit d7becc4 the whole-circuit decks run without bypass (doc/failures.md, A kit flop flipped with its inputs held), and the CI run's transients took 911 to 969 s, about 60% over the aim; a wrong flop state costs more than the time. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
 
 ## CI
 
@@ -76,3 +78,5 @@ A clean-clone `.ci/run` of commit 9513079 (2026-12-23, empty HOME, nothing else 
 A clean-clone `.ci/run` of commit f5b7001 (2026-12-23, empty HOME, nothing else running, the same machine as 9513079) passed in 801 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 26 spec items in 699 s and caught all three faults in 93 s, and `signoff run signoff/integrator1.toml` passed beside it.
 
 A clean-clone `.ci/run` of commit 8ec311f (2026-12-24, empty HOME, nothing else running, on the same kind of 8-core machine) passed in 775 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 31 spec items in 581 s and caught all three faults in 183 s, and `signoff run signoff/integrator1.toml` passed beside it.
+
+A clean-clone `.ci/run` of commit d7becc4 (2026-12-24, empty HOME, nothing else running), the first with ngspice's own tolerances and 1 fF from every node to ground in the whole-circuit decks, passed in 1,198 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 31 spec items in 977 s and caught all three faults in 210 s, and `signoff run signoff/integrator1.toml` passed beside it. Dropping device bypass made the modulator runs about 65% longer than in the run of 8ec311f (911 to 969 s of analysis against 570 to 574 s), and the CI run 423 s longer, inside the 30 minutes we aim at on this machine.
