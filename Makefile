@@ -15,17 +15,21 @@ build/xschem/%.spice: schematics/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# SEQUENCER
+# LOGIC
+# Each design is synthesised by Yosys onto the kit's cells from rtl/DESIGN.sv.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC := sequencer decimator
+GATES := $(foreach design,$(LOGIC),build/$(design)/$(design).v)
 
 sequencer: build/sequencer/sequencer.spice
 
-build/sequencer/sequencer.v: rtl/sequencer.sv
-	@mkdir -p build/sequencer
-	TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -p "read_slang $<; synth -top sequencer -flatten; \
+.SECONDEXPANSION:
+$(GATES): build/%.v: rtl/$$(notdir $$*).sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_slang $<; synth -top $(notdir $*) -flatten; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets; opt_clean -purge; \
-	  tee -o build/sequencer/cells.txt stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
+	  tee -o $(@D)/cells.txt stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer.v scripts/gates2spice.py
 	$(PYTHON) scripts/gates2spice.py $< $@
