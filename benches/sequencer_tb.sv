@@ -5,7 +5,8 @@ module sequencer_tb;
     localparam int  N_WAIT     = 5;                 // reset cycles after the two synchroniser edges
     localparam real PERIOD     = 976.5625;          // 1.024 MHz
     localparam real DECIDE     = 2.0;               // comparator decision after the clk fall
-    localparam real EDGE_CLEAR = 10.0;              // pd edges kept this far from a rising clk edge
+    localparam real EDGE_CLEAR = 10.0;              // pd edges kept this far from either clk edge
+    localparam real PD_MIN     = 2.0;               // shortest pd pulse of the datasheet
     localparam real SETTLE     = 5.0;               // outputs read this long after an event
     localparam int  RESET_CYCLES = 40;              // length of the reset test
 
@@ -124,11 +125,27 @@ module sequencer_tb;
         else if (edges_since_release >= 0) stopped_waking++;
     endtask
 
+    // An instant after a rising edge, EDGE_CLEAR from both clk edges, so that no read 5 ns after a
+    // clk edge lands within a flop delay of a pd edge
+    function automatic bit clear(real instant);
+        return instant >= EDGE_CLEAR && instant <= PERIOD - EDGE_CLEAR
+            && (instant <= PERIOD / 2 - EDGE_CLEAR || instant >= PERIOD / 2 + EDGE_CLEAR);
+    endfunction
+
+    function automatic real clear_start(real width);
+        real start;
+        repeat (1000) begin
+            start = uniform(EDGE_CLEAR, PERIOD - EDGE_CLEAR - width);
+            if (clear(start) && clear(start + width)) return start;
+        end
+        $fatal(1, "no instant clear of the clk edges for a %0.3f ns pulse", width);
+    endfunction
+
     // pd high for less than a cycle, with both edges between two rising clk edges
     task automatic glitch();
-        real width = uniform(0.2, PERIOD - 2 * EDGE_CLEAR - 1.0);
+        real width = uniform(PD_MIN, PERIOD - 2 * EDGE_CLEAR - 1.0);
         @(posedge clk);
-        #(uniform(EDGE_CLEAR, PERIOD - EDGE_CLEAR - width));
+        #(clear_start(width));
         count_interruption();
         pd = 1'b1;
         #(width) pd = 1'b0;
@@ -138,11 +155,11 @@ module sequencer_tb;
     // pd high across one or more rising clk edges
     task automatic power_down(int edges);
         @(posedge clk);
-        #(uniform(EDGE_CLEAR, PERIOD - EDGE_CLEAR));
+        #(clear_start(0.0));
         count_interruption();
         pd = 1'b1;
         repeat (edges) @(posedge clk);
-        #(uniform(EDGE_CLEAR, PERIOD - EDGE_CLEAR)) pd = 1'b0;
+        #(clear_start(0.0)) pd = 1'b0;
     endtask
 
     initial begin
@@ -156,7 +173,7 @@ module sequencer_tb;
         #0.5 pd = 1'b1;
         checking = 1'b1;
         repeat (8) @(posedge clk);
-        #(uniform(EDGE_CLEAR, PERIOD - EDGE_CLEAR)) pd = 1'b0;
+        #(clear_start(0.0)) pd = 1'b0;
         wakeups++;
         wait (cycle >= RESET_CYCLES);
         in_reset_test = 1'b0;
