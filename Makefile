@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer layout layout-png test modulator slice step-study crossings review mismatch offsets sweep datasheet clean
+.PHONY: all netlists sequencer decimator layout layout-png test modulator slice step-study crossings review mismatch offsets sweep sequencer-seeds pd-pulse-sweep datasheet clean
 
 all: netlists sequencer layout
 
@@ -31,8 +31,16 @@ $(GATES): build/%.v: rtl/$$(notdir $$*).sv
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets; opt_clean -purge; \
 	  tee -o $(@D)/cells.txt stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
 
-build/sequencer/sequencer.spice: build/sequencer/sequencer.v scripts/gates2spice.py
-	$(PYTHON) scripts/gates2spice.py $< $@
+# PLACE AND ROUTE
+# The stock flow routes each Yosys netlist. The whole-circuit benches simulate the routed
+# sequencer, with the buffers and clock tree that the flow added, as the kit's transistor cells.
+ROUTED := $(foreach design,$(LOGIC),build/$(design)/$(design)_routed.v)
+
+$(ROUTED): build/%_routed.v: build/%.v flow/run.py flow/config.mk flow/$$(notdir $$*).sdc
+	$(PYTHON) flow/run.py route $(notdir $*)
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer_routed.v scripts/gates2spice.py
+	$(PYTHON) scripts/gates2spice.py $< $@ --ports clk pd decision rst rstb bs valid
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -98,6 +106,22 @@ build/steps/%.cpu:
 # Each block's shortest bench at the crossing corners
 crossings: all
 	signoff run corners/crossings.toml -j 2
+
+# The sequencer's testbench on 40 seed pairs (CI runs one), RTL and Yosys netlist
+SEQUENCER_SEEDS ?= $(shell seq 1 40)
+
+sequencer-seeds: build/sequencer/sequencer.v
+	@mkdir -p build/seq-seeds; status=0; for seed in $(SEQUENCER_SEEDS); do \
+	  SIGNOFF_DIR=build/seq-seeds/$$seed $(PYTHON) benches/sequencer.py --seeds $$seed $$seed > build/seq-seeds/$$seed.txt 2>&1; \
+	  grep -qx 'failures = 0' build/seq-seeds/$$seed.txt || status=1; \
+	  echo "seeds $$seed $$seed: $$(grep -h '^failures' build/seq-seeds/$$seed.txt || tail -1 build/seq-seeds/$$seed.txt)"; \
+	done; exit $$status
+
+# The shortest pd pulse that clears the routed sequencer, at ss, 1.62 V and 100 C (the slow
+# Liberty corner), against the datasheet's 2 ns
+pd-pulse-sweep: all
+	signoff sim signoff/drivermonitor.toml pd_pulse --corner ss_cold --at temp=100 --at width=0.2n,0.3n,0.4n,0.6n,1n,2n \
+	  -j 3 --out build/pulse-sweep
 
 # Integrator 1 with the input CM 50 mV either side of the reference CM, and supply skew
 review: all

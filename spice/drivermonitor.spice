@@ -25,13 +25,8 @@ xcmp sp sn strobe q qb vdda vss comparator
 xdac phi2 q qb dp dpb dn dnb vdda vss dacdrive
 
 * SEQUENCER
-* The synthesised sequencer has no clock tree, and clk from the pin, slowed by the bench's source
-* and the clk wire, gave its counter a hold race at ff_hot. A kit clock buffer drives its flops,
-* and kit buffers drive the reset lines, which load a dfrtp_1 with 0.18 pF of switch gates and wire.
-xclkbuf clk vss vss vddd vddd clk_seq sky130_fd_sc_hd__clkbuf_4
-xseq clk_seq pd q rst_seq rstb_seq bs valid vddd vss sequencer
-xrstbuf rst_seq vss vss vddd vddd rst sky130_fd_sc_hd__buf_4
-xrstbbuf rstb_seq vss vss vddd vddd rstb sky130_fd_sc_hd__buf_4
+* The routed netlist of the flow, with its clock tree and the buffers on its ports
+xseq clk pd q rst rstb bs valid vddd vss sequencer
 
 * ESTIMATED WIRE LOADS: 0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3
 * lines, lengths from the floor plan of the macro (Sizing of integrator 1, Wire loads)
