@@ -1,0 +1,112 @@
+# Sinc3 decimator
+
+The decimator (rtl/decimator.sv) turns the sequencer's retimed bitstream into 22-bit words for the transceiver's monitor registers. It is a sinc3 filter that decimates by R = 128, with three integrators at the clk rate followed by three differentiators that run once every 128 cycles. bs = 1 counts +1 and bs = 0 counts -1. The DC gain is R^3 = 2^21, so a DC input x in FS gives data = round(x × 2^21). Yosys synthesises it onto sky130_fd_sc_hd (`make build/decimator/decimator.v`, 815 cells).
+
+Every register is 23 bits wide and wraps around, which holds every sum exactly. The sum over one window lies within ±2^21, so +2^21 (a window of all ones) is the only result that 22 bits cannot hold. It is saturated to 2^21 - 1, while -2^21 (all zeros) fits as it is. The integrators update in direct form within one edge (each takes the new value of the one before it), and on the edge of phase 127 the differentiators take the new value of integrator 3 in the same edge.
+
+At a rising edge with valid low every register is cleared. The outputs are the registers gated by the live valid input, so they fall to zero as soon as valid falls, even within a cycle and even before the first edge with every flop unknown. Timing is not a concern at 1.024 MHz, so the adders chain combinationally within a cycle.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 1.024 MHz, every flop is clocked on its rising edge |
+| bs | input | retimed bitstream from the sequencer, sampled on the next rising edge |
+| valid | input | from the sequencer, low in power-down and while the loop is held in reset. pd clears it asynchronously |
+| data[21:0] | output | two's complement word, round(x × 2^21) for a DC input x in FS, saturated at 2^21 - 1 |
+| drdy | output | high for one cycle when a new word is on data, every 128 cycles |
+| data_valid | output | high from the first word whose whole window (3 × 128 - 2 bits) follows the last rise of valid |
+
+## Registers
+
+| Register | Bits | Loads |
+|---|---|---|
+| integrator1 to integrator3 | 3 × 23 | every edge with valid high |
+| delay1 to delay3 | 3 × 23 | the new integrator 3, difference 1 and difference 2 on the edge of phase 127 |
+| phase | 7 | every edge with valid high |
+| words | 2 | counts words since valid rose and stops at 3, the flagged word |
+| word | 22 | difference 3, saturated, on the edge of phase 127 |
+| ready | 1 | high on the edge after phase 127, drives drdy |
+
+The delays, the word and the word count load on phase 127 or while valid is low, with the clear folded into their data, so Yosys maps them onto enable flops. data_valid is decoded from the word count.
+
+## Timing
+
+Edges are counted from the first one that samples valid high, which samples the first valid bit.
+
+| Rising clk edge | Event |
+|---|---|
+| 128 | first word (a partial window), drdy |
+| 256 | second word (a partial window), drdy |
+| 384 | third word, the first whose 382-bit window follows the first valid bit, drdy and data_valid |
+| 128 n | every later word, data_valid stays high |
+
+The first flagged word therefore comes a fixed 384 cycles (375 us) after valid rises. valid low at even one edge clears the integrators, the delays, the phase, the word and the flag, so a word never mixes bits from before a wake-up or a loop reset. The next flagged word is again the third after valid returns.
+
+## Testbench
+
+benches/decimator_tb.sv drives the decimator and compares it with the bit-exact reference model (model/decimator.py), not with the RTL. The bench (benches/decimator.py, bench `decimator`) writes the stimulus and the model's outputs into its run folder, and the testbench reads them with $readmemh. It runs the testbench in Icarus Verilog on the RTL and on the Yosys gate netlist, the latter with the kit's functional cell models and a 1 ns delay on each flop, as the sequencer's bench does.
+
+The stimulus is seeded (seed 1 for the dither, seed 2 for the schedule) and runs 60,000 cycles:
+
+- bitstreams of the loop model (model/loop.py) at DC inputs of -0.9, -0.5, 0, +0.3 and +0.9 FS and for a -6 dBFS sine at 1 kHz, each with a Gaussian dither of 1e-4 FS rms a sample
+- windows of all ones and of all zeros, 4 to 6 words long
+- segments in a seeded order, each entered from a wake-up of 8 to 20 cycles with valid low
+- 0 to 2 synchronous valid drops of 1 to 6 cycles inside each DC segment and one inside each sine segment, after which the loop restarts from reset, as after a loop reset
+- about half the segments left by pd, where valid and bs fall asynchronously at a seeded instant within a cycle, at least 10 ns from a rising edge, and stay low for a wake-up
+- drops that land on the edge of a word, on the edge after it or one later in about half the cases, and anywhere in a word otherwise
+- random bs while valid is low, which the decimator must ignore
+
+bs and valid change 3 ns after each rising edge, as the sequencer's outputs do. Outputs are read 6 ns and 400 ns after every rising edge, 2 ns after every asynchronous fall, and twice before the first edge. The asynchronous falls are kept at least 2 ns from the 400 ns read. The model's outputs are those of `outputs` in model/decimator.py, with the valid that the testbench drives at each read. After an asynchronous fall every output must read zero.
+
+The testbench counts, for each cycle:
+
+| Count | Meaning |
+|---|---|
+| mismatched_drdy_cycles | drdy differs from the model at some read |
+| mismatched_words | the model has drdy, and data or data_valid differs |
+| mismatched_held_cycles | no word, and data or data_valid differs (the held word, the flag, or outputs not zero while valid is low) |
+| unknown_reads | reads at which any output is unknown, the reset test included |
+
+The figure `failures` is the sum of these four counts over both netlists. The held cycles are counted so that an output left ungated by valid cannot pass. The bench refuses a run that is short of its stimulus (fewer than 300 words, 150 flagged words, 4 words of all ones or all zeros, 20 synchronous or 20 asynchronous drops, or a cycle count other than the one asked for), and fails when a tool, file or summary line is missing or the testbench cannot read the whole stimulus.
+
+The reset test opens each run. Every flop starts unknown, valid is low from time 0 with the clock running, and the outputs are read before the first edge and through the first wake-up. Any unknown output at any read of the run counts in unknown_reads.
+
+`signoff sim signoff/drivermonitor.toml decimator --out build/decimator-check` (2026-12-24):
+
+| Netlist | Cycles | Words | Flagged words | Words of all ones | Words of all zeros | Synchronous drops | pd drops | Failures |
+|---|---|---|---|---|---|---|---|---|
+| RTL | 60,000 | 417 | 282 | 20 | 16 | 56 | 23 | 0 |
+| Yosys gate netlist | 60,000 | 417 | 282 | 20 | 16 | 56 | 23 | 0 |
+
+The stimulus holds 79 falls of valid, of which 36 are drops of 1 to 6 cycles and 43 start a wake-up. Eight of them fall on the edge of a word, six on the edge after it and four one edge later.
+
+The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the saturation, so a window of all ones reads -2^21, the failure that the design review found in a 22-bit design. Applied to a scratch copy and rebuilt with `make build/decimator/decimator.v`, it gave 20 mismatched words (every flagged word of all ones) and 2,116 mismatched held cycles on each netlist (`failures = 4272`). The unpatched copy gave 0. tests/test_decimator_bench.py also runs the testbench on RTL with other faults and expects it to fail:
+
+| Fault in the RTL | Result |
+|---|---|
+| delays 22 bits wide | 172 mismatched words |
+| data_valid from the second word | 63 mismatched words |
+| no saturation | 20 mismatched words |
+| data not gated by valid | 71 mismatched held cycles, 2 unknown reads |
+| ready left out of the clear | 7 mismatched drdy cycles, 2 unknown reads |
+
+## Cost
+
+The Yosys netlist holds 815 cells and 10,205 um² (tt Liberty), 42% of it in flops. By cell type:
+
+| Cells | Count |
+|---|---|
+| Flops (77 dfxtp, 93 edfxtp) | 170 |
+| maj3, xor3, xnor3, xor2 and xnor2 | 339 |
+| and2 and lpflow_isobufsrc, mostly the clear and the output gating | 178 |
+| Inverters | 20 |
+| Other gates | 108 |
+
+The flops and the five 23-bit adders with the ±1 step of integrator 1 make most of it. abc uses the kit's lpflow isolation cells (70 of them) as AND gates with one inverted input. The stock flow lists these cells as dont_use. The same synthesis with `abc -dont_use sky130_fd_sc_hd__lpflow_*` gave 798 cells, so the Makefile's rule may need that option before the flow.
+
+The bench took 35 s for both netlists in the run above. Run alone on the same stimulus, the gate netlist took 31 s and the RTL 2 s.
+
+## Place and route
+
+The flow's figures follow.
