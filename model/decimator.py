@@ -39,9 +39,10 @@ def registers(bits, valid):
             continue
 
         # INTEGRATORS AT fs
-        carry = 1 if bit else -1
-        for stage in range(3):
-            integrators[stage] = carry = wrap(integrators[stage] + carry)
+        # Each takes the output of the one before as it stood before this edge.
+        inputs = [1 if bit else -1, *integrators[:2]]
+        integrators = [wrap(state + step) for state, step in zip(integrators, inputs)]
+        carry = integrators[2]
 
         # DIFFERENTIATORS AT fs / RATIO
         if phase == RATIO - 1:

@@ -20,15 +20,20 @@ module decimator (
     logic                     ready;
 
     // INTEGRATORS AT fs
+    // Each adds the registered output of the one before, so that no carry ripples through
+    // more than one adder in a cycle. The third word still starts after the first valid bit.
     wire [WIDTH-1:0] sum1 = integrator1 + (bs ? WIDTH'(1) : '1);
-    wire [WIDTH-1:0] sum2 = integrator2 + sum1;
-    wire [WIDTH-1:0] sum3 = integrator3 + sum2;
+    wire [WIDTH-1:0] sum2 = integrator2 + integrator1;
+    wire [WIDTH-1:0] sum3 = integrator3 + integrator2;
 
     // DIFFERENTIATORS AT fs / 128
-    wire [WIDTH-1:0] difference1 = sum3 - delay1;
+    // Their input is held at zero between words, so that their adders switch twice a word
+    // rather than on every clock.
+    wire             last = phase == RATIO - 1;
+    wire [WIDTH-1:0] sample = sum3 & {WIDTH{last}};
+    wire [WIDTH-1:0] difference1 = sample - delay1;
     wire [WIDTH-1:0] difference2 = difference1 - delay2;
     wire [WIDTH-1:0] difference3 = difference2 - delay3;
-    wire             last = phase == RATIO - 1;
 
     // SATURATION
     // The window sum lies within +-2^21, so +2^21 is the only value that 22 bits cannot hold.
@@ -58,7 +63,7 @@ module decimator (
 
     always_ff @(posedge clk) begin
         if (load) begin
-            delay1 <= sum3 & {WIDTH{valid}};
+            delay1 <= sample & {WIDTH{valid}};
             delay2 <= difference1 & {WIDTH{valid}};
             delay3 <= difference2 & {WIDTH{valid}};
             word   <= next_word & {22{valid}};

@@ -25,10 +25,10 @@ def test_first_words_of_a_wake_up_are_partial_windows():
     drdy, data, flagged = decimator.registers(np.ones(3 * R, dtype=int), np.ones(3 * R, dtype=int))
     ends = np.flatnonzero(drdy)
     assert list(ends) == [R - 1, 2 * R - 1, 3 * R - 1]
-    assert list(data[ends]) == [357760, 1755776, 2 ** 21 - 1]
+    assert list(data[ends]) == [341376, 1739392, 2 ** 21 - 1]
     assert list(flagged[ends]) == [0, 0, 1]
     # the flag rises with the third word and the word is held until the next one
-    assert flagged[3 * R - 2] == 0 and data[3 * R - 2] == 1755776
+    assert flagged[3 * R - 2] == 0 and data[3 * R - 2] == 1739392
 
 
 def test_valid_low_clears_and_restarts_the_window():
@@ -42,7 +42,7 @@ def test_valid_low_clears_and_restarts_the_window():
     assert flagged[restart - 11] == 1
     assert not flagged[restart - 10:restart + 3 * R - 1].any()
     assert flagged[restart + 3 * R - 1] == 1 and drdy[restart + 3 * R - 1] == 1
-    assert data[restart + R - 1] == 357760
+    assert data[restart + R - 1] == 341376
 
 
 def test_outputs_are_zero_while_valid_is_low():
@@ -71,3 +71,19 @@ def test_garbled_records_fail():
         decimator.flagged_words([1, 0, -1])
     with pytest.raises(ValueError):
         decimator.registers([], [])
+
+
+def test_third_word_window_starts_at_the_first_valid_bit():
+    valid = np.r_[np.zeros(10, dtype=int), np.ones(3 * R, dtype=int)]
+    bits = np.ones(len(valid), dtype=int)
+
+    def third(flipped):
+        changed = bits.copy()
+        changed[flipped] = 0
+        drdy, data, flagged = decimator.registers(changed, valid)
+        return data[np.flatnonzero(drdy)[2]]
+
+    # the first valid bit carries a tap of weight one, the last two bits before the word none
+    assert third(10) == 2 ** 21 - 2
+    assert third(10 + 3 * R - 1) == third(10 + 3 * R - 2) == 2 ** 21 - 1
+    assert third(9) == 2 ** 21 - 1
