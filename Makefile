@@ -5,7 +5,7 @@ NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists sequencer decimator layout layout-png test modulator slice step-study crossings review mismatch offsets sweep sequencer-seeds pd-pulse-sweep datasheet clean
 
-all: netlists sequencer layout
+all: netlists sequencer decimator layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -16,18 +16,20 @@ build/xschem/%.spice: schematics/%.sch
 	@test -s $@
 
 # LOGIC
-# Each design is synthesised by Yosys onto the kit's cells from rtl/DESIGN.sv.
+# Each design is synthesised by Yosys onto the kit's cells from rtl/DESIGN.sv. The stock flow does
+# not place the lpflow cells, so ABC leaves them out.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC := sequencer decimator
 GATES := $(foreach design,$(LOGIC),build/$(design)/$(design).v)
 
 sequencer: build/sequencer/sequencer.spice
+decimator: build/decimator/decimator_routed.v
 
 .SECONDEXPANSION:
 $(GATES): build/%.v: rtl/$$(notdir $$*).sv
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_slang $<; synth -top $(notdir $*) -flatten; \
-	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean -purge; \
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets; opt_clean -purge; \
 	  tee -o $(@D)/cells.txt stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import sequencer  # noqa: E402
+from benches import decimator, sequencer  # noqa: E402
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -27,8 +27,13 @@ FLOORPLANS = {
     "decimator": {"CORE_UTILIZATION": "40", "PLACE_DENSITY": "0.5"},
 }
 
-# bs toggles on about half the cycles of a converting loop, and every other input is quieter.
-INPUT_ACTIVITY = 0.5
+# POWER
+# Input activity of a steady conversion, in toggles a clock cycle: the loop's decision and bs
+# change on about half the cycles, and pd and valid hold.
+ACTIVITY = {
+    "sequencer": {"decision": 0.5, "pd": 0.0},
+    "decimator": {"bs": 0.5, "valid": 0.0},
+}
 
 # pd has no input delay on purpose (a max delay bounds it), so check_setup leaves that test out.
 TIMING = """define_corners {corners}
@@ -42,7 +47,7 @@ check_setup -verbose -no_clock -unconstrained_endpoints -multiple_clock -loops -
 {reports}
 puts "SECTION electrical"
 report_check_types -violators -max_slew -max_capacitance -max_fanout -min_pulse_width
-set_power_activity -input -activity {activity}
+{activity}
 {power}
 puts "SECTION end"
 """
@@ -63,15 +68,16 @@ class Design:
         self.logs = self.work / f"logs/sky130hd/{name}/base"
 
 
-def timing_script(odb, spef, sdc):
+def timing_script(odb, spef, sdc, activity):
     libraries = "\n".join(f"read_liberty -corner {corner} {path}" for corner, path in CORNERS.items())
     reports = "\n".join(
         f'puts "SECTION {check} {corner}"\n'
         f"report_checks -path_delay {delay} -scenes {corner} -format slack_only -digits 4"
         for corner in CORNERS for check, delay in (("setup", "max"), ("hold", "min")))
     power = "\n".join(f'puts "SECTION power {corner}"\nreport_power -corner {corner} -digits 8' for corner in CORNERS)
+    inputs = "\n".join(f"set_power_activity -input_ports {port} -activity {value}" for port, value in activity.items())
     return TIMING.format(corners=" ".join(CORNERS), libraries=libraries, odb=odb, sdc=sdc, spef=spef, reports=reports,
-                         activity=INPUT_ACTIVITY, power=power)
+                         activity=inputs, power=power)
 
 
 def sections(text):
@@ -199,10 +205,14 @@ def route(design):
 def routed_failures(design, folder):
     """Failures of the design's own testbench on its routed netlist."""
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = [design.routed, *sequencer.KIT_MODELS]
     if design.name == "sequencer":
-        counts = sequencer.simulate("routed", folder, 50000, [1, 2], [design.routed, *sequencer.KIT_MODELS],
-                                    sequencer.KIT_DEFINES)
+        counts = sequencer.simulate("routed", folder, 50000, [1, 2], netlist, sequencer.KIT_DEFINES)
         return counts["mismatch_cycles"] + counts["reset_unknowns"]
+    if design.name == "decimator":
+        decimator.write_stimulus(folder, 60000, [1, 2])
+        counts = decimator.simulate("routed", folder, 60000, netlist, sequencer.KIT_DEFINES)
+        return sum(counts[key] for key in decimator.FAILURES)
     raise RuntimeError(f"no testbench for {design.name}")
 
 
@@ -213,7 +223,8 @@ def check(design, folder):
             raise RuntimeError(f"{path} is missing: run make {design.name}")
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "timing.tcl"
-    script.write_text(timing_script(design.results / "6_final.odb", design.results / "6_final.spef", design.sdc))
+    script.write_text(timing_script(design.results / "6_final.odb", design.results / "6_final.spef", design.sdc,
+                                    ACTIVITY[design.name]))
     session = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
     (folder / "timing.log").write_text(session.stdout + session.stderr)
     if session.returncode != 0:

@@ -17,8 +17,8 @@ def test_timing_takes_the_worst_corner_of_each_check():
     assert figures["hold_slack_ns"] == pytest.approx(0.0954)
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.7117)
     assert figures["constraint_warnings"] == 0 and figures["electrical_violations"] == 0
-    assert figures["vddd_current_slow_ua"] == pytest.approx(1.44113e-06 / 1.60 * 1e6, rel=1e-4)
-    assert figures["vddd_current_fast_ua"] == pytest.approx(1.69287e-06 / 1.95 * 1e6, rel=1e-4)
+    assert figures["vddd_current_slow_ua"] == pytest.approx(1.30744e-06 / 1.60 * 1e6, rel=1e-4)
+    assert figures["vddd_current_fast_ua"] == pytest.approx(1.49489e-06 / 1.95 * 1e6, rel=1e-4)
     assert figures["vddd_current_ua"] == figures["vddd_current_slow_ua"]
 
 
@@ -79,3 +79,21 @@ def test_cell_count_of_a_netlist():
         run.cell_count("module top (a);\nendmodule\n")
     with pytest.raises(ValueError):
         run.cell_count("")
+
+
+# POWER
+def test_power_takes_the_total_column():
+    lines = ["Group Internal Switching Leakage Total", "Sequential 1e-06 2e-06 3e-07 3.3e-06 40%",
+             "Total 2.0e-06 3.0e-06 4.0e-07 5.4e-06 100.0%"]
+    assert run.total_power(lines) == pytest.approx(5.4e-06)
+    with pytest.raises(ValueError):
+        run.total_power(lines[:2])
+    with pytest.raises(ValueError):
+        run.total_power(lines + lines[-1:])
+
+
+def test_timing_script_sets_each_input_activity():
+    script = run.timing_script("a.odb", "a.spef", "a.sdc", {"bs": 0.5, "valid": 0.0})
+    assert "set_power_activity -input_ports bs -activity 0.5" in script
+    assert "set_power_activity -input_ports valid -activity 0.0" in script
+    assert script.index("SECTION power slow") < script.index("SECTION power fast") < script.index("SECTION end")
