@@ -1,10 +1,10 @@
 # Sinc3 decimator
 
-The decimator (rtl/decimator.sv) turns the sequencer's retimed bitstream into 22-bit words for the transceiver's monitor registers. It is a sinc3 filter that decimates by R = 128, with three integrators at the clk rate followed by three differentiators that run once every 128 cycles. bs = 1 counts +1 and bs = 0 counts -1. The DC gain is R^3 = 2^21, so a DC input x in FS gives data = round(x × 2^21). Yosys synthesises it onto sky130_fd_sc_hd (`make build/decimator/decimator.v`, 815 cells).
+The decimator (rtl/decimator.sv) turns the sequencer's retimed bitstream into 22-bit words for the transceiver's monitor registers. It is a sinc3 filter that decimates by R = 128, with three integrators at the clk rate followed by three differentiators that run once every 128 cycles. bs = 1 counts +1 and bs = 0 counts -1. The DC gain is R^3 = 2^21, so a DC input x in FS gives data = round(x × 2^21). Yosys synthesises it onto sky130_fd_sc_hd (881 cells), and the kit's stock flow places and routes it (`make decimator`, 954 cells).
 
-Every register is 23 bits wide and wraps around, which holds every sum exactly. The sum over one window lies within ±2^21, so +2^21 (a window of all ones) is the only result that 22 bits cannot hold. It is saturated to 2^21 - 1, while -2^21 (all zeros) fits as it is. The integrators update in direct form within one edge (each takes the new value of the one before it), and on the edge of phase 127 the differentiators take the new value of integrator 3 in the same edge.
+Every register is 23 bits wide and wraps around, which holds every sum exactly. The sum over one window lies within ±2^21, so +2^21 (a window of all ones) is the only result that 22 bits cannot hold. It is saturated to 2^21 - 1, while -2^21 (all zeros) fits as it is. Each integrator adds the registered output of the one before it, so no carry ripples through more than one adder in a cycle. On the edge of phase 127 the differentiators take the new value of integrator 3. The word loaded at edge n therefore covers bits n - 383 to n - 2, a 382-bit window that ends two bits before its edge. Between words the differentiators' input is held at zero, so their subtractors switch twice a word rather than on every clock.
 
-At a rising edge with valid low every register is cleared. The outputs are the registers gated by the live valid input, so they fall to zero as soon as valid falls, even within a cycle and even before the first edge with every flop unknown. Timing is not a concern at 1.024 MHz, so the adders chain combinationally within a cycle.
+At a rising edge with valid low every register is cleared. The outputs are the registers gated by the live valid input, so they fall to zero as soon as valid falls, even within a cycle and even before the first edge with every flop unknown. The three subtractors and the saturation chain combinationally within the cycle of phase 127, which the 1.024 MHz clock leaves ample time for.
 
 ## Ports
 
@@ -38,7 +38,7 @@ Edges are counted from the first one that samples valid high, which samples the 
 |---|---|
 | 128 | first word (a partial window), drdy |
 | 256 | second word (a partial window), drdy |
-| 384 | third word, the first whose 382-bit window follows the first valid bit, drdy and data_valid |
+| 384 | third word, whose 382-bit window starts at the first valid bit, drdy and data_valid |
 | 128 n | every later word, data_valid stays high |
 
 The first flagged word therefore comes a fixed 384 cycles (375 us) after valid rises. valid low at even one edge clears the integrators, the delays, the phase, the word and the flag, so a word never mixes bits from before a wake-up or a loop reset. The next flagged word is again the third after valid returns.
@@ -81,11 +81,11 @@ The reset test opens each run. Every flop starts unknown, valid is low from time
 
 The stimulus holds 79 falls of valid, of which 36 are drops of 1 to 6 cycles and 43 start a wake-up. Eight of them fall on the edge of a word, six on the edge after it and four one edge later.
 
-The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the saturation, so a window of all ones reads -2^21, the failure that the design review found in a 22-bit design. Applied to a scratch copy and rebuilt with `make build/decimator/decimator.v`, it gave 20 mismatched words (every flagged word of all ones) and 2,116 mismatched held cycles on each netlist (`failures = 4272`). The unpatched copy gave 0. tests/test_decimator_bench.py also runs the testbench on RTL with other faults and expects it to fail:
+The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the saturation, so a window of all ones reads -2^21, the failure that the design review found in a 22-bit design. Applied to a scratch copy and rebuilt with `make build/decimator/decimator.v`, it gave 20 mismatched words (every flagged word of all ones) and 2,116 mismatched held cycles on each netlist (`failures = 4272`). The unpatched copy gave 0. tests/test_decimator_bench.py also runs the testbench on RTL with other faults and expects it to fail (counts of a run of these cases on 2026-12-24):
 
 | Fault in the RTL | Result |
 |---|---|
-| delays 22 bits wide | 172 mismatched words |
+| delays 22 bits wide | 171 mismatched words |
 | data_valid from the second word | 63 mismatched words |
 | no saturation | 20 mismatched words |
 | data not gated by valid | 71 mismatched held cycles, 2 unknown reads |
@@ -93,20 +93,25 @@ The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the sa
 
 ## Cost
 
-The Yosys netlist holds 815 cells and 10,205 um² (tt Liberty), 42% of it in flops. By cell type:
+The Yosys netlist holds 881 cells and 9,400 um² (tt Liberty). Its 170 flops (77 dfxtp, 93 edfxtp) and the adders of the three integrators and three differentiators make most of it. The delays, the word and the word count load on phase 127 or while valid is low, with the clear folded into their data, so that Yosys maps them onto enable flops. Written with an if on valid, the clear cost a mux a bit (949 cells). ABC leaves out the kit's lpflow cells, which the stock flow does not place.
 
-| Cells | Count |
-|---|---|
-| Flops (77 dfxtp, 93 edfxtp) | 170 |
-| maj3, xor3, xnor3, xor2 and xnor2 | 339 |
-| and2 and lpflow_isobufsrc, mostly the clear and the output gating | 178 |
-| Inverters | 20 |
-| Other gates | 108 |
+We first fed each integrator the new value of the one before (direct form) and the differentiators on every clock. The flow then estimated 171 uA on VDDD with an activity of 0.5 on every input, because activity propagated through six chained 23-bit adders. Registered integrator inputs and the held differentiator input brought the same estimate to 24 uA, and 14.9 uA with valid held (the figure below).
 
-The flops and the five 23-bit adders with the ±1 step of integrator 1 make most of it. abc uses the kit's lpflow isolation cells (70 of them) as AND gates with one inverted input. The stock flow lists these cells as dont_use. The same synthesis with `abc -dont_use sky130_fd_sc_hd__lpflow_*` gave 798 cells, so the Makefile's rule may need that option before the flow.
-
-The bench took 35 s for both netlists in the run above. Run alone on the same stimulus, the gate netlist took 31 s and the RTL 2 s.
+The bench took 35 s for both netlists. The gate netlist takes most of it.
 
 ## Place and route
 
-The flow's figures follow.
+flow/run.py routes the decimator as it routes the sequencer (doc/sequencer.md), with `route decimator` in `make all` and `check decimator` as the bench `decimator_flow`. The floorplan is sized by the flow at 40% core utilization with a placement density of 0.5. The SDC (flow/decimator.sdc) takes bs and valid 0.4 to 3 ns after the rising clk edge, from the routed sequencer's output buffers (0.48 ns at the fast corner, 1.69 ns at the slow one), and gives data, drdy and data_valid half a period to the monitor registers. The asynchronous fall of valid under pd clears the outputs through gates and is not timed. The power report takes a steady conversion: an activity of 0.5 toggles a cycle on bs, none on valid, and the clock.
+
+`signoff sim signoff/drivermonitor.toml decimator decimator_flow flow sequencer -j 4 --out build/logic-check` (2026-12-24):
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| Setup slack | 482.3 ns | 484.1 ns | decimator_setup, 482.3 ns |
+| Hold slack | 0.339 ns | 0.102 ns | decimator_hold, 0.102 ns |
+| Violations after detailed routing | | | decimator_route, 0 |
+| Slew, capacitance, fanout and pulse-width violations | | | decimator_electrical, 0 |
+| Cells | | | decimator_cells, 954 (budget under 1,000) |
+| VDDD current at 1.024 MHz | 14.88 uA | 13.24 uA | decimator_vddd_current, 14.88 uA (budget 20) |
+
+The routed netlist adds to the 881 cells of the Yosys netlist 17 clock buffers and 15 clock-tree load cells, 26 port buffers, 11 buffers from placement and 4 hold delay cells. It passed the decimator's testbench with no failure (`routed_failures`). The power figure is Liberty's, from propagated activity. It holds no glitch power of the adders' carry chains, and no transistor simulation of the decimator was run. Of the 14.9 uA at the slow corner, leakage at 100 C makes 3.8 uA.

@@ -197,3 +197,31 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - First attempt: the same deck without device bypass (`.option bypass=1`, which the whole-circuit benches had used since the step study), or with bypass at a 5 ns step, gave no retiming error in 270 cycles (ngspice in scratch folders). With bypass dropped, the clean-clone CI run of commit 20a3a79 failed: the wake_rails run from vss at ss_cold showed the same flip 18 ns after a rising clk edge at 15.14 us, so its first 4 flagged bits did not obey the loop and one edge was a retiming error.
 - Cause: the kit's cell netlists carry no junction or wire capacitance. Probes of the bs flop (sky130_fd_sc_hd__dfrtp_1) in the failing deck show the node between the two series PMOS of its slave keeper pumped to 1.87 V, above the 1.62 V supply, and then both latches changing state within one time point when the analog blocks switch at φ1, with every input of the flop steady. That is no behaviour of a circuit whose nodes have capacitance; it is a Newton step that lands on the latch's other state where almost nothing holds the node.
 - Fix: the whole-circuit decks add 1 fF from every node to ground (`.option cshunt=1e-15`, benches/modulator.py and the tolerances variable of signoff/drivermonitor.toml), of the order of the diffusion and wire capacitance of an internal node of the kit's cells, and keep ngspice's own tolerances. The failing wake_rails deck, cut to 16 us, ran clean with it, and also with reltol tightened to 1e-4 in place of it, at 1.8 times the run time; with 1 fF it ran no slower. With it the wake_rails bench at tt, ss_cold and ff_hot (`signoff sim signoff/drivermonitor.toml wake_rails --corner tt,ss_cold,ff_hot`) woke at 7.207 us from both rails with no early bit and no retiming error, and the 40-cycle slice at the ff_hot_rc_high crossing, which had woken two cycles early with the buffered sequencer (doc/crossings.md), woke at 7.207 us. The analog nodes already carry tens of fF of extracted or estimated load, so 1 fF moves them little.
+
+## Unbuffered sequencer netlist in the transistor runs
+
+- Failure: the whole-circuit benches simulated the Yosys netlist of the sequencer, which has no buffers, so a dfrtp_1 drove rstb and the internal logic directly. OpenSTA at ss with the project's SDC gave 0.16 pF on that flop's output against the cell's 0.11 pF limit and a 2.16 ns slew against 1.5 ns, and the same slow edge reached the valid flop's D input (tests/cases/flow_electrical.log). The hand-placed buffers of the top cell (Sequencer woke early at ff_hot_rc_high) mended the outputs but left the transistor run on a netlist that the flow never timed. The flow script counted these violations but failed only on constraint warnings.
+- Fix: `make all` routes the sequencer with the stock flow first, and the whole-circuit benches simulate the routed netlist (build/sequencer/sequencer_routed.v) converted to the kit's cells, with the flow's clock tree and port buffers, so the flow and the transistor runs share one netlist and the hand buffers are gone. The electrical count is now a printed figure held at zero by the rows sequencer_electrical and decimator_electrical, and a report line that the script cannot read fails the bench. With the routed netlist the modulator bench at ff_hot woke at 7.207 us with no early bit and no retiming error (`signoff sim signoff/drivermonitor.toml modulator --corner ff_hot`, 2026-12-24).
+
+## A 0.2 ns pd pulse cleared no flop
+
+- Failure: the datasheet promised that a pd pulse of any length clears every flop, and the sequencer's testbench drew glitches down to 0.2 ns. The Liberty minimum pulse width on RESET_B at ss, 1.60 V, 100 C is 0.37 ns, and the functional cell models in Icarus have no such limit, so the testbench could not see it.
+- Cause: a pd pulse must pass the routed block's input buffer and each flop's reset inverter and hold the flop's latches long enough to flip them.
+- Fix: the datasheet states a shortest pd pulse of 2 ns, and the testbench's glitches start there. The pd_pulse bench gives the routed sequencer, as transistors, a 2 ns pulse in a running conversion at every corner and counts reads that differ from a full restart (row pd_pulse_clears). `make pd-pulse-sweep` at ss, 1.62 V, 100 C (2026-12-24) found the block cleared by 0.43 ns and above and not at all at 0.23 and 0.34 ns.
+
+## Sequencer testbench read too close to a pd edge
+
+- Failure: the sequencer's testbench failed a correct gate netlist on some seeds (pd seed 11 gave gates_mismatch_cycles = 1, and 6 of the seed pairs 1 to 30 failed).
+- Cause: pd edges were kept 10 ns from rising clk edges only. pd rose 4.43 ns after a clk fall, and the read 5 ns after that fall came before the flops' 1 ns model delay had passed.
+- Fix: pd edges are kept 10 ns from both clk edges. `make sequencer-seeds` runs the testbench on 40 seed pairs (2026-12-24) with no failure.
+
+## gates2spice left a port unconnected
+
+- Failure: scripts/gates2spice.py read `assign y = _0_;` the wrong way round. It renamed every pin on y to _0_, while the cell that drives _0_ kept it, so port y of the subcircuit was connected to nothing, without an error.
+- Fix: an assign joins the internal net onto the port in either direction, chains resolve, and any other assign (a constant, an expression, two ports) is refused. The subcircuit's port order is given by the Makefile, since the routed netlist lists its ports in another order than the RTL. tests/test_gates2spice.py holds each case.
+
+## Decimator power estimate eight times its budget
+
+- Failure: the first routed decimator gave 171 uA on VDDD in the flow's power report (0.5 activity on every input, slow corner), against the plan's 20 uA.
+- Cause: the integrators were in direct form, each adding the new value of the one before, and the differentiators took integrator 3 on every clock, so six 23-bit adders were chained and switched every cycle. The estimate propagates activity through every level of such a chain.
+- Fix: each integrator adds the registered output of the one before, and the differentiators' input is held at zero between words. The same estimate gave 24 uA, and 14.9 uA with valid held, as in a steady conversion (row decimator_vddd_current). The reference model follows, and the first flagged word still starts at the first valid bit.
