@@ -12,13 +12,15 @@ import blocks
 from blocks import ROOT
 
 sys.path.insert(0, str(ROOT))
-from model import circuit, figures, loop  # noqa: E402
+from model import circuit, decimator, figures, loop, transfer  # noqa: E402
 
 SAMPLES = 1 << 16
 AMPLITUDE = 0.5           # -6 dBFS
 SEEDS = range(1, 9)
 SEED = SEEDS[0]           # the sweep and the spectrum
 SWEEP_DBFS = np.arange(-100, 1, 5)
+DC_LEVELS = np.round(np.arange(-18, 19) * 0.05, 2)   # -0.9 to +0.9 FS
+DC_WORDS = 192            # flagged words a level (doc/model.md)
 
 
 def records(first, second, offset, tone):
@@ -62,6 +64,46 @@ def figures_of(found, tone):
     }
 
 
+def dc_words(found, noisy):
+    """The first DC_WORDS flagged words after a wake-up at each DC level. Every level takes the
+    same noise seed, so the noise's own mean over the record is common to the levels and lands in
+    the offset, not in the gain error or the INL."""
+    samples = (DC_WORDS + decimator.FLAGGED_WORD - 1) * decimator.RATIO
+    records = []
+    for level in DC_LEVELS:
+        bits, _, _ = circuit.run(np.full(samples, level), found.first, found.second, found.offset, seed=SEED, noisy=noisy)
+        words = decimator.flagged_words(bits)
+        if len(words) != DC_WORDS:
+            raise SystemExit(f"{len(words)} flagged words at {level} FS, not {DC_WORDS}")
+        records.append(words)
+    return records
+
+
+def dc_figures(folder, found):
+    """DC transfer of the model through the reference decimator, with the noise generators on
+    and off, and the per-level table of the noisy one in dc_transfer.txt."""
+    noisy = transfer.dc_transfer(DC_LEVELS, dc_words(found, True))
+    quiet = transfer.dc_transfer(DC_LEVELS, dc_words(found, False))
+    table = np.column_stack([DC_LEVELS, noisy["means_fs"], noisy["residuals_ppm"], noisy["rms_lsb"]])
+    np.savetxt(folder / "dc_transfer.txt", table, fmt=("%.2f", "%.10f", "%.4f", "%.2f"),
+               header="input_fs mean_fs residual_ppm word_rms_lsb")
+    stages = (found.first, found.second)
+    return {
+        "dc_offset_ppm": noisy["offset_ppm"],
+        "dc_gain_error_ppm": noisy["gain_error_ppm"],
+        "dc_inl_ppm": noisy["inl_ppm"],
+        "dc_inl_at_fs": noisy["inl_at_fs"],
+        "word_noise_lsb": noisy["noise_lsb"],
+        "word_noise_uv": noisy["noise_lsb"] * transfer.LSB_UV,
+        "word_noise_quiet_lsb": quiet["noise_lsb"],
+        "word_noise_thermal_lsb": transfer.thermal_word_rms(*(math.hypot(stage.switch_rms, stage.opamp_rms) for stage in stages),
+                                                            b1=found.first.b),
+        "dc_offset_quiet_ppm": quiet["offset_ppm"],
+        "dc_gain_error_quiet_ppm": quiet["gain_error_ppm"],
+        "dc_inl_quiet_ppm": quiet["inl_ppm"],
+    }
+
+
 def spectrum_dbfs(bits):
     """One-sided amplitude spectrum (Hann), 0 dBFS for a full-scale sine."""
     window = np.hanning(len(bits))
@@ -90,6 +132,8 @@ def main():
 
     for name, value in figures_of(found, tone).items():
         print(f"{name} = {value:.3f}")
+    for name, value in dc_figures(folder, found).items():
+        print(f"{name} = {value:.4g}")
     for name, value in found.printout.items():
         print(f"{name} = {value:.5g}")
     for name, stage in (("ota1", found.first), ("ota2", found.second)):

@@ -170,9 +170,33 @@ def sndr_sweep(runs, png):
     return [sweep_run()]
 
 
+def dc_inl(runs, png):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    used = []
+    for corner in datasheet.CORNERS:
+        run = holder(runs, "model", corner)
+        path = run.output("model", corner).parent / "dc_transfer.txt"
+        try:
+            table = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError):
+            raise DatasheetError(f"{path} is missing or garbled") from None
+        if table.shape[1] != 4 or len(table) < 3 or not np.all(np.isfinite(table)):
+            raise DatasheetError(f"{path} is not a table of four columns")
+        axes.plot(table[:, 0], table[:, 2], marker=".", linewidth=1, label=corner)
+        used.append(run)
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("DC input (FS)")
+    axes.set_ylabel("mean word less the line (ppm FS)")
+    axes.legend(fontsize=8)
+    axes.set_title("DC transfer less its straight line (model)", fontsize=10)
+    save(figure, png)
+    return list(dict.fromkeys(used))
+
+
 CURVES = {
     "model_spectrum.png": model_spectrum,
     "sndr_sweep.png": sndr_sweep,
+    "dc_inl.png": dc_inl,
     "noise_budget.png": noise_budget,
     "wake_up.png": wake_up,
     "ota1_loop_gain.png": ota1_loop_gain,
