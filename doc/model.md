@@ -63,6 +63,29 @@ SNDR against input level, from `make sweep` (`signoff sim signoff/drivermonitor.
 
 `make sweep` prints every 5 dB step (scripts/sweep_table.py); the plots are in the datasheet.
 
+## DC transfer
+
+The model bench also measures the converter's DC transfer through the reference decimator (model/decimator.py). At each of 37 DC levels from -0.9 to +0.9 FS in steps of 0.05 FS it runs the model from a wake-up (both states at zero) for 194 words, passes the bits to flagged_words and gets the 192 words flagged data_valid. The mean word of each level, in FS (word / 2^21), is fitted by a least-squares line against the input (model/transfer.py). The line at zero input is the offset, its slope less one the gain error, and the largest distance of a level's mean from the line the INL, all in ppm of FS. Word noise is the spread of the words about their own level's mean, pooled over the levels with 37 × 191 degrees of freedom, in LSB of data (2^-21 FS, 0.43 uV at the input). The same records with the noise generators off give the quiet figures. word_noise_thermal_lsb is the thermal part alone, the generators' white noise carried through the loop's linear transfers (as in circuit.in_band_power) and the sinc3 weights. The per-level table of the noisy run goes to dc_transfer.txt in the run folder, because transfer.txt there already holds the integrators' step.
+
+Every level takes the same noise seed (seed 1). The noise's own mean over a record is then common to the levels, so it lands in the offset and leaves the gain error and the INL alone. We tried both on the tt block figures with a scratch script (not kept, and the source of every study figure in this section). With a new seed at each level and 256 words the INL came to 1.7 ppm, and with one seed for all levels 0.13 to 0.26 ppm. We take 192 words to keep the bench short. Without the DC part the bench took 114 and 118 s at tt, and with it 108 and 122 s, because on a shared machine the simulations varied more than the addition. The run folders' file times show the Python part after the last simulation growing from 6 s to 17 and 20 s, so the DC part adds 11 to 14 s. That count does not bring a level's mean noise well below the INL. The INL we report is that noise, and the model's own nonlinearity lies below it (see below).
+
+`signoff sim signoff/drivermonitor.toml model --corner CORNER --out build/transfer-CORNER`, run for tt, ss_cold and ff_hot one after another on 2026-12-24 on the working copy committed as c640e80, gave:
+
+| Corner | Offset (ppm FS) | Gain error (ppm FS) | INL (ppm FS) | INL at (FS) | Word noise (LSB) | Word noise (uV) | Quiet (LSB) | Thermal alone (LSB) | Quiet offset, gain error, INL (ppm FS) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -1.615 | -0.039 | 0.107 | -0.80 | 44.06 | 18.91 | 19.06 | 18.63 | -0.016, -0.070, 0.169 |
+| ss_cold | -1.416 | -0.110 | 0.260 | 0.90 | 43.19 | 18.53 | 34.77 | 16.39 | -0.018, -0.165, 0.226 |
+| ff_hot | -1.825 | -0.027 | 0.301 | 0.90 | 43.74 | 18.77 | 19.43 | 21.11 | 0.007, -0.079, 0.358 |
+
+The residuals of the three corners follow one another level by level (doc/dc_inl.png, drawn by scripts/plots.py from these three runs), because the same seed and nearly the same loop give nearly the same bit patterns. Seeds 1 to 8 on the tt block figures, 192 words each, gave offsets from -1.6 to +1.4 ppm, gain errors from -0.085 to +0.013 ppm, INL from 0.11 to 0.46 ppm and word noise from 41.0 to 48.1 LSB, which is the spread to expect of each figure in the table.
+
+What sets the figures:
+
+- Offset. The model has no input offset, and the comparator's is suppressed by the loop's gain, so the quiet offset stays under 0.02 ppm. The noisy offset is the mean of seed 1's noise over the record, about 135 ppm rms a sample at integrator 1 over 24,576 samples (0.86 ppm rms). Weighted as the words weight the bits, that draw alone comes to -1.60 ppm at tt (a one-off calculation from the generators), against -1.615 ppm measured. The three corners show one draw, scaled by each corner's noise.
+- Gain error. Integrator 1 takes the input and the feedback through one b1 (u = x - y), so the model's DC gain is set by the ±1 FS feedback alone. Finite OTA gain leaks each integrator by (1/β_int - 1/β_hold)/A a cycle. For integrator 1 that is 3.6e-7 at tt, because its two feedback factors (0.7888, 0.7895) nearly match. Integrator 2 leaks 1.8e-4, but integrator 1's DC gain divides its effect. Incomplete settling leaves 0.012 ppm of a 0.375 FS step at tt (settling_residual_ppm), too little to show. The small negative gain error, with the generators on or off, comes from the wake-up instead. The states start at zero, and at ±0.9 FS v2 must charge to about ±0.18 FS, so the first flagged words read the input low in magnitude (the first by up to 43 ppm at ±0.9 FS in the quiet loop at tt). Over 192 words that tilts the line by a few hundredths of a ppm.
+- INL. The residuals have no bow. At tt they lie within ±0.11 ppm with about 0.05 ppm rms. The INL is the largest of 37 such values, the shaped quantization error left in a finite record, and it falls as the record grows. The ideal loop (model.loop) through the same decimator at the same levels with 64 words gives an offset of 2e-11 ppm, a gain error of 0.0014 ppm and an INL of 0.38 ppm (the sweep of tests/test_transfer.py, printed once; the test requires under 0.01, 0.1 and 1 ppm). A real INL would come from what the model leaves out, such as the MIM capacitors' voltage coefficient and signal-dependent charge injection.
+- Word noise. The thermal part alone is 16 to 21 LSB, yet the noisy words spread by 43 to 44 LSB and the quiet ones by only 19 to 35 LSB, so the noisy figure is not the quiet one and the thermal part added in power. Without noise each DC level settles into a limit cycle whose tones fall mostly in the sinc3 nulls at multiples of 8 kHz (at 0.5 FS and tt the quiet bits repeat every 8 clocks and the first 151 words are exactly 2^20). The noise breaks up these cycles into a shaped spectrum, and that quantization noise dominates the words (about 40 LSB, if it adds in power to the thermal part). The quiet figure depends on which limit cycles form, which is why it is 35 LSB at ss_cold and 19 LSB at the other corners. Per level, the spread grows from about 25 LSB at most levels near zero to 60 to 110 LSB at ±0.9 FS as the loop nears overload (dc_transfer.txt).
+
 ## Agreement with the transistors
 
 The modulator bench runs the model beside the whole circuit at 0.3 FS, with its block figures simulated at the same corner. The model starts from the transistors' v1 and v2 at the first flagged bit and runs with no noise, because the transistors carry none in a transient. From zero the ideal loop meets an exact decision tie at bit 3. Four rows hold the model to the transistors over the same 256 cycles:
