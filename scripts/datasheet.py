@@ -107,6 +107,24 @@ ROWS = [
         corners=("tt",), spec=("sequencer_hold",)),
     Row("Sequencer violations after detailed routing", "flow.route_violations", "", "", corners=("tt",),
         spec=("sequencer_route",)),
+    Row("Sequencer slew, capacitance, fanout and pulse-width violations, routed", "flow.electrical_violations", "",
+        "slow and fast Liberty", corners=("tt",), spec=("sequencer_electrical",)),
+    Row("Reads unlike a restart after a 2 ns pd pulse", "pd_pulse.pulse_misses", "reads", "routed sequencer",
+        spec=("pd_pulse_clears",)),
+    Row("Decimator words unlike the reference model, and unknown outputs", "decimator.failures", "",
+        "RTL and gate netlist", corners=("tt",), spec=("decimator_bench",)),
+    Row("Decimator setup slack, routed", "decimator_flow.setup_slack_ns", "ns", "slow and fast Liberty, 5% derate",
+        corners=("tt",), spec=("decimator_setup",)),
+    Row("Decimator hold slack, routed", "decimator_flow.hold_slack_ns", "ns", "slow and fast Liberty, 5% derate",
+        corners=("tt",), spec=("decimator_hold",)),
+    Row("Decimator violations after detailed routing", "decimator_flow.route_violations", "", "", corners=("tt",),
+        spec=("decimator_route",)),
+    Row("Decimator slew, capacitance, fanout and pulse-width violations, routed", "decimator_flow.electrical_violations",
+        "", "slow and fast Liberty", corners=("tt",), spec=("decimator_electrical",)),
+    Row("Decimator cells, routed", "decimator_flow.cells", "", "buffers and clock tree included", corners=("tt",),
+        spec=("decimator_cells",)),
+    Row("Decimator VDDD current", "decimator_flow.vddd_current_ua", "uA", "1.024 MHz, steady conversion, worse Liberty corner",
+        corners=("tt",), spec=("decimator_vddd_current",)),
 ]
 
 # NETLISTS
@@ -125,7 +143,8 @@ DRAWN = {
 }
 WHOLLY_DRAWN = {"ota1", "integrator1", "switch"}
 # Benches whose figures come from no transistor netlist
-FIXED_NETLISTS = {"model": "model", "sequencer": "RTL and gates in Icarus", "flow": "routed"}
+FIXED_NETLISTS = {"model": "model", "sequencer": "RTL and gates in Icarus", "flow": "routed",
+                  "decimator": "RTL and gates in Icarus", "decimator_flow": "routed", "pd_pulse": "routed sequencer, kit cells"}
 CELL_NAMES = {"integrator1": "integrator 1", "ota1": "OTA1", "tg": "switches"}
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")

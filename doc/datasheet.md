@@ -1,10 +1,11 @@
 # DriverMonitor datasheet
 
-DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY130 with a 1-bit quantizer. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver. The macro samples at 1.024 MHz with an OSR of 128, so the signal band is 4 kHz, and full scale is ±0.9 V differential, set by the reference pins. Between readings it is powered down. After pd is released it starts its bias, resets both integrators and flags its first valid bit on `valid`.
+DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY130 with a 1-bit quantizer. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver. The macro samples at 1.024 MHz with an OSR of 128, so the signal band is 4 kHz, and full scale is ±0.9 V differential, set by the reference pins. Between readings it is powered down. After pd is released it starts its bias, resets both integrators and flags its first valid bit on `valid`. A sinc3 decimator turns the bitstream into a 22-bit word every 128 cycles for the transceiver's monitor registers.
 
 - Single-loop CIFF loop with NTF = (1 - z^-1)^2 and STF = 1
 - Correlated-double-sampling first integrator, which stores OTA1's offset and 1/f noise on C_CDS
 - Transistor level throughout, with integrator 1 (OTA1, switches and capacitor arrays) drawn and extracted
+- Sinc3 decimator by 128 to 22-bit two's complement words, flagged once a word's whole window follows the wake-up
 - One 1.8 V rail on separate analog and digital pins, one ground
 
 ## Block diagram
@@ -20,7 +21,7 @@ DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY13
                         |                      v
                         |        comparator (StrongARM, SR latch)
                         |                      | q
-                        +---- DAC drive <------+----> sequencer ----> bs, valid
+                        +---- DAC drive <------+----> sequencer ----> bs, valid ----> decimator ----> data, drdy, data_valid
                               (refp, refn)            | rst to both integrators
 
  refp, refn --> vcm divider --> vcm
@@ -38,7 +39,8 @@ The loop is a CIFF modulator with b1 = b2 = 1/4 and feed-forward weights k1 = 8 
 - A passive summer weights x, v1 and v2 by 1 : 8 : 16 in units of 52 fF. A StrongARM comparator with an SR latch reads it at the fall of φ1, and the DAC drive switches refp or refn onto Cs in φ2.
 - The clock generator makes the non-overlapping phases, the early phase φ1e and the comparator strobe from clk. φ1 is high while clk is high.
 - A constant-gm bias with start-up feeds both OTAs. pd reaches the analog blocks through a level shifter with no static current.
-- The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd, with a kit clock buffer on its clock and kit buffers on its reset lines. It synchronises the pd release in two flops, holds both integrators in reset for five cycles, and releases them just before a φ1. The first decision after that is the first valid bit.
+- The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and placed and routed by the kit's stock flow, whose clock tree and port buffers it keeps in the whole-circuit simulations. It synchronises the pd release in two flops, holds both integrators in reset for five cycles, and releases them just before a φ1. The first decision after that is the first valid bit.
+- The decimator is SystemVerilog on sky130_fd_sc_hd beside the sequencer (doc/decimator.md). Three 23-bit integrators at 1.024 MHz and three differentiators at 8 kHz form a sinc3 filter with a DC gain of 2^21.
 
 ## Ports
 
@@ -53,8 +55,11 @@ The loop is a CIFF modulator with b1 = b2 = 1/4 and feed-forward weights k1 = 8 
 | pd | input | vddd | power-down, active high and asynchronous |
 | bs | output | vddd | bitstream, 1 for a positive input, retimed on the rising clk edge |
 | valid | output | vddd | high from the first valid bit until pd is asserted |
+| data[21:0] | output | vddd | decimated word, two's complement, round(x × 2^21) for a DC input x in FS, saturated at 2^21 - 1; zero while valid is low |
+| drdy | output | vddd | high for one clk cycle when a new word is on data, every 128 cycles |
+| data_valid | output | vddd | high from the third word after valid rises, the first whose whole window follows the first valid bit; low while valid is low |
 
-bs and valid change just after a rising clk edge, so downstream logic should sample both on the rising edge after that.
+bs and valid change just after a rising clk edge, so downstream logic should sample both on the rising edge after that. The same holds for data, drdy and data_valid, which also fall to zero as soon as valid falls.
 
 ## Operating conditions
 
@@ -69,6 +74,7 @@ bs and valid change just after a rising clk edge, so downstream logic should sam
 | Differential input, vinp - vinn | -0.9 | – | 0.9 | V |
 | clk frequency | – | 1.024 | – | MHz |
 | clk duty cycle | – | 50 | – | % |
+| pd pulse width | 2 | – | – | ns |
 
 The conditions below must also hold:
 
@@ -76,6 +82,7 @@ The conditions below must also hold:
 - pd must be high while the supplies ramp. pd is the sequencer's only reset, so a power-up with pd low leaves its flops in an arbitrary state, and valid can then rise before the integrators were reset (design-review finding 5).
 - The input common mode must stay within 50 mV of the reference common mode. A larger difference moves OTA1's gate common mode outside 0.8 to 1.0 V, where its input pair runs out of headroom at ss_cold (design-review finding 1).
 - clk may keep running in power-down. φ2 and the comparator strobe are then held low.
+- A pd pulse must last 2 ns or longer to clear the sequencer. The routed sequencer on transistors was cleared by 0.43 ns and not by 0.34 ns at ss, 1.62 V, 100 C, and the Liberty minimum on its flops' reset is 0.37 ns there (`make pd-pulse-sweep`, doc/sequencer.md).
 
 ## Electrical characteristics
 
@@ -143,6 +150,19 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
 <!-- characteristics end -->
 
+## Decimator
+
+The word is the sum of the last 382 bits (±1) weighted by the sinc3 response, with bs = 1 counting +1. Its frequency response is |sin(π f 128 / fs) / (128 sin(π f / fs))|³, which droops by 11.8 dB at 4 kHz and is 3 dB down near 2.1 kHz, so the decimator suits a monitor of DC and slow signals. A window of all ones gives +2^21, which 22 bits cannot hold, so it reads 2^21 - 1. A window of all zeros reads -2^21.
+
+| Event, in rising clk edges after the first valid bit | Edge |
+|---|---|
+| first word, a partial window, drdy | 128 |
+| second word, a partial window, drdy | 256 |
+| third word, whose window starts at the first valid bit, drdy and data_valid | 384 |
+| every later word | 128 n |
+
+The first flagged word comes 384 cycles (375 us) after valid rises, about 0.38 ms after the pd release. valid low at even one rising edge clears the decimator, and the next flagged word is again the third after valid returns. The DC transfer and the word noise of the electrical characteristics are from the model and the bit-exact reference of the decimator, so they hold none of the analog nonlinearity that the model leaves out.
+
 ## Offset
 
 Offset is not trimmed and binds nothing. Two benches measure it on three fixed-seed mismatch samples at each corner (doc/crossings.md, Offset), run on 2026-12-23 as `signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 2`, before OTA1's bias and sizes changed (not run again since).
@@ -168,6 +188,10 @@ SNDR in 4 kHz against input level at each corner (model). It peaks near -5 dBFS 
 ![Noise by part](noise_budget.png)
 
 The noise bench splits the in-band noise into the part sampled from the switches and the part from OTA1, which add in power. The op-amp part is highest at ff_hot, where OTA1's unity-gain frequency is highest.
+
+![DC transfer less its line](dc_inl.png)
+
+The model's mean word at 37 DC levels less the straight line fitted through them, at each corner. The residuals are the loop's shaped quantization noise left in 192 words a level, and they show no bow above it.
 
 ![Wake-up](wake_up.png)
 
