@@ -267,3 +267,105 @@ figures of the last column are from the runs named in doc/sizing.md, doc/layout.
      - Rows retiming, rails_retiming and the model rows at every corner in CI; make mismatch and make
        crossings of commit d7becc4 (doc/crossings.md); doc/failures.md (A kit flop flipped with its inputs
        held).
+   * - R21
+     - Review of the landed logic: the whole-circuit runs simulated the sequencer's Yosys netlist, which
+       has no buffers, so a dfrtp_1 drove rstb and the internal logic. OpenSTA at ss with the project's SDC
+       gave 0.16 pF against the cell's 0.11 pF limit and a 2.16 ns slew against 1.5 ns, reaching the valid
+       flop's D input too. The routed block was buffered and clean.
+     - high
+     - ``make all`` routes the sequencer first, and the whole-circuit runs simulate the routed netlist
+       converted to the kit's cells, so the flow and the transistor runs share one netlist.
+     - Rows wake, valid_not_early, retiming and the model rows at every corner on the routed netlist; the
+       modulator bench at ff_hot (2026-12-24, doc/failures.md); row sequencer_electrical.
+   * - R22
+     - The datasheet promised that a pd pulse of any length clears every flop, and the testbench's
+       glitches went down to 0.2 ns. The Liberty minimum pulse on RESET_B at ss is 0.37 ns, and a 0.2 ns
+       pulse in ngspice at ss, 1.62 V, 100 C reset no flop.
+     - medium
+     - The datasheet states a shortest pd pulse of 2 ns, and the testbench's glitches start there.
+     - Row pd_pulse_clears (pd_pulse bench, routed sequencer as transistors, every corner);
+       ``make pd-pulse-sweep`` at ss, 1.62 V, 100 C (doc/sequencer.md: cleared from 0.43 ns, not at 0.23
+       or 0.34 ns).
+   * - R23
+     - The sequencer's testbench failed a correct gate netlist on some seeds: pd rose 4.43 ns after a clk
+       fall, and the read 5 ns after the fall came before the flops' 1 ns model delay.
+     - low
+     - pd edges are kept 10 ns from both clk edges.
+     - ``make sequencer-seeds`` on 40 seed pairs, no failure (2026-12-24, doc/sequencer.md); before the fix
+       6 of 30 pairs failed.
+   * - R24
+     - scripts/gates2spice.py turned ``assign y = _0_;`` the wrong way round and left port y connected to
+       nothing, silently.
+     - medium
+     - An assign joins the internal net onto the port, and any other assign is refused.
+     - tests/test_gates2spice.py, one test of each case.
+   * - R25
+     - flow/run.py counted electrical violations (slew, capacitance, fanout) but failed only on constraint
+       warnings and routing failures.
+     - medium
+     - The count is a printed figure, and a report line the script cannot read fails the bench.
+     - Rows sequencer_electrical and decimator_electrical; tests/test_flow.py on a real report of the
+       unbuffered netlist (8 violations).
+
+Review of the decimator and third-order plan
+--------------------------------------------
+
+The plan's decimator and third-order sections were reviewed with an ideal model of both loops and a
+bit-exact sinc3. The decimator is built; the third-order mode is later work, so its findings have no test
+or run yet and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - 22-bit registers cannot hold +2^21, the word of a window of all ones, so a DC input of 0.999 FS read
+       -2^21 in 37 of 43 words.
+     - high
+     - 23-bit integrators and differentiators, the result saturated to 2^21 - 1.
+     - Decimator bench (row decimator_bench) with windows of all ones and all zeros on RTL and gates, 20
+       and 16 such words in CI's run; the planted fault decimator_no_saturation (4,272 failures on a
+       scratch copy, doc/decimator.md); tests/test_decimator.py.
+   * - 11
+     - With the 1 : 8 : 16 weights kept, a fourth summer branch gives no stable third-order NTF, and a
+       reset integrator 3 still loads v2 with its Cs2.
+     - high
+     - Summer units selected by order3; integrator 3's input switches open and its OTA off in second-order
+       mode.
+     - Not built yet (third-order mode).
+   * - 12
+     - In third-order mode, DC inputs of 0.9 FS overload the loop again and again, so no word completes
+       while data_valid stays high on a stale word.
+     - high
+     - Input range ±0.75 FS in third-order mode; data_valid falls with valid and returns only after a full
+       window; an overload flag.
+     - The decimator part is built: the decimator bench drops valid mid-word synchronously (56 times) and
+       by pd (23 times) and checks that every output is zero at once and that data_valid returns at the
+       third word (row decimator_bench). The model and whole-circuit runs above 0.75 FS in third-order
+       mode are not built yet.
+   * - 13
+     - The first flagged word comes a fixed 384 cycles after the first valid bit, not 382 to 510.
+     - low
+     - Latency stated as 384 cycles.
+     - Decimator bench against the reference model; tests/test_decimator.py pins the third word's window to
+       the first valid bit. Stated in the datasheet (Decimator).
+   * - 14
+     - A whole-circuit transient takes 662 to 690 s of analysis in CI; with integrator 3 it will take 12 to
+       17 minutes.
+     - low
+     - CPU estimate raised.
+     - Not built yet (third-order mode); CI's own run time is in doc/runtime.md.
+   * - 15
+     - Sinc3 after the third-order loop aliases: 91 dB quantization SNR in the words against 101 dB at the
+       modulator output.
+     - low
+     - Stated; thermal noise (about 21 LSB rms a word) still dominates.
+     - Second-order mode only: the model bench prints the word noise at every corner. There the words
+       spread by about 44 LSB with the noise on, against a thermal part of 16 to 21 LSB, so quantization
+       noise dominates the words of the second-order loop (doc/model.md). The third-order words are not
+       modelled yet.
