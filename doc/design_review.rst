@@ -311,7 +311,7 @@ Review of the decimator and third-order plan
 --------------------------------------------
 
 The plan's decimator and third-order sections were reviewed with an ideal model of both loops and a
-bit-exact sinc3. The decimator is built; the third-order mode is later work, so its findings have no test
+bit-exact sinc3. The decimator is built. The third-order mode is later work, so its findings have no test
 or run yet and say so.
 
 .. list-table::
@@ -329,7 +329,7 @@ or run yet and say so.
      - high
      - 23-bit integrators and differentiators, the result saturated to 2^21 - 1.
      - Decimator bench (row decimator_bench) with windows of all ones and all zeros on RTL and gates, 20
-       and 16 such words in CI's run; the planted fault decimator_no_saturation (4,272 failures on a
+       words of all ones and 16 of all zeros a run; the planted fault decimator_no_saturation (4,272 failures on a
        scratch copy, doc/decimator.md); tests/test_decimator.py.
    * - 11
      - With the 1 : 8 : 16 weights kept, a fourth summer branch gives no stable third-order NTF, and a
