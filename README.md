@@ -1,17 +1,17 @@
 # DriverMonitor
 
-DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY130. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver: a 4 kHz band, sampled at 1.024 MHz with an OSR of 128, and a full scale of ±0.9 V differential set by the reference pins. Between readings the macro powers down, and after pd is released it flags its first valid bit with `valid`.
+DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY130. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver: a 4 kHz band, sampled at 1.024 MHz with an OSR of 128, and a full scale of ±0.9 V differential set by the reference pins. Between readings the macro powers down, and after pd is released it flags its first valid bit with `valid`. A sinc3 decimator turns the bitstream into 22-bit words for the transceiver's monitor registers.
 
 ```
             +------------------------------------- summer (1 : 8 : 16) --+
             |                     |                       |              |
- vinp/n ---+--> integrator 1 --v1--+--> integrator 2 --v2---+--> comparator --> sequencer --> bs, valid
+ vinp/n ---+--> integrator 1 --v1--+--> integrator 2 --v2---+--> comparator --> sequencer --> bs, valid --> decimator --> data, drdy, data_valid
                 (CDS, ota1)  ^                   (ota2)              |  q
                              +------- DAC (dacdrive, refp/refn) <----+
  clk --> clockgen (phi1, phi1e, phi2, strobe)      pd --> levelshift --> bias, vcm
 ```
 
-The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correlated-double-sampling integrator around a folded-cascode OTA with switched-capacitor CMFB, integrator 2 a parasitic-insensitive integrator around a two-stage Miller OTA. A StrongARM comparator reads a passive summer. The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's transistor cells in the whole-circuit run, with a kit clock buffer on its clock and kit buffers on its reset lines.
+The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correlated-double-sampling integrator around a folded-cascode OTA with switched-capacitor CMFB, integrator 2 a parasitic-insensitive integrator around a two-stage Miller OTA. A StrongARM comparator reads a passive summer. The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and routed by the kit's stock flow, and its routed netlist is simulated as the kit's transistor cells in the whole-circuit run. The decimator (sinc3, R = 128) is SystemVerilog beside it, checked in Icarus against a bit-exact model and routed by the same flow (doc/decimator.md).
 
 ## Ports
 
@@ -26,6 +26,9 @@ The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correl
 | pd | input | power-down, active high, and high while the supplies ramp |
 | bs | output | bitstream, 1 for positive, retimed on the rising clk edge |
 | valid | output | high from the first valid bit until pd |
+| data[21:0] | output | decimated word, two's complement, round(x × 2^21) for a DC input x in FS |
+| drdy | output | high for one clk cycle when a new word is on data, every 128 cycles |
+| data_valid | output | high from the first word whose whole window follows the first valid bit, 384 cycles after valid rises |
 
 ## Results
 
@@ -106,6 +109,8 @@ Runs outside CI, each recorded in doc/:
 | `make crossings` | each block's shortest bench at the crossing corners | doc/crossings.md |
 | `make review` | design-review findings 1 and 4: input CM at ss_cold, supply skew at ff_hot | doc/design_review.rst |
 | `make mismatch` | the whole modulator on three mismatch samples at tt and ss_cold | doc/crossings.md |
+| `make sequencer-seeds` | the sequencer's testbench on 40 seed pairs | doc/sequencer.md |
+| `make pd-pulse-sweep` | the routed sequencer on transistors under pd pulses of 0.2 to 2 ns at ss, 1.62 V, 100 C | doc/sequencer.md |
 | `make offsets` | comparator offset and untrimmed input-referred offset on mismatch samples | doc/crossings.md |
 
 ## Layout of the repository
@@ -115,11 +120,11 @@ Runs outside CI, each recorded in doc/:
 | schematics/ | leaf blocks as xschem schematics |
 | spice/ | integrators, summer and the top cell, as SPICE above the leaf blocks |
 | layout/ | the script that draws integrator 1 with OTA1 in Magic, and its plot |
-| rtl/ | the wake-up sequencer |
-| flow/ | the sequencer's OpenROAD flow: its configuration, SDC and script |
-| benches/ | ngspice decks, the command benches and the sequencer's testbench |
-| model/ | the loop's difference equations, the noise model and the measurement code |
-| scripts/ | netlist conversion of the synthesised sequencer, and the tables and curves of the datasheet |
+| rtl/ | the wake-up sequencer and the decimator |
+| flow/ | the OpenROAD flow of both logic blocks: its configuration, their SDC and the script |
+| benches/ | ngspice decks, the command benches and the testbenches of the logic |
+| model/ | the loop's difference equations, the noise model, the decimator's reference and the measurement code |
+| scripts/ | netlist conversion of the routed sequencer, and the tables and curves of the datasheet |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | corners/ | configurations for the crossing corners, mismatch and offset runs, kept out of CI |
 | tests/ | tests of the measurement code, their small cases (tests/cases), and the planted faults (tests/faults) |
