@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches import icarus  # noqa: E402
 from benches.sequencer import KIT_DEFINES, KIT_MODELS  # noqa: E402
 from model import decimator, loop  # noqa: E402
 
@@ -124,20 +124,7 @@ def write_stimulus(folder, cycles, seeds):
 
 
 def summary(text):
-    """The SUMMARY lines of one testbench run, each exactly once."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("SUMMARY"):
-            continue
-        match = re.fullmatch(r"SUMMARY (\w+) = (\d+)", line.strip())
-        if not match or match[1] not in SUMMARY:
-            raise ValueError(f"unreadable summary line: {line.strip()}")
-        if match[1] in found:
-            raise ValueError(f"{match[1]} reported twice")
-        found[match[1]] = int(match[2])
-    if missing := [name for name in SUMMARY if name not in found]:
-        raise ValueError(f"no summary of {', '.join(missing)}")
-    return found
+    return icarus.summary(text, SUMMARY)
 
 
 def coverage_gaps(counts, cycles):
@@ -150,21 +137,10 @@ def coverage_gaps(counts, cycles):
 
 def simulate(name, folder, cycles, sources, defines):
     """Counts of one testbench run of the netlist in sources on the stimulus in folder."""
-    for path in [TESTBENCH, *sources, folder / "stimulus.hex", folder / "expected.hex"]:
+    for path in (folder / "stimulus.hex", folder / "expected.hex"):
         if not path.is_file():
             raise RuntimeError(f"{path} is missing")
-    image = folder / f"{name}.vvp"
-    built = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), str(TESTBENCH), *map(str, sources)],
-                           capture_output=True, text=True)
-    (folder / f"{name}.compile.log").write_text(built.stdout + built.stderr)
-    if built.returncode != 0:
-        raise RuntimeError(f"iverilog failed on the {name} netlist, see {folder / (name + '.compile.log')}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+cycles={cycles}", f"+folder={folder}"],
-                         capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"vvp failed on the {name} netlist, see {folder / (name + '.log')}")
-    counts = summary(run.stdout)
+    counts = summary(icarus.run(name, folder, TESTBENCH, sources, defines, [f"+cycles={cycles}", f"+folder={folder}"]))
     if gaps := coverage_gaps(counts, cycles):
         raise RuntimeError(f"the {name} run is short of its stimulus: {', '.join(gaps)}")
     return counts

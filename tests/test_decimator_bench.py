@@ -24,17 +24,10 @@ def test_summary_reads_every_count():
     assert decimator.summary(text) == COUNTS
 
 
-@pytest.mark.parametrize("text", [
-    summary_text({name: value for name, value in COUNTS.items() if name != "unknown_reads"}),
-    summary_text(COUNTS) + "SUMMARY pd_drops = 4\n",
-    summary_text(COUNTS).replace("= 417", "= x"),
-    summary_text(COUNTS).replace("= 282", "= -282"),
-    summary_text(COUNTS) + "SUMMARY stray = 1\n",
-    "",
-])
-def test_summary_refuses_missing_or_garbled_counts(text):
+def test_summary_refuses_a_missing_count():
+    # the parser's other refusals are tested in tests/test_icarus.py
     with pytest.raises(ValueError):
-        decimator.summary(text)
+        decimator.summary(summary_text({name: value for name, value in COUNTS.items() if name != "unknown_reads"}))
 
 
 # COVERAGE

@@ -19,16 +19,10 @@ def test_summary_reads_every_count():
     assert sequencer.summary(text) == COUNTS
 
 
-@pytest.mark.parametrize("text", [
-    summary_text({name: value for name, value in COUNTS.items() if name != "reset_unknowns"}),
-    summary_text(COUNTS) + "SUMMARY glitches = 4\n",
-    summary_text(COUNTS).replace("= 120", "= x"),
-    summary_text(COUNTS) + "SUMMARY stray = 1\n",
-    "",
-])
-def test_summary_refuses_missing_or_garbled_counts(text):
+def test_summary_refuses_a_missing_count():
+    # the parser's other refusals are tested in tests/test_icarus.py
     with pytest.raises(ValueError):
-        sequencer.summary(text)
+        sequencer.summary(summary_text({name: value for name, value in COUNTS.items() if name != "reset_unknowns"}))
 
 
 # COVERAGE
