@@ -83,8 +83,8 @@ What sets the figures:
 
 - Offset. The model has no input offset, and the comparator's is suppressed by the loop's gain, so the quiet offset stays under 0.02 ppm. The noisy offset is the mean of seed 1's noise over the record, about 135 ppm rms a sample at integrator 1 over 24,576 samples (0.86 ppm rms). Weighted as the words weight the bits, that draw alone comes to -1.60 ppm at tt (a one-off calculation from the generators), against -1.615 ppm measured. The three corners show one draw, scaled by each corner's noise.
 - Gain error. Integrator 1 takes the input and the feedback through one b1 (u = x - y), so the model's DC gain is set by the ±1 FS feedback alone. Finite OTA gain leaks each integrator by (1/β_int - 1/β_hold)/A a cycle. For integrator 1 that is 3.6e-7 at tt, because its two feedback factors (0.7888, 0.7895) nearly match. Integrator 2 leaks 1.8e-4, but integrator 1's DC gain divides its effect. Incomplete settling leaves 0.012 ppm of a 0.375 FS step at tt (settling_residual_ppm), too little to show. The small negative gain error, with the generators on or off, comes from the wake-up instead. The states start at zero, and at ±0.9 FS v2 must charge to about ±0.18 FS, so the first flagged words read the input low in magnitude (the first by up to 43 ppm at ±0.9 FS in the quiet loop at tt). Over 192 words that tilts the line by a few hundredths of a ppm.
-- INL. The residuals have no bow. At tt they lie within ±0.11 ppm with about 0.05 ppm rms. The INL is the largest of 37 such values, the shaped quantization error left in a finite record, and it falls as the record grows. The ideal loop (model.loop) through the same decimator at the same levels with 64 words gives an offset of 2e-11 ppm, a gain error of 0.0014 ppm and an INL of 0.38 ppm (the sweep of tests/test_transfer.py, printed once; the test requires under 0.01, 0.1 and 1 ppm). A real INL would come from what the model leaves out, such as the MIM capacitors' voltage coefficient and signal-dependent charge injection.
-- Word noise. The thermal part alone is 16 to 21 LSB, yet the noisy words spread by 43 to 44 LSB and the quiet ones by only 19 to 35 LSB, so the noisy figure is not the quiet one and the thermal part added in power. Without noise each DC level settles into a limit cycle whose tones fall mostly in the sinc3 nulls at multiples of 8 kHz (at 0.5 FS and tt the quiet bits repeat every 8 clocks and the first 151 words are exactly 2^20). The noise breaks up these cycles into a shaped spectrum, and that quantization noise dominates the words (about 40 LSB, if it adds in power to the thermal part). The quiet figure depends on which limit cycles form, which is why it is 35 LSB at ss_cold and 19 LSB at the other corners. Per level, the spread grows from about 25 LSB at most levels near zero to 60 to 110 LSB at ±0.9 FS as the loop nears overload (dc_transfer.txt).
+- INL. The residuals have no bow. At tt they lie within ±0.11 ppm with about 0.05 ppm rms. The INL is the largest of 37 such values, the shaped quantization error left in a finite record, and it falls as the record grows. The ideal loop (model.loop) through the same decimator at the same levels with 64 words gives an offset of 2e-11 ppm, a gain error of 0.05 ppm and an INL of 0.41 ppm (the sweep of tests/test_transfer.py, printed once on 2026-12-24 with the decimator's registered integrators; the test requires under 0.01, 0.1 and 1 ppm). A real INL would come from what the model leaves out, such as the MIM capacitors' voltage coefficient and signal-dependent charge injection.
+- Word noise. The thermal part alone is 16 to 21 LSB, yet the noisy words spread by 43 to 44 LSB and the quiet ones by only 19 to 35 LSB, so the noisy figure is not the quiet one and the thermal part added in power. Without noise each DC level settles into a limit cycle whose tones fall mostly in the sinc3 nulls at multiples of 8 kHz (at 0.5 FS and tt the quiet bits repeat every 8 clocks, a pattern whose words read exactly 2^20). The noise breaks up these cycles into a shaped spectrum, and that quantization noise dominates the words (about 40 LSB, if it adds in power to the thermal part). The quiet figure depends on which limit cycles form, which is why it is 35 LSB at ss_cold and 19 LSB at the other corners. Per level, the spread grows from about 25 LSB at most levels near zero to 60 to 110 LSB at ±0.9 FS as the loop nears overload (dc_transfer.txt).
 
 ## Agreement with the transistors
 
