@@ -17,5 +17,10 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# PORT BUFFERS
+# The flow's own choice was the delay cell clkdlybuf4s15_1, whose slow edges cost power and
+# made the sequencer's transistor simulation a third slower.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # FLOORPLAN
 export DIE_AREA CORE_AREA CORE_UTILIZATION PLACE_DENSITY

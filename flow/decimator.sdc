@@ -6,11 +6,11 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # INPUTS
-# bs and valid come from the routed sequencer's output buffers, which settle 0.48 ns (fast) to
-# 1.69 ns (slow) after the rising clk edge. Under pd valid falls at any time and clears the outputs
+# bs and valid come from the routed sequencer's output buffers, which settle 0.42 ns (fast) to
+# 1.55 ns (slow) after the rising clk edge. Under pd valid falls at any time and clears the outputs
 # through gates, a path no clock times.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__clkdlybuf4s15_1 -pin X [get_ports {bs valid}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {bs valid}]
 set_input_delay -clock clk -max 3 [get_ports {bs valid}]
 set_input_delay -clock clk -min 0.4 [get_ports {bs valid}]
 

@@ -1,6 +1,6 @@
 # Sinc3 decimator
 
-The decimator (rtl/decimator.sv) turns the sequencer's retimed bitstream into 22-bit words for the transceiver's monitor registers. It is a sinc3 filter that decimates by R = 128, with three integrators at the clk rate followed by three differentiators that run once every 128 cycles. bs = 1 counts +1 and bs = 0 counts -1. The DC gain is R^3 = 2^21, so a DC input x in FS gives data = round(x × 2^21). Yosys synthesises it onto sky130_fd_sc_hd (881 cells), and the kit's stock flow places and routes it (`make decimator`, 954 cells).
+The decimator (rtl/decimator.sv) turns the sequencer's retimed bitstream into 22-bit words for the transceiver's monitor registers. It is a sinc3 filter that decimates by R = 128, with three integrators at the clk rate followed by three differentiators that run once every 128 cycles. bs = 1 counts +1 and bs = 0 counts -1. The DC gain is R^3 = 2^21, so a DC input x in FS gives data = round(x × 2^21). Yosys synthesises it onto sky130_fd_sc_hd (881 cells), and the kit's stock flow places and routes it (`make decimator`, 953 cells).
 
 Every register is 23 bits wide and wraps around, which holds every sum exactly. The sum over one window lies within ±2^21, so +2^21 (a window of all ones) is the only result that 22 bits cannot hold. It is saturated to 2^21 - 1, while -2^21 (all zeros) fits as it is. Each integrator adds the registered output of the one before it, so no carry ripples through more than one adder in a cycle. On the edge of phase 127 the differentiators take the new value of integrator 3. The word loaded at edge n therefore covers bits n - 383 to n - 2, a 382-bit window that ends two bits before its edge. Between words the differentiators' input is held at zero, so their subtractors switch twice a word rather than on every clock.
 
@@ -95,23 +95,23 @@ The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the sa
 
 The Yosys netlist holds 881 cells and 9,400 um² (tt Liberty). Its 170 flops (77 dfxtp, 93 edfxtp) and the adders of the three integrators and three differentiators make most of it. The delays, the word and the word count load on phase 127 or while valid is low, with the clear folded into their data, so that Yosys maps them onto enable flops. Written with an if on valid, the clear cost a mux a bit (949 cells). ABC leaves out the kit's lpflow cells, which the stock flow does not place.
 
-We first fed each integrator the new value of the one before (direct form) and the differentiators on every clock. The flow then estimated 171 uA on VDDD with an activity of 0.5 on every input, because activity propagated through six chained 23-bit adders. Registered integrator inputs and the held differentiator input brought the same estimate to 24 uA, and 14.9 uA with valid held (the figure below).
+We first fed each integrator the new value of the one before (direct form) and the differentiators on every clock. The flow then estimated 171 uA on VDDD with an activity of 0.5 on every input, because activity propagated through six chained 23-bit adders. Registered integrator inputs and the held differentiator input brought the same estimate to 24 uA, and 14.9 uA with valid held. With buf_2 port buffers in place of the flow's delay cells it is the 15.2 uA below.
 
 The bench took 35 s for both netlists. The gate netlist takes most of it.
 
 ## Place and route
 
-flow/run.py routes the decimator as it routes the sequencer (doc/sequencer.md), with `route decimator` in `make all` and `check decimator` as the bench `decimator_flow`. The floorplan is sized by the flow at 40% core utilization with a placement density of 0.5. The SDC (flow/decimator.sdc) takes bs and valid 0.4 to 3 ns after the rising clk edge, from the routed sequencer's output buffers (0.48 ns at the fast corner, 1.69 ns at the slow one), and gives data, drdy and data_valid half a period to the monitor registers. The asynchronous fall of valid under pd clears the outputs through gates and is not timed. The power report takes a steady conversion: an activity of 0.5 toggles a cycle on bs, none on valid, and the clock.
+flow/run.py routes the decimator as it routes the sequencer (doc/sequencer.md), with `route decimator` in `make all` and `check decimator` as the bench `decimator_flow`. The floorplan is sized by the flow at 40% core utilization with a placement density of 0.5. The SDC (flow/decimator.sdc) takes bs and valid 0.4 to 3 ns after the rising clk edge, from the routed sequencer's output buffers (0.42 ns at the fast corner, 1.55 ns at the slow one), and gives data, drdy and data_valid half a period to the monitor registers. The asynchronous fall of valid under pd clears the outputs through gates and is not timed. The power report takes a steady conversion: an activity of 0.5 toggles a cycle on bs, none on valid, and the clock.
 
-`signoff sim signoff/drivermonitor.toml decimator decimator_flow flow sequencer -j 4 --out build/logic-check` (2026-12-24):
+`signoff sim signoff/drivermonitor.toml decimator_flow flow -j 2 --out build/logic-check3` (2026-12-24):
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
 | Setup slack | 482.3 ns | 484.1 ns | decimator_setup, 482.3 ns |
-| Hold slack | 0.339 ns | 0.102 ns | decimator_hold, 0.102 ns |
+| Hold slack | 0.291 ns | 0.102 ns | decimator_hold, 0.102 ns |
 | Violations after detailed routing | | | decimator_route, 0 |
 | Slew, capacitance, fanout and pulse-width violations | | | decimator_electrical, 0 |
-| Cells | | | decimator_cells, 954 (budget under 1,000) |
-| VDDD current at 1.024 MHz | 14.88 uA | 13.24 uA | decimator_vddd_current, 14.88 uA (budget 20) |
+| Cells | | | decimator_cells, 953 (budget under 1,000) |
+| VDDD current at 1.024 MHz | 15.20 uA | 13.58 uA | decimator_vddd_current, 15.20 uA (budget 20) |
 
-The routed netlist adds to the 881 cells of the Yosys netlist 17 clock buffers and 15 clock-tree load cells, 26 port buffers, 11 buffers from placement and 4 hold delay cells. It passed the decimator's testbench with no failure (`routed_failures`). The power figure is Liberty's, from propagated activity. It holds no glitch power of the adders' carry chains, and no transistor simulation of the decimator was run. Of the 14.9 uA at the slow corner, leakage at 100 C makes 3.8 uA.
+The routed netlist adds to the 881 cells of the Yosys netlist 17 clock buffers and 15 clock-tree load cells, 26 port buffers (buf_2, named in flow/config.mk), 11 buffers from placement and 3 hold delay cells. It passed the decimator's testbench with no failure (`routed_failures`). The power figure is Liberty's, from propagated activity. It holds no glitch power of the adders' carry chains, and no transistor simulation of the decimator was run. Of the 15.2 uA at the slow corner, leakage at 100 C makes 3.8 uA.

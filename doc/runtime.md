@@ -58,6 +58,11 @@ The rows above were taken on an earlier machine of the same kind (8 cores). The 
 | modulator bench in the clean-clone `.ci/run` of commit 8ec311f, with OTA1 at 150 uA, the wire loads and the sequencer's buffers (`analysis_s`) | KLU | 269 us | 574 s at tt, 570 s at ss_cold, 572 s at ff_hot |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 85 to 89 s |
 | modulator bench in the clean-clone `.ci/run` of commit d7becc4, with ngspice's own tolerances and 1 fF a node in place of bypass (`analysis_s`) | KLU | 269 us | 951 s at tt, 969 s at ss_cold, 911 s at ff_hot |
+| modulator bench in the clean-clone `.ci/run` of commit 2fd244d, the first with the routed sequencer, whose port buffers were the flow's clkdlybuf4s15_1 delay cells (`analysis_s`) | KLU | 269 us | 1,466 s at tt, 1,495 s at ss_cold, 1,417 s at ff_hot |
+| wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 216 to 255 s |
+| slice bench at ff_hot, 40 cycles, the Yosys sequencer with the top cell's clock and reset buffers (a clone of commit a3d671f, 2026-12-24, beside the next run) | KLU | 44 us | 139 s of analysis |
+| the same with the routed sequencer and clkdlybuf4s15_1 port buffers | KLU | 44 us | 191 s of analysis |
+| the same with buf_2 port buffers (flow/config.mk), beside the decimator's flow | KLU | 44 us | 171 s of analysis |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 135 to 163 s |
 | modulator bench on the six mismatch samples of `make mismatch` at commit 4150089, side by side with each other and with `make crossings` on 8 cores (`analysis_s`) | KLU | 269 us | 614 to 654 s at tt, 650 to 656 s at ss_cold; the whole run 662 s wall |
 

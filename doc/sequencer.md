@@ -88,16 +88,16 @@ flow/run.py runs the stock OpenROAD-flow-scripts from $FLOW_HOME on sky130hd, on
 
 The bench `flow` (`check sequencer`) times the final database in one OpenROAD session with both Liberty corners, the project's SDC and the flow's extraction (the platform's OpenRCX rules, one RC corner for both). It prints the worst setup and hold slack over both corners, the slew, capacitance, fanout and pulse-width violations (report_check_types, where a line it cannot read fails the bench), the violations after detailed routing from the route step's metrics, the cells of the routed netlist and the VDDD current of the power report. The power report takes a steady conversion, with an activity of 0.5 toggles a cycle on decision and none on pd. The bench also runs the sequencer's testbench on the routed netlist and fails if that differs from the model or if check_setup reports anything.
 
-`signoff sim signoff/drivermonitor.toml decimator decimator_flow flow sequencer -j 4 --out build/logic-check` (2026-12-24):
+`signoff sim signoff/drivermonitor.toml decimator_flow flow -j 2 --out build/logic-check3` (2026-12-24):
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Setup slack | 9.602 ns | 9.838 ns | sequencer_setup, 9.602 ns |
-| Hold slack | 0.712 ns | 0.095 ns | sequencer_hold, 0.095 ns |
+| Setup slack | 10.019 ns | 9.989 ns | sequencer_setup, 9.989 ns |
+| Hold slack | 0.716 ns | 0.098 ns | sequencer_hold, 0.098 ns |
 | Violations after detailed routing | | | sequencer_route, 0 |
 | Slew, capacitance, fanout and pulse-width violations | | | sequencer_electrical, 0 |
 | Cells | | | 37 |
-| VDDD current at 1.024 MHz | 0.82 uA | 0.77 uA | |
+| VDDD current at 1.024 MHz | 0.80 uA | 0.76 uA | |
 
 The worst setup path is the 10 ns bound on pd. The flop-to-flop and port paths have about 468 ns of setup slack, half a period less the budgets. The worst hold path runs from the counter's release flop to the valid flop at the fast corner. The routed netlist passed the testbench with no failed cycle. The flow's own KLayout DRC (its `make drc` target, the platform's deck) found 0 violations in the routed GDS of 2026-12-23, run once outside CI. The kit's full DRC decks were not run on this block.
 
@@ -110,7 +110,7 @@ The routed netlist holds the 27 cells of the Yosys netlist unchanged and adds:
 - 1 hold delay cell (dlygate4sd3_1) between the two synchroniser flops
 - tap and fill cells, which carry no logic and are not in the netlist
 
-The port buffers on decision, pd, bs, rst and valid are clkdlybuf4s15_1 cells and the one on rstb a buf_2, which drives the 150 fF of the reset switches. scripts/gates2spice.py turns this netlist into a subcircuit of the kit's cells with its ports in the order of the top cell's instance, and the whole-circuit benches simulate it with the wire loads of the top cell. In the routed block, outputs settle 0.48 ns (fast) to 1.69 ns (slow) after the rising clk edge.
+The six port buffers are buf_2 cells, named in flow/config.mk. The flow's own choice was the delay cell clkdlybuf4s15_1, whose slow edges made the transistor runs of the whole circuit slower (doc/runtime.md). scripts/gates2spice.py turns this netlist into a subcircuit of the kit's cells with its ports in the order of the top cell's instance, and the whole-circuit benches simulate it with the wire loads of the top cell. In the routed block, bs and valid settle 0.42 ns (fast) to 1.55 ns (slow) after the rising clk edge.
 
 ## Cost
 
