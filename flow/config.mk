@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # PORT BUFFERS
 # The flow's own choice was the delay cell clkdlybuf4s15_1, whose slow edges cost power and
-# made the sequencer's transistor simulation a third slower.
+# slowed the whole-circuit transistor runs by about a tenth.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # FLOORPLAN
