@@ -28,7 +28,7 @@ At a rising edge with valid low every register is cleared. The outputs are the r
 | word | 22 | difference 3, saturated, on the edge of phase 127 |
 | ready | 1 | high on the edge after phase 127, drives drdy |
 
-The delays, the word and the word count load on phase 127 or while valid is low, with the clear folded into their data, so Yosys maps them onto enable flops. data_valid is decoded from the word count.
+The delays, the word and the word count load on phase 127 or while valid is low, with the clear folded into their data, so Yosys maps them onto enable flops. Written with an if on valid, the clear cost a mux a bit (949 cells in the first synthesis). data_valid is decoded from the word count.
 
 ## Timing
 
@@ -93,7 +93,7 @@ The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the sa
 
 ## Cost
 
-The Yosys netlist holds 881 cells and 9,400 um² (tt Liberty). Its 170 flops (77 dfxtp, 93 edfxtp) and the adders of the three integrators and three differentiators make most of it. The delays, the word and the word count load on phase 127 or while valid is low, with the clear folded into their data, so that Yosys maps them onto enable flops. Written with an if on valid, the clear cost a mux a bit (949 cells). ABC leaves out the kit's lpflow cells, which the stock flow does not place.
+The Yosys netlist holds 881 cells and 9,400 um² (tt Liberty). Its 170 flops (77 dfxtp, 93 edfxtp) and the adders of the three integrators and three differentiators make most of it. ABC leaves out the kit's lpflow cells, which the stock flow does not place.
 
 We first fed each integrator the new value of the one before (direct form) and the differentiators on every clock. The flow then estimated 171 uA on VDDD with an activity of 0.5 on every input, because activity propagated through six chained 23-bit adders. Registered integrator inputs and the held differentiator input brought the same estimate to 24 uA, and 14.9 uA with valid held. With buf_2 port buffers in place of the flow's delay cells it is the 15.2 uA below.
 
