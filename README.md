@@ -38,7 +38,7 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | Row | Limit | Result | Worst at | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
 | Analog supply current, converting (transistors) | ≤ 500 uA at tt | 236.2 uA | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 23.47 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 24.24 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Power-down release to first valid bit (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Power-down release to first valid bit, stretch (transistors) | ≤ 10 us (stretch) | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic (stretch) | A |
 | Flagged bits before the loop obeys its equations (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
@@ -63,25 +63,34 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 82.09 dB | ss_cold | model | met on the schematic | A |
 | SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 82.09 dB | ss_cold | model | met on the schematic (stretch) | A |
 | Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles (transistors against model) | ≤ 1.5 % FS | 0.009938 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles (transistors against model) | ≤ 0.3 % FS | 0.00129 % FS | ss_cold | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| b1 fitted to the v1 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.002255 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| b2 fitted to the v2 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.005761 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles (transistors against model) | ≤ 1.5 % FS | 0.006404 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles (transistors against model) | ≤ 0.3 % FS | 0.001955 % FS | ss_cold | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b1 fitted to the v1 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.002513 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b2 fitted to the v2 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.005796 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Self-checking and reset benches of the sequencer RTL in Icarus | ≤ 0 at tt | 0 | tt | RTL and gates in Icarus | met | A |
-| Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.602 ns | tt | routed | met | A |
-| Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.0954 ns | tt | routed | met | A |
+| Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.989 ns | tt | routed | met | A |
+| Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.0979 ns | tt | routed | met | A |
 | Routed sequencer, violations after detailed routing | ≤ 0 at tt | 0 | tt | routed | met | A |
+| Routed sequencer, slew, capacitance, fanout and pulse-width violations at slow and fast corners | ≤ 0 at tt | 0 | tt | routed | met | A |
+| Shortest pd pulse (2 ns): reads of valid and rst after the pulse and at the restart that differ from a full wake-up (transistors) | ≤ 0 | 0 | all | routed sequencer, kit cells | met on the schematic | A |
+| Self-checking and reset benches of the decimator RTL and its gate netlist in Icarus, against the reference model | ≤ 0 at tt | 0 | tt | RTL and gates in Icarus | met | A |
+| Routed decimator, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 482.3 ns | tt | routed | met | A |
+| Routed decimator, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.1023 ns | tt | routed | met | A |
+| Routed decimator, violations after detailed routing | ≤ 0 at tt | 0 | tt | routed | met | A |
+| Routed decimator, slew, capacitance, fanout and pulse-width violations at slow and fast corners | ≤ 0 at tt | 0 | tt | routed | met | A |
+| Routed decimator, cells with the flow's buffers and clock tree (budget under 1,000) | ≤ 999 at tt | 953 | tt | routed | met | A |
+| Routed decimator, VDDD current at 1.024 MHz from the flow's power report, worse Liberty corner, steady conversion | ≤ 20 uA at tt | 15.2 uA | tt | routed | met | A |
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit d7becc4, which passed in 1,198 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 19ffbdc, which passed in 1,651 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
 <!-- results end -->
 
-Runs A and B are the clean-clone `.ci/run` of commit d7becc4 (2026-12-24, empty HOME, nothing else running), which passed in 1,198 s: `signoff run signoff/drivermonitor.toml` met all 31 spec items, caught its three planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The model against the transistors gave one bit of difference in the 256-bit window at every corner (0.78% FS against the 1% limit), the finest difference that row can see; fed the transistors' own decisions, the model's integrators tracked v1 to 0.010% FS and v2 to 0.0013% FS, and its b1 and b2 matched the ones fitted to the transistor states to 0.006% (doc/model.md). The SNDR is the worst of eight noise seeds. A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
+Runs A and B are the clean-clone `.ci/run` of commit 19ffbdc (2026-12-24, empty HOME, nothing else running), which passed in 1,651 s: `signoff run signoff/drivermonitor.toml` met all 40 spec items, caught its four planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The whole-circuit runs simulate the routed sequencer. The model against the transistors gave one bit of difference in the 256-bit window at every corner (0.78% FS against the 1% limit), the finest difference that row can see; fed the transistors' own decisions, the model's integrators tracked v1 to 0.0064% FS and v2 to 0.0020% FS, and its b1 and b2 matched the ones fitted to the transistor states to 0.006% (doc/model.md). The SNDR is the worst of eight noise seeds. A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
 
-The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.7 × 223.8 um (59,238 um², OTA1 7,921 um², run B). The planted faults were caught in the same runs: OTA2's Miller capacitors at a quarter (OTA2 phase-margin row), a reset counter started from the first synchroniser stage, so valid rises a cycle early (sequencer bench), integrator 2's feedback capacitor at half, so b2 is 1/2 (SNDR row), and a C_CDS unit on the wrong side of the array map (LVS). The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
+The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.7 × 223.8 um (59,238 um², OTA1 7,921 um², run B). The planted faults were caught in the same runs: OTA2's Miller capacitors at a quarter (OTA2 phase-margin row), a reset counter started from the first synchroniser stage, so valid rises a cycle early (sequencer bench), the decimator's saturation left out, so a window of all ones reads -2^21 (decimator bench), integrator 2's feedback capacitor at half, so b2 is 1/2 (SNDR row), and a C_CDS unit on the wrong side of the array map (LVS). The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 
 ![Integrator 1 as drawn](doc/layout.png)
 

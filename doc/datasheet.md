@@ -98,7 +98,7 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
 | Analog supply current, converting | 0.3 FS DC input | 161.4 (ss_cold) | 236.2 | 337 (ff_hot) | uA | ≤ 500 uA at tt | schematic, integrator 1 and switches extracted | A |
-| Analog supply current, power-down | clk running, ff_hot only | 23.47 (ff_hot) | – | 23.47 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
+| Analog supply current, power-down | clk running, ff_hot only | 24.24 (ff_hot) | – | 24.24 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
 | Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic, integrator 1 and switches extracted | A |
 | Flagged bits before the loop obeys its equations | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Edges where bs differs from the decision | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
@@ -133,19 +133,34 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.459 (tt) | 6.459 | 6.614 (ss_cold) | uV | – | model | A |
 | Switch noise in 4 kHz, both integrators | sampled-noise terms | 7.879 (ss_cold) | 8.494 | 9.22 (ff_hot) | uV | – | model | A |
 | Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 5.351 (ss_cold) | 6.709 | 8.089 (ff_hot) | uV | – | model | A |
+| DC offset | line through 37 levels, -0.9 to 0.9 FS, 192 words each after wake-up | -1.824 (ff_hot) | -1.616 | -1.413 (ss_cold) | ppm FS | – | model | A |
+| DC gain error | same line | -0.1191 (ss_cold) | -0.04663 | -0.02922 (ff_hot) | ppm FS | – | model | A |
+| Integral nonlinearity, DC | largest distance of a level's mean word from the line | 0.1421 (tt) | 0.1421 | 0.2421 (ff_hot) | ppm FS | – | model | A |
+| Word noise, rms | spread about each level's mean, pooled over the 37 levels | 43.22 (ss_cold) | 44.1 | 44.1 (tt) | LSB | – | model | A |
+| Word noise, rms, input-referred | same spread, 0.9 V FS | 18.55 (ss_cold) | 18.93 | 18.93 (tt) | uV | – | model | A |
+| Word noise, rms, noise generators off | quantization of the loop alone | 19.25 (ff_hot) | 19.27 | 34.88 (ss_cold) | LSB | – | model | A |
 | Model against transistors, 256-bit means | 0.3 FS DC input | 0.7812 (all) | 0.7812 | 0.7812 (all) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
-| Model's integrator 1 against v1 of the transistors | largest difference over 256 cycles, fed x and the decisions | 0.00434 (ff_hot) | 0.009938 | 0.009938 (tt) | % FS | ≤ 1.5 % FS | schematic, integrator 1 and switches extracted | A |
-| Model's integrator 2 against v2 of the transistors | largest difference over 256 cycles, fed v1 | 0.00065 (ff_hot) | 0.001133 | 0.00129 (ss_cold) | % FS | ≤ 0.3 % FS | schematic, integrator 1 and switches extracted | A |
-| b1 fitted to the transistors against the model's | 256 cycles | 0.00066 (ff_hot) | 0.002255 | 0.002255 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
-| b2 fitted to the transistors against the model's | 256 cycles | 0.001642 (ff_hot) | 0.005761 | 0.005761 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 1 against v1 of the transistors | largest difference over 256 cycles, fed x and the decisions | 0.00359 (ff_hot) | 0.006404 | 0.006404 (tt) | % FS | ≤ 1.5 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 2 against v2 of the transistors | largest difference over 256 cycles, fed v1 | 0.00072 (ff_hot) | 0.00155 | 0.001955 (ss_cold) | % FS | ≤ 0.3 % FS | schematic, integrator 1 and switches extracted | A |
+| b1 fitted to the transistors against the model's | 256 cycles | 0.00038 (ff_hot) | 0.002513 | 0.002513 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| b2 fitted to the transistors against the model's | 256 cycles | 0.001764 (ff_hot) | 0.005796 | 0.005796 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
 | Sequencer cycles unlike the reference model, and unknown outputs after reset | RTL and gate netlist | 0 (tt) | 0 | 0 (tt) | cycles | ≤ 0 at tt | RTL and gates in Icarus | A |
-| Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.602 (tt) | 9.602 | 9.602 (tt) | ns | ≥ 0 ns at tt | routed | A |
-| Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.0954 (tt) | 0.0954 | 0.0954 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.989 (tt) | 9.989 | 9.989 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.0979 (tt) | 0.0979 | 0.0979 (tt) | ns | ≥ 0 ns at tt | routed | A |
 | Sequencer violations after detailed routing | – | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | routed | A |
+| Sequencer slew, capacitance, fanout and pulse-width violations, routed | slow and fast Liberty | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | routed | A |
+| Reads unlike a restart after a 2 ns pd pulse | routed sequencer | 0 (all) | 0 | 0 (all) | reads | ≤ 0 | routed sequencer, kit cells | A |
+| Decimator words unlike the reference model, and unknown outputs | RTL and gate netlist | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | RTL and gates in Icarus | A |
+| Decimator setup slack, routed | slow and fast Liberty, 5% derate | 482.3 (tt) | 482.3 | 482.3 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Decimator hold slack, routed | slow and fast Liberty, 5% derate | 0.1023 (tt) | 0.1023 | 0.1023 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Decimator violations after detailed routing | – | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | routed | A |
+| Decimator slew, capacitance, fanout and pulse-width violations, routed | slow and fast Liberty | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | routed | A |
+| Decimator cells, routed | buffers and clock tree included | 953 (tt) | 953 | 953 (tt) |  | ≤ 999 at tt | routed | A |
+| Decimator VDDD current | 1.024 MHz, steady conversion, worse Liberty corner | 15.2 (tt) | 15.2 | 15.2 (tt) | uA | ≤ 20 uA at tt | routed | A |
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit d7becc4, which passed in 1,198 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 19ffbdc, which passed in 1,651 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
 <!-- characteristics end -->
@@ -210,6 +225,7 @@ Integrator 1 as drawn in Magic (layout/integrator1.tcl): OTA1, its CMFB, the swi
 |---|---|
 | model_spectrum.png | `make sweep` |
 | sndr_sweep.png | `make sweep` |
+| dc_inl.png | run A |
 | noise_budget.png | run A |
 | wake_up.png | run A |
 | ota1_loop_gain.png | `signoff sim signoff/drivermonitor.toml ota1 --corner tt -j 1 --out build/datasheet/ota1_loop` |

@@ -48,7 +48,7 @@ sndr_db is the worst of seeds 1 to 8 and sndr_mean_db their mean in dB. The part
 
 The stretch SNDR of 82 dB is met at every corner in that run, by 0.09 dB on the worst seed at ss_cold. On the working copy committed as 46add76, which predates OTA1 as finally drawn and the estimated wire loads, the worst seed at ff_hot gave 81.84 dB, 0.17 dB short; the margin is a few tenths of a dB and moves with the seeds' draws. The CI run of commit f5b7001 gave 83.39 dB at ff_hot from seed 1 alone, with b1 0.9% high and OTA1's noise counted twice. Over seeds 1 to 8 the op-amp part at ff_hot fell from 11.60 uV to 8.09 uV when each side took Nop/2, and the worst seed took the place of seed 1.
 
-SNDR against input level, from `make sweep` (`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3 -D model_options=--sweep --out build/sweep`) run on 2026-12-24 in the clone of commit 8ec311f after its CI run (the model and its block benches are the same at d7becc4), one record of seed 1 at each level:
+SNDR against input level, from `make sweep` (`signoff sim signoff/drivermonitor.toml model --corner tt,ss_cold,ff_hot -j 3 -D model_options=--sweep --out build/sweep`) run on 2026-12-24 in the clone of commit 8ec311f after its CI run (the model and its block benches are the same at d7becc4), and again in the clone of commit 19ffbdc after its CI run with the same figures at every level, one record of seed 1 at each level:
 
 | Input (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
@@ -69,15 +69,17 @@ The model bench also measures the converter's DC transfer through the reference 
 
 Every level takes the same noise seed (seed 1). The noise's own mean over a record is then common to the levels, so it lands in the offset and leaves the gain error and the INL alone. We tried both on the tt block figures with a scratch script (not kept, and the source of every study figure in this section). With a new seed at each level and 256 words the INL came to 1.7 ppm, and with one seed for all levels 0.13 to 0.26 ppm. We take 192 words to keep the bench short. Without the DC part the bench took 114 and 118 s at tt, and with it 108 and 122 s, because on a shared machine the simulations varied more than the addition. The run folders' file times show the Python part after the last simulation growing from 6 s to 17 and 20 s, so the DC part adds 11 to 14 s. That count does not bring a level's mean noise well below the INL. The INL we report is that noise, and the model's own nonlinearity lies below it (see below).
 
-`signoff sim signoff/drivermonitor.toml model --corner CORNER --out build/transfer-CORNER`, run for tt, ss_cold and ff_hot one after another on 2026-12-24 on the working copy committed as c640e80, gave:
+The model bench of the clean-clone `.ci/run` of commit 19ffbdc (2026-12-24, run A of the datasheet) gave:
 
 | Corner | Offset (ppm FS) | Gain error (ppm FS) | INL (ppm FS) | INL at (FS) | Word noise (LSB) | Word noise (uV) | Quiet (LSB) | Thermal alone (LSB) | Quiet offset, gain error, INL (ppm FS) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -1.615 | -0.039 | 0.107 | -0.80 | 44.06 | 18.91 | 19.06 | 18.63 | -0.016, -0.070, 0.169 |
-| ss_cold | -1.416 | -0.110 | 0.260 | 0.90 | 43.19 | 18.53 | 34.77 | 16.39 | -0.018, -0.165, 0.226 |
-| ff_hot | -1.825 | -0.027 | 0.301 | 0.90 | 43.74 | 18.77 | 19.43 | 21.11 | 0.007, -0.079, 0.358 |
+| tt | -1.616 | -0.047 | 0.142 | -0.80 | 44.10 | 18.93 | 19.27 | 18.63 | -0.014, -0.073, 0.192 |
+| ss_cold | -1.413 | -0.119 | 0.215 | 0.90 | 43.22 | 18.55 | 34.88 | 16.39 | -0.018, -0.164, 0.237 |
+| ff_hot | -1.824 | -0.029 | 0.242 | 0.90 | 43.80 | 18.80 | 19.25 | 21.11 | 0.006, -0.077, 0.381 |
 
-The residuals of the three corners follow one another level by level (doc/dc_inl.png, drawn by scripts/plots.py from these three runs), because the same seed and nearly the same loop give nearly the same bit patterns. Seeds 1 to 8 on the tt block figures, 192 words each, gave offsets from -1.6 to +1.4 ppm, gain errors from -0.085 to +0.013 ppm, INL from 0.11 to 0.46 ppm and word noise from 41.0 to 48.1 LSB, which is the spread to expect of each figure in the table.
+The same bench on the first cut of the decimator, whose integrators took each other's new values, gave figures within 0.06 ppm and 0.25 LSB of these (`signoff sim signoff/drivermonitor.toml model --corner CORNER`, working copy of commit c640e80, 2026-12-24).
+
+The residuals of the three corners follow one another level by level (doc/dc_inl.png, drawn by `make datasheet` from run A), because the same seed and nearly the same loop give nearly the same bit patterns. On the first cut of the decimator, seeds 1 to 8 on the tt block figures, 192 words each, gave offsets from -1.6 to +1.4 ppm, gain errors from -0.085 to +0.013 ppm, INL from 0.11 to 0.46 ppm and word noise from 41.0 to 48.1 LSB, which is the spread to expect of each figure in the table.
 
 What sets the figures:
 

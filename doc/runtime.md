@@ -58,8 +58,10 @@ The rows above were taken on an earlier machine of the same kind (8 cores). The 
 | modulator bench in the clean-clone `.ci/run` of commit 8ec311f, with OTA1 at 150 uA, the wire loads and the sequencer's buffers (`analysis_s`) | KLU | 269 us | 574 s at tt, 570 s at ss_cold, 572 s at ff_hot |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 85 to 89 s |
 | modulator bench in the clean-clone `.ci/run` of commit d7becc4, with ngspice's own tolerances and 1 fF a node in place of bypass (`analysis_s`) | KLU | 269 us | 951 s at tt, 969 s at ss_cold, 911 s at ff_hot |
-| modulator bench in the clean-clone `.ci/run` of commit 2fd244d, the first with the routed sequencer, whose port buffers were the flow's clkdlybuf4s15_1 delay cells (`analysis_s`) | KLU | 269 us | 1,466 s at tt, 1,495 s at ss_cold, 1,417 s at ff_hot |
+| modulator bench in the clean-clone `.ci/run` of commit 2fd244d, the first with the routed sequencer, whose port buffers were the flow's clkdlybuf4s15_1 delay cells (`analysis_s`) | KLU | 269 us | 1,417 s at tt, 1,495 s at ss_cold, 1,466 s at ff_hot |
 | wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 216 to 255 s |
+| modulator bench in the clean-clone `.ci/run` of commit 19ffbdc, the routed sequencer with buf_2 port buffers (`analysis_s`) | KLU | 269 us | 1,108 s at tt, 1,166 s at ss_cold, 1,120 s at ff_hot |
+| wake_rails bench in the same run, each of its two runs (`analysis_s`) | KLU | 44 us | 152 to 189 s |
 | slice bench at ff_hot, 40 cycles, the Yosys sequencer with the top cell's clock and reset buffers (a clone of commit a3d671f, 2026-12-24, beside the next run) | KLU | 44 us | 139 s of analysis |
 | the same with the routed sequencer and clkdlybuf4s15_1 port buffers | KLU | 44 us | 191 s of analysis |
 | the same with buf_2 port buffers (flow/config.mk), beside the decimator's flow | KLU | 44 us | 171 s of analysis |
@@ -85,3 +87,6 @@ A clean-clone `.ci/run` of commit f5b7001 (2026-12-23, empty HOME, nothing else 
 A clean-clone `.ci/run` of commit 8ec311f (2026-12-24, empty HOME, nothing else running, on the same kind of 8-core machine) passed in 775 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 31 spec items in 581 s and caught all three faults in 183 s, and `signoff run signoff/integrator1.toml` passed beside it.
 
 A clean-clone `.ci/run` of commit d7becc4 (2026-12-24, empty HOME, nothing else running), the first with ngspice's own tolerances and 1 fF from every node to ground in the whole-circuit decks, passed in 1,198 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 31 spec items in 977 s and caught all three faults in 210 s, and `signoff run signoff/integrator1.toml` passed beside it. Dropping device bypass made the modulator runs about 65% longer than in the run of 8ec311f (911 to 969 s of analysis against 570 to 574 s), and the CI run 423 s longer, inside the 30 minutes we aim at on this machine.
+
+A clean-clone `.ci/run` of commit 2fd244d (2026-12-24, empty HOME, nothing else running), the first with the routed sequencer in the whole-circuit runs and with the decimator, failed: the pd_pulse_clears row was refused because its deck has no vdd supply and the row did not say so. Its spec check took 1,504 s, because the routed sequencer's port buffers were the flow's delay cells, and its faults 278 s. The next run, of commit 19ffbdc with buf_2 port buffers and the row's reason, passed in 1,651 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 40 spec items in 1,173 s and caught all four faults in 272 s, and `signoff run signoff/integrator1.toml` passed beside it. The build now routes both logic blocks before the benches, and the routed sequencer makes each modulator run about 20% longer than the Yosys netlist with the top cell's three buffers did (1,108 to 1,166 s of analysis against 911 to 969 s in the run of d7becc4). The run stays inside the 30 minutes we aim at on this machine, by about 2.5 minutes.
+

@@ -209,4 +209,4 @@ The clockgen bench loads the phases with its own switch-gate capacitors and not 
 
 ## Power-down current
 
-The power-down row at ff_hot read 23.47 nA in the clean-clone CI runs of commits 8ec311f and d7becc4 (run A of the README), against 9.53 nA in the CI run of commit f5b7001, with the same limit of 100 nA. An operating point of run A's pd deck at ff_hot with pd held high and the clock stopped (ngspice in a scratch folder, 2026-12-24) gives 26.9 nA from vdda and names the paths: OTA2's M7 and M8 carry 13 nA each with no gate drive, nearly all of it, through the summer's switches to the common-mode line, and from there 16 nA leaves through vcm's low-Vt XM3 (off, 1.33 V across it) into refn and 7 nA through XM1 into refp. The bench averages 30 to 32 us, 18 us after pd rises, so it reads a little under the settled 26.9 nA. Which of this issue's changes moved the figure was not traced: the same operating point on the netlist of f5b7001 settled with the clock generator and sequencer in a state that draws 19 uA, so the two cannot be compared that way. The settled figure leaves the row a margin of 3.7 times.
+The power-down row at ff_hot read 23.47 nA in the clean-clone CI runs of commits 8ec311f and d7becc4 (run A of the README), against 9.53 nA in the CI run of commit f5b7001, with the same limit of 100 nA. An operating point of run A's pd deck at ff_hot with pd held high and the clock stopped (ngspice in a scratch folder, 2026-12-24) gives 26.9 nA from vdda and names the paths: OTA2's M7 and M8 carry 13 nA each with no gate drive, nearly all of it, through the summer's switches to the common-mode line, and from there 16 nA leaves through vcm's low-Vt XM3 (off, 1.33 V across it) into refn and 7 nA through XM1 into refp. The bench averages 30 to 32 us, 18 us after pd rises, so it reads a little under the settled 26.9 nA. Which of this issue's changes moved the figure was not traced: the same operating point on the netlist of f5b7001 settled with the clock generator and sequencer in a state that draws 19 uA, so the two cannot be compared that way. The settled figure leaves the row a margin of 3.7 times. With the routed sequencer in place of the Yosys netlist and its three kit buffers, the row read 24.24 nA in the clean-clone CI run of commit 19ffbdc.
