@@ -15,7 +15,7 @@ The configuration corners/crossings.toml holds the same cells, benches and simul
 
     make crossings
 
-The runs below predate the routed sequencer (commit 19ffbdc and later), whose clock tree and port buffers the whole-circuit benches now simulate in place of the Yosys netlist and the top cell's three kit buffers. Neither `make crossings` nor `make mismatch` was run again on it.
+The runs below were made on commit d7becc4, before the whole-circuit benches simulated the routed sequencer, with its clock tree and port buffers, in place of the Yosys netlist and the top cell's three kit buffers. Neither `make crossings` nor `make mismatch` was run again since.
 
 On 2026-12-24 (03:57 to 04:16 UTC, in the clone of commit d7becc4 after its CI run) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch` and `make datasheet`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 1,142 s. The rows include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec). The two runs before it also ended SIGNOFF PASS. That of commit 8ec311f (2026-12-24, 01:59 to 02:13 UTC, with the buffers and device bypass, 748 s) gave the same figures but the wake-up at ff_hot_rc_high, 5.25 us. That of commit 640cdf7 (2026-12-23, before the sequencer's clock and reset buffers) woke there at 4.28 us and gave a power-down current of 22.27 and 13.12 nA at the two fast crossings and 321.9 uA before power-down at ff_hot_1v62; its other figures agree with the table.
 
