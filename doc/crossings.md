@@ -15,7 +15,7 @@ The configuration corners/crossings.toml holds the same cells, benches and simul
 
     make crossings
 
-The runs below were made on commit d7becc4, before the whole-circuit benches simulated the routed sequencer, with its clock tree and port buffers, in place of the Yosys netlist and the top cell's three kit buffers. Neither `make crossings` nor `make mismatch` was run again since.
+On 2026-12-24 (06:45 to 07:03 UTC, in the clone of commit 19ffbdc after its CI run) `make crossings` ran again beside `make mismatch`, with the whole-circuit benches on the routed sequencer, and ended SIGNOFF PASS: 13 of 13 rows met in 1,050 s. Every figure of the table below came out the same but the power-down current, 22.87 nA at ff_hot_1v62 and 13.71 nA at ff_hot_rc_high, and the analog current before power-down, 321.9 and 226.4 uA. The slice woke at 7.207 us at every crossing with no early bit and no retiming error. The table and the rest of this section are from the run of d7becc4 below.
 
 On 2026-12-24 (03:57 to 04:16 UTC, in the clone of commit d7becc4 after its CI run) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch` and `make datasheet`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 1,142 s. The rows include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec). The two runs before it also ended SIGNOFF PASS. That of commit 8ec311f (2026-12-24, 01:59 to 02:13 UTC, with the buffers and device bypass, 748 s) gave the same figures but the wake-up at ff_hot_rc_high, 5.25 us. That of commit 640cdf7 (2026-12-23, before the sequencer's clock and reset buffers) woke there at 4.28 us and gave a power-down current of 22.27 and 13.12 nA at the two fast crossings and 321.9 uA before power-down at ff_hot_1v62; its other figures agree with the table.
 
@@ -69,7 +69,7 @@ The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS,
 
     make mismatch
 
-On 2026-12-24 (03:57 to 04:20 UTC, in the clone of commit d7becc4 after its CI run) `make mismatch` ran `signoff run corners/mismatch.toml -j 6` beside `make crossings` and `make datasheet`, and ended SIGNOFF PASS: every sample met all nine rows, in 1,341 s. The bench prints its retiming errors, which no row of this configuration holds.
+On 2026-12-24 (03:57 to 04:20 UTC, in the clone of commit d7becc4 after its CI run) `make mismatch` ran `signoff run corners/mismatch.toml -j 6` beside `make crossings` and `make datasheet`, and ended SIGNOFF PASS: every sample met all nine rows, in 1,341 s. On the same date (06:45 to 07:05 UTC, in the clone of commit 19ffbdc after its CI run, beside `make crossings`), with the routed sequencer, `make mismatch` ended SIGNOFF PASS again: every sample met all nine rows, in 1,238 s. All six samples woke at 7.207 us with no early bit and no retiming error, the 256-bit means differed from the model's by 0 or one bit (0.78% FS), the v1 and v2 tracking stayed within 0.014% and 0.008% FS, and each run took 1,128 to 1,229 s of analysis. The table is from the run of d7becc4 before it. The bench prints its retiming errors, which no row of this configuration holds.
 
 | Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | early_valid_bits (0) | retime_errors | ivdda_ua (≤ 500 at tt) | mean_diff_pct (≤ 1) | v1, v2 tracking (% FS) | b1, b2 fit error (%) | v1, v2 offset (FS) | analysis_s |
 |---|---|---|---|---|---|---|---|---|---|---|
