@@ -69,7 +69,7 @@ The whole modulator bench (5 us of power-down, wake-up and 270 cycles at 0.3 FS,
 
     make mismatch
 
-On 2026-12-24 (03:57 to 04:20 UTC, in the clone of commit d7becc4 after its CI run) `make mismatch` ran `signoff run corners/mismatch.toml -j 6` beside `make crossings` and `make datasheet`, and ended SIGNOFF PASS: every sample met all nine rows, in 1,341 s. On the same date (06:45 to 07:05 UTC, in the clone of commit 19ffbdc after its CI run, beside `make crossings`), with the routed sequencer, `make mismatch` ended SIGNOFF PASS again: every sample met all nine rows, in 1,238 s. All six samples woke at 7.207 us with no early bit and no retiming error, the 256-bit means differed from the model's by 0 or one bit (0.78% FS), the v1 and v2 tracking stayed within 0.014% and 0.008% FS, and each run took 1,128 to 1,229 s of analysis. The table is from the run of d7becc4 before it. The bench prints its retiming errors, which no row of this configuration holds.
+On 2026-12-24 (03:57 to 04:20 UTC, in the clone of commit d7becc4 after its CI run) `make mismatch` ran `signoff run corners/mismatch.toml -j 6` beside `make crossings` and `make datasheet`, and ended SIGNOFF PASS: every sample met all nine rows, in 1,341 s. On the same date (06:45 to 07:06 UTC, in the clone of commit 19ffbdc after its CI run, beside `make crossings`), with the routed sequencer, `make mismatch` ended SIGNOFF PASS again: every sample met all nine rows, in 1,238 s. All six samples woke at 7.207 us with no early bit and no retiming error, the 256-bit means differed from the model's by 0 or one bit (0.78% FS), the v1 and v2 tracking stayed within 0.014% and 0.008% FS, and each run took 1,128 to 1,229 s of analysis. The table is from the run of d7becc4 before it. The bench prints its retiming errors, which no row of this configuration holds.
 
 | Corner, sample | dc_error_pct (≤ 2) | wake_us (≤ 20) | early_valid_bits (0) | retime_errors | ivdda_ua (≤ 500 at tt) | mean_diff_pct (≤ 1) | v1, v2 tracking (% FS) | b1, b2 fit error (%) | v1, v2 offset (FS) | analysis_s |
 |---|---|---|---|---|---|---|---|---|---|---|
