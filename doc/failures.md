@@ -225,3 +225,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: the first routed decimator gave 171 uA on VDDD in the flow's power report (0.5 activity on every input, slow corner), against the plan's 20 uA.
 - Cause: the integrators were in direct form, each adding the new value of the one before, and the differentiators took integrator 3 on every clock, so six 23-bit adders were chained and switched every cycle. The estimate propagates activity through every level of such a chain.
 - Fix: each integrator adds the registered output of the one before, and the differentiators' input is held at zero between words. The same estimate gave 24 uA, and 14.9 uA with valid held, as in a steady conversion (row decimator_vddd_current). The reference model follows, and the first flagged word still starts at the first valid bit.
+
+## Delay cells as port buffers
+
+- Failure: in the clean-clone CI run of commit 2fd244d, the first with the routed sequencer, each modulator run took 1,417 to 1,495 s of analysis against 911 to 969 s before, and the pd_pulse_clears row was refused because its deck has no vdd supply and the row did not say so.
+- Cause: the flow's port buffering chose the delay cell clkdlybuf4s15_1 for the sequencer's inputs and outputs and for the decimator's outputs, whose slow internal edges the whole-circuit transients had to follow at every clk edge. The row's refusal was a missing reason in the configuration.
+- Fix: flow/config.mk names buf_2 as the port buffer, and the row says that the sequencer runs on vddd alone. The 40-cycle slice at ff_hot took 171 s of analysis with buf_2 against 191 s with the delay cells, and the next CI run, of commit 19ffbdc, passed in 1,651 s with the modulator runs at 1,108 to 1,166 s.
