@@ -8,6 +8,10 @@
 
 vvddd vddd 0 {vddd}
 
+* 1 fF from every node to ground, as in the whole-circuit decks: the kit's cell netlists carry no
+* junction or wire capacitance, and a bare flop node flipped with its inputs held (doc/failures.md)
+.option cshunt=1e-15
+
 * STIMULUS THROUGH KIT BUFFERS
 * Rising clk edges fall at (k + 0.5) periods. The pulse starts a quarter period after a clk fall.
 vclk clk_source 0 pulse(0 {vddd} {0.5*period} 0.1n 0.1n {0.5*period-0.1n} {period})
@@ -18,6 +22,7 @@ vpd pd_source 0 pwl(0 {vddd} {release} {vddd} {release+0.1n} 0 {pulse} 0 {pulse+
 xpd pd_source 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * SEQUENCER AND ITS LOADS
+* Reset lines as the sequencer's SDC takes them: the integrators' reset switches and their wires
 xseq clk pd decision rst rstb bs valid vddd 0 sequencer
 crst rst 0 40f
 crstb rstb 0 150f

@@ -284,8 +284,8 @@ figures of the last column are from the runs named in doc/sizing.md, doc/layout.
      - medium
      - The datasheet states a shortest pd pulse of 2 ns, and the testbench's glitches start there.
      - Row pd_pulse_clears (pd_pulse bench, routed sequencer as transistors, every corner);
-       ``make pd-pulse-sweep`` at ss, 1.62 V, 100 C (doc/sequencer.md: cleared from 0.43 ns, not at 0.23
-       or 0.34 ns).
+       ``make pd-pulse-sweep`` at ss, 1.62 V, 100 C (doc/sequencer.md: cleared from 0.44 ns, not at 0.23
+       or 0.33 ns).
    * - R23
      - The sequencer's testbench failed a correct gate netlist on some seeds: pd rose 4.43 ns after a clk
        fall, and the read 5 ns after the fall came before the flops' 1 ns model delay.

@@ -82,7 +82,7 @@ The conditions below must also hold:
 - pd must be high while the supplies ramp. pd is the sequencer's only reset, so a power-up with pd low leaves its flops in an arbitrary state, and valid can then rise before the integrators were reset (design-review finding 5).
 - The input common mode must stay within 50 mV of the reference common mode. A larger difference moves OTA1's gate common mode outside 0.8 to 1.0 V, where its input pair runs out of headroom at ss_cold (design-review finding 1).
 - clk may keep running in power-down. φ2 and the comparator strobe are then held low.
-- A pd pulse must last 2 ns or longer to clear the sequencer. The routed sequencer on transistors was cleared by 0.43 ns and not by 0.34 ns at ss, 1.62 V, 100 C, and the Liberty minimum on its flops' reset is 0.37 ns there (`make pd-pulse-sweep`, doc/sequencer.md).
+- A pd pulse must last 2 ns or longer to clear the sequencer. The routed sequencer on transistors was cleared by 0.44 ns and not by 0.33 ns at ss, 1.62 V, 100 C, and the Liberty minimum on its flops' reset is 0.37 ns there (`make pd-pulse-sweep`, doc/sequencer.md).
 
 ## Electrical characteristics
 

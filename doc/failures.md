@@ -207,7 +207,7 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 
 - Failure: the datasheet promised that a pd pulse of any length clears every flop, and the sequencer's testbench drew glitches down to 0.2 ns. The Liberty minimum pulse width on RESET_B at ss, 1.60 V, 100 C is 0.37 ns, and the functional cell models in Icarus have no such limit, so the testbench could not see it.
 - Cause: a pd pulse must pass the routed block's input buffer and each flop's reset inverter and hold the flop's latches long enough to flip them.
-- Fix: the datasheet states a shortest pd pulse of 2 ns, and the testbench's glitches start there. The pd_pulse bench gives the routed sequencer, as transistors, a 2 ns pulse in a running conversion at every corner and counts reads that differ from a full restart (row pd_pulse_clears). `make pd-pulse-sweep` at ss, 1.62 V, 100 C (2026-12-24) found the block cleared by 0.43 ns and above and not at all at 0.23 and 0.34 ns.
+- Fix: the datasheet states a shortest pd pulse of 2 ns, and the testbench's glitches start there. The pd_pulse bench gives the routed sequencer, as transistors, a 2 ns pulse in a running conversion at every corner and counts reads that differ from a full restart (row pd_pulse_clears). `make pd-pulse-sweep` at ss, 1.62 V, 100 C (2026-12-24, buf_2 port buffers, 1 fF from every node to ground) found the block cleared by 0.44 ns and above and not at all at 0.23 and 0.33 ns.
 
 ## Sequencer testbench read too close to a pd edge
 

@@ -34,13 +34,13 @@ valid therefore rises 7 to 8 cycles after the release (6.8 to 7.8 us), depending
 
 A pd pulse must last 2 ns or longer. It passes the routed block's input buffer and each flop's reset inverter, and must then hold the latches long enough to flip them. The Liberty minimum pulse width on RESET_B is 0.37 ns at ss, 1.60 V, 100 C.
 
-The pd_pulse bench (benches/pd_pulse.sp) runs the routed sequencer as the kit's transistor cells through a wake-up, then gives it a 2 ns pd pulse a quarter cycle after a clk fall. It reads valid and rst just after the pulse and valid around the eighth rising edge after it, and counts the reads that differ from a full restart (row pd_pulse_clears, every corner). `make pd-pulse-sweep` runs it at ss, 1.62 V and 100 C, beyond the specification's 85 C, on shorter pulses (2026-12-24):
+The pd_pulse bench (benches/pd_pulse.sp) runs the routed sequencer as the kit's transistor cells through a wake-up, then gives it a 2 ns pd pulse a quarter cycle after a clk fall. It reads valid and rst just after the pulse and valid around the eighth rising edge after it, and counts the reads that differ from a full restart (row pd_pulse_clears, every corner). The deck puts 1 fF from every node to ground, as the whole-circuit decks do. `make pd-pulse-sweep` runs it at ss, 1.62 V and 100 C, beyond the specification's 85 C, on shorter pulses (2026-12-24, the routed sequencer with buf_2 port buffers):
 
-| Pulse at pd (ns) | 0.23 | 0.34 | 0.43 | 0.63 | 1.03 | 2.03 |
+| Pulse at pd (ns) | 0.23 | 0.33 | 0.44 | 0.63 | 1.03 | 2.03 |
 |---|---|---|---|---|---|---|
 | Reads unlike a restart | 3 | 3 | 0 | 0 | 0 | 0 |
 
-The two shortest pulses cleared no flop, so valid stayed high. The target ends with exit 1 on those two, by design. From 0.43 ns every flop was cleared and the wake-up restarted, so 2 ns leaves a margin of about five over both the Liberty figure and the transistor run.
+The two shortest pulses cleared no flop, so valid stayed high. The target ends with exit 1 on those two, by design. From 0.44 ns every flop was cleared and the wake-up restarted, so 2 ns leaves a margin of about five over both the Liberty figure and the transistor run.
 
 ## Testbench
 
