@@ -41,8 +41,10 @@ ROUTED := $(foreach design,$(LOGIC),build/$(design)/$(design)_routed.v)
 $(ROUTED): build/%_routed.v: build/%.v flow/run.py flow/config.mk flow/$$(notdir $$*).sdc
 	$(PYTHON) flow/run.py route $(notdir $*)
 
-build/sequencer/sequencer.spice: build/sequencer/sequencer_routed.v scripts/gates2spice.py
-	$(PYTHON) scripts/gates2spice.py $< $@ --ports clk pd decision rst rstb bs valid
+# The flow lists the routed netlist's ports in its own order, so the subcircuit takes the RTL's
+# order from the Yosys netlist, as the top cell instantiates it.
+build/sequencer/sequencer.spice: build/sequencer/sequencer_routed.v build/sequencer/sequencer.v scripts/gates2spice.py
+	$(PYTHON) scripts/gates2spice.py $< $@ --ports-from build/sequencer/sequencer.v
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -63,3 +63,9 @@ def test_ports_take_the_given_order():
         gates2spice.convert(netlist(INVERTER), KIT, ["y", "b"])
     with pytest.raises(ValueError):
         gates2spice.convert(netlist(INVERTER), KIT, ["y"])
+
+
+def test_module_ports_in_header_order():
+    assert gates2spice.module_ports(netlist(INVERTER))[:2] == ("top", ["a", "y"])
+    with pytest.raises(ValueError):
+        gates2spice.module_ports("endmodule\n")

@@ -218,7 +218,7 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 ## gates2spice left a port unconnected
 
 - Failure: scripts/gates2spice.py read `assign y = _0_;` the wrong way round. It renamed every pin on y to _0_, while the cell that drives _0_ kept it, so port y of the subcircuit was connected to nothing, without an error.
-- Fix: an assign joins the internal net onto the port in either direction, chains resolve, and any other assign (a constant, an expression, two ports) is refused. The subcircuit's port order is given by the Makefile, since the routed netlist lists its ports in another order than the RTL. tests/test_gates2spice.py holds each case.
+- Fix: an assign joins the internal net onto the port in either direction, chains resolve, and any other assign (a constant, an expression, two ports) is refused. The subcircuit takes its port order from the Yosys netlist, since the routed netlist lists its ports in another order than the RTL. tests/test_gates2spice.py holds each case.
 
 ## Decimator power estimate eight times its budget
 
