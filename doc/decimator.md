@@ -81,7 +81,7 @@ The reset test opens each run. Every flop starts unknown, valid is low from time
 
 CI runs one seed pair. On 2026-12-24 `python3 benches/decimator.py --cycles N --seeds S S+1` ran on five more pairs, RTL and Yosys netlist, with no failure: S = 3 and 11 at 60,000 cycles (426 and 427 words), and S = 5, 7 and 9 at 80,000 cycles (561 to 562 words), because at 60,000 cycles these three held only 18 or 19 pd drops and the bench refused them as short of their stimulus.
 
-The stimulus holds 79 falls of valid, of which 36 are drops of 1 to 6 cycles and 43 start a wake-up. Eight of them fall on the edge of a word, six on the edge after it and four one edge later.
+The stimulus of seeds 1 and 2 holds 79 falls of valid, of which 36 are drops of 1 to 6 cycles and 43 start a wake-up. Eight of them fall on the edge of a word, six on the edge after it and four one edge later.
 
 The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the saturation, so a window of all ones reads -2^21, the failure that the design review found in a 22-bit design. Applied to a scratch copy and rebuilt with `make build/decimator/decimator.v`, it gave 20 mismatched words (every flagged word of all ones) and 2,116 mismatched held cycles on each netlist (`failures = 4272`). The unpatched copy gave 0. tests/test_decimator_bench.py also runs the testbench on RTL with other faults and expects it to fail (counts of a run of these cases on 2026-12-24):
 
