@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists sequencer decimator layout layout-png test modulator slice step-study crossings review mismatch offsets sweep sequencer-seeds pd-pulse-sweep datasheet clean
+.PHONY: all netlists sequencer decimator layout layout-png test modulator slice step-study crossings review mismatch offsets sweep sequencer-seeds pd-pulse-sweep converter overload-corners datasheet clean
 
 all: netlists sequencer decimator layout
 
@@ -137,6 +137,15 @@ review: all
 # The whole modulator on three mismatch samples at tt and ss_cold
 mismatch: all
 	signoff run corners/mismatch.toml -j 6
+
+# The whole circuit at five DC levels in each mode, its bitstream through the decimator's gate
+# netlist in Icarus; each bench runs its five transients side by side
+converter: all
+	signoff sim signoff/drivermonitor.toml converter converter3 --corner tt -j 1 --out build/converter
+
+# The third-order overload run at the corners that CI leaves out
+overload-corners: all
+	signoff sim signoff/drivermonitor.toml overload --corner ss_cold,ff_hot -j 2 --out build/overload-corners
 
 # Comparator and input-referred offsets on fixed-seed mismatch samples, for the datasheet
 offsets: all

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import dataclasses
 import os
 import re
 import subprocess
@@ -13,24 +14,53 @@ import blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import figures, loop, measure  # noqa: E402
+from model import figures, loop, measure, overload  # noqa: E402
 
 PERIOD = 1 / loop.FS_HZ
 PD_RELEASE = 5e-6
 INPUT_FS = 0.3
+# The overload run wakes beyond the third-order range and steps back inside while the loop is held
+# in reset. The ideal loop overloads 41 flagged decisions after waking at 0.95 FS, near edge 48.
+OVERLOAD_FS = 0.95
+OVERLOAD_STEP_CYCLES = 60
 # Gear integration is set in the configuration's [spice] options; doc/runtime.md has the step study.
 MAX_STEP = 10e-9
 # ngspice's own tolerances, and 1 fF from every node to ground: the kit's cell netlists carry no
 # junction or wire capacitance, and on their bare internal nodes a flop flipped with its inputs held
 # (doc/failures.md). Device bypass and looser tolerances upset the kit's flops too.
 TOLERANCES = "cshunt=1e-15"
-COLUMNS = ["clk", "pd", "bs", "valid", "q", "v1p", "v1n", "v2p", "v2n", "ivdda"]
-PROBES = ["v(clk)", "v(pd)", "v(bs)", "v(valid)", "v(xdm.q)", "v(xdm.v1p)", "v(xdm.v1n)", "v(xdm.v2p)", "v(xdm.v2n)", "ivdda"]
+BASE_COLUMNS = ["clk", "pd", "bs", "valid", "q", "v1p", "v1n", "v2p", "v2n"]
+THIRD_COLUMNS = ["v3p", "v3n", "overload", "rst"]
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def deck(header, netlist, stop, accounting, start, name, max_step, tolerances):
-    differential = INPUT_FS * loop.FULL_SCALE_V
+def columns_of(order):
+    """Columns of the transient's table after time, with the VDDA current last."""
+    return BASE_COLUMNS + (THIRD_COLUMNS if order == 3 else []) + ["ivdda"]
+
+
+def probes(order):
+    inner = {"q", "v1p", "v1n", "v2p", "v2n", "v3p", "v3n", "rst"}
+    return [f"v(xdm.{name})" if name in inner else ("ivdda" if name == "ivdda" else f"v({name})")
+            for name in columns_of(order)]
+
+
+def source(name, plus, minus, levels):
+    """Differential input sources about 0.9 V with 100 ohm outputs. levels is a DC input in FS or
+    a list of (time, FS) corners of a piecewise-linear input."""
+    if isinstance(levels, (int, float)):
+        half = levels * loop.FULL_SCALE_V / 2
+        return (f"v{name}p {name}p_source 0 {0.9 + half:.6f}\nr{name}p {name}p_source {plus} 100\n"
+                f"v{name}n {name}n_source 0 {0.9 - half:.6f}\nr{name}n {name}n_source {minus} 100")
+    corners = [(time, level * loop.FULL_SCALE_V / 2) for time, level in levels]
+    positive = " ".join(f"{time:.6e} {0.9 + half:.6f}" for time, half in corners)
+    negative = " ".join(f"{time:.6e} {0.9 - half:.6f}" for time, half in corners)
+    return (f"v{name}p {name}p_source 0 pwl({positive})\nr{name}p {name}p_source {plus} 100\n"
+            f"v{name}n {name}n_source 0 pwl({negative})\nr{name}n {name}n_source {minus} 100")
+
+
+def deck(header, netlist, stop, accounting, start, name, max_step, tolerances, levels=INPUT_FS, order=2):
+    wanted = probes(order)
     return f"""* DriverMonitor conversion after wake-up
 .include "{header}"
 .include "{netlist}"
@@ -51,48 +81,77 @@ rrefp refp_source refp 10
 vrefn refn_source 0 0.45
 rrefn refn_source refn 10
 
-* INPUT, 0.3 FS DIFFERENTIAL, 100 OHM SOURCES
-vinp inp_source 0 {0.9 + differential / 2:.6f}
-rinp inp_source vinp 100
-vinn inn_source 0 {0.9 - differential / 2:.6f}
-rinn inn_source vinn 100
+* INPUT, 100 OHM SOURCES
+{source("in", "vinp", "vinn", levels)}
 
-* CLOCK AND POWER-DOWN, 1 NS EDGES
+* CLOCK, POWER-DOWN AND MODE, 1 NS EDGES
 vclk clk_source 0 pulse(0 {{vddd}} {PERIOD / 2:.6e} 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})
 rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {{vddd}} {PD_RELEASE:.6e} {{vddd}} {PD_RELEASE + 1e-9:.6e} 0)
 rpd pd_source pd 100
+vorder3 order3_source 0 {"{vddd}" if order == 3 else "0"}
+rorder3 order3_source order3 100
 
-xdm vdda vddd 0 vinp vinn refp refn clk pd bs valid drivermonitor
+xdm vdda vddd 0 vinp vinn refp refn clk pd order3 bs valid overload drivermonitor
 
 * DOWNSTREAM FLOP INPUTS
 cbs bs 0 5f
 cvalid valid 0 5f
+coverload overload 0 5f
 
 .control
-save {' '.join(PROBES[:-1])} i(vvdda)
+save {' '.join(wanted[:-1])} i(vvdda)
 tran 1n {stop:.6e} 0 {max_step:.3e}
 let ivdda = -i(vvdda)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata {name}.txt {' '.join(PROBES)}
+wrdata {name}.txt {' '.join(wanted)}
 {"rusage all" if accounting else "rusage time"}
 .endc
 .end
 """
 
 
-def read(path):
+def read(path, order=2):
+    names = columns_of(order)
     table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != len(COLUMNS) + 1:
-        raise ValueError(f"{path} does not hold {len(COLUMNS) + 1} columns")
-    return dict(zip(["time", *COLUMNS], table.T))
+    if table.ndim != 2 or table.shape[1] != len(names) + 1:
+        raise ValueError(f"{path} does not hold {len(names) + 1} columns")
+    return dict(zip(["time", *names], table.T))
+
+
+def overload_figures(columns, conversion, vddd, release):
+    """The first overload of a third-order run that wakes above the range and steps back inside."""
+    middle = conversion.edges + PERIOD / 2
+    flag = (measure.sample(columns["time"], columns["overload"], middle) > vddd / 2).astype(int)
+    found = overload.recovery(conversion.valid, flag, measure.states(conversion, 3))
+    if found.detected >= len(conversion.bits) - 1 or conversion.edges[found.detected] > release + OVERLOAD_STEP_CYCLES * PERIOD:
+        raise ValueError("the loop did not overload before the input stepped back inside the range")
+    recovered = dataclasses.replace(conversion, valid=np.where(np.arange(len(conversion.valid)) >= found.recovered,
+                                                               conversion.valid, 0))
+    wake, early = measure.wake(INPUT_FS, recovered, release, order=3)
+    reset = columns["rst"][(columns["time"] > conversion.edges[found.detected] + PERIOD / 2)
+                           & (columns["time"] < conversion.edges[found.recovered] - PERIOD)]
+    return {
+        "overload_rises": int(np.count_nonzero(np.diff(flag) == 1)),
+        "overload_us": (conversion.edges[found.detected] - release) * 1e6,
+        "valid_low_cycles": found.valid_low,
+        "rst_held": int(len(reset) > 0 and reset.min() > vddd / 2),
+        "recovery_us": wake * 1e6,
+        "recovery_early_bits": early,
+        "reset_state_fs": found.reset_state_fs,
+        "flagged_out_of_range_before": found.flagged_out_before,
+        "flagged_out_of_range_after": found.flagged_out_after,
+    }
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=270, help="clock cycles after the power-down release")
+    parser.add_argument("--order", type=int, choices=(2, 3), default=2, help="loop order, set by the order3 pin")
+    parser.add_argument("--overload", action="store_true",
+                        help=f"wake at {OVERLOAD_FS} FS and step to {INPUT_FS} FS {OVERLOAD_STEP_CYCLES} cycles after the release")
     parser.add_argument("--accounting", action="store_true", help="print ngspice's run statistics and no figures")
     parser.add_argument("--v2-start", choices=["free", "vss", "vdda"], default="free",
                         help="start OTA2's outputs at a rail in power-down, as leakage leaves them after a long one")
@@ -100,11 +159,16 @@ def main():
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step of the transient, s")
     parser.add_argument("--tolerances", default=TOLERANCES, help="ngspice options beside the solver, empty for strict")
     args = parser.parse_args()
+    if args.overload and args.order != 3:
+        parser.error("the overload run is a third-order one")
     folder = Path(os.environ["SIGNOFF_DIR"])
     stop = PD_RELEASE + args.cycles * PERIOD
     rail = {"free": None, "vss": "0", "vdda": "{vdd}"}[args.v2_start]
     start = f".ic v(xdm.v2p)={rail} v(xdm.v2n)={rail}" if rail else ""
-    (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting, start, args.name, args.max_step, args.tolerances))
+    step = PD_RELEASE + OVERLOAD_STEP_CYCLES * PERIOD
+    levels = [(0, OVERLOAD_FS), (step, OVERLOAD_FS), (step + 1e-9, INPUT_FS)] if args.overload else INPUT_FS
+    (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting,
+                                                 start, args.name, args.max_step, args.tolerances, levels, args.order))
     # The model's block simulations run beside the long transient, each as its own ngspice process.
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     blocks_run = pool.submit(blocks.measure, folder) if args.cycles >= 256 and not args.accounting else None
@@ -128,14 +192,24 @@ def main():
     print(f"analysis_s = {float(analysis[1]):.1f}")
 
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    columns = read(folder / f"{args.name}.txt")
+    columns = read(folder / f"{args.name}.txt", args.order)
     release = measure.crossings(columns["time"], columns["pd"], vddd / 2, rising=False)
     if len(release) != 1:
         sys.exit("modulator: pd does not fall exactly once")
     conversion = measure.conversion(columns, vddd, float(os.environ["SIGNOFF_VDD"]))
-    wake, early = measure.wake(INPUT_FS, conversion, release[0])
-    valid_rise = measure.crossings(columns["time"], columns["valid"], vddd / 2, rising=True)
     wrong, edges = measure.retime_errors(columns["time"], columns["clk"], columns["q"], columns["bs"], vddd, release[0])
+    if args.overload:
+        try:
+            found = overload_figures(columns, conversion, vddd, release[0])
+        except ValueError as error:
+            sys.exit(f"modulator: {error}")
+        for name, value in found.items():
+            print(f"{name} = {value:.5g}")
+        print(f"retime_errors = {wrong}")
+        return
+
+    wake, early = measure.wake(INPUT_FS, conversion, release[0], order=args.order)
+    valid_rise = measure.crossings(columns["time"], columns["valid"], vddd / 2, rising=True)
     print(f"wake_us = {wake * 1e6:.4f}")
     print(f"valid_us = {(valid_rise[0] - release[0]) * 1e6:.4f}")
     print(f"early_valid_bits = {early}")
@@ -156,11 +230,15 @@ def main():
 
     # MODEL OVER THE SAME WINDOW
     found = blocks_run.result()
-    bits, v1, v2 = measure.window(conversion)
-    for name, value in figures.against_transistors(INPUT_FS, bits, v1, v2, found.first, found.second, found.offset).items():
+    bits, *states = measure.window(conversion, order=args.order)
+    third = {"v3": states[2], "third": found.third} if args.order == 3 else {}
+    trip = found.offset3 if args.order == 3 else found.offset
+    for name, value in figures.against_transistors(INPUT_FS, bits, states[0], states[1], found.first, found.second, trip,
+                                                   **third).items():
         print(f"{name} = {value:.5g}")
-    print(f"model_start_v1_fs = {v1[0]:.4g}")
-    print(f"model_start_v2_fs = {v2[0]:.4g}")
+    for number, state in enumerate(states, 1):
+        print(f"model_start_v{number}_fs = {state[0]:.4g}")
+
 
 if __name__ == "__main__":
     main()
