@@ -20,18 +20,18 @@ VOLTS = {"slow": 1.60, "fast": 1.95}
 MINUTES = 15
 
 # FLOORPLANS
-# The sequencer's 27 cells sit in a 50 um core, wide enough for one met4 and one met5 strap of
-# the stock grid.
+# The sequencer's 100 cells (1,050 um2) sit in a 60 um core, wide enough for one met4 and one
+# met5 strap of the stock grid.
 FLOORPLANS = {
-    "sequencer": {"DIE_AREA": "0 0 60 60", "CORE_AREA": "5 5 55 55", "PLACE_DENSITY": "0.4"},
+    "sequencer": {"DIE_AREA": "0 0 70 70", "CORE_AREA": "5 5 65 65", "PLACE_DENSITY": "0.5"},
     "decimator": {"CORE_UTILIZATION": "40", "PLACE_DENSITY": "0.5"},
 }
 
 # POWER
 # Input activity of a steady conversion, in toggles a clock cycle: the loop's decision and bs
-# change on about half the cycles, and pd and valid hold.
+# change on about half the cycles, and pd, order3 and valid hold.
 ACTIVITY = {
-    "sequencer": {"decision": 0.5, "pd": 0.0},
+    "sequencer": {"decision": 0.5, "pd": 0.0, "order3": 0.0},
     "decimator": {"bs": 0.5, "valid": 0.0},
 }
 
@@ -207,7 +207,7 @@ def routed_failures(design, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = [design.routed, *sequencer.KIT_MODELS]
     if design.name == "sequencer":
-        counts = sequencer.simulate("routed", folder, 50000, [1, 2], netlist, sequencer.KIT_DEFINES)
+        counts = sequencer.simulate("routed", folder, sequencer.CYCLES, [1, 2], netlist, sequencer.KIT_DEFINES)
         return counts["mismatch_cycles"] + counts["reset_unknowns"]
     if design.name == "decimator":
         decimator.write_stimulus(folder, 60000, [1, 2])
