@@ -23,7 +23,7 @@ vvdda vdda 0 {{vdd}}
 vvddd vddd 0 {{vddd}}
 vpd pd 0 0
 xls pd pd_a pdb_a vddd vdda 0 levelshift
-xbias ib1 ib2 pd_a pdb_a vdda 0 bias
+xbias ib1 ib2 ib3 pd_a pdb_a vdda 0 bias
 {dummy}
 vcm vcm_source 0 0.9
 rcm vcm_source vcm 50k
@@ -204,7 +204,7 @@ vvddd vddd 0 {{vddd}}
 vpd pd 0 0
 xls pd pd_a pdb_a vddd vdda 0 levelshift
 .nodeset v(xls.latch)=0 v(xls.latch_b)={{vdd}} v(xls.pdb_d)={{vddd}} v(pd_a)=0 v(pdb_a)={{vdd}}
-xbias ib1 ib2 pd_a pdb_a vdda 0 bias
+xbias ib1 ib2 ib3 pd_a pdb_a vdda 0 bias
 vrefp refp_source 0 {ref_high}
 rrefp refp_source refp 10
 vrefn refn_source 0 {ref_low}
@@ -232,7 +232,7 @@ xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b strobe vddd 0 clockgen
 xdac phi2 q qb dp dpb dn dnb vdda 0 dacdrive
 xint vinp vinn outp outn vcm refp refn ib1 phi1 phi1b phi1e phi1eb phi2 phi2b dp dpb dn dnb rst rstb pd_a pdb_a vdda 0 integrator1
 xint2 outp outn out2p out2n vcm ib2 phi1 phi1b phi1e phi1eb phi2 phi2b rst rstb pd_a pdb_a vdda 0 integrator2
-xsum vinp vinn outp outn out2p out2n sp sn vcm phi1 phi1b phi2 phi2b vdda 0 summer
+xsum vinp vinn outp outn out2p out2n vcm vcm sp sn vcm phi1 phi1b phi2 phi2b 0 vdda vdda 0 summer
 xcmp sp sn strobe qc qcb vdda 0 comparator
 """ + CMFB_AID + """{holds}
 

@@ -2,6 +2,7 @@
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
+.include ../spice/integrator3.spice
 .include ../spice/summer.spice
 .param period=976.5625n
 .param first=8           $ first cycle of the measured span
@@ -44,15 +45,21 @@ rrstb rstb_source rstb 100
 vpd pd_source 0 0
 rpd pd_source pd 100
 
+* SECOND-ORDER MODE
+vmode3 mode3_source 0 0
+rmode3 mode3_source mode3 100
+
 * BLOCKS
 xls pd pd_a pdb_a vddd vdda 0 levelshift
-xbias ib1 ib2 pd_a pdb_a vdda 0 bias
+xls3 mode3 m3_a m3b_a vddd vdda 0 levelshift
+xbias ib1 ib2 ib3 pd_a pdb_a vdda 0 bias
 xvcm refp refn vcm pd_a pdb_a vdda 0 vcm
 xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b strobe vddd 0 clockgen
 xdut vinp vinn v1p v1n vcm refp refn ib1 phi1 phi1b phi1e phi1eb phi2 phi2b
 + dp dpb dn dnb rst rstb pd_a pdb_a vdda 0 integrator1
 xint2 v1p v1n v2p v2n vcm ib2 phi1 phi1b phi1e phi1eb phi2 phi2b rst rstb pd_a pdb_a vdda 0 integrator2
-xsum vinp vinn v1p v1n v2p v2n sp sn vcm phi1 phi1b phi2 phi2b vdda 0 summer
+xint3 v2p v2n v3p v3n vcm ib3 phi1 phi1e phi1eb phi2 phi2b rst rstb mode3 m3_a m3b_a vdda vddd 0 integrator3
+xsum vinp vinn v1p v1n v2p v2n v3p v3n sp sn vcm phi1 phi1b phi2 phi2b m3_a m3b_a vdda 0 summer
 xcmp sp sn strobe cq cqb vdda 0 comparator
 xdac phi2 q qb dp dpb dn dnb vdda 0 dacdrive
 

@@ -17,8 +17,9 @@ rina vinsrc vina 1k
 rinb vinsrc vinb 1k
 
 * BIAS
-* The second output feeds OTA2's diode, modelled by a kit device of its size
-xbias ibs ib2out pd_a pdb_a vdda 0 bias
+* The second output feeds OTA2's diode, modelled by a kit device of its size. The third is left
+* open, as integrator 3's bias switch leaves it in second-order mode.
+xbias ibs ib2out ib3out pd_a pdb_a vdda 0 bias
 xdiode2 ib2out ib2out 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 vsib ibs ib 0
 

@@ -24,9 +24,15 @@ rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {vddd} 2u {vddd} 2.001u 0 12u 0 12.001u {vddd})
 rpd pd_source pd 100
 
-xdm vdda vddd 0 vinp vinn refp refn clk pd bs valid drivermonitor
+* THIRD-ORDER MODE
+* Integrator 3 converts until pd rises and must then turn off with the rest.
+vorder3 order3_source 0 {vddd}
+rorder3 order3_source order3 100
+
+xdm vdda vddd 0 vinp vinn refp refn clk pd order3 bs valid overload drivermonitor
 cbs bs 0 5f
 cvalid valid 0 5f
+coverload overload 0 5f
 
 .control
 save i(vvdda)

@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/opin.sym} -300 -400 0 0 {name=p1 lab=ib1}
 C {devices/opin.sym} -300 -370 0 0 {name=p2 lab=ib2}
+C {devices/opin.sym} -300 -355 0 0 {name=p7 lab=ib3}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=pd_a}
 C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=pdb_a}
 C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=vdda}
@@ -36,6 +37,12 @@ C {devices/lab_pin.sym} 920 -330 0 0 {name=l13 lab=vdda}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l15 lab=ib2}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l16 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M13 L=2 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copy of M4 for integrator 3's OTA2, 10 uA} 2140 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 -330 0 0 {name=l54 lab=vdda}
+C {devices/lab_pin.sym} 2080 -300 0 0 {name=l55 lab=pbias}
+C {devices/lab_pin.sym} 2120 -270 0 0 {name=l56 lab=ib3}
+C {devices/lab_pin.sym} 2120 -300 0 0 {name=l57 lab=vdda}
 T {CORE} -20 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M5 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {unit device, moderate inversion at 5 uA} 40 -60 0 0 0.2 0.2 {}
@@ -116,3 +123,6 @@ C {devices/lab_pin.sym} 600 580 0 0 {name=lwib12 lab=vss}
 C {devices/capa.sym} 800 550 0 0 {name=Cwib2 m=1 value=3f}
 C {devices/lab_pin.sym} 800 520 0 0 {name=lwib21 lab=ib2}
 C {devices/lab_pin.sym} 800 580 0 0 {name=lwib22 lab=vss}
+C {devices/capa.sym} 1000 550 0 0 {name=Cwib3 m=1 value=3f}
+C {devices/lab_pin.sym} 1000 520 0 0 {name=lwib31 lab=ib3}
+C {devices/lab_pin.sym} 1000 580 0 0 {name=lwib32 lab=vss}

@@ -231,3 +231,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: in the clean-clone CI run of commit 2fd244d, the first with the routed sequencer, each modulator run took 1,417 to 1,495 s of analysis against 911 to 969 s before, and the pd_pulse_clears row was refused because its deck has no vdd supply and the row did not say so.
 - Cause: the flow's port buffering chose the delay cell clkdlybuf4s15_1 for the sequencer's inputs and outputs and for the decimator's outputs, whose slow internal edges the whole-circuit transients had to follow at every clk edge. The row's refusal was a missing reason in the configuration.
 - Fix: flow/config.mk names buf_2 as the port buffer, and the row says that the sequencer runs on vddd alone. The 40-cycle slice at ff_hot took 171 s of analysis with buf_2 against 191 s with the delay cells, and the next CI run, of commit 19ffbdc, passed in 1,651 s with the modulator runs at 1,108 to 1,166 s.
+
+## Integrator 3's bias switch as a PMOS
+
+- Failure: the first bias switch of integrator 3, a pfet_01v8 (W 8, L 0.5) with its gate at vss in third-order mode, dropped 0.53 V at tt and 0.55 V at ss_cold (integrator3 bench). At ss_cold it left 0.36 V across the bias cell's M13, and integrator 3's OTA2 got 7.04 uA against 7.15 uA on the ib2 leg.
+- Cause: OTA2's bias input is an NMOS diode about 0.7 V above vss, so a PMOS with its gate at vss has only that much gate drive, less its threshold raised by about 0.6 V of body bias.
+- Fix: an lvt NMOS (W 4, L 0.5) with its gate on m3_a. It drops 10 mV at tt and 13 mV at ss_cold, and the two legs agree to 0.03%.
