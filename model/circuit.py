@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import loop
+from . import loop, ntf
 
 SETTLE_S = 400e-9        # integrating phase, as the settling row takes it
 SLEW_BINDS = 0.9         # a step slews when its peak slope falls below this share of the linear one
@@ -105,24 +105,73 @@ def noise(integrator, count, generator):
     return switches, opamp
 
 
-def run(x, first, second, offset=0.0, seed=1, noisy=True, v1=0.0, v2=0.0):
-    """Bits y (+-1) and the states v1, v2 seen by each decision. The comparator trips at
-    u = x + k1 v1 + k2 v2 = offset. Noise is drawn from one seeded generator in a fixed order."""
+OVERLOAD_HOLD = 16       # decisions held in reset after an overload, third-order mode
+
+
+def run(x, first, second, offset=0.0, seed=1, noisy=True, v1=0.0, v2=0.0, third=None, v3=0.0):
+    """Second-order mode (third is None): bits y (+-1) and the states v1, v2 seen by each decision.
+    The comparator trips at u = x + k1 v1 + k2 v2 = offset.
+
+    Third-order mode: bits y, states v1, v2, v3 and flags (1 for a flagged decision), with the trip
+    point on u = x + k1 v1 + k2 v2 + k3 v3 of loop.K3. As the sequencer does, the decision that ends
+    a run of loop.OVERLOAD_RUN equal flagged decisions resets the integrators, and the next
+    OVERLOAD_HOLD decisions are taken with the integrators held at zero and are not flagged.
+
+    Noise is drawn from one seeded generator in a fixed order, integrator 1 first."""
     x = np.asarray(x, dtype=float)
     count = len(x)
-    if count == 0 or not np.all(np.isfinite(x)):
+    if count == 0 or x.ndim != 1 or not np.all(np.isfinite(x)):
         raise ValueError("the model needs a finite input record")
+    stages = (first, second) if third is None else (first, second, third)
     generator = np.random.default_rng(seed)
-    drawn = [part * noisy for part in (*noise(first, count, generator), *noise(second, count, generator))]
-    into_first = x + drawn[0] + drawn[1]
-    into_second = drawn[2] + drawn[3]
-    y = np.empty(count)
-    states = np.empty((count, 2))
+    drawn = [[part * noisy for part in noise(stage, count, generator)] for stage in stages]
+    into_first = (x + drawn[0][0] + drawn[0][1]).tolist()
+    into_second = (drawn[1][0] + drawn[1][1]).tolist()
+    inputs = x.tolist()
+    y = [0.0] * count
+    if third is None:
+        k1, k2 = loop.K1, loop.K2
+        step1, step2 = first.update, second.update
+        states = [(0.0, 0.0)] * count
+        for n in range(count):
+            states[n] = v1, v2
+            bit = 1.0 if inputs[n] + k1 * v1 + k2 * v2 >= offset else -1.0
+            y[n] = bit
+            v1, v2 = step1(v1, into_first[n] - bit), step2(v2, v1 + into_second[n])
+        states = np.array(states)
+        return np.array(y), states[:, 0], states[:, 1]
+
+    k1, k2, k3 = loop.K3
+    step1, step2, step3 = first.update, second.update, third.update
+    into_third = (drawn[2][0] + drawn[2][1]).tolist()
+    states = [(0.0, 0.0, 0.0)] * count
+    flagged = [1] * count
+    last, length, held = 0.0, 0, 0
     for n in range(count):
-        states[n] = v1, v2
-        y[n] = 1.0 if x[n] + loop.K1 * v1 + loop.K2 * v2 >= offset else -1.0
-        v1, v2 = first.update(v1, into_first[n] - y[n]), second.update(v2, v1 + into_second[n])
-    return y, states[:, 0], states[:, 1]
+        states[n] = v1, v2, v3
+        bit = 1.0 if inputs[n] + k1 * v1 + k2 * v2 + k3 * v3 >= offset else -1.0
+        y[n] = bit
+        if held:
+            flagged[n] = 0
+            held -= 1
+            continue
+        length = length + 1 if bit == last else 1
+        last = bit
+        if length == loop.OVERLOAD_RUN:
+            v1 = v2 = v3 = 0.0
+            last, length, held = 0.0, 0, OVERLOAD_HOLD
+            continue
+        v1, v2, v3 = step1(v1, into_first[n] - bit), step2(v2, v1 + into_second[n]), step3(v3, v2 + into_third[n])
+    states = np.array(states)
+    return np.array(y), states[:, 0], states[:, 1], states[:, 2], np.array(flagged)
+
+
+def overloads(flagged):
+    """Overloads in the flags of a third-order run: each fall of the flag."""
+    flagged = np.asarray(flagged)
+    if flagged.ndim != 1 or len(flagged) == 0 or not np.all(np.isin(flagged, (0, 1))):
+        raise ValueError("flags are a record of 0 and 1")
+    return int(np.count_nonzero(np.diff(flagged) < 0))
 
 
 def track(integrator, inputs, start):
@@ -138,16 +187,31 @@ def track(integrator, inputs, start):
     return states
 
 
-def in_band_power(rms, stage, osr=loop.OSR, b1=loop.B1):
+def in_band_power(rms, stage, osr=loop.OSR, b1=loop.B1, b=None):
     """In-band power at the modulator input (FS^2) of white noise of the given rms per sample
-    added at the input of integrator `stage` (1 or 2). With NTF = (1 - z^-1)^2 the first
-    integrator's noise reaches the output through 1 - NTF = 2 z^-1 - z^-2, the second's through
-    z^-1 (1 - z^-1) / b1."""
+    added at the input of integrator `stage`. With NTF = (1 - z^-1)^2 (second-order mode, b None)
+    the first integrator's noise reaches the output through 1 - NTF = 2 z^-1 - z^-2, the second's
+    through z^-1 (1 - z^-1) / b1. In third-order mode, b = (b1, b2, b3) and the loop gains
+    ak = k_k b1 .. bk of loop.K3, integrator k's noise reaches the output through
+    NTF (ak I + .. + a3 I^(4 - k)) / (b1 .. b(k-1)) with I = z^-1 / (1 - z^-1)."""
     edge = math.pi / osr
-    if stage == 1:
-        integral = 5 * edge - 4 * math.sin(edge)
-    elif stage == 2:
-        integral = 2 * (edge - math.sin(edge)) / b1 ** 2
-    else:
-        raise ValueError("the loop has integrators 1 and 2")
-    return rms ** 2 * integral / math.pi
+    if b is None:
+        if stage == 1:
+            integral = 5 * edge - 4 * math.sin(edge)
+        elif stage == 2:
+            integral = 2 * (edge - math.sin(edge)) / b1 ** 2
+        else:
+            raise ValueError("the second-order loop has integrators 1 and 2")
+        return rms ** 2 * integral / math.pi
+    b = np.asarray(b, dtype=float)
+    if b.shape != (3,) or not np.all(b > 0) or stage not in (1, 2, 3):
+        raise ValueError("the third-order loop has integrators 1 to 3, each with a positive coefficient")
+    gains = np.asarray(loop.K3) * np.cumprod(b)
+    points = 4096
+    omega = (np.arange(points) + 0.5) * edge / points      # midpoints, since I has its pole at DC
+    delay = np.exp(-1j * omega)
+    integrating = delay / (1 - delay)
+    shaping = (1 - delay) ** 3 / np.polyval(ntf.denominator(gains)[::-1], delay)
+    path = sum(gains[j] * integrating ** (j - stage + 2) for j in range(stage - 1, 3)) / np.prod(b[:stage - 1])
+    power = np.abs(shaping * path) ** 2
+    return rms ** 2 * float(power.sum()) * edge / points / math.pi

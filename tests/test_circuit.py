@@ -1,9 +1,11 @@
+import dataclasses
 import math
 
 import numpy as np
 import pytest
+from scipy import signal
 
-from model import circuit, loop
+from model import circuit, loop, ntf
 
 INF = math.inf
 
@@ -152,3 +154,93 @@ def test_track_feeds_the_inputs_from_the_start_state():
 def test_track_refuses_short_or_garbled_records(inputs, start):
     with pytest.raises(ValueError):
         circuit.track(circuit.Integrator.ideal(0.25), inputs, start)
+
+
+# THIRD-ORDER MODE
+def test_ideal_integrators_reproduce_the_ideal_third_order_loop():
+    x = loop.sine(4096, 0.5, 5)
+    ideal = circuit.Integrator.ideal(0.25)
+    bits, v1, v2, v3, flagged = circuit.run(x, ideal, ideal, third=ideal)
+    expected = loop.run3(x)
+    assert np.array_equal(bits, expected[0]) and flagged.all()
+    for got, want in zip((v1, v2, v3), expected[1:]):
+        assert np.array_equal(got, want)
+
+
+def test_the_third_integrator_takes_v2_and_the_second_mode_leaves_it_out():
+    x = np.full(512, 0.3)
+    stage = integrator()
+    bits, v1, v2, v3, _ = circuit.run(x, stage, stage, third=integrator(b=0.5))
+    assert v3[1:] == pytest.approx([integrator(b=0.5).update(state, drive) for state, drive in zip(v3[:-1], v2[:-1])], rel=1e-12)
+    assert len(circuit.run(x, stage, stage)) == 3
+
+
+def test_overload_resets_the_integrators_and_unflags_the_next_16_decisions():
+    ideal = circuit.Integrator.ideal(0.25)
+    bits, v1, v2, v3, flagged = circuit.run(np.full(1 << 14, 0.9), ideal, ideal, third=ideal)
+    falls = np.flatnonzero(np.diff(flagged) < 0) + 1
+    assert circuit.overloads(flagged) == len(falls) > 0
+    for fall in falls[(falls > 33) & (falls + 17 < len(flagged))]:
+        # 32 equal flagged decisions end at the bit before the fall, and no fewer
+        assert flagged[fall - 32:fall].all() and len(set(bits[fall - 32:fall])) == 1
+        assert not flagged[fall - 33] or bits[fall - 33] != bits[fall - 1]
+        held = slice(fall, fall + 16)
+        assert not flagged[held].any() and flagged[fall + 16] == 1
+        assert not np.any(v1[held]) and not np.any(v2[held]) and not np.any(v3[held])
+        assert v1[fall + 16] == v2[fall + 16] == v3[fall + 16] == 0
+    # unflagged decisions do not count towards a run
+    inside = circuit.run(np.full(1 << 14, 0.5), ideal, ideal, third=ideal)[4]
+    assert circuit.overloads(inside) == 0 and inside.all()
+
+
+def test_overloads_count_each_fall_of_the_flag():
+    assert circuit.overloads([1, 1, 0, 0, 1, 0, 1]) == 2
+    assert circuit.overloads([0, 1, 1]) == 0
+    for flags in ([], [1, 2], [[1, 0]]):
+        with pytest.raises(ValueError):
+            circuit.overloads(flags)
+
+
+def test_third_order_noise_is_drawn_after_the_second_order_noise():
+    stage = integrator(switch_rms=2e-3, opamp_rms=1e-3)
+    x = loop.sine(4096, 0.5, 5)
+    assert np.array_equal(circuit.run(x, stage, stage, seed=4, third=stage)[0], circuit.run(x, stage, stage, seed=4, third=stage)[0])
+    quiet_third = dataclasses.replace(stage, switch_rms=0.0, opamp_rms=0.0)
+    noisy = circuit.run(x, stage, stage, seed=4, third=stage)
+    assert not np.array_equal(noisy[0], circuit.run(x, stage, stage, seed=4, third=quiet_third)[0])
+
+
+def third_order_transfer(stage, b):
+    """Numerator and denominator in z^-1 of the path from integrator `stage`'s input to the output."""
+    gains = np.asarray(loop.K3) * np.cumprod(b)
+    numerator = np.zeros(4)
+    for index in range(stage - 1, 3):
+        power = index - stage + 2
+        term = np.convolve(np.eye(power + 1)[power], np.poly(np.ones(3 - power))) if power < 3 else np.eye(4)[3]
+        numerator[:len(term)] += gains[index] * term
+    return numerator / np.prod(b[:stage - 1]), ntf.denominator(gains)
+
+
+@pytest.mark.parametrize("stage, b", [(1, (0.25, 0.25, 0.25)), (2, (0.25, 0.25, 0.25)), (3, (0.25, 0.25, 0.25)),
+                                      (2, (0.5, 0.25, 0.25)), (3, (0.25, 0.5, 0.25))])
+def test_third_order_in_band_power_against_filtered_white_noise(stage, b):
+    samples = 1 << 20
+    noise = np.random.default_rng(7).standard_normal(samples) * 1e-3
+    numerator, denominator = third_order_transfer(stage, np.array(b))
+    output = signal.lfilter(numerator, denominator, noise)
+    window = np.hanning(samples)
+    spectrum = np.abs(np.fft.rfft(output * window)) ** 2 * 2 / samples ** 2 / np.mean(window ** 2)
+    in_band = spectrum[1:samples // (2 * loop.OSR) + 1].sum()
+    assert circuit.in_band_power(1e-3, stage, b=b) == pytest.approx(in_band, rel=0.04)
+
+
+def test_third_order_paths_of_known_form():
+    # integrator 3's noise reaches the output through a3 / (b1 b2) z^-1 (1 - z^-1)^2 / D
+    numerator, _ = third_order_transfer(3, np.full(3, 0.25))
+    assert numerator == pytest.approx([0, 0.625, -1.25, 0.625])
+    assert circuit.in_band_power(1e-3, 1, b=(0.25, 0.25, 0.25)) == pytest.approx(1e-6 / loop.OSR, rel=1e-3)
+    for stage in (0, 4):
+        with pytest.raises(ValueError):
+            circuit.in_band_power(1e-3, stage, b=(0.25, 0.25, 0.25))
+    with pytest.raises(ValueError):
+        circuit.in_band_power(1e-3, 1, b=(0.25, 0.25))

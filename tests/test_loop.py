@@ -53,3 +53,59 @@ def test_averaged_records_keep_the_tone_and_lower_the_rest():
     averaged = loop.band_powers(records, cycles, fs=1.0, band_hz=0.01)
     assert averaged[0] == pytest.approx(single[0], rel=0.01)
     assert averaged[2] / single[2] == pytest.approx(1 / 16, rel=0.3)
+
+
+# THIRD-ORDER LOOP
+def test_third_order_loop_tracks_dc_in_both_directions():
+    for level in (0.3, -0.3, 0.7):
+        y, _, _, _ = loop.run3(np.full(1 << 14, level))
+        assert y.mean() == pytest.approx(level, abs=1e-3)
+
+
+def test_third_order_loop_reaches_its_sqnr_with_small_states():
+    samples = 1 << 16
+    cycles = loop.coherent_tone(samples)
+    y, v1, v2, v3 = loop.run3(loop.sine(samples, 0.5, cycles))
+    assert 95 < loop.sndr_db(y, cycles) < 101
+    assert np.abs(v1).max() < 0.45 and np.abs(v2).max() < 0.2 and np.abs(v3).max() < 0.2
+
+
+def test_third_order_states_follow_their_equations():
+    y, v1, v2, v3 = loop.run3(np.full(64, 0.3), b=(0.2, 0.3, 0.4))
+    assert np.diff(v1) == pytest.approx(0.2 * (0.3 - y[:-1]))
+    assert np.diff(v2) == pytest.approx(0.3 * v1[:-1])
+    assert np.diff(v3) == pytest.approx(0.4 * v2[:-1])
+    u = 0.3 + loop.K3[0] * v1 + loop.K3[1] * v2 + loop.K3[2] * v3
+    assert np.array_equal(y > 0, u >= 0)
+
+
+def test_longest_run_of_a_known_record():
+    assert loop.longest_run([1, 1, -1, -1, -1, 1]) == 3
+    assert loop.longest_run([-1, 1, 1, 1, 1]) == 4
+    assert loop.longest_run([1]) == 1
+    for bits in ([], [1, 0, 1], [[1, -1]]):
+        with pytest.raises(ValueError):
+            loop.longest_run(bits)
+
+
+@pytest.mark.parametrize("overloads, expected", [
+    (lambda level: abs(level) > 0.5, 0.5),
+    (lambda level: level < -0.3, 0.3),          # the negative side fails first
+    (lambda level: level > 0.3, 0.3),           # the positive side fails first
+    (lambda level: abs(level) == 0.4, 0.3),     # a level that fails bounds all above it
+    (lambda level: True, 0.0),
+])
+def test_stable_dc_is_the_last_level_before_either_sign_overloads(overloads, expected):
+    assert loop.stable_dc(overloads, [0.6, 0.1, 0.2, 0.3, 0.4, 0.5]) == expected
+
+
+def test_stable_dc_refuses_garbled_levels():
+    for levels in ([], [0.0, 0.1], [0.1, np.nan]):
+        with pytest.raises(ValueError):
+            loop.stable_dc(lambda level: False, levels)
+
+
+def test_third_order_loop_overloads_beyond_its_range():
+    assert loop.overloads3(0.9) and loop.overloads3(-0.9)
+    assert not loop.overloads3(0.75) and not loop.overloads3(-0.75)
+    assert not loop.overloads3(0.75, dither=loop.DITHER_FS, seed=2)
