@@ -355,9 +355,11 @@ def transfer(folder, fields):
 class Blocks:
     first: circuit.Integrator
     second: circuit.Integrator
-    offset: float                 # comparator trip point on u (FS)
+    offset: float                 # comparator trip point on u (FS), second-order mode
     parts: dict                   # sampled-noise parts of one side of each integrator (V^2)
     printout: dict                # block figures as the benches print them
+    third: circuit.Integrator = None   # integrator 3, a second instance of integrator 2's cell
+    offset3: float = 0.0               # comparator trip point on u (FS), third-order mode
 
 
 def measure(folder):
@@ -390,4 +392,6 @@ def measure(folder):
         "ron_kohm": ron / 1e3, "comparator_offset_mv": offset_mv,
         "b1": first.b, "b2": second.b, "b1_static": static[0], "b2_static": static[1],
     }
-    return Blocks(first, second, figures.comparator_offset(offset_mv * 1e-3), {1: parts1, 2: parts2}, printout)
+    # Integrator 3 is a second instance of integrator 2's cell, so it takes integrator 2's figures.
+    return Blocks(first, second, figures.comparator_offset(offset_mv * 1e-3), {1: parts1, 2: parts2}, printout,
+                  third=second, offset3=figures.comparator_offset(offset_mv * 1e-3, x_units=2))

@@ -8,7 +8,8 @@ from . import circuit, loop, measure, noise
 
 # CAPACITORS (F, one side)
 CS1, CS2 = 1.5e-12, 0.25e-12       # sampling capacitors, one side, for their kT/C
-SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 1 + 8 + 16, 10e-15
+# The summer holds the units of both modes on its summing node, those of the other mode parked at VCM.
+SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 2 + 8 + 16 + 5, 10e-15
 
 WHITE_HZ = 5e6
 STEADY = 1e-3          # largest move before a transfer's step, as a share of the step: the settling bar
@@ -162,10 +163,13 @@ def swing_edges(positive_v, negative_v):
     return positive_v / loop.FULL_SCALE_V, -negative_v / loop.FULL_SCALE_V
 
 
-def comparator_offset(offset_v):
-    """The comparator's input offset as a trip point on u = x + k1 v1 + k2 v2 (FS). The summer puts
-    one unit of its 25 (and its wiring) behind x, so u is attenuated by Cu/Ctotal."""
-    return offset_v * (SUMMER_UNITS * SUMMER_UNIT + SUMMER_WIRE) / (SUMMER_UNIT * loop.FULL_SCALE_V)
+def comparator_offset(offset_v, x_units=1):
+    """The comparator's input offset as a trip point on u = x + k1 v1 + k2 v2 (+ k3 v3) in FS. The
+    summer puts x_units of its units behind x (1 in second-order mode, 2 in third-order mode) and
+    all of them, with its wiring, on the summing node, so u is attenuated by x_units Cu/Ctotal."""
+    if x_units not in (1, 2):
+        raise ValueError("x takes 1 summer unit in second-order mode and 2 in third-order mode")
+    return offset_v * (SUMMER_UNITS * SUMMER_UNIT + SUMMER_WIRE) / (x_units * SUMMER_UNIT * loop.FULL_SCALE_V)
 
 
 def table(path, width):
@@ -232,12 +236,17 @@ def fitted(first, second, x, bits, v1, v2, rounds=2):
     return first, second
 
 
-def model_fit(first, second, x, bits, v1, v2):
+def model_fit(first, second, x, bits, v1, v2, third=None, v3=None):
     """(b1, b2) of the model's own states, fitted as the record's are: integrator 1 fed the
-    record's input and decisions, integrator 2 the record's v1, each from the record's first state."""
+    record's input and decisions, integrator 2 the record's v1, each from the record's first state;
+    and b3 after them where third and v3 are given, integrator 3 fed the record's v2."""
     drive = np.broadcast_to(np.asarray(x, dtype=float), np.shape(bits)) - np.asarray(bits, dtype=float)
     model1, model2 = circuit.track(first, drive, v1[0]), circuit.track(second, v1, v2[0])
-    return measure.fit_coefficients(x, bits, model1, model2)[0], measure.fit_coefficients(x, bits, v1, model2)[1]
+    fits = [measure.fit_coefficients(x, bits, model1, v2)[0], measure.fit_coefficients(x, bits, v1, model2)[1]]
+    if third is not None:
+        model3 = circuit.track(third, v2, v3[0])
+        fits.append(measure.fit_coefficients(x, bits, v1, v2, model3)[2])
+    return tuple(fits)
 
 
 def coefficient_in_range(b):
@@ -257,31 +266,38 @@ def own_offset(integrator, inputs, states, rounds=3):
     return circuit.track(dataclasses.replace(integrator, offset=offset), inputs, states[0]), offset
 
 
-def against_transistors(x, bits, v1, v2, first, second, offset):
+def against_transistors(x, bits, v1, v2, first, second, offset, v3=None, third=None):
     """The model against a transistor record of a DC input x: its decisions (+-1) and the states
-    v1, v2 that each saw (FS). The model starts from the record's first states with no noise, as
-    the transistors carry none. Its bitstream mean is set against the record's, its integrators,
-    fed the record's inputs (x and the decisions for integrator 1, v1 for integrator 2), track the
-    record's states, and b1 and b2 fitted to the record stand against the same fit of the model."""
-    bits, v1, v2 = (np.asarray(column, dtype=float) for column in (bits, v1, v2))
-    if not bits.shape == v1.shape == v2.shape or bits.ndim != 1:
+    v1, v2 that each saw (FS), and v3 in third-order mode (third and v3 given). The model starts
+    from the record's first states with no noise, as the transistors carry none. Its bitstream mean
+    is set against the record's, its integrators, fed the record's inputs (x and the decisions for
+    integrator 1, v1 for integrator 2, v2 for integrator 3), track the record's states, and the
+    coefficients fitted to the record stand against the same fit of the model."""
+    if (v3 is None) != (third is None):
+        raise ValueError("third-order mode needs both integrator 3 and its states")
+    held = [v1, v2] if v3 is None else [v1, v2, v3]
+    bits, *held = (np.asarray(column, dtype=float) for column in (bits, *held))
+    if any(state.shape != bits.shape for state in held) or bits.ndim != 1:
         raise ValueError("the record's decisions and states differ in length")
-    model_bits, _, _ = circuit.run(np.full(len(bits), x), first, second, offset, noisy=False, v1=v1[0], v2=v2[0])
+    stages = [first, second] if third is None else [first, second, third]
+    starts = dict(zip(("v1", "v2", "v3"), (state[0] for state in held)))
+    model_bits = circuit.run(np.full(len(bits), x), first, second, offset, noisy=False, third=third, **starts)[0]
     # Offsets are untrimmed and differ from sample to sample, so each tracking integrator takes the
     # record's own: the input offset that turns the steady drift of the model against the record
     # into none. An offset of 0.01 FS at integrator 2 alone moves v2 by 0.6 FS over 256 cycles.
-    tracked1, offset1 = own_offset(first, x - bits, v1)
-    tracked2, offset2 = own_offset(second, v1, v2)
-    b1, _, b2, _ = measure.fit_steps(x, bits, v1, v2)
-    fit = b1, b2
-    model = model_fit(first, second, x, bits, v1, v2)
-    return {
+    inputs = [x - bits] + held[:-1]
+    tracked = [own_offset(stage, drive, state) for stage, drive, state in zip(stages, inputs, held)]
+    fit = measure.fit_coefficients(x, bits, *held)
+    model = model_fit(first, second, x, bits, held[0], held[1], third, None if third is None else held[2])
+    found = {
         "model_bit_mean": loop.window_mean(model_bits),
         "mean_diff_pct": measure.mean_difference_pct(model_bits, bits),
-        "model_tracks_v1_pct": measure.tracking_pct(tracked1, v1),
-        "model_tracks_v2_pct": measure.tracking_pct(tracked2, v2),
-        "b1_fit": fit[0], "b2_fit": fit[1], "b1_model": model[0], "b2_model": model[1],
-        "b1_fit_error_pct": abs(fit[0] / model[0] - 1) * 100,
-        "b2_fit_error_pct": abs(fit[1] / model[1] - 1) * 100,
-        "v1_offset_fs": offset1, "v2_offset_fs": offset2,
     }
+    for number, (states, _), state in zip((1, 2, 3), tracked, held):
+        found[f"model_tracks_v{number}_pct"] = measure.tracking_pct(states, state)
+    found |= {f"b{number}_fit": got for number, got in zip((1, 2, 3), fit)}
+    found |= {f"b{number}_model": own for number, own in zip((1, 2, 3), model)}
+    found |= {f"b{number}_fit_error_pct": abs(got / own - 1) * 100 for number, got, own in zip((1, 2, 3), fit, model)}
+    for number, (_, input_offset) in zip((1, 2, 3), tracked):
+        found[f"v{number}_offset_fs"] = input_offset
+    return found

@@ -36,13 +36,17 @@ class Conversion:
     valid: np.ndarray      # 0 or 1
     v1: np.ndarray         # integrator states in full-scale units, held in the phi1 before the decision of bit n
     v2: np.ndarray
+    v3: np.ndarray = None  # integrator 3, where the transient holds it
 
 
 def conversion(columns, vddd, vdda, state_lead=10e-9):
-    """Read bits, valid and the held integrator states from a transient's columns (SI units)."""
+    """Read bits, valid and the held integrator states from a transient's columns (SI units).
+    Integrator 3's state is read where the columns hold both v3p and v3n."""
     for name in ("time", "clk", "bs", "valid", "v1p", "v1n", "v2p", "v2n"):
         if name not in columns:
             raise ValueError(f"the transient has no column {name}")
+    if ("v3p" in columns) != ("v3n" in columns):
+        raise ValueError("the transient holds one side of v3 only")
     time = columns["time"]
     rises = crossings(time, columns["clk"], vddd / 2, rising=True)
     falls = crossings(time, columns["clk"], vddd / 2, rising=False)
@@ -55,8 +59,9 @@ def conversion(columns, vddd, vdda, state_lead=10e-9):
     valid = (sample(time, columns["valid"], middle) > vddd / 2).astype(int)
     held = decided - state_lead
     v1 = (sample(time, columns["v1p"], held) - sample(time, columns["v1n"], held)) / loop.FULL_SCALE_V
-    v2 = (sample(time, columns["v2p"], held) - sample(time, columns["v2n"], held)) / loop.FULL_SCALE_V
-    return Conversion(rises, bits, valid, v1, v2)
+    states = [(sample(time, columns[f"{name}p"], held) - sample(time, columns[f"{name}n"], held)) / loop.FULL_SCALE_V
+              for name in ("v1", "v2", "v3") if f"{name}p" in columns]
+    return Conversion(rises, bits, valid, *states)
 
 
 def trip_point(u, bits, margin=DECISION_MARGIN_FS):
@@ -76,20 +81,39 @@ def trip_point(u, bits, margin=DECISION_MARGIN_FS):
     return float(candidates[best]), int(wrong[best])
 
 
-def follows_loop(x, conversion, b1=loop.B1, b2=loop.B2, trip=0.0):
+def states(conversion, order):
+    """The integrator states of a conversion that the loop of the given order uses."""
+    if order == 2:
+        return conversion.v1, conversion.v2
+    if order == 3:
+        if conversion.v3 is None:
+            raise ValueError("a third-order conversion needs the states of integrator 3")
+        return conversion.v1, conversion.v2, conversion.v3
+    raise ValueError(f"the loop has order 2 or 3, not {order}")
+
+
+def quantizer_input(x, conversion, order=2):
+    """u that the comparator weighs: x + k1 v1 + k2 v2, or x + k1 v1 + k2 v2 + k3 v3 with loop.K3."""
+    weights = (loop.K1, loop.K2) if order == 2 else loop.K3
+    return x + sum(weight * state for weight, state in zip(weights, states(conversion, order)))
+
+
+def follows_loop(x, conversion, b1=loop.B1, b2=loop.B2, trip=0.0, order=2, b3=loop.B3):
     """For each bit but the last, whether its decision and the integrator steps after it obey the
-    loop equations, with the comparator tripping at u = trip."""
+    loop equations of the given order, with the comparator tripping at u = trip."""
     c = conversion
-    u = x + loop.K1 * c.v1[:-1] + loop.K2 * c.v2[:-1] - trip
-    decision_ok = (np.abs(u) < DECISION_MARGIN_FS) | (np.sign(u) == c.bits[:-1])
-    step1_ok = np.abs(np.diff(c.v1) - b1 * (x - c.bits[:-1])) < STEP_TOLERANCE_FS
-    step2_ok = np.abs(np.diff(c.v2) - b2 * c.v1[:-1]) < STEP_TOLERANCE_FS
-    return decision_ok & step1_ok & step2_ok
+    held = states(c, order)
+    u = quantizer_input(x, c, order)[:-1] - trip
+    ok = (np.abs(u) < DECISION_MARGIN_FS) | (np.sign(u) == c.bits[:-1])
+    inputs = [(b1, x - c.bits[:-1]), (b2, held[0][:-1])] + ([(b3, held[1][:-1])] if order == 3 else [])
+    for state, (b, drive) in zip(held, inputs):
+        ok &= np.abs(np.diff(state) - b * drive) < STEP_TOLERANCE_FS
+    return ok
 
 
-def wake(x, conversion, pd_release):
+def wake(x, conversion, pd_release, order=2):
     """(wake time, flagged bits before it): the wake bit is the first flagged bit from which
-    SETTLED_CYCLES cycles follow the loop equations."""
+    SETTLED_CYCLES cycles follow the loop equations of the given order."""
     flagged = np.flatnonzero(conversion.valid)
     if len(flagged) == 0:
         raise ValueError("valid never rose")
@@ -97,9 +121,9 @@ def wake(x, conversion, pd_release):
         raise ValueError("valid fell again while converting")
     # The comparator's own offset moves its trip point, which the loop shapes away, so each
     # decision is judged against the trip point read from the flagged bits.
-    u = x + loop.K1 * conversion.v1 + loop.K2 * conversion.v2
+    u = quantizer_input(x, conversion, order)
     trip, _ = trip_point(u[flagged], conversion.bits[flagged])
-    good = follows_loop(x, conversion, trip=trip)
+    good = follows_loop(x, conversion, trip=trip, order=order)
     for index in flagged:
         if index + SETTLED_CYCLES <= len(good) and good[index:index + SETTLED_CYCLES].all():
             return conversion.edges[index] - pd_release, int(index - flagged[0])
@@ -149,13 +173,16 @@ def mean_difference_pct(model_bits, circuit_bits):
     return abs(loop.window_mean(model_bits) - loop.window_mean(circuit_bits)) * 100
 
 
-def window(conversion, count=256):
-    """(bits, v1, v2) of the first count flagged bits, each with the states its decision saw."""
+def window(conversion, count=256, order=2):
+    """(bits, v1, v2) of the first count flagged bits, each with the states its decision saw, and
+    v3 after them in third-order mode."""
     flagged = np.flatnonzero(conversion.valid)
     if len(flagged) == 0 or flagged[0] + count > len(conversion.bits):
         raise ValueError(f"fewer than {count} valid bits")
     span = slice(flagged[0], flagged[0] + count)
-    return conversion.bits[span], conversion.v1[span], conversion.v2[span]
+    if np.any(conversion.valid[span] == 0):
+        raise ValueError("valid fell inside the window")
+    return (conversion.bits[span], *(state[span] for state in states(conversion, order)))
 
 
 def tracking_pct(model, circuit):
@@ -166,17 +193,19 @@ def tracking_pct(model, circuit):
     return float(np.max(np.abs(model - circuit)) * 100)
 
 
-def fit_steps(x, bits, v1, v2):
+def fit_steps(x, bits, v1, v2, v3=None):
     """(b1, offset1, b2, offset2) that fit the steps of a state record by least squares:
-    v1[n+1] - v1[n] = b1 (x - y[n] + offset1) and v2[n+1] - v2[n] = b2 (v1[n] + offset2). The
+    v1[n+1] - v1[n] = b1 (x - y[n] + offset1) and v2[n+1] - v2[n] = b2 (v1[n] + offset2), and
+    (b3, offset3) after them where v3 is given: v3[n+1] - v3[n] = b3 (v2[n] + offset3). The
     offsets are those of the circuit, referred to each integrator's input (FS)."""
-    bits, v1, v2 = (np.asarray(column, dtype=float) for column in (bits, v1, v2))
+    held = [v1, v2] if v3 is None else [v1, v2, v3]
+    bits, *held = (np.asarray(column, dtype=float) for column in (bits, *held))
     x = np.broadcast_to(np.asarray(x, dtype=float), bits.shape)
-    if (len(bits) < 3 or not bits.shape == v1.shape == v2.shape or not np.all(np.isin(bits, (-1.0, 1.0)))
-            or not np.all(np.isfinite(v1)) or not np.all(np.isfinite(v2)) or not np.all(np.isfinite(x))):
+    if (len(bits) < 3 or any(state.shape != bits.shape for state in held) or not np.all(np.isin(bits, (-1.0, 1.0)))
+            or not all(np.all(np.isfinite(state)) for state in held) or not np.all(np.isfinite(x))):
         raise ValueError("the fit needs three or more decisions of +-1 with finite states and input")
     fits = []
-    for drive, state in (((x - bits)[:-1], v1), (v1[:-1], v2)):
+    for drive, state in zip([(x - bits)[:-1]] + [state[:-1] for state in held[:-1]], held):
         columns = np.column_stack([drive, np.ones(len(drive))])
         if np.linalg.matrix_rank(columns) < 2:
             raise ValueError("an integrator's input never moves, so its coefficient has nothing to fit")
@@ -197,7 +226,6 @@ def drift(difference):
     return float(cycles @ difference / (cycles @ cycles))
 
 
-def fit_coefficients(x, bits, v1, v2):
-    """(b1, b2) of fit_steps."""
-    b1, _, b2, _ = fit_steps(x, bits, v1, v2)
-    return b1, b2
+def fit_coefficients(x, bits, v1, v2, v3=None):
+    """(b1, b2) of fit_steps, and b3 after them where v3 is given."""
+    return fit_steps(x, bits, v1, v2, v3)[::2]

@@ -233,8 +233,12 @@ def test_a_missing_or_garbled_block_figure_fails():
 
 
 def test_comparator_offset_through_the_summer():
-    assert figures.comparator_offset(1e-3) == pytest.approx(1e-3 * (25 * 52e-15 + 10e-15) / (52e-15 * 0.9))
+    # 31 units a side on the summing node in either mode, x on 1 unit or 2
+    assert figures.comparator_offset(1e-3) == pytest.approx(1e-3 * (31 * 52e-15 + 10e-15) / (52e-15 * 0.9))
     assert figures.comparator_offset(-2e-3) == pytest.approx(-2 * figures.comparator_offset(1e-3))
+    assert figures.comparator_offset(1e-3, x_units=2) == pytest.approx(figures.comparator_offset(1e-3) / 2)
+    with pytest.raises(ValueError):
+        figures.comparator_offset(1e-3, x_units=3)
 
 
 def test_settling_of_the_measured_loop_is_far_below_the_row():
@@ -375,3 +379,57 @@ def test_fitted_sets_the_coefficients_that_repeat_the_record():
     assert got1.gain == first.gain and got2.slew == second.slew
     with pytest.raises(ValueError):
         figures.fitted(start1, start2, 0.3, bits, v1 * 8, v2 * 8)
+
+
+# THIRD-ORDER MODEL AGAINST TRANSISTORS
+def transistor_record3(first, second, third, drift=0.0, x=0.3, count=256, start=(0.0036, 0.0, 0.0)):
+    """A record of the third-order loop made by the given integrators, with a steady v1 drift."""
+    v1, v2, v3 = start
+    bits, states = np.empty(count), np.empty((count, 3))
+    for n in range(count):
+        states[n] = v1, v2, v3
+        bits[n] = 1.0 if x + loop.K3[0] * v1 + loop.K3[1] * v2 + loop.K3[2] * v3 >= 0 else -1.0
+        v1, v2, v3 = first.update(v1, x - bits[n]) + drift, second.update(v2, v1), third.update(v3, v2)
+    return bits, states[:, 0], states[:, 1], states[:, 2]
+
+
+def stages3():
+    """Integrator 3 is a second instance of integrator 2's cell; its b is set apart to catch a swap."""
+    first, second = stages()
+    return first, second, dataclasses.replace(second, b=0.2507)
+
+
+def test_the_third_order_model_of_a_record_tracks_it_exactly():
+    first, second, third = stages3()
+    bits, v1, v2, v3 = transistor_record3(first, second, third)
+    got = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3, third=third)
+    assert got["mean_diff_pct"] == 0
+    assert max(got[f"model_tracks_v{number}_pct"] for number in (1, 2, 3)) < 1e-3
+    assert max(got[f"b{number}_fit_error_pct"] for number in (1, 2, 3)) < 1e-3
+    assert got["b3_fit"] == pytest.approx(0.2507, rel=2e-3) and got["b2_fit"] == pytest.approx(0.2499, rel=2e-3)
+    assert abs(got["v3_offset_fs"]) < 1e-5
+    # the second-order call on the same record leaves integrator 3 out
+    assert "b3_fit" not in figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
+
+
+@pytest.mark.parametrize("share", [1.02, 0.98])
+def test_integrator_3_off_by_2_percent_shows_in_its_own_figures(share):
+    first, second, third = stages3()
+    bits, v1, v2, v3 = transistor_record3(first, second, third, drift=-2.3e-5)
+    right = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3, third=third)
+    got = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3,
+                                      third=dataclasses.replace(third, b=third.b * share))
+    assert got["b3_fit_error_pct"] == pytest.approx(2, rel=0.05)
+    assert got["model_tracks_v3_pct"] > 20 * right["model_tracks_v3_pct"]
+    assert got["model_tracks_v2_pct"] == right["model_tracks_v2_pct"] and got["b2_fit_error_pct"] == right["b2_fit_error_pct"]
+
+
+def test_third_order_comparison_needs_integrator_3_and_its_states():
+    first, second, third = stages3()
+    bits, v1, v2, v3 = transistor_record3(first, second, third, count=32)
+    with pytest.raises(ValueError):
+        figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3)
+    with pytest.raises(ValueError):
+        figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, third=third)
+    with pytest.raises(ValueError):
+        figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3[:-1], third=third)

@@ -24,7 +24,7 @@ def test_sample_refuses_times_outside_the_record():
 
 
 # BITS AND STATES
-def synthetic_columns(bits, valid, v1, v2, period=1.0, points=200):
+def synthetic_columns(bits, valid, v1, v2, period=1.0, points=200, v3=None):
     """A clock that rises at n + 0.5 and a sequencer that presents bit n just after rise n."""
     count = len(bits)
     time = np.linspace(0, count + 1, (count + 1) * points + 1)
@@ -35,7 +35,9 @@ def synthetic_columns(bits, valid, v1, v2, period=1.0, points=200):
     columns["valid"] = np.where(presented >= 0, np.asarray(valid)[presented] * 1.8, 0.0)
     # States of bit n are held in the clk-high half before the fall that decides it, at n - 1 + 0.5 .. n.
     held = np.clip(np.floor(time - 0.5 + 1).astype(int), 0, count - 1)
-    for name, values in (("v1", v1), ("v2", v2)):
+    for name, values in (("v1", v1), ("v2", v2), ("v3", v3)):
+        if values is None:
+            continue
         columns[name + "p"] = 0.9 + np.asarray(values)[held] * 0.45
         columns[name + "n"] = 0.9 - np.asarray(values)[held] * 0.45
     return columns
@@ -56,6 +58,26 @@ def test_conversion_reads_bits_and_states_in_order():
     assert got.v1[2:20] == pytest.approx(v1[3:21], abs=1e-9)
     assert got.v2[2:20] == pytest.approx(v2[3:21], abs=1e-9)
     assert np.flatnonzero(got.valid)[0] == 2
+
+
+def ideal3(count=64, x=0.3, lead=3, b=(loop.B3, loop.B3, loop.B3)):
+    """A record of the third-order loop after lead unflagged bits."""
+    y, v1, v2, v3 = loop.run3(np.full(count, x), b=b)
+    pad = np.zeros(lead)
+    return (np.concatenate([-np.ones(lead), y]), np.concatenate([pad, np.ones(count)]).astype(int),
+            *(np.concatenate([pad, state]) for state in (v1, v2, v3)))
+
+
+def test_conversion_reads_integrator_3_where_the_run_holds_it():
+    bits, valid, v1, v2, v3 = ideal3()
+    got = measure.conversion(synthetic_columns(bits, valid, v1, v2, v3=v3), 1.8, 1.8, state_lead=0.05)
+    assert got.v3[2:20] == pytest.approx(v3[3:21], abs=1e-9)
+    assert got.v2[2:20] == pytest.approx(v2[3:21], abs=1e-9)
+    assert measure.conversion(synthetic_columns(bits, valid, v1, v2), 1.8, 1.8).v3 is None
+    columns = synthetic_columns(bits, valid, v1, v2, v3=v3)
+    del columns["v3p"]
+    with pytest.raises(ValueError):
+        measure.conversion(columns, 1.8, 1.8)
 
 
 def test_conversion_refuses_a_missing_column():
@@ -82,6 +104,46 @@ def test_wake_skips_flagged_bits_whose_second_integrator_is_stuck():
     v2[3:8] = -0.6
     time, early = measure.wake(0.3, make(bits, valid, v1, v2), pd_release=2.0)
     assert early >= 5 and time == 11.0 + early
+
+
+def test_wake_of_the_third_order_loop_by_its_own_rule():
+    bits, valid, v1, v2, v3 = ideal3(count=256)
+    conversion = measure.Conversion(np.arange(len(bits)) * 1.0 + 10, bits, valid, v1, v2, v3)
+    assert measure.wake(0.3, conversion, pd_release=2.0, order=3) == (11.0, 0)
+    assert measure.follows_loop(0.3, conversion, order=3)[3:].all()
+    # judged by the second-order weights, or with the input's sign swapped, the same record fails
+    assert not measure.follows_loop(0.3, conversion)[3:].all()
+    assert not measure.follows_loop(-0.3, conversion, order=3)[3:].all()
+    # and the second-order loop's decisions fail the third-order rule
+    y, w1, w2 = loop.run(np.full(256, 0.3))
+    w3 = np.concatenate([[0.0], np.cumsum(loop.B3 * w2[:-1])])
+    second = measure.Conversion(np.arange(256) * 1.0, y, np.ones(256, int), w1, w2, w3)
+    assert not measure.follows_loop(0.3, second, order=3).all()
+
+
+def test_wake_skips_flagged_bits_whose_third_integrator_is_stuck():
+    bits, valid, v1, v2, v3 = ideal3()
+    v3 = v3.copy()
+    v3[3:9] = 0.5
+    conversion = measure.Conversion(np.arange(len(bits)) * 1.0 + 10, bits, valid, v1, v2, v3)
+    time, early = measure.wake(0.3, conversion, pd_release=2.0, order=3)
+    assert early >= 6 and time == 11.0 + early
+
+
+def test_third_step_is_held_to_its_coefficient():
+    # integrator 3 stepping by 2 b3 v2 misses the step tolerance where |v2| exceeds 0.12 FS
+    bits, valid, v1, v2, v3 = ideal3(count=256, x=0.7, b=(loop.B3, loop.B3, 2 * loop.B3))
+    conversion = measure.Conversion(np.arange(len(bits)) * 1.0, bits, valid, v1, v2, v3)
+    assert measure.follows_loop(0.7, conversion, order=3, b3=2 * loop.B3)[3:].all()
+    assert not measure.follows_loop(0.7, conversion, order=3)[3:].all()
+
+
+def test_a_third_order_check_needs_integrator_3():
+    bits, valid, v1, v2 = ideal()
+    with pytest.raises(ValueError):
+        measure.wake(0.3, make(bits, valid, v1, v2), pd_release=2.0, order=3)
+    with pytest.raises(ValueError):
+        measure.follows_loop(0.3, make(bits, valid, v1, v2), order=4)
 
 
 def test_wake_fails_when_valid_never_rises():
@@ -247,6 +309,20 @@ def test_window_takes_the_first_flagged_bits_with_their_states():
         measure.window(conversion, count=301)
 
 
+def test_window_of_a_third_order_conversion_holds_v3():
+    bits, valid, v1, v2, v3 = ideal3(count=300, lead=5)
+    conversion = measure.Conversion(np.arange(len(bits)), bits, valid, v1, v2, v3)
+    got = measure.window(conversion, order=3)
+    assert len(got) == 4 and np.array_equal(got[3], v3[5:261]) and np.array_equal(got[0], bits[5:261])
+    assert len(measure.window(conversion)) == 3
+    with pytest.raises(ValueError):
+        measure.window(measure.Conversion(np.arange(len(bits)), bits, valid, v1, v2), order=3)
+    fallen = valid.copy()
+    fallen[100] = 0
+    with pytest.raises(ValueError):
+        measure.window(measure.Conversion(np.arange(len(bits)), bits, fallen, v1, v2, v3), order=3)
+
+
 def test_tracking_is_the_largest_difference_wherever_it_lies():
     circuit = np.zeros(6)
     for model in ([0, 0.002, -0.005, 0, 0, 0], [0, 0, 0, 0, 0.002, -0.005], [-0.005, 0.002, 0, 0, 0, 0]):
@@ -267,6 +343,28 @@ def test_fit_recovers_the_coefficients_of_a_record(b1, b2):
     # a swapped decision sign or states one cycle late give a different fit
     assert measure.fit_coefficients(0.3, -y, v1, v2)[0] < 0
     assert measure.fit_coefficients(0.3, y[1:], v1[:-1], v2[:-1])[0] != pytest.approx(b1, rel=0.01)
+
+
+@pytest.mark.parametrize("b", [(0.25, 0.25, 0.25), (0.24, 0.25, 0.26), (0.26, 0.25, 0.24)])
+def test_fit_recovers_the_coefficients_of_a_third_order_record(b):
+    y, v1, v2, v3 = loop.run3(np.full(256, 0.3), b=b, v=(0.004, 0.0, 0.0))
+    assert measure.fit_coefficients(0.3, y, v1, v2, v3) == pytest.approx(b, rel=1e-12)
+    assert measure.fit_coefficients(0.3, y, v1, v2) == pytest.approx(b[:2], rel=1e-12)
+    # v3 one cycle late, or v2 and v3 swapped, give a different b3
+    assert measure.fit_coefficients(0.3, y[1:], v1[1:], v2[1:], v3[:-1])[2] != pytest.approx(b[2], rel=0.01)
+    assert measure.fit_coefficients(0.3, y, v1, v3, v2)[2] != pytest.approx(b[2], rel=0.01)
+    _, _, _, _, b3, offset3 = measure.fit_steps(0.3, y, v1, v2 + 0.002, v3)
+    assert b3 == pytest.approx(b[2], rel=1e-9) and offset3 == pytest.approx(-0.002, rel=1e-6)
+
+
+def test_fit_refuses_garbled_third_states():
+    y, v1, v2, v3 = loop.run3(np.full(16, 0.3))
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, y, v1, v2, v3[:-1])
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, y, v1, v2, np.where(np.arange(16) == 5, np.nan, v3))
+    with pytest.raises(ValueError):
+        measure.fit_coefficients(0.3, y, v1, v2, np.zeros(16))
 
 
 def test_fit_refuses_garbled_records():
