@@ -290,6 +290,41 @@ def clocked(folder, fields):
     return CLOCKED_INPUT_FS, bits, v1, v2
 
 
+# One unit of each capacitor array at the corner, whose MIM density reaches the bench only through
+# the kit's parameters in the header
+MIM_UNITS = """* MIM unit capacitors at the corner
+.include "{header}"
+vlarge large 0 dc 0 ac 1
+xlarge large 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+vsmall small 0 dc 0 ac 1
+xsmall small 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+
+.control
+ac lin 1 100k 100k
+let large = abs(imag(i(vlarge))) / (2 * pi * 100k)
+let small = abs(imag(i(vsmall))) / (2 * pi * 100k)
+echo "unit_large = $&large"
+echo "unit_small = $&small"
+.endc
+.end
+"""
+# Units of each array, one side: integrator 1 of 15.6 um units, integrator 2 of 11 um units
+UNITS = {"cs1": ("large", 3), "ccds": ("large", 3), "cf1": ("large", 12), "cs2": ("small", 1), "cf2": ("small", 4)}
+
+
+def capacitors(units):
+    """Each array's capacitance (F, one side) from the capacitance of its unit (F) by size."""
+    if set(units) != {"large", "small"} or not all(0 < value < 1e-12 and np.isfinite(value) for value in units.values()):
+        raise ValueError(f"the MIM units must be two capacitances under 1 pF, large and small: {units}")
+    return {name: count * units[size] for name, (size, count) in UNITS.items()}
+
+
+def mim_capacitors(folder, header):
+    """capacitors() at this corner, from one simulated unit of each size."""
+    printout = simulate(folder, "mim_units", MIM_UNITS.format(header=header))
+    return capacitors({size: figures.printed(printout, f"unit_{size}") for size in ("large", "small")})
+
+
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -376,9 +411,10 @@ def measure(folder):
 
     ron, step1, slope1, step2, slope2 = transfer(folder, fields)
     x, bits, v1, v2 = clocked(folder, fields)
+    caps = mim_capacitors(folder, header)
 
-    first, parts1 = figures.first_integrator(ota1, step1, INPUT1_FS, slope1, nop1, ron, temp)
-    second, parts2 = figures.second_integrator(ota2, step2, INPUT2_FS, slope2, nop2, ron, temp)
+    first, parts1 = figures.first_integrator(ota1, step1, INPUT1_FS, slope1, nop1, ron, temp, cs=caps["cs1"])
+    second, parts2 = figures.second_integrator(ota2, step2, INPUT2_FS, slope2, nop2, ron, temp, cs=caps["cs2"])
     static = first.b, second.b
     first, second = figures.fitted(first, second, x, bits, v1, v2)
     printout = {
@@ -391,6 +427,7 @@ def measure(folder):
         "ota2_slope_v_per_us": slope2 * 1e-6,
         "ron_kohm": ron / 1e3, "comparator_offset_mv": offset_mv,
         "b1": first.b, "b2": second.b, "b1_static": static[0], "b2_static": static[1],
+        "cs1_pf": caps["cs1"] * 1e12, "cs2_pf": caps["cs2"] * 1e12,
     }
     # Integrator 3 is a second instance of integrator 2's cell, so it takes integrator 2's figures.
     return Blocks(first, second, figures.comparator_offset(offset_mv * 1e-3), {1: parts1, 2: parts2}, printout,

@@ -11,8 +11,6 @@ from blocks import ROOT
 sys.path.insert(0, str(ROOT))
 from model import figures, loop, noise  # noqa: E402
 
-CS, CCDS, CF = 1.5e-12, 1.5e-12, 6e-12
-
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -21,12 +19,14 @@ def main():
         title="Transmission gate at mid-rail", dummy=blocks.OTA1_DIODE + "\n" + blocks.OTA2_DIODE, **fields))
     ron = figures.printed(switch, "ron")
     nop, corner, omega_t, cin = blocks.input_noise(folder, fields, "ota1")
+    caps = blocks.mim_capacitors(folder, fields["header"])
+    cs, ccds, cf = caps["cs1"], caps["ccds"], caps["cf1"]
 
-    beta = CF / (CF + CS + CCDS * cin / (CCDS + cin)) * CCDS / (CCDS + cin)
-    beta_cds = CF / (CF + CCDS)
+    beta = cf / (cf + cs + ccds * cin / (ccds + cin)) * ccds / (ccds + cin)
+    beta_cds = cf / (cf + ccds)
     # A two-pole loop of any phase margin passes the noise of a single pole at beta omega_t.
     omega_int = beta * omega_t
-    model = noise.Integrator(CS, ron, beta, beta_cds, omega_int, beta_cds * omega_t, nop, float(os.environ["SIGNOFF_TEMP"]))
+    model = noise.Integrator(cs, ron, beta, beta_cds, omega_int, beta_cds * omega_t, nop, float(os.environ["SIGNOFF_TEMP"]))
     parts = model.parts()
     switches = parts["sw1"] + parts["sw2"] + parts["sw3"]
     opamp = parts["op_int"] + parts["op_cds"]
@@ -40,6 +40,7 @@ def main():
     print(f"ron_kohm = {ron / 1e3:.4f}")
     print(f"cin_ff = {cin * 1e15:.2f}")
     print(f"beta = {beta:.4f}")
+    print(f"cs_pf = {cs * 1e12:.4f}")
 
 
 if __name__ == "__main__":

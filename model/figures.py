@@ -7,7 +7,7 @@ import numpy as np
 from . import circuit, loop, measure, noise
 
 # CAPACITORS (F, one side)
-CS1, CS2 = 1.5e-12, 0.25e-12       # sampling capacitors, one side, for their kT/C
+CS1, CS2 = 1.5e-12, 0.25e-12       # sampling capacitors at the nominal MIM density, for their kT/C
 # The summer holds the units of both modes on its summing node, those of the other mode parked at VCM.
 SUMMER_UNIT, SUMMER_UNITS, SUMMER_WIRE = 52e-15, 2 + 8 + 16 + 5, 10e-15
 
@@ -125,13 +125,13 @@ def without_gain_error(integrator, step):
     return dataclasses.replace(integrator, b=integrator.b * (1 + held_error))
 
 
-def first_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
+def first_integrator(ota, step, input_fs, slope, nop, ron, temp_c, cs=CS1):
     """Integrator 1 from the ota1 deck's figures, its step (V) from an input (FS), its slope (V/s),
-    Nop and Ron. The CDS network of the noise model is the hold network, with
+    Nop, Ron and Cs at the corner. The CDS network of the noise model is the hold network, with
     beta_cds = Cf/(Cf + C_CDS + Cin)."""
     unity, pole = loop_unity(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"]), second_pole(ota["ugf_int_mhz"] * 1e6, ota["pm_int_deg"])
     unity_cds = loop_unity(ota["ugf_hold_mhz"] * 1e6, ota["pm_hold_deg"])
-    parts = noise.Integrator(CS1, ron, ota["beta_int"], ota["beta_hold"], unity, unity_cds, nop, temp_c).parts()
+    parts = noise.Integrator(cs, ron, ota["beta_int"], ota["beta_hold"], unity, unity_cds, nop, temp_c).parts()
     switches, opamp = sampled_noise(parts)
     high, low = swing_edges(ota["out_diff_swing_pos_v"], ota["out_diff_swing_neg_v"])
     gain = [10 ** (ota[name] / 20) for name in ("gain_hold_db", "gain_swing_pos_db", "gain_swing_neg_db")]
@@ -140,12 +140,12 @@ def first_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
     return without_gain_error(measured, step), parts
 
 
-def second_integrator(ota, step, input_fs, slope, nop, ron, temp_c):
-    """Integrator 2 from the ota2 deck's figures. It has no CDS, so the noise model's sampling
-    network drops out (beta_cds = omega_cds = 0) and S3 leaves its whole kT/2Cs."""
+def second_integrator(ota, step, input_fs, slope, nop, ron, temp_c, cs=CS2):
+    """Integrator 2 from the ota2 deck's figures, with Cs2 at the corner. It has no CDS, so the
+    noise model's sampling network drops out (beta_cds = omega_cds = 0) and S3 leaves its whole kT/2Cs."""
     unity = loop_unity(ota["ugf_integrate_mhz"] * 1e6, ota["pm_integrate_deg"])
     pole = second_pole(ota["ugf_integrate_mhz"] * 1e6, ota["pm_integrate_deg"])
-    parts = noise.Integrator(CS2, ron, ota["beta_integrate"], 0.0, unity, 0.0, nop, temp_c).parts()
+    parts = noise.Integrator(cs, ron, ota["beta_integrate"], 0.0, unity, 0.0, nop, temp_c).parts()
     switches, opamp = sampled_noise(parts)
     high, low = swing_edges(ota["out_diff_swing_pos_v"], ota["out_diff_swing_neg_v"])
     gain = [10 ** (ota[name] / 20) for name in ("gain_db", "gain_swing_pos_db", "gain_swing_neg_db")]

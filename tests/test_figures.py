@@ -159,8 +159,10 @@ def test_integrators_from_block_figures():
     assert first.unity == pytest.approx(2 * math.pi * 9.84e6 / math.sin(math.radians(87.6)))
     switches = parts["sw1"] + parts["sw2"] + parts["sw3"]
     assert first.switch_rms == pytest.approx(math.sqrt(2 * switches) / 0.9)
-    # sw1 alone is kT/2Cs
+    # sw1 alone is kT/2Cs, with Cs at the corner where it is given
     assert parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 3e-12)
+    low, low_parts = figures.first_integrator(OTA1, 0.45, 2.0, 8e6, (13.6e-9) ** 2, 563.0, 27.0, cs=1.2e-12)
+    assert low_parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 2.4e-12) and low.switch_rms > first.switch_rms
 
     second, parts = figures.second_integrator(OTA2, 0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
     assert second.b == pytest.approx(0.25, rel=1e-3) and second.pole == math.inf and second.slew == math.inf
@@ -171,6 +173,8 @@ def test_integrators_from_block_figures():
     assert 1 / second.inverse_gain(-0.7016 / 0.9) == pytest.approx(10 ** (63.5 / 20))
     assert 1 / second.inverse_gain(0.0) == pytest.approx(10 ** (64.3 / 20))
     assert parts["sw3"] == pytest.approx(parts["sw1"]) and parts["op_cds"] == 0
+    _, high_parts = figures.second_integrator(OTA2, 0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0, cs=0.3e-12)
+    assert high_parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 0.6e-12)
 
 
 def test_coefficients_follow_the_measured_transfer():

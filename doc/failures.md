@@ -231,3 +231,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: in the clean-clone CI run of commit 2fd244d, the first with the routed sequencer, each modulator run took 1,417 to 1,495 s of analysis against 911 to 969 s before, and the pd_pulse_clears row was refused because its deck has no vdd supply and the row did not say so.
 - Cause: the flow's port buffering chose the delay cell clkdlybuf4s15_1 for the sequencer's inputs and outputs and for the decimator's outputs, whose slow internal edges the whole-circuit transients had to follow at every clk edge. The row's refusal was a missing reason in the configuration.
 - Fix: flow/config.mk names buf_2 as the port buffer, and the row says that the sequencer runs on vddd alone. The 40-cycle slice at ff_hot took 171 s of analysis with buf_2 against 191 s with the delay cells, and the next CI run, of commit 19ffbdc, passed in 1,651 s with the modulator runs at 1,108 to 1,166 s.
+
+## Noise estimate at nominal capacitors
+
+- Failure: the noise bench and the model's noise generators took Cs, C_CDS and Cf at their nominal values (1.5, 1.5 and 6 pF a side) at every corner, while the corners use the kit's low MIM parameters at ff_hot and its high ones at ss_cold. The noise row's worst corner, ff_hot, read low.
+- Cause: the capacitors were constants in benches/noise.py and model/figures.py. A corner's cap setting reaches a command bench only through the kit's parameter file in its header.
+- Fix: both benches simulate one MIM unit of each size (15.6 and 11 um) through the corner's header and build the arrays from it (benches/blocks.py). Cs is then 1.309, 1.488 and 1.680 pF at ff_hot, tt and ss_cold, because the kit changes the unit's edge as well as its density (1.78, 2.00 and 2.23 fF/um²). The noise row moved from 12.24 to 12.675 uV at ff_hot, from 10.75 to 10.774 uV at tt and from 9.474 to 9.189 uV at ss_cold (`signoff sim signoff/drivermonitor.toml noise --corner C` on the working copy of this change, against run A of the README).
