@@ -97,6 +97,25 @@ class Integrator:
         target = (held + charge) / (1 + self.inverse_gain(goal) / self.beta_int)
         return target - self.residual(target - v)
 
+    def stepper(self):
+        """update() as a closure over the figures. It repeats update's arithmetic step for step,
+        so the two agree to the bit, and runs the sample loops about three times faster."""
+        inverse = 1 / self.gain
+        high, low = 1 / self.gain_high - inverse, 1 / self.gain_low - inverse
+        edge, edge_low, b, offset = self.edge, self.edge_low, self.b, self.offset
+        beta_hold, beta_int, linear, settled, residual = self.beta_hold, self.beta_int, self.linear, self.settled, self.residual
+
+        def step(v, u):
+            charge = b * (u + offset)
+            goal = v + charge
+            held = v * (1 + (inverse + high * (v / edge) ** 2 if v >= 0 else inverse + low * (v / edge_low) ** 2) / beta_hold)
+            gain_error = inverse + high * (goal / edge) ** 2 if goal >= 0 else inverse + low * (goal / edge_low) ** 2
+            target = (held + charge) / (1 + gain_error / beta_int)
+            change = target - v
+            return target - (change * settled if abs(change) <= linear else residual(change))
+
+        return step
+
 
 def noise(integrator, count, generator):
     """The integrator's two sampled-noise sequences (switches, op-amp), each white and Gaussian."""
@@ -131,7 +150,7 @@ def run(x, first, second, offset=0.0, seed=1, noisy=True, v1=0.0, v2=0.0, third=
     y = [0.0] * count
     if third is None:
         k1, k2 = loop.K1, loop.K2
-        step1, step2 = first.update, second.update
+        step1, step2 = first.stepper(), second.stepper()
         states = [(0.0, 0.0)] * count
         for n in range(count):
             states[n] = v1, v2
@@ -142,7 +161,7 @@ def run(x, first, second, offset=0.0, seed=1, noisy=True, v1=0.0, v2=0.0, third=
         return np.array(y), states[:, 0], states[:, 1]
 
     k1, k2, k3 = loop.K3
-    step1, step2, step3 = first.update, second.update, third.update
+    step1, step2, step3 = first.stepper(), second.stepper(), third.stepper()
     into_third = (drawn[2][0] + drawn[2][1]).tolist()
     states = [(0.0, 0.0, 0.0)] * count
     flagged = [1] * count

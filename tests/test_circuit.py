@@ -244,3 +244,12 @@ def test_third_order_paths_of_known_form():
             circuit.in_band_power(1e-3, stage, b=(0.25, 0.25, 0.25))
     with pytest.raises(ValueError):
         circuit.in_band_power(1e-3, 1, b=(0.25, 0.25))
+
+
+@pytest.mark.parametrize("stage", [integrator(), integrator(slew=3e6, offset=1e-3), integrator(unity=1e7, pole=INF, slew=1e6),
+                                   circuit.Integrator.ideal(0.25)])
+def test_stepper_repeats_update_to_the_bit(stage):
+    step = stage.stepper()
+    generator = np.random.default_rng(5)
+    for v, u in zip(generator.uniform(-0.8, 0.8, 2000).tolist(), generator.uniform(-2, 2, 2000).tolist()):
+        assert step(v, u) == stage.update(v, u)
