@@ -325,7 +325,17 @@ def mim_capacitors(folder, header):
     return capacitors({size: figures.printed(printout, f"unit_{size}") for size in ("large", "small")})
 
 
+# Set by scripts/replay.py: each simulation's output is read from its log in the run folder, which
+# an earlier run left there, in place of running ngspice again.
+REPLAY = False
+
+
 def simulate(folder, name, text):
+    if REPLAY:
+        log = folder / f"{name}.log"
+        if not log.is_file():
+            raise SystemExit(f"the run folder {folder} holds no {log.name} to replay")
+        return log.read_text()
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr

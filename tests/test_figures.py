@@ -1,5 +1,6 @@
 import cmath
 import dataclasses
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -339,8 +340,8 @@ def test_the_model_of_a_record_tracks_it_exactly():
     assert got["b1_fit"] == pytest.approx(0.248, rel=2e-3) and got["b2_fit"] == pytest.approx(0.2499, rel=2e-3)
 
 
-@pytest.mark.parametrize("share", [1.05, 0.95])
-def test_either_coefficient_off_by_5_percent_fails_its_rows(share):
+@pytest.mark.parametrize("share", [1.02, 0.98, 1.05, 0.95])
+def test_either_coefficient_off_by_2_or_5_percent_fails_its_rows(share):
     first, second = stages()
     bits, v1, v2 = transistor_record(first, second, drift=-2.3e-5)
     right = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
@@ -365,6 +366,41 @@ def test_offsets_of_the_record_are_its_own_and_do_not_fail_the_rows(offset):
     assert got["v1_offset_fs"] == pytest.approx(-2.3e-5 / first.b, rel=0.05)
     assert got["model_tracks_v1_pct"] < limit("model_tracks_v1") / 4
     assert got["model_tracks_v2_pct"] < limit("model_tracks_v2") / 4
+
+
+def recorded_case():
+    """The 256-cycle window of a whole-circuit run at tt at 0.3 FS and the model's integrators of
+    the same run (scripts/replay.py)."""
+    case = json.loads((Path(__file__).resolve().parent / "cases/modulator_window_tt.json").read_text())
+    first, second = (circuit.Integrator(**case[name]) for name in ("first", "second"))
+    return case["x"], np.array(case["bits"]), np.array(case["v1"]), np.array(case["v2"]), first, second, case["offset"]
+
+
+def test_the_recorded_run_meets_the_tracking_rows():
+    x, bits, v1, v2, first, second, offset = recorded_case()
+    got = figures.against_transistors(x, bits, v1, v2, first, second, offset)
+    assert len(bits) == 256
+    assert got["model_tracks_v1_pct"] < limit("model_tracks_v1") / 4 and got["model_tracks_v2_pct"] < limit("model_tracks_v2") / 4
+    assert got["b1_fit_error_pct"] < limit("b1_fit") / 10 and got["b2_fit_error_pct"] < limit("b2_fit") / 10
+
+
+@pytest.mark.parametrize("share", [1.02, 0.98])
+def test_a_2_percent_coefficient_error_fails_the_tracking_rows_on_the_recorded_run(share):
+    x, bits, v1, v2, first, second, offset = recorded_case()
+    got = figures.against_transistors(x, bits, v1, v2, dataclasses.replace(first, b=first.b * share), second, offset)
+    assert got["model_tracks_v1_pct"] > 4 * limit("model_tracks_v1")
+    assert got["model_tracks_v2_pct"] < limit("model_tracks_v2")
+    got = figures.against_transistors(x, bits, v1, v2, first, dataclasses.replace(second, b=second.b * share), offset)
+    assert got["model_tracks_v2_pct"] > 4 * limit("model_tracks_v2")
+    assert got["model_tracks_v1_pct"] < limit("model_tracks_v1")
+
+
+def test_a_garbled_recorded_run_fails():
+    x, bits, v1, v2, first, second, offset = recorded_case()
+    with pytest.raises(ValueError):
+        figures.against_transistors(x, bits, v1[:-1], v2, first, second, offset)
+    with pytest.raises(ValueError):
+        figures.against_transistors(x, bits, np.where(np.arange(256) == 9, np.nan, v1), v2, first, second, offset)
 
 
 def test_against_transistors_refuses_records_of_unequal_length():
