@@ -148,13 +148,15 @@ sweep: all
 	$(PYTHON) scripts/sweep_table.py build/sweep
 
 # DATASHEET
-# Tables of doc/datasheet.md and README.md, and the curves in doc/, from the runs of `make test`.
+# Tables of doc/datasheet.md and README.md, and the curves in doc/, from the runs of `make test`
+# and `make offsets`.
 # The switch and comparator benches carry no row, so signoff run leaves them out and they are run here.
 BLOCK_RUN := build/datasheet/blocks
 DATASHEET_SIMS ?= signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out $(BLOCK_RUN)
 DATASHEET_RUNS ?= --run A drivermonitor build/signoff/drivermonitor "signoff run signoff/drivermonitor.toml" \
 	--run B integrator1 build/signoff/integrator1 "signoff run signoff/integrator1.toml" \
-	--run C drivermonitor $(BLOCK_RUN) "$(DATASHEET_SIMS)"
+	--run C drivermonitor $(BLOCK_RUN) "$(DATASHEET_SIMS)" \
+	--run D offsets build/signoff/offsets "signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 3"
 
 datasheet:
 	$(DATASHEET_SIMS)

@@ -92,7 +92,10 @@ def band_powers(bits, cycles, fs=FS_HZ, band_hz=BAND_HZ, width=3):
     if bits.ndim != 2 or bits.shape[1] < 1024 or not np.all(np.isfinite(bits)):
         raise ValueError("the spectrum needs finite records of at least 1024 samples")
     samples = bits.shape[1]
-    transforms = np.fft.rfft((bits - bits.mean(axis=1, keepdims=True)) * np.hanning(samples), axis=1)
+    # The periodic Hann window leaves a coherent tone in its own bin and the two beside it. The
+    # symmetric one (np.hanning) leaks -70 dB into the bins two away in a record of 1024 words.
+    window = np.hanning(samples + 1)[:-1]
+    transforms = np.fft.rfft((bits - bits.mean(axis=1, keepdims=True)) * window, axis=1)
     spectrum = np.abs(transforms.mean(axis=0)) ** 2
     edge = int(band_hz * samples / fs)
     if not width < cycles < edge - width:

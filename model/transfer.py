@@ -50,19 +50,10 @@ def worst(inputs, residuals):
     return float(abs(residuals[index])), float(inputs[index])
 
 
-def pooled_rms(words):
-    """Spread of the words about their own level's mean, pooled over the levels: the sum of the
-    squared deviations over the sum of (count - 1)."""
-    records = checked_words(words, len(words))
-    if not records:
-        raise ValueError("no levels to pool")
-    squares = sum(float(np.sum((record - record.mean()) ** 2)) for record in records)
-    return math.sqrt(squares / sum(len(record) - 1 for record in records))
-
-
 def dc_transfer(inputs, words):
     """DC transfer from the data words (LSB) taken at each input level (FS). Offset, gain error and
-    INL are in ppm of full scale, INL the largest distance of a level's mean from the line."""
+    INL are in ppm of full scale, INL the largest distance of a level's mean from the line, and
+    the residuals' rms about the line takes out the line's two degrees of freedom."""
     inputs = checked_inputs(inputs)
     records = checked_words(words, len(inputs))
     means = np.array([record.mean() for record in records]) / WORD_FS
@@ -73,10 +64,31 @@ def dc_transfer(inputs, words):
         "gain_error_ppm": gain_error * 1e6,
         "inl_ppm": inl * 1e6,
         "inl_at_fs": at,
-        "noise_lsb": pooled_rms(records),
+        "residual_rms_ppm": math.sqrt(float(np.sum(residuals ** 2)) / (len(inputs) - 2)) * 1e6,
         "means_fs": means,
         "residuals_ppm": residuals * 1e6,
         "rms_lsb": np.array([record.std(ddof=1) for record in records]),
+    }
+
+
+def word_noise(inputs, rms, thermal):
+    """Word noise over the levels (LSB): the least and greatest of the levels' rms with the level
+    where each lies, their median, and the levels at which the thermal part leads, taken as those
+    whose rms is under sqrt(2) thermal (the thermal part then exceeds the rest, the two adding in
+    power), with the largest input among them (0 where there are none)."""
+    inputs = checked_inputs(inputs)
+    rms = np.asarray(rms, dtype=float)
+    if rms.shape != inputs.shape or not np.all(np.isfinite(rms)) or np.any(rms < 0):
+        raise ValueError("the word noise must be finite and not negative, one for each input level")
+    if not (thermal >= 0 and math.isfinite(thermal)):
+        raise ValueError("the thermal part must be finite and not negative")
+    least, greatest = int(np.argmin(rms)), int(np.argmax(rms))
+    led = np.abs(inputs[rms < math.sqrt(2) * thermal])
+    return {
+        "least_lsb": float(rms[least]), "least_at_fs": float(inputs[least]),
+        "greatest_lsb": float(rms[greatest]), "greatest_at_fs": float(inputs[greatest]),
+        "median_lsb": float(np.median(rms)),
+        "thermal_led_levels": len(led), "thermal_led_within_fs": float(led.max()) if len(led) else 0.0,
     }
 
 

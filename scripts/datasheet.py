@@ -28,6 +28,8 @@ class Row:
     spec: tuple = ()             # rows of the specification that judge this figure
     config: str = "drivermonitor"
     several: object = None       # min or max, for a figure printed more than once in a run
+    statistic: str = ""          # mean or sigma over the samples of each corner, in place of each sample
+    scale: float = 1.0           # from the unit printed to the row's unit
 
 
 # ELECTRICAL CHARACTERISTICS
@@ -83,12 +85,33 @@ ROWS = [
     Row("Distortion in 4 kHz", "model.distortion_uv", "uV", "-6 dBFS sine, harmonics locked to the tone"),
     Row("Switch noise in 4 kHz, both integrators", "model.switch_noise_uv", "uV", "sampled-noise terms"),
     Row("Op-amp noise in 4 kHz, both integrators", "model.opamp_noise_uv", "uV", "sampled-noise terms"),
-    Row("DC offset", "model.dc_offset_ppm", "ppm FS", "line through 37 levels, -0.9 to 0.9 FS, 192 words each after wake-up"),
-    Row("DC gain error", "model.dc_gain_error_ppm", "ppm FS", "same line"),
-    Row("Integral nonlinearity, DC", "model.dc_inl_ppm", "ppm FS", "largest distance of a level's mean word from the line"),
-    Row("Word noise, rms", "model.word_noise_lsb", "LSB", "spread about each level's mean, pooled over the 37 levels"),
-    Row("Word noise, rms, input-referred", "model.word_noise_uv", "uV", "same spread, 0.9 V FS"),
-    Row("Word noise, rms, noise generators off", "model.word_noise_quiet_lsb", "LSB", "quantization of the loop alone"),
+    Row("SNDR in 4 kHz, third-order mode", "model.sndr3_db", "dB", "-6 dBFS sine, 2^16 samples, worst of 8 noise seeds",
+        spec=("sndr3",)),
+    Row("Largest stable DC input, third-order mode", "model.stable_dc3_fs", "FS",
+        "either sign, 0.01 FS steps, no overload in 16,384 cycles", spec=("stable_dc3",)),
+    Row("SNR of the words, -6 dBFS", "model.word_snr_db", "dB", "1,024 words through the sinc3 decimator"),
+    Row("SNR of the words, -6 dBFS, third-order mode", "model.word_snr3_db", "dB", "1,024 words through the sinc3 decimator"),
+    Row("DC offset, input-referred, untrimmed, mean", "modulator_offset.offset_pct", "ppm FS",
+        "3 fixed-seed mismatch samples a corner (Offset)", samples=3, config="offsets", statistic="mean", scale=1e4),
+    Row("DC offset, input-referred, untrimmed, sigma", "modulator_offset.offset_pct", "ppm FS",
+        "the same samples", samples=3, config="offsets", statistic="sigma", scale=1e4),
+    Row("DC gain error of the words", "model.dc_gain_error_ppm", "ppm FS",
+        "line through 37 levels, -0.9 to 0.9 FS, 192 words each after wake-up; the record's floor, no gain error modelled"),
+    Row("Residual of a level's mean word, rms", "model.dc_residual_rms_ppm", "ppm FS",
+        "same 37 levels: the floor that 192 words leave on a level's mean"),
+    Row("Integral nonlinearity of the words, DC", "model.dc_inl_ppm", "ppm FS",
+        "largest of the 37 residuals, as the floor gives it; no nonlinearity modelled"),
+    Row("Word noise, rms, least over the levels", "model.word_noise_least_lsb", "LSB",
+        "each of the 37 levels about its own mean"),
+    Row("Word noise, rms, median over the levels", "model.word_noise_median_lsb", "LSB", "same levels"),
+    Row("Word noise, rms, greatest over the levels", "model.word_noise_greatest_lsb", "LSB",
+        "same levels, quantization dominates"),
+    Row("Level of the greatest word noise", "model.word_noise_greatest_at_fs", "FS", "same levels"),
+    Row("Word noise, rms, thermal part alone", "model.word_noise_thermal_lsb", "LSB",
+        "noise generators through the loop and the sinc3 weights"),
+    Row("Levels at which the thermal part leads the word noise", "model.word_noise_thermal_led_levels", "levels",
+        "of 37, word noise under sqrt(2) times the thermal part"),
+    Row("Largest such level", "model.word_noise_thermal_led_within_fs", "FS", "size of the input"),
     Row("Model against transistors, 256-bit means", "modulator.mean_diff_pct", "% FS", "0.3 FS DC input",
         spec=("agreement",)),
     Row("Model's integrator 1 against v1 of the transistors", "modulator.model_tracks_v1_pct", "% FS",
@@ -140,6 +163,7 @@ DRAWN = {
     "modulator": ("integrator1", "tg"),
     "slice": ("integrator1", "tg"),
     "wake_rails": ("integrator1", "tg"),
+    "modulator_offset": ("integrator1", "tg"),
 }
 WHOLLY_DRAWN = {"ota1", "integrator1", "switch"}
 # Benches whose figures come from no transistor netlist
@@ -222,6 +246,22 @@ def places(corners, samples):
     if samples:
         return [f"{corner}_sample_{index}" for corner in corners for index in range(1, samples + 1)]
     return list(corners)
+
+
+def statistic(values, name):
+    """Mean or sigma over the samples of each corner, keyed by corner."""
+    corners = dict.fromkeys(place.rsplit("_sample_", 1)[0] for place in values)
+    found = {}
+    for corner in corners:
+        each = [value for place, value in values.items() if place.rsplit("_sample_", 1)[0] == corner]
+        if name == "mean":
+            found[corner] = sum(each) / len(each)
+        elif name == "sigma" and len(each) > 1:
+            mean = sum(each) / len(each)
+            found[corner] = math.sqrt(sum((value - mean) ** 2 for value in each) / (len(each) - 1))
+        else:
+            raise DatasheetError(f"no {name or 'statistic'} of {len(each)} samples at {corner}")
+    return found
 
 
 def gather(runs, config, figure, corners, samples, several=None):
@@ -314,6 +354,9 @@ def characteristics(rows, runs):
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         values, used = gather(runs, row.config, row.figure, row.corners, row.samples, row.several)
+        if row.statistic:
+            values = statistic(values, row.statistic)
+        values = {place: value * row.scale for place, value in values.items()}
         low, high = min(values.values()), max(values.values())
         typical = fmt(values["tt"]) if "tt" in values else DASH
         limits = spec_rows(row.config)

@@ -180,8 +180,8 @@ def dc_inl(runs, png):
             table = np.loadtxt(path, ndmin=2)
         except (OSError, ValueError):
             raise DatasheetError(f"{path} is missing or garbled") from None
-        if table.shape[1] != 4 or len(table) < 3 or not np.all(np.isfinite(table)):
-            raise DatasheetError(f"{path} is not a table of four columns")
+        if table.shape[1] != 5 or len(table) < 3 or not np.all(np.isfinite(table)):
+            raise DatasheetError(f"{path} is not a table of five columns")
         axes.plot(table[:, 0], table[:, 2], marker=".", linewidth=1, label=corner)
         used.append(run)
     axes.axhline(0, color="black", linewidth=0.6)

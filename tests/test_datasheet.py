@@ -64,6 +64,32 @@ def test_limits_come_from_the_locked_rows():
     assert cells(line)[2:7] == ["11.33 (ss_cold)", "13.08", "15.26 (ff_hot)", "uV", "≤ 35 uV"]
 
 
+OFFSETS = Path(__file__).parent / "cases" / "offsets_run"
+
+
+def test_mean_and_sigma_over_the_samples_of_each_corner():
+    # samples at tt -0.0100, -0.0018 and -0.0066 % FS: mean -61.33 ppm, sigma 41.20 ppm
+    run = Run("D", "offsets", OFFSETS, "signoff sim corners/offsets.toml modulator_offset --samples 3")
+    rows = [Row("Offset, mean", "modulator_offset.offset_pct", "ppm FS", samples=3, config="offsets", statistic="mean", scale=1e4),
+            Row("Offset, sigma", "modulator_offset.offset_pct", "ppm FS", samples=3, config="offsets", statistic="sigma", scale=1e4)]
+    mean, sigma = datasheet.characteristics(rows, [run])[2:]
+    assert cells(mean)[2:5] == ["-73.33 (ff_hot)", "-61.33", "-43.33 (ss_cold)"]
+    assert cells(sigma)[2:5] == ["27.1 (ss_cold)", "41.2", "47.61 (ff_hot)"]
+
+
+def test_statistic_needs_its_samples(tmp_path):
+    folder = Path(shutil.copytree(OFFSETS, tmp_path / "run"))
+    shutil.rmtree(folder / "spec/modulator_offset/tt_sample_3")
+    run = Run("D", "offsets", folder, "signoff sim")
+    with pytest.raises(DatasheetError):
+        datasheet.characteristics([Row("Offset", "modulator_offset.offset_pct", "ppm FS", samples=3, config="offsets",
+                                       statistic="mean")], [run])
+    with pytest.raises(DatasheetError):
+        datasheet.statistic({"tt_sample_1": 1.0}, "sigma")
+    with pytest.raises(DatasheetError):
+        datasheet.statistic({"tt_sample_1": 1.0, "tt_sample_2": 2.0}, "median")
+
+
 def test_row_at_one_corner_has_no_typical():
     line = datasheet.characteristics([Row("OTA2 DC gain", "ota2.gain_db", "dB", corners=("ff_hot",))], [run_of(CASE)])[2]
     assert cells(line)[1:5] == ["ff_hot only", "62 (ff_hot)", "–", "62 (ff_hot)"]

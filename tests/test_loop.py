@@ -109,3 +109,12 @@ def test_third_order_loop_overloads_beyond_its_range():
     assert loop.overloads3(0.9) and loop.overloads3(-0.9)
     assert not loop.overloads3(0.75) and not loop.overloads3(-0.75)
     assert not loop.overloads3(0.75, dither=loop.DITHER_FS, seed=2)
+
+
+def test_a_short_coherent_record_leaks_nothing_beyond_the_tone():
+    # 1024 words of a -6 dBFS tone with a second tone 80 dB under it read 80 dB, not the window's floor
+    samples, cycles = 1024, 129
+    tone = loop.sine(samples, 0.5, cycles)
+    assert loop.sndr_db(tone + loop.sine(samples, 0.5e-4, 301), cycles, fs=8000.0, band_hz=4000.0) == pytest.approx(80, abs=0.05)
+    signal, harmonics, rest = loop.band_powers(tone, cycles, fs=8000.0, band_hz=4000.0)
+    assert harmonics + rest < 1e-20 * signal

@@ -48,19 +48,44 @@ def test_worst_takes_the_larger_magnitude_in_both_orders():
     assert transfer.worst([0.1, 0.2], [-5e-6, 2e-6]) == (5e-6, 0.1)
 
 
-# POOLED NOISE
-def test_pooled_rms_takes_each_level_about_its_own_mean():
-    # squares 8 over 2 degrees of freedom and 18 over 1: 26/3, where counting every word would give
-    # 26/5 and a mean of the levels' variances 11
-    assert transfer.pooled_rms([[10, 12, 14], [0, 6]]) == pytest.approx(math.sqrt(26 / 3))
-    assert transfer.pooled_rms([[0, 6], [10, 12, 14]]) == pytest.approx(math.sqrt(26 / 3))
+# WORD NOISE AND RESIDUALS
+def test_each_level_keeps_its_own_word_noise():
     found = transfer.dc_transfer([-0.5, 0.0, 0.5], [[100, 104], [-7, -7, -7], [5, 5, 8, 8]])
-    assert found["noise_lsb"] == pytest.approx(math.sqrt((8 + 0 + 9) / (1 + 2 + 3)))
     assert found["rms_lsb"] == pytest.approx([math.sqrt(8), 0, math.sqrt(3)])
+    # an offset of the words does not count as noise
+    assert transfer.dc_transfer([-0.5, 0.0, 0.5], [[1e6, 1e6 + 2], [0, 2], [-3e5, -3e5 + 2]])["rms_lsb"] == pytest.approx([math.sqrt(2)] * 3)
 
 
-def test_offset_of_the_words_does_not_count_as_noise():
-    assert transfer.pooled_rms([[1e6, 1e6 + 2], [-3e5, -3e5 + 2]]) == pytest.approx(math.sqrt(2))
+def test_residual_rms_takes_out_the_line():
+    # each bow sums to 26 ppm^2 over 5 levels, less the line's 2 degrees of freedom
+    for bow in (BOW_LOW, BOW_HIGH):
+        found = transfer.dc_transfer(LEVELS, words_of(LEVELS + bow * 1e-6))
+        assert found["residual_rms_ppm"] == pytest.approx(math.sqrt(26 / 3), rel=1e-6)
+
+
+LEVELS_9 = np.round(np.arange(-4, 5) * 0.2, 2)
+
+
+def test_word_noise_over_the_levels_in_both_orders():
+    rms = np.array([60.0, 30.0, 24.0, 40.0, 25.0, 26.0, 31.0, 35.0, 100.0])
+    found = transfer.word_noise(LEVELS_9, rms, 18.0)
+    assert (found["least_lsb"], found["least_at_fs"]) == (24.0, -0.4)
+    assert (found["greatest_lsb"], found["greatest_at_fs"]) == (100.0, 0.8)
+    assert found["median_lsb"] == 31.0
+    # 24, 25 and 26 lie under sqrt(2) 18 = 25.46, 26 does not
+    assert found["thermal_led_levels"] == 2 and found["thermal_led_within_fs"] == 0.4
+    reverse = transfer.word_noise(LEVELS_9[::-1], rms[::-1], 18.0)
+    assert (reverse["greatest_lsb"], reverse["greatest_at_fs"]) == (100.0, 0.8)
+    assert (reverse["least_lsb"], reverse["least_at_fs"]) == (24.0, -0.4)
+    none = transfer.word_noise(LEVELS_9, rms, 10.0)
+    assert none["thermal_led_levels"] == 0 and none["thermal_led_within_fs"] == 0.0
+
+
+@pytest.mark.parametrize("rms, thermal", [([1.0] * 8, 18.0), ([1.0] * 8 + [math.nan], 18.0), ([1.0] * 8 + [-1.0], 18.0),
+                                          ([1.0] * 9, -1.0), ([1.0] * 9, math.nan)])
+def test_garbled_word_noise_fails(rms, thermal):
+    with pytest.raises(ValueError):
+        transfer.word_noise(LEVELS_9, rms, thermal)
 
 
 # GARBLED INPUTS
@@ -87,8 +112,6 @@ def test_garbled_line_and_pool_fail():
         transfer.line([-0.5, 0.0, 0.5], [0.1, math.inf, 0.2])
     with pytest.raises(ValueError):
         transfer.worst([0.1, 0.2], [1e-6])
-    with pytest.raises(ValueError):
-        transfer.pooled_rms([])
 
 
 # THERMAL NOISE OF A WORD
@@ -123,4 +146,6 @@ def test_ideal_loop_transfer_is_straight():
     assert abs(found["gain_error_ppm"]) < 0.1
     assert found["inl_ppm"] < 1
     assert np.max(np.abs(found["means_fs"] - levels)) < 1e-6
-    assert 10 < found["noise_lsb"] < 30
+    # the loop's own quantization in the words is largest at the edges of the range
+    spread = transfer.word_noise(levels, found["rms_lsb"], 0.0)
+    assert abs(spread["greatest_at_fs"]) == 0.9 and spread["greatest_lsb"] < 60
