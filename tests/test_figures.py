@@ -1,5 +1,6 @@
 import cmath
 import dataclasses
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -159,8 +160,10 @@ def test_integrators_from_block_figures():
     assert first.unity == pytest.approx(2 * math.pi * 9.84e6 / math.sin(math.radians(87.6)))
     switches = parts["sw1"] + parts["sw2"] + parts["sw3"]
     assert first.switch_rms == pytest.approx(math.sqrt(2 * switches) / 0.9)
-    # sw1 alone is kT/2Cs
+    # sw1 alone is kT/2Cs, with Cs at the corner where it is given
     assert parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 3e-12)
+    low, low_parts = figures.first_integrator(OTA1, 0.45, 2.0, 8e6, (13.6e-9) ** 2, 563.0, 27.0, cs=1.2e-12)
+    assert low_parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 2.4e-12) and low.switch_rms > first.switch_rms
 
     second, parts = figures.second_integrator(OTA2, 0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0)
     assert second.b == pytest.approx(0.25, rel=1e-3) and second.pole == math.inf and second.slew == math.inf
@@ -171,6 +174,8 @@ def test_integrators_from_block_figures():
     assert 1 / second.inverse_gain(-0.7016 / 0.9) == pytest.approx(10 ** (63.5 / 20))
     assert 1 / second.inverse_gain(0.0) == pytest.approx(10 ** (64.3 / 20))
     assert parts["sw3"] == pytest.approx(parts["sw1"]) and parts["op_cds"] == 0
+    _, high_parts = figures.second_integrator(OTA2, 0.1125, 0.5, 2.06e6, (52.6e-9) ** 2, 563.0, 27.0, cs=0.3e-12)
+    assert high_parts["sw1"] == pytest.approx(1.380649e-23 * 300.15 / 0.6e-12)
 
 
 def test_coefficients_follow_the_measured_transfer():
@@ -233,8 +238,12 @@ def test_a_missing_or_garbled_block_figure_fails():
 
 
 def test_comparator_offset_through_the_summer():
-    assert figures.comparator_offset(1e-3) == pytest.approx(1e-3 * (25 * 52e-15 + 10e-15) / (52e-15 * 0.9))
+    # 31 units a side on the summing node in either mode, x on 1 unit or 2
+    assert figures.comparator_offset(1e-3) == pytest.approx(1e-3 * (31 * 52e-15 + 10e-15) / (52e-15 * 0.9))
     assert figures.comparator_offset(-2e-3) == pytest.approx(-2 * figures.comparator_offset(1e-3))
+    assert figures.comparator_offset(1e-3, x_units=2) == pytest.approx(figures.comparator_offset(1e-3) / 2)
+    with pytest.raises(ValueError):
+        figures.comparator_offset(1e-3, x_units=3)
 
 
 def test_settling_of_the_measured_loop_is_far_below_the_row():
@@ -331,8 +340,8 @@ def test_the_model_of_a_record_tracks_it_exactly():
     assert got["b1_fit"] == pytest.approx(0.248, rel=2e-3) and got["b2_fit"] == pytest.approx(0.2499, rel=2e-3)
 
 
-@pytest.mark.parametrize("share", [1.05, 0.95])
-def test_either_coefficient_off_by_5_percent_fails_its_rows(share):
+@pytest.mark.parametrize("share", [1.02, 0.98, 1.05, 0.95])
+def test_either_coefficient_off_by_2_or_5_percent_fails_its_rows(share):
     first, second = stages()
     bits, v1, v2 = transistor_record(first, second, drift=-2.3e-5)
     right = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
@@ -359,6 +368,41 @@ def test_offsets_of_the_record_are_its_own_and_do_not_fail_the_rows(offset):
     assert got["model_tracks_v2_pct"] < limit("model_tracks_v2") / 4
 
 
+def recorded_case():
+    """The 256-cycle window of a whole-circuit run at tt at 0.3 FS and the model's integrators of
+    the same run (scripts/replay.py)."""
+    case = json.loads((Path(__file__).resolve().parent / "cases/modulator_window_tt.json").read_text())
+    first, second = (circuit.Integrator(**case[name]) for name in ("first", "second"))
+    return case["x"], np.array(case["bits"]), np.array(case["v1"]), np.array(case["v2"]), first, second, case["offset"]
+
+
+def test_the_recorded_run_meets_the_tracking_rows():
+    x, bits, v1, v2, first, second, offset = recorded_case()
+    got = figures.against_transistors(x, bits, v1, v2, first, second, offset)
+    assert len(bits) == 256
+    assert got["model_tracks_v1_pct"] < limit("model_tracks_v1") / 4 and got["model_tracks_v2_pct"] < limit("model_tracks_v2") / 4
+    assert got["b1_fit_error_pct"] < limit("b1_fit") / 10 and got["b2_fit_error_pct"] < limit("b2_fit") / 10
+
+
+@pytest.mark.parametrize("share", [1.02, 0.98])
+def test_a_2_percent_coefficient_error_fails_the_tracking_rows_on_the_recorded_run(share):
+    x, bits, v1, v2, first, second, offset = recorded_case()
+    got = figures.against_transistors(x, bits, v1, v2, dataclasses.replace(first, b=first.b * share), second, offset)
+    assert got["model_tracks_v1_pct"] > 4 * limit("model_tracks_v1")
+    assert got["model_tracks_v2_pct"] < limit("model_tracks_v2")
+    got = figures.against_transistors(x, bits, v1, v2, first, dataclasses.replace(second, b=second.b * share), offset)
+    assert got["model_tracks_v2_pct"] > 4 * limit("model_tracks_v2")
+    assert got["model_tracks_v1_pct"] < limit("model_tracks_v1")
+
+
+def test_a_garbled_recorded_run_fails():
+    x, bits, v1, v2, first, second, offset = recorded_case()
+    with pytest.raises(ValueError):
+        figures.against_transistors(x, bits, v1[:-1], v2, first, second, offset)
+    with pytest.raises(ValueError):
+        figures.against_transistors(x, bits, np.where(np.arange(256) == 9, np.nan, v1), v2, first, second, offset)
+
+
 def test_against_transistors_refuses_records_of_unequal_length():
     first, second = stages()
     bits, v1, v2 = transistor_record(first, second, count=32)
@@ -375,3 +419,57 @@ def test_fitted_sets_the_coefficients_that_repeat_the_record():
     assert got1.gain == first.gain and got2.slew == second.slew
     with pytest.raises(ValueError):
         figures.fitted(start1, start2, 0.3, bits, v1 * 8, v2 * 8)
+
+
+# THIRD-ORDER MODEL AGAINST TRANSISTORS
+def transistor_record3(first, second, third, drift=0.0, x=0.3, count=256, start=(0.0036, 0.0, 0.0)):
+    """A record of the third-order loop made by the given integrators, with a steady v1 drift."""
+    v1, v2, v3 = start
+    bits, states = np.empty(count), np.empty((count, 3))
+    for n in range(count):
+        states[n] = v1, v2, v3
+        bits[n] = 1.0 if x + loop.K3[0] * v1 + loop.K3[1] * v2 + loop.K3[2] * v3 >= 0 else -1.0
+        v1, v2, v3 = first.update(v1, x - bits[n]) + drift, second.update(v2, v1), third.update(v3, v2)
+    return bits, states[:, 0], states[:, 1], states[:, 2]
+
+
+def stages3():
+    """Integrator 3 is a second instance of integrator 2's cell; its b is set apart to catch a swap."""
+    first, second = stages()
+    return first, second, dataclasses.replace(second, b=0.2507)
+
+
+def test_the_third_order_model_of_a_record_tracks_it_exactly():
+    first, second, third = stages3()
+    bits, v1, v2, v3 = transistor_record3(first, second, third)
+    got = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3, third=third)
+    assert got["mean_diff_pct"] == 0
+    assert max(got[f"model_tracks_v{number}_pct"] for number in (1, 2, 3)) < 1e-3
+    assert max(got[f"b{number}_fit_error_pct"] for number in (1, 2, 3)) < 1e-3
+    assert got["b3_fit"] == pytest.approx(0.2507, rel=2e-3) and got["b2_fit"] == pytest.approx(0.2499, rel=2e-3)
+    assert abs(got["v3_offset_fs"]) < 1e-5
+    # the second-order call on the same record leaves integrator 3 out
+    assert "b3_fit" not in figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0)
+
+
+@pytest.mark.parametrize("share", [1.02, 0.98])
+def test_integrator_3_off_by_2_percent_shows_in_its_own_figures(share):
+    first, second, third = stages3()
+    bits, v1, v2, v3 = transistor_record3(first, second, third, drift=-2.3e-5)
+    right = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3, third=third)
+    got = figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3,
+                                      third=dataclasses.replace(third, b=third.b * share))
+    assert got["b3_fit_error_pct"] == pytest.approx(2, rel=0.05)
+    assert got["model_tracks_v3_pct"] > 20 * right["model_tracks_v3_pct"]
+    assert got["model_tracks_v2_pct"] == right["model_tracks_v2_pct"] and got["b2_fit_error_pct"] == right["b2_fit_error_pct"]
+
+
+def test_third_order_comparison_needs_integrator_3_and_its_states():
+    first, second, third = stages3()
+    bits, v1, v2, v3 = transistor_record3(first, second, third, count=32)
+    with pytest.raises(ValueError):
+        figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3)
+    with pytest.raises(ValueError):
+        figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, third=third)
+    with pytest.raises(ValueError):
+        figures.against_transistors(0.3, bits, v1, v2, first, second, 0.0, v3=v3[:-1], third=third)

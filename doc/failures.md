@@ -237,3 +237,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: the first bias switch of integrator 3, a pfet_01v8 (W 8, L 0.5) with its gate at vss in third-order mode, dropped 0.53 V at tt and 0.55 V at ss_cold (integrator3 bench). At ss_cold it left 0.36 V across the bias cell's M13, and integrator 3's OTA2 got 7.04 uA against 7.15 uA on the ib2 leg.
 - Cause: OTA2's bias input is an NMOS diode about 0.7 V above vss, so a PMOS with its gate at vss has only that much gate drive, less its threshold raised by about 0.6 V of body bias.
 - Fix: an lvt NMOS (W 4, L 0.5) with its gate on m3_a. It drops 10 mV at tt and 13 mV at ss_cold, and the two legs agree to 0.03%.
+
+## Noise estimate at nominal capacitors
+
+- Failure: the noise bench and the model's noise generators took Cs, C_CDS and Cf at their nominal values (1.5, 1.5 and 6 pF a side) at every corner, while the corners use the kit's low MIM parameters at ff_hot and its high ones at ss_cold. The noise row's worst corner, ff_hot, read low.
+- Cause: the capacitors were constants in benches/noise.py and model/figures.py. A corner's cap setting reaches a command bench only through the kit's parameter file in its header.
+- Fix: both benches simulate one MIM unit of each size (15.6 and 11 um) through the corner's header and build the arrays from it (benches/blocks.py). Cs is then 1.309, 1.488 and 1.680 pF at ff_hot, tt and ss_cold, because the kit changes the unit's edge as well as its density (1.78, 2.00 and 2.23 fF/um²). The noise row moved from 12.24 to 12.675 uV at ff_hot, from 10.75 to 10.774 uV at tt and from 9.474 to 9.189 uV at ss_cold (`signoff sim signoff/drivermonitor.toml noise --corner C` on the working copy of this change, against run A of the README).
