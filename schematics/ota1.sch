@@ -24,7 +24,7 @@ C {devices/iopin.sym} -1700 -380 0 0 {name=p15 lab=vdda}
 C {devices/iopin.sym} -1700 -350 0 0 {name=p16 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -700 0 0 {name=MB5 L=1 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {diode at ib/2: 0.24 to 0.40 V overdrive over corners, so 0.16 to 0.28 V across M3 and 0.19 V on M6 at a 1.15 V output at 1.62 V, 85 C} -1160 -660 0 0 0.2 0.2 {}
+T {diode at ib/2: 0.24 to 0.41 V overdrive over corners, so 0.16 to 0.29 V across M3 and 0.19 V on M6 at a 1.15 V output at 1.62 V, 85 C} -1160 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -730 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -1120 -700 0 0 {name=l2 lab=vbpc}
 C {devices/lab_pin.sym} -1080 -670 0 1 {name=l3 lab=vbpc}
@@ -157,14 +157,14 @@ C {devices/lab_pin.sym} 420 130 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l76 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -500 0 0 {name=M1 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt: 0.167 V on the tail at 0.8 V CM, ss cold} 740 -460 0 0 0.2 0.2 {}
+T {lvt: at a 0.81 V gate CM the tail sits at 0.17 V (ss_cold) to 0.22 V (ff_hot), and M0 keeps least margin at ff_hot, 0.04 V over its Vdsat} 740 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l77 lab=foldn}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=l78 lab=inp}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l79 lab=tail}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l80 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -500 0 0 {name=M2 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {weak inversion, Cin 70 fF, 89 fF extracted} 1040 -460 0 0 0.2 0.2 {}
+T {moderate inversion, Vgs - Vth 0.04 to 0.13 V (gm/Id 19 to 12); cgg 97 fF, OTA1 input 89 fF extracted} 1040 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l81 lab=foldp}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l82 lab=inn}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=l83 lab=tail}

@@ -10,16 +10,16 @@ xint v2p v2n v3p v3n vcm ibo s1 s1b phi1e phi1eb phi2 phi2b rst rstb m3b_a m3_a 
 
 * INPUT PHASE GATE
 * S1 closes only in phi1 of third-order mode, so in second-order mode Cs2 never loads v2.
-* nand2_2: the two S1 PMOS gates (8/0.35 each), the inverter and the phase line, about 75 fF
+* nand2_2: the two S1 PMOS gates (21 fF each when on), the inverter and the phase line, about 60 fF
 xnand phi1 mode3 vss vss vddd vddd s1b sky130_fd_sc_hd__nand2_2
-* inv_1: the two S1 NMOS gates (4/0.15 each) and the phase line, about 30 fF
+* inv_1: the two S1 NMOS gates (3.4 fF each when on) and the phase line, about 20 fF
 xinv s1b vss vss vddd vddd s1 sky130_fd_sc_hd__inv_1
 
 * BIAS SWITCH
 * OTA2's power-down clamp (its M18) ties ib to vss, so the bias leg is opened as well, or its
 * 10 uA would flow into the clamp. The switch is an NMOS: ib sits one NMOS Vgs above vss, where a
 * PMOS with its gate at vss has too little drive.
-* lvt, gate at vdda in third-order mode: a drop under 0.1 V at 10 uA at ss_cold; L=0.5 against
+* lvt, gate at vdda in third-order mode: 10 to 13 mV of drop over corners; L=0.5 against
 * leakage when open with the whole supply across it
 xsb ib m3_a ibo vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
