@@ -22,7 +22,6 @@ SWEEP_DBFS = np.arange(-100, 1, 5)
 DC_LEVELS = np.round(np.arange(-18, 19) * 0.05, 2)   # -0.9 to +0.9 FS
 DC_WORDS = 192            # flagged words a level (doc/model.md)
 STABLE_LEVELS = np.round(np.arange(1, 91) * 0.01, 2)
-WORD_RECORD = 1024        # words of the word SNR
 
 
 @dataclasses.dataclass(frozen=True)
@@ -100,19 +99,14 @@ def figures_of(mode, tone):
 
 
 def word_snr_db(mode):
-    """SNR of the words of a -6 dBFS sine through the reference decimator, over WORD_RECORD words in
-    which the tone is coherent. The first two words after the wake-up are not flagged."""
-    period = WORD_RECORD * decimator.RATIO
-    tone = loop.coherent_tone(period)
-    count = (WORD_RECORD + decimator.FLAGGED_WORD - 1) * decimator.RATIO
-    x = AMPLITUDE * np.sin(2 * np.pi * tone * np.arange(count) / period)
-    bits, overloads = mode.run(x)
-    if overloads:
-        raise SystemExit(f"the -6 dBFS sine overloaded the loop {overloads} times in mode {mode.name or '2'}")
-    words = decimator.flagged_words(bits)
-    rate = loop.FS_HZ / decimator.RATIO
-    signal, harmonics, rest = loop.band_powers(words, tone, fs=rate, band_hz=rate / 2)
-    return 10 * math.log10(signal / (harmonics + rest))
+    """SNR of the words of a -6 dBFS sine through the reference decimator (loop.word_sqnr_db)."""
+    def run(x):
+        bits, overloads = mode.run(x)
+        if overloads:
+            raise SystemExit(f"the -6 dBFS sine overloaded the loop {overloads} times in mode {mode.name or '2'}")
+        return bits, overloads
+
+    return loop.word_sqnr_db(run)
 
 
 def stable_dc(mode):

@@ -365,7 +365,9 @@ or run yet and say so.
        modulator output.
      - low
      - Stated; thermal noise (about 21 LSB rms a word) still dominates.
-     - Second-order mode only: the model bench prints the word noise at every corner. There the words
-       spread by about 44 LSB with the noise on, against a thermal part of 16 to 21 LSB, so quantization
-       noise dominates the words of the second-order loop (doc/model.md). The third-order words are not
-       modelled yet.
+     - The model bench prints the word noise per level in second-order mode and the words' SNR in both
+       modes, at every corner (doc/model.md). Per level, the model shows thermal noise dominating the
+       words only near mid-scale: the thermal part (16 to 22 LSB) leads at 2 to 11 of the 37 levels, none
+       beyond ±0.35 FS, and the words spread by up to 93 to 100 LSB near ±0.9 FS. In third-order mode the
+       words' SNR at -6 dBFS is 88.95 to 91.10 dB with the noise on (word_snr3_db), and the ideal loop
+       gives 95.8 dB in its words against 98.2 dB at its output.

@@ -120,6 +120,18 @@ def window_mean(bits):
     return bits.mean()
 
 
+def word_sqnr_db(run, words=1024):
+    """SQNR of the words of a -6 dBFS sine through the reference decimator, over `words` words in
+    which the tone is coherent (run maps an input record to its bits)."""
+    from . import decimator
+
+    period = words * decimator.RATIO
+    cycles = coherent_tone(period)
+    x = sine((words + decimator.FLAGGED_WORD - 1) * decimator.RATIO, 0.5, cycles * (words + decimator.FLAGGED_WORD - 1) / words)
+    rate = FS_HZ / decimator.RATIO
+    return sndr_db(decimator.flagged_words(run(x)[0]), cycles, fs=rate, band_hz=rate / 2)
+
+
 def overloads3(level, k=K3, dither=0.0, seed=1):
     """Whether a DC input overloads the third-order loop within STABLE_CYCLES, with white noise of
     rms dither (FS) a sample added to it."""
@@ -144,6 +156,7 @@ def second_order():
     window = [abs(window_mean(run(np.full(256, level))[0]) - level) * 100 for level in (0.3, -0.45)]
     print(f"window_error_pct_0p3 = {window[0]:.3f}")
     print(f"window_error_pct_m0p45 = {window[1]:.3f}")
+    print(f"word_sqnr_db = {word_sqnr_db(run):.2f}")
 
 
 def third_order():
@@ -157,6 +170,7 @@ def third_order():
     print(f"sqnr3_db_greatest = {max(spread):.2f}")
     for name, state in (("v1", v1), ("v2", v2), ("v3", v3)):
         print(f"{name}_peak3_fs = {np.abs(state).max():.3f}")
+    print(f"word_sqnr3_db = {word_sqnr_db(run3):.2f}")
 
     # DC inside the range, +-0.01 to +-0.75 FS
     inside = np.round(np.arange(1, 76) * 0.01, 2)

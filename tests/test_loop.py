@@ -118,3 +118,11 @@ def test_a_short_coherent_record_leaks_nothing_beyond_the_tone():
     assert loop.sndr_db(tone + loop.sine(samples, 0.5e-4, 301), cycles, fs=8000.0, band_hz=4000.0) == pytest.approx(80, abs=0.05)
     signal, harmonics, rest = loop.band_powers(tone, cycles, fs=8000.0, band_hz=4000.0)
     assert harmonics + rest < 1e-20 * signal
+
+
+def test_words_of_the_ideal_loops_through_the_decimator():
+    # the third-order loop's words lose a few dB to the decimator's aliasing (95.8 dB against 98.2 at
+    # its output), while the sinc3 droop lowers the second-order loop's noise near 4 kHz (88.9 against 84.5)
+    second, third = loop.word_sqnr_db(loop.run), loop.word_sqnr_db(loop.run3)
+    assert 86 < second < 92 and 93 < third < 98
+    assert third > second + 4

@@ -176,7 +176,7 @@ The word is the sum of the last 382 bits (±1) weighted by the sinc3 response, w
 | third word, whose window starts at the first valid bit, drdy and data_valid | 384 |
 | every later word | 128 n |
 
-The first flagged word comes 384 cycles (375 us) after valid rises, about 0.38 ms after the pd release. valid low at even one rising edge clears the decimator, and the next flagged word is again the third after valid returns. The DC transfer and the word noise of the electrical characteristics are from the model and the bit-exact reference of the decimator, so they hold none of the analog nonlinearity that the model leaves out.
+The first flagged word comes 384 cycles (375 us) after valid rises, about 0.38 ms after the pd release. valid low at even one rising edge clears the decimator, and the next flagged word is again the third after valid returns. The DC transfer and the word noise of the electrical characteristics are from the model and the bit-exact reference of the decimator, so they hold none of the analog nonlinearity that the model leaves out. Their gain error and INL are the floor that a record of 192 words a level leaves, not properties of the converter, and the word noise is given per level because it ranges from about 22 LSB near mid-scale to about 100 LSB near ±0.9 FS. The converter's offset is the untrimmed mismatch offset below.
 
 ## Offset
 
@@ -188,7 +188,7 @@ Offset is not trimmed and binds nothing. Two benches measure it on three fixed-s
 | ss_cold | -5.18 | 4.20 | -0.0044 | 0.0027 |
 | ff_hot | -5.10 | 4.03 | -0.0074 | 0.0047 |
 
-The input-referred offset is below 0.012% FS (about 110 uV) in every sample. The comparator's own offset is divided by the gain of both integrators and does not appear at the input. With three samples the sigma is a rough figure only.
+The input-referred offset is below 0.012% FS (about 110 uV) in every sample. At tt its mean is -62 ppm FS and its sigma 41 ppm FS, the figures of the offset rows of the electrical characteristics. The comparator's own offset is divided by the gain of both integrators and does not appear at the input. With three samples the sigma is a rough figure only.
 
 ## Typical characteristics
 
@@ -206,7 +206,7 @@ The noise bench splits the in-band noise into the part sampled from the switches
 
 ![DC transfer less its line](dc_inl.png)
 
-The model's mean word at 37 DC levels less the straight line fitted through them, at each corner. The residuals are the loop's shaped quantization noise left in 192 words a level, and they show no bow above it.
+The model's mean word at 37 DC levels less the straight line fitted through them, at each corner. The residuals are the floor that 192 words leave on a level's mean, the loop's quantization and thermal noise in a finite record, and they show no bow above it. Nothing in the model bends the transfer.
 
 ![Wake-up](wake_up.png)
 

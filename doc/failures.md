@@ -160,6 +160,7 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: b1 fitted by least squares to the v1 steps of the whole-circuit runs in the CI run of commit 57a6cc6 was 0.2480, 0.2482 and 0.2477 (the design review of the landed macro) at tt, ss_cold and ff_hot, against the model's 0.2502 to 0.2503, which the static transfer bench gave. The agreement row could not see it, because every 256-bit window at 0.3 FS holds 166 or 167 ones.
 - Cause: two parasitics of the drawn integrator 1 that the static bench reads differently from the clocked circuit, found at tt by removing groups of them from a copy of the extracted netlist and running the clocked bench below and the static one on each copy (ngspice run by hand on the modulator run's header and netlist, outside signoff, with scripts kept out of the repository). The input plate of Cs couples to the Cf node y (ap to yp 47 fF, an to yp 16 fF, and the same on the other side). In the static bench, whose only step is on the reference, that coupling adds to Cs. In the loop the input plate returns to vin every phi1, so the coupling gives its charge back and integrates nothing. Removing it lowered the static b1 by 2.0% and left the clocked one unchanged. OTA1's input G couples to the outputs (gp to outp 41 fF, gp to outn 17 fF). Removing that raised the clocked b1 by 1.1% and the static one by 2.3%, because the static bench reads the integrating phase and the loop reads the hold phase, where part of the charge comes back. Together the static b1 came out 0.85% above the clocked one. With the schematic integrator 1 both benches gave 0.2499.
 - Fix: b1 and b2 now come from the clocked bench (benches/blocks.py). It runs the circuit's clock generator and DAC drive with set decisions for 16 cycles after a reset, reads the states 10 ns before each clk fall as the whole-circuit run does, and sets b1 and b2 so that the model's own fit equals the bench's. The static transfer still gives the slopes. The clocked bench gives b1 0.24807, 0.24829 and 0.24781 at tt, ss_cold and ff_hot (model bench, `signoff sim signoff/drivermonitor.toml model --corner C`, the working copy committed as 46add76), and the fit of the tt whole-circuit run agrees with the model's own to 0.02% (doc/model.md).
+- Since then: on the present layout the static transfer reads b1 0.8% low at tt (0.24646 against the clocked 0.24844, model bench at tt, the working copy committed as db81f4c), while with the schematic integrator 1 the two agree (0.25001 and 0.24996, the same bench with `--schematic`). The difference is still the drawn integrator's parasitics, and which of them now sets its sign was not studied. The clocked b1 still matches the whole-circuit run to 0.003% (doc/model.md).
 
 ## Op-amp noise counted twice
 
@@ -237,3 +238,21 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: the noise bench and the model's noise generators took Cs, C_CDS and Cf at their nominal values (1.5, 1.5 and 6 pF a side) at every corner, while the corners use the kit's low MIM parameters at ff_hot and its high ones at ss_cold. The noise row's worst corner, ff_hot, read low.
 - Cause: the capacitors were constants in benches/noise.py and model/figures.py. A corner's cap setting reaches a command bench only through the kit's parameter file in its header.
 - Fix: both benches simulate one MIM unit of each size (15.6 and 11 um) through the corner's header and build the arrays from it (benches/blocks.py). Cs is then 1.309, 1.488 and 1.680 pF at ff_hot, tt and ss_cold, because the kit changes the unit's edge as well as its density (1.78, 2.00 and 2.23 fF/um²). The noise row moved from 12.24 to 12.675 uV at ff_hot, from 10.75 to 10.774 uV at tt and from 9.474 to 9.189 uV at ss_cold (`signoff sim signoff/drivermonitor.toml noise --corner C` on the working copy of this change, against run A of the README).
+
+## Tracking rows blind to a 2% coefficient error
+
+- Failure: the rows model_tracks_v1 and model_tracks_v2 (1.5% and 0.3% FS) passed a model with b1 or b2 off by 2%. Replayed against the whole-circuit run at tt, such a model tracked v1 to 0.75% FS and v2 to 0.19% FS.
+- Cause: the rows were written so that a 5% error would fail them, beside a run that tracked v1 to 0.58% FS before the tracking integrators took the record's own offsets. With the offsets taken, the design tracks to 0.0064% and 0.0016% FS.
+- Fix: limits of 0.05% and 0.02% FS, which a 2% error exceeds by 15 and 9 times, and the mismatch samples of `make mismatch` meet (at most 0.015% and 0.008% FS). tests/test_figures.py replays the recorded window of that run with each coefficient 2% off (doc/model.md).
+
+## Word SNR read at the window's floor
+
+- Failure: the first word SNR of the model bench read 79.0 and 79.4 dB in the two modes, and the ideal loops gave the same through the decimator, whatever their order.
+- Cause: band_powers took np.hanning, the symmetric Hann window, which is not periodic in the record. On a coherent tone in 1,024 words it leaks -70 dB into the bins two away and more beyond, which set the floor. In 2^16 samples the same leakage lies far under the loop's noise.
+- Fix: the periodic Hann window, which leaves a coherent tone in its own bin and the two beside it. The ideal third-order loop then gives 95.8 dB in the words, and the 2^16-sample SQNR of the ideal loops moved by 0.003 dB (second order) and 0.07 dB (third order). tests/test_loop.py reads a tone 80 dB under a -6 dBFS one in 1,024 samples.
+
+## DC figures of the model read as the converter's
+
+- Failure: the datasheet gave the model's DC offset (-1.6 ppm FS) and INL (0.14 to 0.24 ppm FS) as properties of the converter, and one word noise pooled over all levels.
+- Cause: nothing in the model gives an offset or bends the transfer. The offset was seed 1's noise over the record (seeds 1 to 8 gave -1.6 to +1.4 ppm) and the INL the floor that 192 words leave on a level's mean. The pooled word noise mixed mid-scale levels, where the thermal part leads, with levels near ±0.9 FS, where quantization gives four times the spread.
+- Fix: the datasheet's offset rows are the mismatch offset of `make offsets`, its DC transfer rows say what bounds them, the bench prints the residuals' rms beside the INL, and word noise is given per level (least, median, greatest and where, and the levels that the thermal part leads).
