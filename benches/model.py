@@ -57,13 +57,10 @@ def modes(found):
 
 
 def records(mode, tone):
-    """One -6 dBFS record for each noise seed. An overload in any of them stops the bench."""
+    """(records, overloads): one -6 dBFS record for each noise seed, and the overloads in all of them."""
     x = loop.sine(SAMPLES, AMPLITUDE, tone)
     runs = [mode.run(x, seed=seed) for seed in SEEDS]
-    overloads = sum(count for _, count in runs)
-    if overloads:
-        raise SystemExit(f"the -6 dBFS sine overloaded the loop {overloads} times in mode {mode.name or '2'}")
-    return np.array([bits for bits, _ in runs])
+    return np.array([bits for bits, _ in runs]), sum(count for _, count in runs)
 
 
 def figures_of(mode, tone):
@@ -73,7 +70,7 @@ def figures_of(mode, tone):
     up to parts_sndr_db. Beside them stand the quantization of the loop with its noise generators
     off and the locked distortion of ideal integrators with the same noise (the 1-bit loop's own)."""
     m = mode.name
-    bits = records(mode, tone)
+    bits, overloads = records(mode, tone)
     worst, mean = figures.sndr_over_seeds(bits, tone)
     numbered = list(enumerate(mode.stages, start=1))
     noise_powers = {
@@ -84,10 +81,10 @@ def figures_of(mode, tone):
 
     quiet, _ = mode.run(loop.sine(SAMPLES, AMPLITUDE, tone), noisy=False)
     quiet_error = loop.band_powers(quiet, tone)
-    signal, loop_harmonics, _ = loop.band_powers(records(mode.ideal(), tone), tone)
+    signal, loop_harmonics, _ = loop.band_powers(records(mode.ideal(), tone)[0], tone)
 
     signal_v = AMPLITUDE * loop.FULL_SCALE_V / math.sqrt(2)
-    found = {f"sndr{m}_db": worst, f"sndr{m}_mean_db": mean}
+    found = {f"sndr{m}_db": worst, f"sndr{m}_mean_db": mean, f"sine_overloads{m}": overloads}
     found |= {f"{name}{m}_uv": signal_v * math.sqrt(share) * 1e6 for name, share in parts.items()}
     found[f"parts_sndr{m}_db"] = -10 * math.log10(sum(parts.values()))
     found[f"quiet_quantization{m}_uv"] = signal_v * math.sqrt((quiet_error[1] + quiet_error[2]) / quiet_error[0]) * 1e6
@@ -99,14 +96,17 @@ def figures_of(mode, tone):
 
 
 def word_snr_db(mode):
-    """SNR of the words of a -6 dBFS sine through the reference decimator (loop.word_sqnr_db)."""
+    """(SNR, overloads) of the words of a -6 dBFS sine through the reference decimator
+    (loop.word_sqnr_db). A record that overloads has no contiguous words, and its SNR is nan."""
+    counted = []
+
     def run(x):
         bits, overloads = mode.run(x)
-        if overloads:
-            raise SystemExit(f"the -6 dBFS sine overloaded the loop {overloads} times in mode {mode.name or '2'}")
+        counted.append(overloads)
         return bits, overloads
 
-    return loop.word_sqnr_db(run)
+    snr = loop.word_sqnr_db(run)
+    return (snr if counted[0] == 0 else math.nan), counted[0]
 
 
 def stable_dc(mode):
@@ -186,16 +186,18 @@ def main():
 
     # SECOND-ORDER MODE
     for name, value in figures_of(second, tone).items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in dc_figures(folder, second).items():
         print(f"{name} = {value:.4g}")
-    print(f"word_snr_db = {word_snr_db(second):.2f}")
+    print(f"word_snr_db = {word_snr_db(second)[0]:.2f}")
 
     # THIRD-ORDER MODE
     for name, value in figures_of(third, tone).items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"stable_dc3_fs = {stable_dc(third):.2f}")
-    print(f"word_snr3_db = {word_snr_db(third):.2f}")
+    snr, overloads = word_snr_db(third)
+    print(f"word_snr3_db = {snr:.2f}")
+    print(f"word_overloads3 = {overloads}")
 
     # BLOCKS
     for name, value in found.printout.items():
