@@ -38,14 +38,15 @@ class Mode:
         found = circuit.run(x, first, second, self.offset, seed=seed, noisy=noisy, third=third[0] if third else None)
         return found[0], circuit.overloads(found[4]) if third else 0
 
-    def b(self):
+    def coefficients(self):
+        """b1, b2, b3 in third-order mode, None in second-order mode, as circuit.in_band_power takes them."""
         return tuple(stage.b for stage in self.stages) if len(self.stages) == 3 else None
 
     def in_band_power(self, rms, number):
-        return circuit.in_band_power(rms, number, b1=self.stages[0].b, b=self.b())
+        return circuit.in_band_power(rms, number, b1=self.stages[0].b, b=self.coefficients())
 
     def ideal(self):
-        """Ideal integrators with the same noise, b and trip point."""
+        """Ideal integrators with the same noise and b, and the comparator's trip point at zero."""
         stages = tuple(dataclasses.replace(circuit.Integrator.ideal(stage.b), switch_rms=stage.switch_rms, opamp_rms=stage.opamp_rms)
                        for stage in self.stages)
         return dataclasses.replace(self, stages=stages, offset=0.0)
