@@ -22,7 +22,6 @@ SWEEP_DBFS = np.arange(-100, 1, 5)
 DC_LEVELS = np.round(np.arange(-18, 19) * 0.05, 2)   # -0.9 to +0.9 FS
 DC_WORDS = 192            # flagged words a level (doc/model.md)
 STABLE_LEVELS = np.round(np.arange(1, 91) * 0.01, 2)
-WORD_RECORD = 1024        # words of the word SNR
 
 
 @dataclasses.dataclass(frozen=True)
@@ -39,14 +38,15 @@ class Mode:
         found = circuit.run(x, first, second, self.offset, seed=seed, noisy=noisy, third=third[0] if third else None)
         return found[0], circuit.overloads(found[4]) if third else 0
 
-    def b(self):
+    def coefficients(self):
+        """b1, b2, b3 in third-order mode, None in second-order mode, as circuit.in_band_power takes them."""
         return tuple(stage.b for stage in self.stages) if len(self.stages) == 3 else None
 
     def in_band_power(self, rms, number):
-        return circuit.in_band_power(rms, number, b1=self.stages[0].b, b=self.b())
+        return circuit.in_band_power(rms, number, b1=self.stages[0].b, b=self.coefficients())
 
     def ideal(self):
-        """Ideal integrators with the same noise, b and trip point."""
+        """Ideal integrators with the same noise and b, and the comparator's trip point at zero."""
         stages = tuple(dataclasses.replace(circuit.Integrator.ideal(stage.b), switch_rms=stage.switch_rms, opamp_rms=stage.opamp_rms)
                        for stage in self.stages)
         return dataclasses.replace(self, stages=stages, offset=0.0)
@@ -58,13 +58,10 @@ def modes(found):
 
 
 def records(mode, tone):
-    """One -6 dBFS record for each noise seed. An overload in any of them stops the bench."""
+    """(records, overloads): one -6 dBFS record for each noise seed, and the overloads in all of them."""
     x = loop.sine(SAMPLES, AMPLITUDE, tone)
     runs = [mode.run(x, seed=seed) for seed in SEEDS]
-    overloads = sum(count for _, count in runs)
-    if overloads:
-        raise SystemExit(f"the -6 dBFS sine overloaded the loop {overloads} times in mode {mode.name or '2'}")
-    return np.array([bits for bits, _ in runs])
+    return np.array([bits for bits, _ in runs]), sum(count for _, count in runs)
 
 
 def figures_of(mode, tone):
@@ -74,7 +71,7 @@ def figures_of(mode, tone):
     up to parts_sndr_db. Beside them stand the quantization of the loop with its noise generators
     off and the locked distortion of ideal integrators with the same noise (the 1-bit loop's own)."""
     m = mode.name
-    bits = records(mode, tone)
+    bits, overloads = records(mode, tone)
     worst, mean = figures.sndr_over_seeds(bits, tone)
     numbered = list(enumerate(mode.stages, start=1))
     noise_powers = {
@@ -85,10 +82,10 @@ def figures_of(mode, tone):
 
     quiet, _ = mode.run(loop.sine(SAMPLES, AMPLITUDE, tone), noisy=False)
     quiet_error = loop.band_powers(quiet, tone)
-    signal, loop_harmonics, _ = loop.band_powers(records(mode.ideal(), tone), tone)
+    signal, loop_harmonics, _ = loop.band_powers(records(mode.ideal(), tone)[0], tone)
 
     signal_v = AMPLITUDE * loop.FULL_SCALE_V / math.sqrt(2)
-    found = {f"sndr{m}_db": worst, f"sndr{m}_mean_db": mean}
+    found = {f"sndr{m}_db": worst, f"sndr{m}_mean_db": mean, f"sine_overloads{m}": overloads}
     found |= {f"{name}{m}_uv": signal_v * math.sqrt(share) * 1e6 for name, share in parts.items()}
     found[f"parts_sndr{m}_db"] = -10 * math.log10(sum(parts.values()))
     found[f"quiet_quantization{m}_uv"] = signal_v * math.sqrt((quiet_error[1] + quiet_error[2]) / quiet_error[0]) * 1e6
@@ -100,19 +97,17 @@ def figures_of(mode, tone):
 
 
 def word_snr_db(mode):
-    """SNR of the words of a -6 dBFS sine through the reference decimator, over WORD_RECORD words in
-    which the tone is coherent. The first two words after the wake-up are not flagged."""
-    period = WORD_RECORD * decimator.RATIO
-    tone = loop.coherent_tone(period)
-    count = (WORD_RECORD + decimator.FLAGGED_WORD - 1) * decimator.RATIO
-    x = AMPLITUDE * np.sin(2 * np.pi * tone * np.arange(count) / period)
-    bits, overloads = mode.run(x)
-    if overloads:
-        raise SystemExit(f"the -6 dBFS sine overloaded the loop {overloads} times in mode {mode.name or '2'}")
-    words = decimator.flagged_words(bits)
-    rate = loop.FS_HZ / decimator.RATIO
-    signal, harmonics, rest = loop.band_powers(words, tone, fs=rate, band_hz=rate / 2)
-    return 10 * math.log10(signal / (harmonics + rest))
+    """(SNR, overloads) of the words of a -6 dBFS sine through the reference decimator
+    (loop.word_sqnr_db). A record that overloads has no contiguous words, and its SNR is nan."""
+    counted = []
+
+    def run(x):
+        bits, overloads = mode.run(x)
+        counted.append(overloads)
+        return bits, overloads
+
+    snr = loop.word_sqnr_db(run)
+    return (snr if counted[0] == 0 else math.nan), counted[0]
 
 
 def stable_dc(mode):
@@ -192,16 +187,18 @@ def main():
 
     # SECOND-ORDER MODE
     for name, value in figures_of(second, tone).items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in dc_figures(folder, second).items():
         print(f"{name} = {value:.4g}")
-    print(f"word_snr_db = {word_snr_db(second):.2f}")
+    print(f"word_snr_db = {word_snr_db(second)[0]:.2f}")
 
     # THIRD-ORDER MODE
     for name, value in figures_of(third, tone).items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"stable_dc3_fs = {stable_dc(third):.2f}")
-    print(f"word_snr3_db = {word_snr_db(third):.2f}")
+    snr, overloads = word_snr_db(third)
+    print(f"word_snr3_db = {snr:.2f}")
+    print(f"word_overloads3 = {overloads}")
 
     # BLOCKS
     for name, value in found.printout.items():
