@@ -20,9 +20,21 @@ def flags(values, name):
     return values.astype(int)
 
 
+def kernel():
+    """The sinc3 kernel: three boxes of RATIO ones convolved, 3 RATIO - 2 taps summing to RATIO**3."""
+    box = np.ones(RATIO, dtype=np.int64)
+    return np.convolve(np.convolve(box, box), box)
+
+
 def registers(bits, valid):
     """drdy, data and the data_valid flag as the registers hold them after each rising clk edge,
-    where edge n samples bits[n] and valid[n]. A bit of 1 counts +1 and a bit of 0 counts -1."""
+    where edge n samples bits[n] and valid[n]. A bit of 1 counts +1 and a bit of 0 counts -1.
+
+    Within each stretch of valid high that starts at edge n0, a word is read on every edge
+    n = n0 + k RATIO - 1 (k = 1, 2, ...). It is the +-1 stream of the stretch, zero before n0,
+    convolved with the sinc3 kernel and read at n - 2, so its window ends two bits before the
+    edge, saturated to DATA_MAX. data holds the last word, and data_valid is high from the
+    FLAGGED_WORD-th word of the stretch. Everything is zero while valid is low."""
     bits, valid = flags(bits, "bits"), flags(valid, "valid")
     if len(bits) != len(valid):
         raise ValueError("bits and valid differ in length")
@@ -30,30 +42,13 @@ def registers(bits, valid):
     data = np.zeros(len(bits), dtype=int)
     flagged = np.zeros(len(bits), dtype=int)
 
-    integrators, delays = [0, 0, 0], [0, 0, 0]
-    phase = words = word = flag = 0
-    for n, (bit, high) in enumerate(zip(bits, valid)):
-        if not high:
-            integrators, delays = [0, 0, 0], [0, 0, 0]
-            phase = words = word = flag = 0
-            continue
-
-        # INTEGRATORS AT fs
-        # Each takes the output of the one before as it stood before this edge.
-        inputs = [1 if bit else -1, *integrators[:2]]
-        integrators = [wrap(state + step) for state, step in zip(integrators, inputs)]
-        carry = integrators[2]
-
-        # DIFFERENTIATORS AT fs / RATIO
-        if phase == RATIO - 1:
-            for stage in range(3):
-                carry, delays[stage] = wrap(carry - delays[stage]), carry
-            word = min(carry, DATA_MAX)
-            words = min(words + 1, FLAGGED_WORD)
-            flag = int(words == FLAGGED_WORD)
-            drdy[n] = 1
-        phase = (phase + 1) % RATIO
-        data[n], flagged[n] = word, flag
+    edges = np.flatnonzero(np.diff(np.r_[0, valid, 0]))
+    for start, stop in zip(edges[::2], edges[1::2]):
+        filtered = np.convolve(2 * bits[start:stop] - 1, kernel())
+        for number, end in enumerate(range(start + RATIO - 1, stop, RATIO), start=1):
+            drdy[end] = 1
+            data[end:stop] = min(int(filtered[end - start - 2]), DATA_MAX)
+            flagged[end:stop] = int(number >= FLAGGED_WORD)
     return drdy, data, flagged
 
 

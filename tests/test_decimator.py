@@ -87,3 +87,10 @@ def test_third_word_window_starts_at_the_first_valid_bit():
     assert third(10) == 2 ** 21 - 2
     assert third(10 + 3 * R - 1) == third(10 + 3 * R - 2) == 2 ** 21 - 1
     assert third(9) == 2 ** 21 - 1
+
+
+def test_kernel_is_three_boxes():
+    taps = decimator.kernel()
+    assert len(taps) == 3 * R - 2 and taps.sum() == R ** 3
+    assert list(taps[:4]) == [1, 3, 6, 10] and list(taps[-2:]) == [3, 1]
+    assert taps.argmax() in (len(taps) // 2 - 1, len(taps) // 2) and np.array_equal(taps, taps[::-1])

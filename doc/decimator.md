@@ -45,7 +45,7 @@ The first flagged word therefore comes a fixed 384 cycles (375 us) after valid r
 
 ## Testbench
 
-benches/decimator_tb.sv drives the decimator and compares it with the bit-exact reference model (model/decimator.py), not with the RTL. The bench (benches/decimator.py, bench `decimator`) writes the stimulus and the model's outputs into its run folder, and the testbench reads them with $readmemh. It runs the testbench in Icarus Verilog on the RTL and on the Yosys gate netlist, the latter with the kit's functional cell models and a 1 ns delay on each flop, as the sequencer's bench does.
+benches/decimator_tb.sv drives the decimator and compares it with the bit-exact reference model (model/decimator.py), not with the RTL. The model states each word by its definition rather than by the RTL's registers: the ±1 stream of the valid stretch, zero before its first bit, convolved with the sinc3 kernel (three boxes of 128 ones, 382 taps), read on every 128th edge counted from the first edge that samples valid high, two bits behind that edge, and saturated to 2^21 - 1, with data_valid from the third word. A misreading of the register structure shared by the RTL and the model cannot pass that way. The bench (benches/decimator.py, bench `decimator`) writes the stimulus and the model's outputs into its run folder, and the testbench reads them with $readmemh. It runs the testbench in Icarus Verilog on the RTL and on the Yosys gate netlist, the latter with the kit's functional cell models and a 1 ns delay on each flop, as the sequencer's bench does.
 
 The stimulus is seeded (seed 1 for the dither, seed 2 for the schedule) and runs 60,000 cycles:
 
