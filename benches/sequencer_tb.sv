@@ -266,18 +266,15 @@ module sequencer_tb;
         glitches++;
     endtask
 
-    // pd high across one or more rising clk edges, with order3 set to the given mode at a clear
-    // instant after the first of them
+    // pd high across one or more rising clk edges, with order3 set to the given mode as pd rises
     task automatic power_down(int edges, logic mode);
         @(posedge clk);
         #(clear_start(0.0));
         count_interruption();
         pd = 1'b1;
-        @(posedge clk);
-        #(clear_start(0.0));
         if (order3 != mode) changes_powered_down++;
         order3 = mode;
-        repeat (edges - 1) @(posedge clk);
+        repeat (edges) @(posedge clk);
         #(clear_start(0.0)) pd = 1'b0;
     endtask
 
@@ -315,7 +312,7 @@ module sequencer_tb;
     // A DC level held for a stretch, with order3 changed now and then during the wake-up or
     // later
     task automatic hold_level(int length);
-        int toggle_at = pick(0, 3) != 0 ? -1 : pick(0, 1) ? pick(0, 2 + N_WAIT) : pick(0, length);
+        int toggle_at = pick(0, 2) != 0 ? -1 : pick(0, 1) ? pick(0, N_WAIT) : pick(0, length);
         for (int n = 0; n < length; n++) begin
             if (n == toggle_at) toggle_order3();
             else @(posedge clk);

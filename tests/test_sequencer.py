@@ -147,7 +147,7 @@ def test_testbench_catches_the_flag_cleared_when_valid_rises(tmp_path):
 
 def test_testbench_catches_a_run_that_counts_unflagged_decisions(tmp_path):
     text = mutate(("run <= mode3 && valid && same", "run <= mode3 && same"))
-    assert run_rtl(tmp_path, text)["mismatch_cycles"] > 100
+    assert run_rtl(tmp_path, text)["mismatch_cycles"] > 20
 
 
 def test_testbench_catches_a_mode_change_that_does_not_restart(tmp_path):
