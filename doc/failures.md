@@ -231,3 +231,21 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: in the clean-clone CI run of commit 2fd244d, the first with the routed sequencer, each modulator run took 1,417 to 1,495 s of analysis against 911 to 969 s before, and the pd_pulse_clears row was refused because its deck has no vdd supply and the row did not say so.
 - Cause: the flow's port buffering chose the delay cell clkdlybuf4s15_1 for the sequencer's inputs and outputs and for the decimator's outputs, whose slow internal edges the whole-circuit transients had to follow at every clk edge. The row's refusal was a missing reason in the configuration.
 - Fix: flow/config.mk names buf_2 as the port buffer, and the row says that the sequencer runs on vddd alone. The 40-cycle slice at ff_hot took 171 s of analysis with buf_2 against 191 s with the delay cells, and the next CI run, of commit 19ffbdc, passed in 1,651 s with the modulator runs at 1,108 to 1,166 s.
+
+## Reset line loads taken too low
+
+- Failure: the sequencer's SDC and the pd_pulse deck loaded rst with 40 fF and rstb with 150 fF, figures from the reset switches' gates and the top cell's wires, while the switches' integrators and wiring present more than that.
+- Cause: integrator 1 is drawn, and its extracted wiring carries most of the load. rst and rstb run side by side and swing in opposite directions, so their coupling counts twice, and integrator 3 adds three more switches.
+- Fix: the reset_load bench drives both lines into the extracted integrator 1, two instances of integrator 2 and the top cell's wires, and measures the charge over a full swing. It gave 179.9 and 230.7 fF at ff_hot, the largest of the three corners, and the SDC and the pd_pulse deck take 180 and 235 fF (doc/sequencer.md).
+
+## order3's synchroniser left untimed
+
+- Failure: the first routing with the order3 input gave `constraint_warnings = 2` in the flow bench, one unconstrained endpoint at the D input of order3's first synchroniser flop, so the bench failed.
+- Cause: order3 took pd's constraints, a 10 ns max delay and no hold check, and no input delay. pd reaches only reset pins, which check_setup does not count as endpoints, but order3 reaches a data pin, which is untimed without an input delay.
+- Fix: order3 has an input delay of 0 from the rising edge beside the 10 ns bound. check_setup then reported nothing, and the path has 9.5 ns of slack at the slow corner.
+
+## Sequencer testbench released pd near a clk edge
+
+- Failure: on seed pair 14 of `make sequencer-seeds` the gate netlist failed one cycle, read 5 ns after a pd edge, with bs low where the model had a retimed decision. The RTL passed.
+- Cause: in a power-down across one rising edge, the testbench set order3 at a clear instant after that edge and then waited a second clear instant before releasing pd, without a rising edge between them. The release could land anywhere, here within a flop delay of a rising edge.
+- Fix: order3 takes the round's mode as pd rises, and pd falls at a clear instant after its last rising edge. All 40 seed pairs then passed on both netlists.
