@@ -262,3 +262,21 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: the datasheet gave the model's DC offset (-1.6 ppm FS) and INL (0.14 to 0.24 ppm FS) as properties of the converter, and one word noise pooled over all levels.
 - Cause: nothing in the model gives an offset or bends the transfer. The offset was seed 1's noise over the record (seeds 1 to 8 gave -1.6 to +1.4 ppm) and the INL the floor that 192 words leave on a level's mean. The pooled word noise mixed mid-scale levels, where the thermal part leads, with levels near ±0.9 FS, where quantization gives four times the spread.
 - Fix: the datasheet's offset rows are the mismatch offset of `make offsets`, its DC transfer rows say what bounds them, the bench prints the residuals' rms beside the INL, and word noise is given per level (least, median, greatest and where, and the levels that the thermal part leads).
+
+## Reset line loads taken too low
+
+- Failure: the sequencer's SDC and the pd_pulse deck loaded rst with 40 fF and rstb with 150 fF, figures from the reset switches' gates and the top cell's wires, while the switches' integrators and wiring present more than that.
+- Cause: integrator 1 is drawn, and its extracted wiring carries most of the load. rst and rstb run side by side and swing in opposite directions, so their coupling counts twice, and integrator 3 adds three more switches.
+- Fix: the reset_load bench drives both lines into the extracted integrator 1, two instances of integrator 2 and the top cell's wires, and measures the charge over a full swing. It gave 179.9 and 230.7 fF at ff_hot, the largest of the three corners, and the SDC and the pd_pulse deck take 180 and 235 fF (doc/sequencer.md).
+
+## order3's synchroniser left untimed
+
+- Failure: the first routing with the order3 input gave `constraint_warnings = 2` in the flow bench, one unconstrained endpoint at the D input of order3's first synchroniser flop, so the bench failed.
+- Cause: order3 took pd's constraints, a 10 ns max delay and no hold check, and no input delay. pd reaches only reset pins, which check_setup does not count as endpoints, but order3 reaches a data pin, which is untimed without an input delay.
+- Fix: order3 has an input delay of 0 from the rising edge beside the 10 ns bound. check_setup then reported nothing, and the path has 9.5 ns of slack at the slow corner.
+
+## Sequencer testbench released pd near a clk edge
+
+- Failure: on seed pair 14 of `make sequencer-seeds` the gate netlist failed one cycle, read 5 ns after a pd edge, with bs low where the model had a retimed decision. The RTL passed.
+- Cause: in a power-down across one rising edge, the testbench set order3 at a clear instant after that edge and then waited a second clear instant before releasing pd, without a rising edge between them. The release could land anywhere, here within a flop delay of a rising edge.
+- Fix: order3 takes the round's mode as pd rises, and pd falls at a clear instant after its last rising edge. All 40 seed pairs then passed on both netlists.
