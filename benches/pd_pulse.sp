@@ -22,12 +22,12 @@ vpd pd_source 0 pwl(0 {vddd} {release} {vddd} {release+0.1n} 0 {pulse} 0 {pulse+
 xpd pd_source 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * SEQUENCER AND ITS LOADS
-* Second-order mode. The reset and mode lines carry the loads of flow/sequencer.sdc, which the
+* Second-order mode, with word (the decimator's data_valid) low. The reset and mode lines carry the loads of flow/sequencer.sdc, which the
 * reset_load bench measured on the integrators' reset switches, mode3's level shifter and gate,
 * and their wires.
 vorder3 order3_source 0 0
 xorder3 order3_source 0 0 vddd vddd order3 sky130_fd_sc_hd__buf_2
-xseq clk pd order3 decision rst rstb bs valid mode3 overload vddd 0 sequencer
+xseq clk pd order3 decision 0 rst rstb bs valid mode3 overload vddd 0 sequencer
 crst rst 0 180f
 crstb rstb 0 235f
 cmode3 mode3 0 55f

@@ -19,9 +19,10 @@ TESTBENCH = ROOT / "benches/sequencer_tb.sv"
 # which keeps the flops of a gate netlist from racing each other at a clock edge.
 KIT_MODELS = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
 KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+# The decimator's RTL beside each, whose data_valid clears the overload flag
 NETLISTS = {
-    "rtl": ([ROOT / "rtl/sequencer.sv"], []),
-    "gates": ([ROOT / "build/sequencer/sequencer.v", *KIT_MODELS], KIT_DEFINES),
+    "rtl": ([ROOT / "rtl/sequencer.sv", ROOT / "rtl/decimator.sv"], []),
+    "gates": ([ROOT / "build/sequencer/sequencer.v", ROOT / "rtl/decimator.sv", *KIT_MODELS], KIT_DEFINES),
 }
 SUMMARY = ["cycles", "wakeups", "glitches", "stopped_waking", "stopped_converting", "crossings", "overloads",
            "recoveries", "overloads_cleared_by_pd", "changes_converting", "changes_in_reset", "changes_powered_down",

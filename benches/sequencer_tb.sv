@@ -5,7 +5,7 @@ module sequencer_tb;
     localparam int  N_WAIT     = 5;                 // reset cycles after the synchroniser or a mode change
     localparam int  N_HOLD     = 16;                // reset cycles after an overload
     localparam int  N_RUN      = 32;                // equal decisions that mean overload
-    localparam int  N_WORD     = 384;               // cycles from the valid rise to the decimator's first flagged word
+    localparam int  N_WORD     = 385;               // edges from the valid rise to the first that samples data_valid high
     localparam real PERIOD     = 976.5625;          // 1.024 MHz
     localparam real DECIDE     = 2.0;               // comparator decision after the clk fall
     localparam real EDGE_CLEAR = 10.0;              // pd and order3 edges kept this far from either clk edge
@@ -25,9 +25,12 @@ module sequencer_tb;
     logic pd;                                       // unknown until the supply ramp drives it high
     logic order3 = 1'b0;
     logic decision = 1'b0;
-    wire  rst, rstb, bs, valid, mode3, overload;
+    wire  rst, rstb, bs, valid, mode3, overload, word;
 
-    sequencer dut (.clk, .pd, .order3, .decision, .rst, .rstb, .bs, .valid, .mode3, .overload);
+    sequencer dut (.clk, .pd, .order3, .decision, .word, .rst, .rstb, .bs, .valid, .mode3, .overload);
+
+    // The decimator's data_valid clears the overload flag, as in the macro.
+    decimator words (.clk, .bs, .valid, .data(), .drdy(), .data_valid(word));
 
     int unsigned cycles = 50000;
     int          input_seed = 1;
@@ -77,14 +80,15 @@ module sequencer_tb;
 
     // REFERENCE MODEL
     // pd clears everything at once, at any length. Edges are counted from its release: two
-    // synchronise it, and rst falls N_WAIT edges later. order3 reaches the mode two rising edges
+    // synchronise it, and rst falls N_WAIT edges later. order3 reaches the mode one rising edge
     // after it is sampled. Once pd is synchronised, a new mode restarts the loop: rst rises and
     // valid falls on that edge, and rst falls N_WAIT edges later, or stays for the reset already
     // under way if that ends later. The 32nd equal decision in a row taken with the loop released
     // in third-order mode, the 31 before it all flagged, is an overload: rst rises and valid falls
     // on the edge that retimes it, and rst falls N_HOLD edges later. valid rises on the edge after
-    // rst falls. The overload flag rises with the overload and falls on the rising edge on which
-    // the decimator raises data_valid, N_WORD edges after valid rose with valid high throughout.
+    // rst falls. The overload flag rises with the overload and falls on the rising edge after the
+    // one on which the decimator raises data_valid, N_WORD edges after valid rose with valid high
+    // throughout.
     int          edges = -1;                        // rising edges since pd fell, -1 in power-down
     int          release_edge = 2 + N_WAIT;         // the edge on which rst falls
     int          flagged_edges = 0;                 // edges in a row that left valid high
@@ -121,7 +125,7 @@ module sequencer_tb;
 
     always @(posedge clk) begin
         logic synced, trip, change, released, word, run, recovered;
-        synced = order3_history[1];
+        synced = order3_history[0];
         order3_history = {order3_history[0], order3};
         if (pd === 1'b0) begin
             edges++;

@@ -31,7 +31,7 @@ FLOORPLANS = {
 # Input activity of a steady conversion, in toggles a clock cycle: the loop's decision and bs
 # change on about half the cycles, and pd, order3 and valid hold.
 ACTIVITY = {
-    "sequencer": {"decision": 0.5, "pd": 0.0, "order3": 0.0},
+    "sequencer": {"decision": 0.5, "pd": 0.0, "order3": 0.0, "word": 0.0},
     "decimator": {"bs": 0.5, "valid": 0.0},
 }
 
@@ -207,7 +207,8 @@ def routed_failures(design, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = [design.routed, *sequencer.KIT_MODELS]
     if design.name == "sequencer":
-        counts = sequencer.simulate("routed", folder, sequencer.CYCLES, [1, 2], netlist, sequencer.KIT_DEFINES)
+        counts = sequencer.simulate("routed", folder, sequencer.CYCLES, [1, 2], [*netlist, ROOT / "rtl/decimator.sv"],
+                                    sequencer.KIT_DEFINES)
         return counts["mismatch_cycles"] + counts["reset_unknowns"]
     if design.name == "decimator":
         decimator.write_stimulus(folder, 60000, [1, 2])

@@ -6,12 +6,16 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # INPUTS
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {clk pd order3 decision}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {clk pd order3 decision word}]
 
 # The comparator's latch settles within a few ns of the clk fall and holds until the next fall,
 # and the sequencer samples it on the rising edge between.
 set_input_delay -clock clk -clock_fall -max 20 [get_ports decision]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports decision]
+
+# word is the decimator's data_valid, a flop output launched on the rising edge like bs.
+set_input_delay -clock clk -max [expr {$period / 2}] [get_ports word]
+set_input_delay -clock clk -min 0 [get_ports word]
 
 # pd is asynchronous and reaches the flops only at their reset pins. Its release is bounded so
 # that every flop leaves reset within the same cycle, and it has no hold check. order3 is

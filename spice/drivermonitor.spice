@@ -30,8 +30,10 @@ xcmp sp sn strobe q qb vdda vss comparator
 xdac phi2 q qb dp dpb dn dnb vdda vss dacdrive
 
 * SEQUENCER
-* The routed netlist of the flow, with its clock tree and the buffers on its ports
-xseq clk pd order3 q rst rstb bs valid mode3 overload vddd vss sequencer
+* The routed netlist of the flow, with its clock tree and the buffers on its ports. Its word input
+* is the decimator's data_valid, which clears the overload flag. The decimator is not simulated on
+* transistors, so word is tied low and the flag, once raised, stays high for the rest of a run.
+xseq clk pd order3 q vss rst rstb bs valid mode3 overload vddd vss sequencer
 
 * ESTIMATED WIRE LOADS: 0.15 fF/um from the extraction of the drawn integrator 1's met2 and met3
 * lines, lengths from the floor plan of the macro (Sizing of integrator 1, Wire loads)

@@ -12,6 +12,7 @@ COUNTS = {"cycles": 100136, "wakeups": 271, "glitches": 81, "stopped_waking": 50
           "changes_in_reset": 15, "changes_powered_down": 144, "second_order_runs": 852, "levels_converted": 78,
           "mismatch_cycles": 3, "reset_unknowns": 7}
 RTL = Path(sequencer.ROOT / "rtl/sequencer.sv")
+DECIMATOR = Path(sequencer.ROOT / "rtl/decimator.sv")
 CYCLES = sequencer.CYCLES
 
 
@@ -81,7 +82,7 @@ def test_trace_refuses_a_garbled_or_missing_trace(text):
 
 
 def test_testbench_loop_equals_the_model(tmp_path):
-    text = icarus.run("rtl", tmp_path, sequencer.TESTBENCH, [RTL], [], ["+cycles=30000", "+input_seed=1", "+pd_seed=2", "+trace"])
+    text = icarus.run("rtl", tmp_path, sequencer.TESTBENCH, [RTL, DECIMATOR], [], ["+cycles=30000", "+input_seed=1", "+pd_seed=2", "+trace"])
     decisions = {False: 0, True: 0}
     for third, x, y in sequencer.trace_stretches(text):
         reference = sequencer.third_order(x) if third else loop.run(x)[0]
@@ -92,14 +93,15 @@ def test_testbench_loop_equals_the_model(tmp_path):
 
 # DECIMATOR'S FIRST FLAGGED WORD
 def test_overload_waits_for_the_decimators_first_flagged_word():
-    # The decimator samples on rising edge n + 1 the valid that the sequencer raised on edge n.
+    # The decimator samples on rising edge n + 1 the valid that the sequencer raised on edge n,
+    # and the sequencer samples data_valid one edge after the decimator raised it.
     rise = 10
     sequencer_valid = np.r_[np.zeros(rise, dtype=int), np.ones(1000, dtype=int)]
     sampled = np.r_[0, sequencer_valid[:-1]]
     flagged = decimator.registers(np.ones(len(sampled), dtype=int), sampled)[2]
     edges = int(np.flatnonzero(flagged)[0]) - rise
-    for path in (RTL, sequencer.TESTBENCH):
-        assert int(re.search(r"N_WORD\s*=\s*(\d+)", path.read_text())[1]) == edges == 384
+    assert edges == 384
+    assert int(re.search(r"N_WORD\s*=\s*(\d+)", sequencer.TESTBENCH.read_text())[1]) == edges + 1
 
 
 # TESTBENCH ON RTL
@@ -107,7 +109,7 @@ def run_rtl(folder, text, least=False):
     # A faulty sequencer steers the testbench's loop elsewhere, so its stimulus counts are not held to LEAST.
     source = folder / "sequencer.sv"
     source.write_text(text)
-    return sequencer.simulate("rtl", folder, CYCLES, [1, 2], [source], [], least)
+    return sequencer.simulate("rtl", folder, CYCLES, [1, 2], [source, DECIMATOR], [], least)
 
 
 def mutate(*edits):
@@ -136,22 +138,22 @@ def test_reset_test_catches_a_flop_left_unknown(tmp_path):
 
 def test_testbench_catches_overload_armed_in_second_order_mode(tmp_path):
     text = mutate(("wire trip   = mode3 && valid", "wire trip   = valid"),
-                  ("run <= mode3 && valid && same", "run <= valid && same"))
+                  ("count <= mode3 && valid && same", "count <= valid && same"))
     assert run_rtl(tmp_path, text)["mismatch_cycles"] > 100
 
 
 def test_testbench_catches_the_flag_cleared_when_valid_rises(tmp_path):
-    text = mutate(("CLEAR      = RELEASE + 1 + N_WORD", "CLEAR      = RELEASE + 1"))
+    text = mutate(("else if (word) overload <= 1'b0;", "else if (valid) overload <= 1'b0;"))
     assert run_rtl(tmp_path, text)["mismatch_cycles"] > 1000
 
 
 def test_testbench_catches_a_run_that_counts_unflagged_decisions(tmp_path):
-    text = mutate(("run <= mode3 && valid && same", "run <= mode3 && same"))
+    text = mutate(("count <= mode3 && valid && same", "count <= mode3 && same"))
     assert run_rtl(tmp_path, text)["mismatch_cycles"] > 20
 
 
 def test_testbench_catches_a_mode_change_that_does_not_restart(tmp_path):
-    text = mutate(("wire change = sync[1] && mode_sync[1] != mode3;", "wire change = 1'b0;"))
+    text = mutate(("wire change = sync[1] && order_sampled != mode3;", "wire change = 1'b0;"))
     assert run_rtl(tmp_path, text)["mismatch_cycles"] > 100
 
 
@@ -162,7 +164,7 @@ def test_simulate_fails_on_a_missing_netlist(tmp_path):
 
 def test_simulate_refuses_a_short_run(tmp_path):
     with pytest.raises(RuntimeError):
-        sequencer.simulate("rtl", tmp_path, 20000, [1, 2], [RTL], [])
+        sequencer.simulate("rtl", tmp_path, 20000, [1, 2], [RTL, DECIMATOR], [])
 
 
 # LOADS
