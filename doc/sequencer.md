@@ -1,6 +1,6 @@
 # Wake-up sequencer
 
-The sequencer (rtl/sequencer.sv) holds the integrators in reset after a power-down, a mode change or an overload, retimes the comparator's decision onto bs and flags the valid bits. It also registers the loop's mode from the order3 input and raises the overload flag. It is synthesised by Yosys onto sky130_fd_sc_hd (97 cells, 23 of them flops) and placed and routed by the kit's stock flow (`make sequencer`). The routed netlist, with the clock tree, port buffers and hold cells that the flow added (116 cells), is converted to the kit's transistor cells by scripts/gates2spice.py, and that is what the whole-circuit benches simulate. The flow and the transistor runs thus share one netlist.
+The sequencer (rtl/sequencer.sv) holds the integrators in reset after a power-down, a mode change or an overload, retimes the comparator's decision onto bs and flags the valid bits. It also registers the loop's mode from the order3 input and raises the overload flag. It is synthesised by Yosys onto sky130_fd_sc_hd (57 cells, 13 of them flops) and placed and routed by the kit's stock flow (`make sequencer`). The routed netlist, with the clock tree, port buffers and hold cells that the flow added (75 cells), is converted to the kit's transistor cells by scripts/gates2spice.py, and that is what the whole-circuit benches simulate. The flow and the transistor runs thus share one netlist.
 
 pd is asynchronous and active high. While it is high, rst is high and bs, valid, mode3 and overload are low. After pd falls, two flops synchronise the release, a counter holds rst for N_WAIT = 5 more cycles, and rst falls on a rising clk edge. The comparator takes its first decision after reset at the next clk fall, and the rising edge after that retimes it onto bs and raises valid. A pd pulse of 2 ns or longer, even one shorter than a cycle, clears every output flop and the synchroniser and so restarts the whole sequence.
 
@@ -14,12 +14,13 @@ The top cell instantiates the routed block with its ports in this order.
 | pd | input | power-down, active high and asynchronous; pulses of 2 ns or longer |
 | order3 | input | asynchronous, 1 selects the third-order loop; should change only while pd is high |
 | decision | input | comparator latch output (q), valid from a clk fall to the next clk fall |
+| word | input | the decimator's data_valid, which clears the overload flag; tied low in the transistor top cell, which leaves the decimator out |
 | rst | output | integrator reset, high from pd until 2 + N_WAIT rising edges after its release, and in every restart |
 | rstb | output | complement of rst, for the PMOS halves of the reset switches |
 | bs | output | the decision of the last comparator window, retimed on each rising clk edge, low in power-down |
 | valid | output | high from the first valid bit until pd or the next restart |
 | mode3 | output | the registered mode, 1 = third order, cleared by pd |
-| overload | output | high from an overload until the decimator's first flagged word after the loop recovered, cleared by pd |
+| overload | output | high from an overload until the rising edge after the decimator raises data_valid again, cleared by pd |
 
 ## Wake-up timing
 
@@ -37,31 +38,31 @@ valid therefore rises 7 to 8 cycles after the release (6.8 to 7.8 us), depending
 
 ## Mode and overload
 
-order3 passes its own two-flop synchroniser, whose flops have no reset and keep sampling while pd is high, so a mode set during power-down is in place at the release. mode3 follows the synchronised order3 on every rising edge outside power-down, and is thus a third stage of that synchroniser with pd as its reset. Once pd has passed its synchroniser, a synchronised order3 that differs from mode3 restarts the loop. A change while the loop is converting holds rst for N_WAIT edges, as a wake-up does. A change while the loop is already held in reset keeps at least N_WAIT edges of reset after it, so integrator 3's OTA and the summer's unit groups have switched well before the first sample.
+order3 passes a two-flop synchroniser whose second stage is mode3 itself. The first stage has no reset and keeps sampling while pd is high, so a mode set during power-down is in place at the release, and mode3 has pd as its reset. The restart compares the two stages, so the first stage has a whole clk period to settle before any flop takes the comparison, as long as a second synchroniser flop would give it. Once pd has passed its synchroniser, a sampled order3 that differs from mode3 restarts the loop. A change while the loop is converting holds rst for N_WAIT edges, as a wake-up does. A change while the loop is already held in reset keeps at least N_WAIT edges of reset after it, so integrator 3's OTA and the summer's unit groups have switched well before the first sample.
 
-In third-order mode the sequencer counts the decisions of an unbroken run of equal ones. A decision counts only when it is taken with the loop released, and the run breaks at any edge that leaves valid low, so decisions taken in reset never count. The 32nd equal decision in a row, the 31 before it all flagged, is an overload. On the edge that retimes it, rst rises and valid falls, so that decision reaches bs unflagged. rst is held for 16 edges and then released as after a wake-up, and the overload flag rises on the same edge. The flag falls on the rising edge on which the decimator raises data_valid, which is 384 edges after valid rose, provided valid stayed high throughout. An overload on that very edge keeps it high. In second-order mode the run counter stays at zero, and a run of any length is no overload.
+In third-order mode the sequencer counts the decisions of an unbroken run of equal ones. A decision counts only when it is taken with the loop released, and the run breaks at any edge that leaves valid low, so decisions taken in reset never count. The 32nd equal decision in a row, the 31 before it all flagged, is an overload. On the edge that retimes it, rst rises and valid falls, so that decision reaches bs unflagged. rst is held for 16 edges and then released as after a wake-up, and the overload flag rises on the same edge. The flag falls on the first rising edge that samples the decimator's data_valid high, the edge after the one on which the decimator raises it, 385 edges after valid rose, provided valid stayed high throughout. data_valid falls with valid, so it is low from the overload on until the decimator's first flagged word after the recovery. An overload on that very edge keeps the flag high. The sequencer testbench runs the decimator's RTL beside the sequencer, so that its data_valid drives word as in the macro. In second-order mode the run counter stays at zero, and a run of any length is no overload.
 
 Edge n is the rising edge of each event.
 
 | Event | rst | valid | mode3 | overload |
 |---|---|---|---|---|
 | pd rises (asynchronous) | high | low | low | low |
-| order3 changes while converting (n is the second edge after the first that samples it) | rises on n, falls on n + 5 | falls on n, rises on n + 6 | new value on n | unchanged |
+| order3 changes while converting (n is the edge after the first that samples it) | rises on n, falls on n + 5 | falls on n, rises on n + 6 | new value on n | unchanged |
 | order3 changes while the loop is held in reset | falls at n + 5 or at the end of the reset under way, whichever is later | rises on the edge after rst falls | new value on n | unchanged |
 | 32nd equal decision in a row in third-order mode (n retimes it) | rises on n, falls on n + 16 | falls on n, rises on n + 17 | unchanged | rises on n |
-| valid has been high for 384 edges since it rose on edge E (n = E + 384) | unchanged | unchanged | unchanged | falls on n, unless an overload falls on n |
+| valid has been high for 385 edges since it rose on edge E (n = E + 385, the first edge that samples data_valid high) | unchanged | unchanged | unchanged | falls on n, unless an overload falls on n |
 
 At the DC levels of the testbench's grid (steps of 0.05 FS) up to ±0.75 FS, the input range of that mode, the ideal third-order loop repeats one decision at most 10 times in 4,096 cycles, and it holds to about 0.81 FS. At 0.85 and 0.9 FS it first gives 32 equal decisions after 125 and 38 cycles. At full scale it repeats one decision for ever, so the loop restarts every 48 cycles (32 decisions and 16 edges of reset). The second-order loop's longest run is 30, at ±0.9 FS, and endless at full scale.
 
-## Counters
+## Counter
 
-One 9-bit counter serves the reset and the wait for the decimator's word, which never overlap. It takes 11 while pd is being synchronised and after a mode change, and 0 after an overload, counts every edge while the loop is held in reset, and releases rst on the edge on which it reads 15. After the release it counts on only while the overload flag is high, and the flag falls on the edge on which it reads 400 (15 + 1 + 384). The run counter has 5 bits and holds the run length less one. Both counters take their start values on the clock (the reset counter while pd passes its synchroniser, the run counter whenever valid is low), so neither needs a reset, and the order3 synchroniser needs none either. The other 9 flops (pd synchroniser, release, mode3, overload, bs and valid) are reset by pd.
+One 5-bit counter serves the reset and then the run of equal decisions, which never overlap. It takes 11 while pd is being synchronised and after a mode change while converting, and 0 after an overload, counts every edge while the loop is held in reset, and releases rst on the edge on which it reads 15. Once the loop is released it holds the run of equal flagged decisions in third-order mode less one, and it reads zero on every edge that leaves valid low. An overload is the 32nd equal decision, the edge on which it reads 30 with the next equal decision flagged. It takes its start values on the clock, so it needs no reset, and the first order3 stage needs none either. The other 8 flops (pd synchroniser, release, mode3, overload, bs and valid) are reset by pd.
 
 ## Shortest pd pulse
 
 A pd pulse must last 2 ns or longer. It passes the routed block's input buffer and each flop's reset inverter, and must then hold the latches long enough to flip them. The Liberty minimum pulse width on RESET_B is 0.37 ns at ss, 1.60 V, 100 C.
 
-The pd_pulse bench (benches/pd_pulse.sp) runs the routed sequencer as the kit's transistor cells through a wake-up in second-order mode, then gives it a 2 ns pd pulse a quarter cycle after a clk fall. It reads valid and rst just after the pulse and valid around the eighth rising edge after it, and counts the reads that differ from a full restart (row pd_pulse_clears, every corner). The deck puts 1 fF from every node to ground, as the whole-circuit decks do, and loads rst, rstb and mode3 with the SDC's loads (Place and route). `signoff sim signoff/drivermonitor.toml pd_pulse --corner tt,ss_cold,ff_hot -j 2` (2026-12-24, the routed block of 116 cells) gave 0 reads unlike a restart at each corner. `make pd-pulse-sweep` runs it at ss, 1.62 V and 100 C, beyond the specification's 85 C, on shorter pulses (the same sweep with `-j 2`, 2026-12-24, the same block):
+The pd_pulse bench (benches/pd_pulse.sp) runs the routed sequencer as the kit's transistor cells through a wake-up in second-order mode, then gives it a 2 ns pd pulse a quarter cycle after a clk fall. It reads valid and rst just after the pulse and valid around the eighth rising edge after it, and counts the reads that differ from a full restart (row pd_pulse_clears, every corner). The deck puts 1 fF from every node to ground, as the whole-circuit decks do, and loads rst, rstb and mode3 with the SDC's loads (Place and route). `signoff sim signoff/drivermonitor.toml pd_pulse --corner tt,ss_cold,ff_hot -j 2` (2026-12-24, the earlier routed block of 116 cells, before its counters were merged) gave 0 reads unlike a restart at each corner. CI runs the same bench on the 75-cell block. `make pd-pulse-sweep` runs it at ss, 1.62 V and 100 C, beyond the specification's 85 C, on shorter pulses (the same sweep with `-j 2`, 2026-12-24, the same block):
 
 | Pulse at pd (ns) | 0.23 | 0.33 | 0.43 | 0.63 | 1.04 | 2.03 |
 |---|---|---|---|---|---|---|
@@ -150,23 +151,22 @@ The bench `flow` (`check sequencer`) times the final database in one OpenROAD se
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Setup slack | 9.545 ns | 9.874 ns | sequencer_setup, 9.545 ns |
-| Hold slack | 0.753 ns | 0.112 ns | sequencer_hold, 0.112 ns |
+| Setup slack | 9.534 ns | 9.872 ns | sequencer_setup, 9.534 ns |
+| Hold slack | 0.830 ns | 0.116 ns | sequencer_hold, 0.116 ns |
 | Violations after detailed routing | | | sequencer_route, 0 |
 | Slew, capacitance, fanout and pulse-width violations | | | sequencer_electrical, 0 |
-| Cells | | | 116 |
-| VDDD current at 1.024 MHz | 1.46 uA | 1.28 uA | |
+| Cells | | | 75 |
+| VDDD current at 1.024 MHz | 1.50 uA | 1.45 uA | |
 
-The worst setup path is the 10 ns bound on order3 into its synchroniser, and the next the same bound on pd. The paths from decision have about 465 ns of setup slack and the output paths about 486 ns. The worst hold paths are the run counter's own bit loops at the fast corner. The routed netlist passed the testbench with no failed cycle. The flow's own KLayout DRC was not run on this routing, and the kit's full DRC decks were not run on this block.
+The worst setup path is the 10 ns bound on order3 into its synchroniser, and the next the same bound on pd. The paths from decision have about 465 ns of setup slack and the output paths about 486 ns. The worst hold paths are the counter's own bit loops at the fast corner. These figures are from `signoff sim signoff/drivermonitor.toml flow sequencer decimator --out build/lead2/logic -j 2` on commit e02ce40 (2026-12-24). The routed netlist passed the testbench with no failed cycle. The flow's own KLayout DRC was not run on this routing, and the kit's full DRC decks were not run on this block.
 
 ## What the flow adds
 
-The routed netlist holds the 97 cells of the Yosys netlist and adds:
+The routed netlist holds the 57 cells of the Yosys netlist and adds:
 
-- 3 clock buffers (clkbuf_8) and one clkinv_2 as clock load, the clock tree
-- 9 port buffers: buf_2 on decision, order3, pd, bs, valid, mode3 and overload, and buf_4 on rst and rstb
-- 3 buffers (buf_2) that placement put on internal nets of high fanout
-- 3 hold delay cells (dlygate4sd3_1), after the first pd synchroniser flop and after both order3 synchroniser flops
+- 3 clock buffers (clkbuf_8), the clock tree
+- port buffers: buf_2 on the inputs and on bs, valid, mode3 and overload, and buf_4 on rst and rstb
+- 4 hold delay cells (dlygate4sd3_1)
 - tap and fill cells, which carry no logic and are not in the netlist
 
 The port buffers are buf_2 cells, named in flow/config.mk, where the flow's repair sized up the two reset lines. The flow's own choice was the delay cell clkdlybuf4s15_1, whose slow edges made the transistor runs of the whole circuit slower (doc/runtime.md). scripts/gates2spice.py turns this netlist into a subcircuit of the kit's cells with its ports in the order of the RTL, which the top cell's instance follows, and the whole-circuit benches simulate it with the wire loads of the top cell. In the routed block, bs and valid settle 0.57 ns (fast) to 1.70 ns (slow) after the rising clk edge, and rst and rstb 0.87 to 2.34 ns after it (OpenSTA on the final database with the project's SDC).
@@ -175,4 +175,4 @@ The port buffers are buf_2 cells, named in flow/config.mk, where the flow's repa
 
 The testbench takes about 2 s a netlist at 100,000 cycles. The flow bench took 4.5 s, the routed testbench included (`signoff sim signoff/drivermonitor.toml flow`, 2026-12-24). Routing runs once in `make all`, on two threads, in about 80 s.
 
-The mode and overload logic took the block from 27 to 97 cells before the flow (about 1,050 transistors of the kit's cells against 320) and from 37 to 116 routed. Each added flop and gate is simulated as transistors in every whole-circuit run. The counters and the order3 synchroniser have no reset, which puts a dfxtp_1 (24 transistors) in place of a dfrtp_1 (28) and its reset inverter on each of 16 flops. The pd_pulse bench, which simulates the routed block alone as transistors for 20.7 us, took 418 s at tt against 220 s for the routed second-order sequencer of 37 cells in the former deck with its former loads (a scratch configuration outside signoff/, 2026-12-24). The whole-circuit runs will grow by a share of that, which their own timings must show.
+The mode and overload logic took the block from 27 to 57 cells before the flow and from 37 to 75 routed (756 transistors of the kit's cells against 430). Each added flop and gate is simulated as transistors in every whole-circuit run, and the sequencer's cells, not the analog blocks, set the cost of those runs. On a 10-cycle cut of the whole circuit at tt with `.option acct` (ngspice run by hand on a copy of the slice bench's deck, three runs side by side, 2026-12-24), the circuit with integrator 3, the new summer and the 75-cell block took 69.2 s of analysis and 6,559 equations, and the same circuit with the 37-cell second-order block 38.0 s and 4,817 equations, at 4,307 and 4,286 time points. A first version of the mode and overload logic counted the 384 cycles to the decimator's word itself, in 23 flops and 116 routed cells (1,219 transistors), and its whole-circuit runs at tt did not finish within signoff's 60-minute time-out. Its overload flag now takes the decimator's data_valid instead, and one counter holds both the reset and the run.
