@@ -311,8 +311,8 @@ Review of the decimator and third-order plan
 --------------------------------------------
 
 The plan's decimator and third-order sections were reviewed with an ideal model of both loops and a
-bit-exact sinc3. The decimator is built. The third-order mode is later work, so its findings have no test
-or run yet and say so.
+bit-exact sinc3. The decimator and the third-order mode are built, and each finding names the row, test
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -337,17 +337,25 @@ or run yet and say so.
      - high
      - Summer units selected by order3; integrator 3's input switches open and its OTA off in second-order
        mode.
-     - Not built yet (third-order mode).
+     - The model bench runs both modes at every corner (rows sndr, sndr3, stable_dc3). The ota2 bench takes
+       its worst over integrator 2 in both modes and integrator 3 (rows ota2_pm, ota2_cm_pm). The
+       integrator3 bench reads integrator 3's supply current in each mode (-4.8 to +6.2 nA in second-order
+       mode, doc/sizing.md). The whole-circuit runs modulator (second-order mode with integrator 3 present)
+       and modulator3 run at every corner in CI.
    * - 12
      - In third-order mode, DC inputs of 0.9 FS overload the loop again and again, so no word completes
        while data_valid stays high on a stale word.
      - high
      - Input range ±0.75 FS in third-order mode; data_valid falls with valid and returns only after a full
        window; an overload flag.
-     - The decimator part is built: the decimator bench drops valid mid-word synchronously (56 times) and
-       by pd (23 times) and checks that every output is zero at once and that data_valid returns at the
-       third word (row decimator_bench). The model and whole-circuit runs above 0.75 FS in third-order
-       mode are not built yet.
+     - The decimator bench drops valid mid-word synchronously and by pd and checks that every output is zero
+       at once and that data_valid returns at the third word (row decimator_bench). The model's stable_dc3
+       row finds the largest DC input with no overload in 2^14 cycles with the noise on. The sequencer bench
+       drives its closed ideal loop beyond ±0.75 FS in third-order mode and back, with the decimator's RTL
+       clearing the flag (row sequencer_bench, planted fault sequencer_overload_short_run). The overload
+       bench wakes the whole circuit at 0.95 FS and steps it back to 0.3 FS (rows overload_flag,
+       overload_valid_low, overload_reset, overload_recovery, overload_flagged_out and overload_retiming at
+       tt; ``make overload-corners`` for ss_cold and ff_hot).
    * - 13
      - The first flagged word comes a fixed 384 cycles after the first valid bit, not 382 to 510.
      - low
@@ -359,7 +367,9 @@ or run yet and say so.
        17 minutes.
      - low
      - CPU estimate raised.
-     - Not built yet (third-order mode); CI's own run time is in doc/runtime.md.
+     - doc/runtime.md records each whole-circuit run's analysis time in CI. The estimate was low: the
+       sequencer's cells, not integrator 3, set the cost, and the runs took about twice as long as the
+       second-order ones of the landed macro.
    * - 15
      - Sinc3 after the third-order loop aliases: 91 dB quantization SNR in the words against 101 dB at the
        modulator output.
@@ -371,3 +381,81 @@ or run yet and say so.
        beyond ±0.35 FS, and the words spread by up to 93 to 100 LSB near ±0.9 FS. In third-order mode the
        words' SNR at -6 dBFS is 88.95 to 91.10 dB with the noise on (word_snr3_db), and the ideal loop
        gives 95.8 dB in its words against 98.2 dB at its output.
+
+Review of the landed decimator
+------------------------------
+
+A review of the landed decimator and of the macro around it read the benches, the datasheet and the CI run
+folders. Each finding names its failing case, the fix, and the row, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - No run put the transistor circuit's bitstream through the decimator's gates, so no word of the whole
+       macro was recorded.
+     - medium
+     - benches/converter.py: the whole circuit at five DC levels, 5 us of power-down and 520 cycles, its
+       retimed bs and valid through the decimator's gate netlist in Icarus, the first flagged word against
+       x × 2^21, against the reference decimator's word of the same bits, and against the model's word from
+       the transistors' state.
+     - ``make converter`` (benches converter and converter3). Built and checked on a record of the ideal
+       loop; not yet run on the whole circuit in either mode.
+   * - R27
+     - The datasheet's DC offset (-1.6 ppm FS) and INL (0.14 to 0.24 ppm FS) were properties of the
+       measurement: the offset was one noise seed's mean, the INL the floor that 192 words leave.
+     - medium
+     - The DC rows state the record's floor with the number of words, the offset row is the mismatch offset,
+       and the word noise is given per level.
+     - Model bench figures per level; scripts/datasheet.py and tests/test_datasheet.py; doc/model.md.
+   * - R28
+     - The model-tracking rows passed a 2% error in b1 or b2 (v1 0.75% FS against 1.5%, v2 0.19% FS against
+       0.3%), while the transistors tracked to 0.0064% and 0.0020% FS.
+     - medium
+     - Limits of 0.05% FS for v1 and 0.02% FS for v2, and the same for the third-order run (v3 0.02% FS).
+     - Rows model_tracks_v1, model_tracks_v2, model_tracks_v1_3, model_tracks_v2_3, model_tracks_v3;
+       tests/test_figures.py replays a recorded window at tt with b1 and b2 scaled by 2%.
+   * - R29
+     - The noise estimate and the model took Cs, C_CDS and Cf at their nominal values at every corner, while
+       the corners use the kit's low and high MIM parameters.
+     - low
+     - One MIM unit of each size is simulated through the corner's header, and the arrays are built from
+       it.
+     - Noise bench: 12.24 to 12.675 uV at ff_hot (doc/failures.md); model bench at every corner.
+   * - R30
+     - The record said the static bench read b1 0.85% high; it read 0.24646 against the clocked 0.24844 at
+       tt, 0.8% low.
+     - low
+     - doc/model.md and doc/failures.md restated from the model bench at tt. With the schematic integrator 1
+       both benches agree (0.25001 and 0.24996), so the drawn integrator's parasitics cause it; which of
+       them sets the sign now was not studied.
+     - Model bench at tt, and at tt with ``--schematic``.
+   * - R31
+     - The decimator's reference model repeated the RTL's register structure, so a shared misreading would
+       pass both.
+     - medium
+     - model/decimator.py defines each word as the bitstream convolved with three 128-sample boxes, read
+       every 128 cycles from the valid rise.
+     - Decimator bench on RTL and gates (row decimator_bench); tests/test_decimator.py.
+   * - R32
+     - The pd_pulse deck and the sequencer's SDC loaded rst with 40 fF and rstb with 150 fF, below the
+       reset switches' real load.
+     - low
+     - The reset_load bench measures the charge over a full swing into the extracted integrator 1,
+       integrators 2 and 3 and the top cell's wires: 180 fF on rst and 235 fF on rstb at ff_hot, the values
+       of the SDC and the deck.
+     - Row pd_pulse_clears; flow bench (rows sequencer_setup, sequencer_hold, sequencer_electrical).
+   * - R33
+     - OTA1's comments gave MB5's overdrive, the input pair's inversion and cgg and the corner of the
+       smallest tail margin wrongly.
+     - low
+     - Comments set from an operating point at three corners (MB5 0.236 to 0.412 V, the pair in moderate
+       inversion at Vgs - Vth 0.042 to 0.132 V, cgg 97 fF, least tail margin 0.040 V at ff_hot), and every
+       OTA1 figure in doc/sizing.md labelled schematic or extracted.
+     - An .op of the schematic OTA1 at tt, ss_cold and ff_hot (doc/sizing.md).

@@ -1,17 +1,30 @@
 # DriverMonitor
 
-DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY130. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver: a 4 kHz band, sampled at 1.024 MHz with an OSR of 128, and a full scale of ±0.9 V differential set by the reference pins. Between readings the macro powers down, and after pd is released it flags its first valid bit with `valid`. A sinc3 decimator turns the bitstream into 22-bit words for the transceiver's monitor registers.
+DriverMonitor is a switched-capacitor ΔΣ modulator macro on SKY130, second order by default and third order when the order3 pin is high. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver: a 4 kHz band, sampled at 1.024 MHz with an OSR of 128, and a full scale of ±0.9 V differential set by the reference pins. Between readings the macro powers down, and after pd is released it flags its first valid bit with `valid`. A sinc3 decimator turns the bitstream into 22-bit words for the transceiver's monitor registers.
 
 ```
-            +------------------------------------- summer (1 : 8 : 16) --+
-            |                     |                       |              |
- vinp/n ---+--> integrator 1 --v1--+--> integrator 2 --v2---+--> comparator --> sequencer --> bs, valid --> decimator --> data, drdy, data_valid
-                (CDS, ota1)  ^                   (ota2)              |  q
-                             +------- DAC (dacdrive, refp/refn) <----+
- clk --> clockgen (phi1, phi1e, phi2, strobe)      pd --> levelshift --> bias, vcm
+            +---------------------- summer (1 : 8 : 16, or 2 : 7 : 9 : 5 with order3) --------------+
+            |                     |                        |                        |               |
+ vinp/n ---+--> integrator 1 --v1--+--> integrator 2 --v2---+--> integrator 3 --v3---+--> comparator --> sequencer --> bs, valid, overload --> decimator --> data, drdy, data_valid
+                (CDS, ota1)  ^                   (ota2)          (ota2, off unless order3)         |  q
+                             +------- DAC (dacdrive, refp/refn) <----------------------------------+
+ clk --> clockgen (phi1, phi1e, phi2, strobe)      pd --> levelshift --> bias, vcm      order3 --> sequencer --> mode3 --> levelshift --> summer, integrator 3
 ```
 
-The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correlated-double-sampling integrator around a folded-cascode OTA with switched-capacitor CMFB, integrator 2 a parasitic-insensitive integrator around a two-stage Miller OTA. A StrongARM comparator reads a passive summer. The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and routed by the kit's stock flow, and its routed netlist is simulated as the kit's transistor cells in the whole-circuit run. The decimator (sinc3, R = 128) is SystemVerilog beside it, checked in Icarus against a bit-exact model and routed by the same flow (doc/decimator.md).
+The loop is CIFF. In second-order mode NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correlated-double-sampling integrator around a folded-cascode OTA with switched-capacitor CMFB, integrators 2 and 3 are parasitic-insensitive integrators around a two-stage Miller OTA, and integrator 3 is powered down with its input switches open in second-order mode. A StrongARM comparator reads a passive summer whose unit groups are selected by the mode. The third-order loop has b1 = b2 = b3 = 1/4 and the weights 2 : 7 : 9 : 5, mapped from an NTF with zeros at DC and an out-of-band gain near 1.5 that pydsm synthesised (doc/loop.md). The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and routed by the kit's stock flow, and its routed netlist is simulated as the kit's transistor cells in the whole-circuit run. It registers the mode, restarts the loop when order3 changes while converting, and resets the loop after an overload in third-order mode. The decimator (sinc3, R = 128) is SystemVerilog beside it, checked in Icarus against a bit-exact model and routed by the same flow (doc/decimator.md).
+
+## Modes
+
+| | Second order (order3 low) | Third order (order3 high) |
+|---|---|---|
+| Input range | ±0.9 FS | ±0.75 FS, overload beyond |
+| SNDR at -6 dBFS, model, worst corner and seed | MODEL2 | MODEL3 |
+| Largest stable DC input, model | – | STABLE3 |
+| Analog supply current at tt, converting (transistors) | CURRENT2 | CURRENT3 |
+| Wake-up to the first valid bit (transistors, tt) | WAKE2 | WAKE3 |
+| First flagged word after the first valid bit | 384 cycles | 384 cycles |
+
+order3 may change only while pd is high. A change while converting restarts the loop as a wake-up: the integrators are reset, valid falls on the edge that sees the change and rises again about 6 cycles later, and no flagged bit or word mixes the two modes. In third-order mode, 32 equal decisions in a row mean overload: the integrators are reset, valid stays low for 17 cycles, the decimator drops data_valid, and overload stays high until the sequencer samples the decimator's data_valid high again, the first word after the recovery. Bits decided between the onset of an overload and its detection are still flagged, and so is a word that completes in that time: in the overload run at tt, 19 flagged bits saw an integrator beyond its amplifier's swing before the 32nd equal decision.
 
 ## Ports
 
@@ -24,8 +37,10 @@ The loop is CIFF with NTF = (1 - z^-1)^2 (doc/loop.md). Integrator 1 is a correl
 | refp, refn | input | 1.35 V and 0.45 V |
 | clk | input | 1.024 MHz, 50% duty |
 | pd | input | power-down, active high, and high while the supplies ramp |
+| order3 | input | third-order mode when high; change it only while pd is high |
 | bs | output | bitstream, 1 for positive, retimed on the rising clk edge |
-| valid | output | high from the first valid bit until pd |
+| valid | output | high from the first valid bit until pd, a mode change or an overload |
+| overload | output | high from an overload in third-order mode until the first flagged word after the recovery |
 | data[21:0] | output | decimated word, two's complement, round(x × 2^21) for a DC input x in FS |
 | drdy | output | high for one clk cycle when a new word is on data, every 128 cycles |
 | data_valid | output | high from the first word whose whole window follows the first valid bit, 384 cycles after valid rises |
@@ -104,7 +119,7 @@ The test command, which builds everything from source and runs the project's tes
 
     make test
 
-`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, Icarus Verilog (12 or later), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout, and the sky130A PDK under $PDK_ROOT. Python needs numpy and pytest, and `make datasheet` also needs matplotlib.
+`signoff` is a required tool. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending and printed by the test command. The tools used are the ones on the project's machines: ngspice, xschem, Yosys with read_slang, Icarus Verilog (12 or later), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout, and the sky130A PDK under $PDK_ROOT. Python needs numpy, pytest and pydsm (which builds against Debian's libopenblas-dev; .ci/run installs both), and `make datasheet` also needs matplotlib.
 
 Runs outside CI, each recorded in doc/:
 
@@ -120,6 +135,8 @@ Runs outside CI, each recorded in doc/:
 | `make mismatch` | the whole modulator on three mismatch samples at tt and ss_cold | doc/crossings.md |
 | `make sequencer-seeds` | the sequencer's testbench on 40 seed pairs | doc/sequencer.md |
 | `make pd-pulse-sweep` | the routed sequencer on transistors under pd pulses of 0.2 to 2 ns at ss, 1.62 V, 100 C | doc/sequencer.md |
+| `make converter` | the whole circuit at five DC levels in each mode, its bitstream through the decimator's gate netlist in Icarus | doc/decimator.md |
+| `make overload-corners` | the third-order overload run at ss_cold and ff_hot | doc/crossings.md |
 | `make offsets` | comparator offset and untrimmed input-referred offset on mismatch samples | doc/crossings.md |
 
 ## Layout of the repository

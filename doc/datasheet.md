@@ -1,8 +1,9 @@
 # DriverMonitor datasheet
 
-DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY130 with a 1-bit quantizer. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver. The macro samples at 1.024 MHz with an OSR of 128, so the signal band is 4 kHz, and full scale is ±0.9 V differential, set by the reference pins. Between readings it is powered down. After pd is released it starts its bias, resets both integrators and flags its first valid bit on `valid`. A sinc3 decimator turns the bitstream into a 22-bit word every 128 cycles for the transceiver's monitor registers.
+DriverMonitor is a switched-capacitor ΔΣ modulator macro on SKY130 with a 1-bit quantizer, second order by default and third order when order3 is high. It digitises the laser-bias and received-power monitor voltages of an optical-link transceiver. The macro samples at 1.024 MHz with an OSR of 128, so the signal band is 4 kHz, and full scale is ±0.9 V differential, set by the reference pins. Between readings it is powered down. After pd is released it starts its bias, resets the integrators and flags its first valid bit on `valid`. A sinc3 decimator turns the bitstream into a 22-bit word every 128 cycles for the transceiver's monitor registers.
 
-- Single-loop CIFF loop with NTF = (1 - z^-1)^2 and STF = 1
+- Single-loop CIFF loop with NTF = (1 - z^-1)^2 and STF = 1, or a third-order loop with an out-of-band NTF gain of 1.6 selected by order3
+- Overload detection in third-order mode, which resets the loop and flags the overload until the next good word
 - Correlated-double-sampling first integrator, which stores OTA1's offset and 1/f noise on C_CDS
 - Transistor level throughout, with integrator 1 (OTA1, switches and capacitor arrays) drawn and extracted
 - Sinc3 decimator by 128 to 22-bit two's complement words, flagged once a word's whole window follows the wake-up
@@ -13,10 +14,10 @@ DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY13
 ```
  vinp, vinn --+-----------------------------------------------+
               |                                               | x
-              +--> integrator 1 ---+--> integrator 2 ---+     |
-                   (CDS, OTA1)     | v1   (OTA2)        | v2  |
+              +--> integrator 1 ---+--> integrator 2 ---+--> integrator 3 ---+  (OTA2, on with order3)
+                   (CDS, OTA1)     | v1   (OTA2)        | v2                 | v3
                         ^          v                    v     v
-                        |        summer, x + 8 v1 + 16 v2 (passive SC)
+                        |        summer, x + 8 v1 + 16 v2, or 2 x + 7 v1 + 9 v2 + 5 v3 with order3 (passive SC)
                         |                      |
                         |                      v
                         |        comparator (StrongARM, SR latch)
@@ -28,6 +29,7 @@ DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY13
  clk ---------> clock generator --> φ1, φ1e, φ2, strobe
  pd ----------> level shifter --> bias, vcm divider, OTAs
  pd ----------> clock generator, sequencer
+ order3 ------> sequencer --> mode3 --> level shifter --> summer units, integrator 3
 ```
 
 ## Description
@@ -35,8 +37,8 @@ DriverMonitor is a second-order switched-capacitor ΔΣ modulator macro on SKY13
 The loop is a CIFF modulator with b1 = b2 = 1/4 and feed-forward weights k1 = 8 and k2 = 16. Because the weights cancel the integrator gains, the integrators carry only shaped quantization noise. With these coefficients v1 stays within ±0.43 FS and v2 within ±0.19 FS for a -6 dBFS sine (doc/loop.md).
 
 - Integrator 1 is a CDS integrator around OTA1, a fully differential folded cascode with switched-capacitor CMFB. It has Cs = 1.5 pF, C_CDS = 1.5 pF and Cf = 6 pF per side, with Cs sized from its sampled-noise budget (doc/sizing.md). φ1 samples and φ2 integrates.
-- Integrator 2 is a parasitic-insensitive integrator around OTA2, a two-stage Miller OTA with resistive-sense CMFB (Cs2 = 0.25 pF, Cf2 = 1 pF).
-- A passive summer weights x, v1 and v2 by 1 : 8 : 16 in units of 52 fF. A StrongARM comparator with an SR latch reads it at the fall of φ1, and the DAC drive switches refp or refn onto Cs in φ2.
+- Integrator 2 is a parasitic-insensitive integrator around OTA2, a two-stage Miller OTA with resistive-sense CMFB (Cs2 = 0.25 pF, Cf2 = 1 pF). Integrator 3 is a second instance of the same cell. In second-order mode its OTA and its bias leg are off and its input switches stay open, so it neither loads v2 nor draws current.
+- A passive summer weights x, v1 and v2 by 1 : 8 : 16 in units of 52 fF, and x, v1, v2 and v3 by 2 : 7 : 9 : 5 in third-order mode. The units that a mode leaves out are parked at VCM. A StrongARM comparator with an SR latch reads it at the fall of φ1, and the DAC drive switches refp or refn onto Cs in φ2.
 - The clock generator makes the non-overlapping phases, the early phase φ1e and the comparator strobe from clk. φ1 is high while clk is high.
 - A constant-gm bias with start-up feeds both OTAs. pd reaches the analog blocks through a level shifter with no static current.
 - The wake-up sequencer is SystemVerilog, synthesised onto sky130_fd_sc_hd and placed and routed by the kit's stock flow, whose clock tree and port buffers it keeps in the whole-circuit simulations. It synchronises the pd release in two flops, holds both integrators in reset for five cycles, and releases them just before a φ1. The first decision after that is the first valid bit.
@@ -53,8 +55,10 @@ The loop is a CIFF modulator with b1 = b2 = 1/4 and feed-forward weights k1 = 8 
 | refp, refn | input | vdda | references, also the reference common mode for vcm |
 | clk | input | vddd | sampling clock |
 | pd | input | vddd | power-down, active high and asynchronous |
+| order3 | input | vddd | third-order mode when high, asynchronous; change it only while pd is high |
 | bs | output | vddd | bitstream, 1 for a positive input, retimed on the rising clk edge |
-| valid | output | vddd | high from the first valid bit until pd is asserted |
+| valid | output | vddd | high from the first valid bit until pd is asserted, order3 changes or the loop overloads |
+| overload | output | vddd | high from an overload in third-order mode until the rising edge after data_valid rises again; low in power-down |
 | data[21:0] | output | vddd | decimated word, two's complement, round(x × 2^21) for a DC input x in FS, saturated at 2^21 - 1; zero while valid is low |
 | drdy | output | vddd | high for one clk cycle when a new word is on data, every 128 cycles |
 | data_valid | output | vddd | high from the third word after valid rises, the first whose whole window follows the first valid bit; low while valid is low |
@@ -71,7 +75,8 @@ bs and valid change just after a rising clk edge, so downstream logic should sam
 | refp | – | 1.35 | – | V |
 | refn | – | 0.45 | – | V |
 | Input common mode minus (refp + refn)/2 | -50 | 0 | 50 | mV |
-| Differential input, vinp - vinn | -0.9 | – | 0.9 | V |
+| Differential input, vinp - vinn, second-order mode | -0.9 | – | 0.9 | V |
+| Differential input, vinp - vinn, third-order mode | -0.675 | – | 0.675 | V |
 | clk frequency | – | 1.024 | – | MHz |
 | clk duty cycle | – | 50 | – | % |
 | pd pulse width | 2 | – | – | ns |
@@ -83,6 +88,12 @@ The conditions below must also hold:
 - The input common mode must stay within 50 mV of the reference common mode. A larger difference moves OTA1's gate common mode outside 0.8 to 1.0 V, where its input pair runs out of headroom at ss_cold (design-review finding 1).
 - clk may keep running in power-down. φ2 and the comparator strobe are then held low.
 - A pd pulse must last 2 ns or longer to clear the sequencer. The routed sequencer on transistors was cleared by 0.44 ns and not by 0.33 ns at ss, 1.62 V, 100 C, and the Liberty minimum on its flops' reset is 0.37 ns there (`make pd-pulse-sweep`, doc/sequencer.md).
+
+## Third-order mode
+
+order3 selects the mode. The sequencer samples it through a synchroniser and holds it as mode3, which switches the summer's unit groups and powers integrator 3 up. It should change only while pd is high. A change while converting restarts the loop as a wake-up: rst rises and valid falls on the edge after the one that samples the change, the integrators are held for 5 cycles, and valid rises again on the edge after rst falls, so no flagged bit or word mixes the two modes.
+
+The third-order loop holds DC inputs up to ±0.75 FS, the input range of the mode, and the model of the ideal loop holds them to about 0.81 FS (doc/loop.md). Beyond it the loop overloads. After 32 equal decisions in a row the sequencer resets the integrators for 16 cycles, valid is low for 17 cycles, and the decimator drops data_valid at once. overload rises on the same edge and falls on the first rising edge that samples data_valid high again, 385 cycles after valid returned, so it spans the first good word after the recovery. The overload is only seen after the 32nd decision, so bits decided before it are still flagged, and a word that completes in that time is flagged too. In the overload run on transistors at tt, 19 flagged bits before the detection saw an integrator beyond its amplifier's swing (README, Modes).
 
 ## Electrical characteristics
 

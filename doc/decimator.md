@@ -93,6 +93,14 @@ The planted fault (tests/faults/decimator_no_saturation.patch) leaves out the sa
 | data not gated by valid | 71 mismatched held cycles, 2 unknown reads |
 | ready left out of the clear | 7 mismatched drdy cycles, 2 unknown reads |
 
+## The converter on transistors
+
+`make converter` runs the whole circuit on transistors at five DC levels (-0.7, -0.35, 0, 0.35 and 0.7 FS) in each mode (benches converter and converter3), each with 5 us of power-down and 520 cycles after the release. The bench reads the retimed bs and valid that the circuit presents to each rising clk edge and drives the decimator's gate netlist with them in Icarus (benches/converter_tb.sv), with the kit's functional cell models. For the first flagged word at each level it prints the word, round(x × 2^21) and the difference in ppm FS, the reference decimator's word of the same bits (gates_against_reference counts the levels where the two differ), and the model's word, from the model run with its noise generators off from the transistors' integrator states at the first flagged bit. The five transients of a mode run side by side.
+
+tests/test_converter.py runs the testbench on records of the ideal loop at 0.35 and -0.7 FS: the gate netlist gives drdy on edges 135, 263, 391 and 519 after the start of the record, flags the third, and its word equals the reference decimator's and lies within 0.1% FS of x × 2^21.
+
+The bench has not been run on the whole circuit yet, in either mode, so no word of the transistor macro is recorded. Each 520-cycle transient costs about twice a modulator run, which the sequencer's cells have made about twice as long as before (doc/runtime.md).
+
 ## Cost
 
 The Yosys netlist holds 881 cells and 9,400 um² (tt Liberty). Its 170 flops (77 dfxtp, 93 edfxtp) and the adders of the three integrators and three differentiators make most of it. ABC leaves out the kit's lpflow cells, which the stock flow does not place.
