@@ -131,3 +131,22 @@ corners/offsets.toml is the signed-off configuration with the two benches and a 
 | ff_hot | -5.70, -0.80, -8.80 | -5.10, 4.03 | -0.0119, -0.0024, -0.0077 | -0.0074, 0.0047 |
 
 signoff printed the 3sigma statistic of the comparator row as -17.29 mV at tt (mean minus three sigma, six values from -17.78 to 7.43 mV over the three corners), and that of the modulator row as -0.0185% FS at tt (six values from -0.0216 to 0.0069% FS). Three samples give a rough sigma only. The input-referred offset is below 0.012% FS (about 110 uV) in every sample.
+
+## Overload in third-order mode at ss_cold and ff_hot
+
+CI runs the overload bench at tt. `make overload-corners` runs it at the other two corners (`signoff sim signoff/drivermonitor.toml overload --corner ss_cold,ff_hot -j 2`, commit 961b27d, 2026-12-24). The circuit wakes in third-order mode at 0.95 FS, and the input steps to 0.3 FS 60 cycles after the pd release, while the loop is held in reset. The tt figures are those of the same bench run by `signoff sim` on commit ab6fdc9, whose circuits and benches 961b27d keeps.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Overload detected, from the pd release | 47.25 us | 47.25 us | 55.06 us |
+| Overload flag rises | once | once | once |
+| Cycles of valid low | 17 | 17 | 17 |
+| Largest state at the first flagged bit after the reset | 0.00027 FS | 0.00023 FS | 0.00032 FS |
+| Recovered bit that obeys the loop, from the pd release | 63.85 us | 63.85 us | 71.66 us |
+| Flagged bits after the recovery before the loop obeys its equations | 0 | 0 | 0 |
+| Flagged bits from the detection on with an integrator beyond its amplifier's swing | 0 | 0 | 0 |
+| Flagged bits before the detection with an integrator beyond its amplifier's swing | 19 | 19 | 26 |
+| Retiming errors | 0 | 0 | 0 |
+| Analysis time | 992 s | 1,030 s | 1,018 s |
+
+Every row of the bench is met at both corners. The last but one figure has no row: the detector acts only on the 32nd equal decision, and the bits before it are flagged while integrator 3 already runs beyond OTA2's swing.
