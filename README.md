@@ -18,11 +18,13 @@ The loop is CIFF. In second-order mode NTF = (1 - z^-1)^2 (doc/loop.md). Integra
 | | Second order (order3 low) | Third order (order3 high) |
 |---|---|---|
 | Input range | ±0.9 FS | ±0.75 FS, overload beyond |
-| SNDR at -6 dBFS, model, worst corner and seed | MODEL2 | MODEL3 |
-| Largest stable DC input, model | – | STABLE3 |
-| Analog supply current at tt, converting (transistors) | CURRENT2 | CURRENT3 |
-| Wake-up to the first valid bit (transistors, tt) | WAKE2 | WAKE3 |
+| SNDR at -6 dBFS, model, worst corner and seed | 81.62 dB (ff_hot) | 86.50 dB (ff_hot) |
+| Largest stable DC input, model | – | 0.80 FS at every corner |
+| Analog supply current at tt, converting (transistors) | 236.2 uA | 298.0 uA |
+| Wake-up to the first valid bit (transistors, tt) | 7.207 us | 7.207 us |
 | First flagged word after the first valid bit | 384 cycles | 384 cycles |
+
+The figures are those of run A below. The 82 dB stretch SNDR is missed in second-order mode at ff_hot, where the kit's low MIM density makes the sampling capacitors smaller and the noise larger.
 
 order3 may change only while pd is high. A change while converting restarts the loop as a wake-up: the integrators are reset, valid falls on the edge that sees the change and rises again about 6 cycles later, and no flagged bit or word mixes the two modes. In third-order mode, 32 equal decisions in a row mean overload: the integrators are reset, valid stays low for 17 cycles, the decimator drops data_valid, and overload stays high until the sequencer samples the decimator's data_valid high again, the first word after the recovery. Bits decided between the onset of an overload and its detection are still flagged, and so is a word that completes in that time: in the overload run at tt, 19 flagged bits saw an integrator beyond its amplifier's swing before the 32nd equal decision.
 

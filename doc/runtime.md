@@ -74,6 +74,20 @@ KLU saves about a quarter, so the whole-circuit benches use it (`.option klu` in
 
 We aimed at 10 CPU minutes for one modulator run at its slowest corner, ss_cold. On the earlier machine that was missed after the attempts above (KLU kept, a longer step, looser reltol and trtol, a looser abstol, and device bypass kept): with bypass the bench at ss_cold took 1,496 CPU s (25 minutes) beside three to five other jobs. On the later machine, alone, the whole bench at ss_cold took 557 CPU s, within the aim. In the CI run of 9513079, beside the other benches, its transient took 611 s at ss_cold and 604 s at tt, 2% over the aim; in the CI run of f5b7001, with the same deck, 662 s at ss_cold and 690 s at ff_hot, 15% over it. The aim is missed by that much beside the other benches, and met alone; it is a benchmark, and no row reads it. Since commit d7becc4 the whole-circuit decks run without bypass (doc/failures.md, A kit flop flipped with its inputs held), and the CI run's transients took 911 to 969 s, about 60% over the aim; a wrong flop state costs more than the time. The whole-circuit benches run one corner each, side by side, so CI's wall time is set by the slowest of them.
 
+## Third-order mode
+
+The third-order mode added integrator 3, 16 switches in the summer and a second level shifter, and its mode and overload logic took the routed sequencer from 37 to 75 cells (430 to 756 transistors). On a 10-cycle cut of the whole circuit at tt with `.option acct` (ngspice by hand on a copy of the slice deck, three runs side by side, 2026-12-24), the circuit with the 37-cell block and the new analog blocks took 38.0 s of analysis and the one with the 75-cell block 69.2 s, at 4,286 and 4,307 time points. The analog additions cost little and the sequencer's cells most. A first version of the logic, 116 routed cells, took the whole modulator run at tt past signoff's 60-minute time-out (doc/sequencer.md).
+
+| Run (commit ab6fdc9, `signoff sim ... --corner C`, 2026-12-24, three to seven simulations side by side) | Simulated time | Analysis time |
+|---|---|---|
+| modulator bench at tt, second-order mode | 269 us | 2,349 s |
+| modulator3 bench at tt | 269 us | 2,330 s |
+| overload bench at tt, 110 cycles | 112 us | 992 s |
+| overload bench at ss_cold and at ff_hot (`make overload-corners`, commit 961b27d) | 112 us | 1,030 s and 1,018 s |
+| wake_rails bench at tt, each of its two runs | 44 us | 349 to 389 s |
+
+A whole-circuit run thus takes about twice as long as before the third-order mode, and CI holds seven of them beside each other.
+
 ## CI
 
 `.ci/run` on a clean clone with an empty HOME, with nothing else running, took 2,308 s on 2026-12-23, over the 30 minutes we aimed at. Its `signoff run signoff/drivermonitor.toml` spent 2,223 s in the spec check, which starts the three modulator runs first, so they set its length. The analog configuration of the drawn integrator 1 took about 1.5 minutes after it. The modulator runs took about 36 CPU minutes each there.
