@@ -18,8 +18,9 @@ The loop is CIFF. In second-order mode NTF = (1 - z^-1)^2 (doc/loop.md). Integra
 | | Second order (order3 low) | Third order (order3 high) |
 |---|---|---|
 | Input range | ±0.9 FS | ±0.75 FS, overload beyond |
-| SNDR at -6 dBFS, model, worst corner and seed | 81.62 dB (ff_hot) | 86.50 dB (ff_hot) |
+| SNDR at -6 dBFS, model, worst corner and seed | 81.69 dB (ff_hot) | 86.72 dB (ff_hot) |
 | Largest stable DC input, model | – | 0.80 FS at every corner |
+| Input-referred in-band noise, estimate from .noise and sampled-noise terms, worst corner | 12.68 uV (ff_hot) | the same front end, 12.68 uV |
 | Analog supply current at tt, converting (transistors) | 236.2 uA | 298.0 uA |
 | Wake-up to the first valid bit (transistors, tt) | 7.207 us | 7.207 us |
 | First flagged word after the first valid bit | 384 cycles | 384 cycles |
@@ -55,7 +56,7 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | Row | Limit | Result | Worst at | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
 | Analog supply current, converting (transistors) | ≤ 500 uA at tt | 236.2 uA | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 24.24 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Analog supply current in power-down (schematic) | ≤ 100 nA at ff_hot | 39.92 nA | ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Power-down release to first valid bit (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Power-down release to first valid bit, stretch (transistors) | ≤ 10 us (stretch) | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic (stretch) | A |
 | Flagged bits before the loop obeys its equations (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
@@ -63,30 +64,50 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 | Power-down release to first valid bit, OTA2 outputs starting at vss and at vdda (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Flagged bits before the loop obeys its equations, OTA2 outputs starting at a rail (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | As retiming, in the wake-ups with OTA2's outputs starting at vss and at vdda (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.3125 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.3125 % FS | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Input-referred in-band noise, rms (estimate from .noise and sampled-noise terms, schematic) | ≤ 35 uV | 12.24 uV | ff_hot | schematic, OTA1 and switches extracted | met on the schematic | A |
-| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 0.003918 % | ss_cold | extracted | met on the schematic | A |
-| Integrator 1 settling error at 400 ns, mismatch samples | ≤ 0.1 % | 0.001391 % | tt_sample_5 | extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS), typical | ≤ 2 % FS at tt | 0.4688 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS), every corner | ≤ 2 % FS | 0.4688 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Input-referred in-band noise, rms (estimate from .noise and sampled-noise terms, schematic) | ≤ 35 uV | 12.68 uV | ff_hot | schematic, OTA1 and switches extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 0.003896 % | ss_cold | extracted | met on the schematic | A |
+| Integrator 1 settling error at 400 ns, mismatch samples | ≤ 0.1 % | 0.00041 % | tt_sample_1 | extracted | met on the schematic | A |
 | Integrator 1 settling error at 400 ns into the integrating phase, against its settled value (extracted) | ≤ 0.1 % | 4.5e-05 % | tt | extracted | met | B |
 | OTA1 DC gain (extracted) | ≥ 60 dB | 68.38 dB | ss_cold | extracted | met on the schematic | A |
 | OTA1 gain at the edge of the loop's largest swing, 0.5 V differential (extracted) | ≥ 60 dB | 67.56 dB | ss_cold | extracted | met on the schematic | A |
 | OTA1 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 76.67 deg | ss_cold | extracted | met on the schematic | A |
-| OTA1 common-mode loop phase margin, worst phase | ≥ 45 deg | 80.86 deg | ss_cold | extracted | met on the schematic | A |
-| OTA2 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 78.19 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
-| OTA2 common-mode loop phase margin, worst phase | ≥ 45 deg | 60.09 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
-| Constant-gm bias start-up to 95% of its current | ≤ 5 us | 0.006239 us | ss_cold | schematic | met on the schematic | A |
-| Constant-gm bias start-up, mismatch samples | ≤ 5 us | 0.004956 us | tt_sample_14 | schematic | met on the schematic | A |
-| SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 82.09 dB | ss_cold | model | met on the schematic | A |
-| SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 82.09 dB | ss_cold | model | met on the schematic (stretch) | A |
-| Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles (transistors against model) | ≤ 1.5 % FS | 0.006404 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles (transistors against model) | ≤ 0.3 % FS | 0.001955 % FS | ss_cold | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| b1 fitted to the v1 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.002513 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
-| b2 fitted to the v2 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.005796 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| OTA1 common-mode loop phase margin, worst phase | ≥ 45 deg | 80.85 deg | ss_cold | extracted | met on the schematic | A |
+| OTA2 differential loop phase margin, worst of its hold, integrate and reset networks | ≥ 60 deg | 76.14 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
+| OTA2 common-mode loop phase margin, worst phase | ≥ 45 deg | 58.27 deg | ff_hot | schematic, switches extracted | met on the schematic | A |
+| Constant-gm bias start-up to 95% of its current | ≤ 5 us | 0.007619 us | ss_cold | schematic | met on the schematic | A |
+| Constant-gm bias start-up, mismatch samples | ≤ 5 us | 0.006042 us | tt_sample_14 | schematic | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine (model) | ≥ 76 dB | 81.69 dB | ff_hot | model | met on the schematic | A |
+| SNDR in 4 kHz, -6 dBFS sine, stretch (model) | ≥ 82 dB (stretch) | 81.69 dB | ff_hot | model | missed on the schematic (stretch) | A |
+| SNDR in 4 kHz, -6 dBFS sine, third-order mode, worst of 8 noise seeds (model) | ≥ 85 dB | 86.72 dB | ff_hot | model | met on the schematic | A |
+| Largest DC input of either sign, in 0.01 FS steps, below which no level overloads the third-order loop in 16,384 cycles (model) | ≥ 0.75 FS | 0.8 FS | all | model | met on the schematic | A |
+| Model against transistors, bitstream means over the same 256 cycles after wake-up, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | ss_cold, ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles, a 2% error in b1 fails (transistors against model) | ≤ 0.05 % FS | 0.007693 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles, a 2% error in b2 fails (transistors against model) | ≤ 0.02 % FS | 0.001829 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b1 fitted to the v1 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.00234 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b2 fitted to the v2 steps of the 256 cycles, against the same fit of the model (transistors against model) | ≤ 0.5 % | 0.01763 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Analog supply current, converting in third-order mode (transistors) | ≤ 300 uA at tt | 298 uA | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Power-down release to first valid bit, third-order mode (transistors) | ≤ 20 us | 7.207 us | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Flagged bits before the loop obeys its equations, third-order mode (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Rising clk edges after the pd release where bs differs from the comparator decision, third-order mode (transistors) | ≤ 0 | 0 | all | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Whole modulator on transistors converts a DC input (0.3 FS) in third-order mode, every corner | ≤ 2 % FS | 0.4688 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Model against transistors in third-order mode, bitstream means over the same 256 cycles, DC input at 0.3 FS | ≤ 1 % FS | 0.7812 % FS | tt, ff_hot | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 1 of the model fed the input and decisions, largest v1 difference over the 256 cycles, third-order mode | ≤ 0.05 % FS | 0.005929 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 2 of the model fed v1, largest v2 difference over the 256 cycles, third-order mode | ≤ 0.02 % FS | 0.00261 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Integrator 3 of the model fed v2, largest v3 difference over the 256 cycles, third-order mode | ≤ 0.02 % FS | 0.003796 % FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b1 fitted to the v1 steps of the 256 cycles against the same fit of the model, third-order mode | ≤ 0.5 % | 0.002324 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b2 fitted to the v2 steps of the 256 cycles against the same fit of the model, third-order mode | ≤ 0.5 % | 0.02168 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| b3 fitted to the v3 steps of the 256 cycles against the same fit of the model, third-order mode | ≤ 0.5 % | 0.03946 % | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Overload output rises when the third-order loop wakes at 0.95 FS (transistors) | ≥ 1 at tt | 1 | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Cycles of valid low after the overload (transistors) | ≥ 16 at tt | 17 | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Largest integrator state seen by the first flagged bit after the overload's reset (transistors) | ≤ 0.02 FS at tt | 0.00027 FS | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Flagged bits after the overload before the loop obeys its equations at 0.3 FS (transistors) | ≤ 0 at tt | 0 | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| Flagged bits from the overload on with an integrator beyond its amplifier's swing (transistors) | ≤ 0 at tt | 0 | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
+| As retiming, through the overload and its recovery (transistors) | ≤ 0 at tt | 0 | tt | schematic, integrator 1 and switches extracted | met on the schematic | A |
 | Self-checking and reset benches of the sequencer RTL in Icarus | ≤ 0 at tt | 0 | tt | RTL and gates in Icarus | met | A |
-| Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.989 ns | tt | routed | met | A |
-| Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.0979 ns | tt | routed | met | A |
+| Routed sequencer, worst setup slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 9.534 ns | tt | routed | met | A |
+| Routed sequencer, worst hold slack at slow and fast corners, 5% derate | ≥ 0 ns at tt | 0.1163 ns | tt | routed | met | A |
 | Routed sequencer, violations after detailed routing | ≤ 0 at tt | 0 | tt | routed | met | A |
 | Routed sequencer, slew, capacitance, fanout and pulse-width violations at slow and fast corners | ≤ 0 at tt | 0 | tt | routed | met | A |
 | Shortest pd pulse (2 ns): reads of valid and rst after the pulse and at the restart that differ from a full wake-up (transistors) | ≤ 0 | 0 | all | routed sequencer, kit cells | met on the schematic | A |
@@ -100,12 +121,13 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 19ffbdc, which passed in 1,651 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit ab8a1be, which passed in 5,138 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
-| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
+| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 1 --out build/datasheet/blocks` | 2026-12-24 | – |
+| D | `signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 1 --out build/signoff/offsets` | 2026-12-24 | – |
 <!-- results end -->
 
-Runs A and B are the clean-clone `.ci/run` of commit 19ffbdc (2026-12-24, empty HOME, nothing else running), which passed in 1,651 s: `signoff run signoff/drivermonitor.toml` met all 40 spec items, caught its four planted faults and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. The whole-circuit runs simulate the routed sequencer. The model against the transistors gave one bit of difference in the 256-bit window at every corner (0.78% FS against the 1% limit), the finest difference that row can see; fed the transistors' own decisions, the model's integrators tracked v1 to 0.0064% FS and v2 to 0.0020% FS, and its b1 and b2 matched the ones fitted to the transistor states to 0.006% (doc/model.md). The SNDR is the worst of eight noise seeds. A CI run's length depends on its machine: the CI that landed commit 3300a51 took 2,088 s (doc/runtime.md).
+Runs A and B are the clean-clone `.ci/run` of commit ab8a1be (2026-12-24, empty HOME, with one offset and block run beside it for part of the time), which passed in 5,138 s: `signoff run signoff/drivermonitor.toml` met all 60 spec items in 4,373 s, caught its five planted faults in 522 s and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. Each whole-circuit transient took 2,856 to 3,075 s of analysis, and CI took far longer than the 30 minutes we aim at (doc/runtime.md). `make converter` has not been run yet. The 82 dB stretch SNDR is missed at ff_hot (81.69 dB).
 
 The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.7 × 223.8 um (59,238 um², OTA1 7,921 um², run B). The planted faults were caught in the same runs: OTA2's Miller capacitors at a quarter (OTA2 phase-margin row), a reset counter started from the first synchroniser stage, so valid rises a cycle early (sequencer bench), the decimator's saturation left out, so a window of all ones reads -2^21 (decimator bench), integrator 2's feedback capacitor at half, so b2 is 1/2 (SNDR row), and a C_CDS unit on the wrong side of the array map (LVS). The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 

@@ -108,56 +108,85 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 <!-- characteristics begin -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Analog supply current, converting | 0.3 FS DC input | 161.4 (ss_cold) | 236.2 | 337 (ff_hot) | uA | ≤ 500 uA at tt | schematic, integrator 1 and switches extracted | A |
-| Analog supply current, power-down | clk running, ff_hot only | 24.24 (ff_hot) | – | 24.24 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
+| Analog supply current, converting | 0.3 FS DC input | 161.4 (ss_cold) | 236.2 | 337.1 (ff_hot) | uA | ≤ 500 uA at tt | schematic, integrator 1 and switches extracted | A |
+| Analog supply current, power-down | clk running, ff_hot only | 39.92 (ff_hot) | – | 39.92 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
 | Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic, integrator 1 and switches extracted | A |
 | Flagged bits before the loop obeys its equations | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Edges where bs differs from the decision | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Wake-up, OTA2 outputs starting at vss and at vdda | worse of the two | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us | schematic, integrator 1 and switches extracted | A |
 | Flagged bits before the loop obeys its equations, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Edges where bs differs from the decision, same wake-ups | worse of the two | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
-| DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (all) | 0.3125 | 0.3125 (all) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic, integrator 1 and switches extracted | A |
-| Input-referred in-band noise, rms | estimate from .noise and sampled-noise terms | 9.474 (ss_cold) | 10.75 | 12.24 (ff_hot) | uV | ≤ 35 uV | schematic, OTA1 and switches extracted | A |
-| Switch part of the noise | estimate | 7.79 (ss_cold) | 8.34 | 9.059 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
-| Op-amp part of the noise | estimate | 5.392 (ss_cold) | 6.785 | 8.227 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
-| Integrator 1 settling error at 400 ns | in the loop bench | 2.3e-05 (ff_hot) | 0.00018 | 0.003918 (ss_cold) | % | ≤ 0.1 % | extracted | A |
-| Integrator 1 settling error at 400 ns, mismatch | 10 samples at tt | 9e-05 (tt_sample_8) | – | 0.001391 (tt_sample_5) | % | ≤ 0.1 % | extracted | A |
+| DC error, 256-bit mean after wake-up | 0.3 FS DC input | 0.3125 (ss_cold, ff_hot) | 0.4688 | 0.4688 (tt) | % FS | ≤ 2 % FS at tt, ≤ 2 % FS | schematic, integrator 1 and switches extracted | A |
+| Input-referred in-band noise, rms | estimate from .noise and sampled-noise terms | 9.189 (ss_cold) | 10.77 | 12.68 (ff_hot) | uV | ≤ 35 uV | schematic, OTA1 and switches extracted | A |
+| Switch part of the noise | estimate | 7.433 (ss_cold) | 8.37 | 9.659 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
+| Op-amp part of the noise | estimate | 5.402 (ss_cold) | 6.784 | 8.208 (ff_hot) | uV | – | schematic, OTA1 and switches extracted | A |
+| Integrator 1 settling error at 400 ns | in the loop bench | 0 (ff_hot) | 0.00018 | 0.003896 (ss_cold) | % | ≤ 0.1 % | extracted | A |
+| Integrator 1 settling error at 400 ns, mismatch | 10 samples at tt | 9e-05 (tt_sample_10) | – | 0.00041 (tt_sample_1) | % | ≤ 0.1 % | extracted | A |
 | Integrator 1 settling error at 400 ns, drawn integrator 1 alone | integrator 1 configuration | 0 (ss_cold) | 4.5e-05 | 4.5e-05 (tt) | % | ≤ 0.1 % | extracted | B |
-| Integrator 1 static error against Cs/Cf | held φ2 | 1.319 (ss_cold) | 1.476 | 1.68 (ff_hot) | % | – | extracted | A |
+| Integrator 1 static error against Cs/Cf | held φ2 | 1.319 (ss_cold) | 1.476 | 1.679 (ff_hot) | % | – | extracted | A |
 | OTA1 DC gain | worst network, at 100 Hz | 68.38 (ss_cold) | 69.93 | 70.2 (ff_hot) | dB | ≥ 60 dB | extracted | A |
 | OTA1 gain at the swing edge | 0.5 V differential, worse edge, at 100 Hz | 67.56 (ss_cold) | 69.3 | 69.3 (tt) | dB | ≥ 60 dB | extracted | A |
 | OTA1 loop unity-gain frequency | integrating network (φ2) | 5.678 (ss_cold) | 7.282 | 9.27 (ff_hot) | MHz | – | extracted | A |
 | OTA1 phase margin | worst of hold, integrate, reset | 76.67 (ss_cold) | 82.69 | 85.18 (ff_hot) | deg | ≥ 60 deg | extracted | A |
-| OTA1 CM loop phase margin | worst phase | 80.86 (ss_cold) | 82.25 | 83.92 (ff_hot) | deg | ≥ 45 deg | extracted | A |
+| OTA1 CM loop phase margin | worst phase | 80.85 (ss_cold) | 82.25 | 83.92 (ff_hot) | deg | ≥ 45 deg | extracted | A |
 | OTA1 supply current | operating point | 101.7 (ss_cold) | 150.3 | 215.5 (ff_hot) | uA | – | extracted | A |
 | OTA2 DC gain | – | 61.39 (ff_hot) | 64.32 | 64.46 (ss_cold) | dB | – | schematic, switches extracted | A |
-| OTA2 phase margin | worst of hold, integrate, reset | 78.19 (ff_hot) | 80.16 | 83.4 (ss_cold) | deg | ≥ 60 deg | schematic, switches extracted | A |
-| OTA2 CM loop phase margin | worst phase | 60.09 (ff_hot) | 64.87 | 75.59 (ss_cold) | deg | ≥ 45 deg | schematic, switches extracted | A |
+| OTA2 phase margin | worst of hold, integrate, reset | 76.14 (ff_hot) | 78.05 | 81.63 (ss_cold) | deg | ≥ 60 deg | schematic, switches extracted | A |
+| OTA2 CM loop phase margin | worst phase | 58.27 (ff_hot) | 63.01 | 74.38 (ss_cold) | deg | ≥ 45 deg | schematic, switches extracted | A |
 | Comparator decision for 1 mV, slower sign | from the strobe | 1.356 (ff_hot) | 1.737 | 2.712 (ss_cold) | ns | – | schematic | C |
 | Switch on-resistance at 0.9 V | transmission gate, mid-rail | 313.8 (ff_hot) | 563.4 | 2955 (ss_cold) | Ω | – | extracted | C |
-| Bias start-up to 95% of its current | worse of pd release and supply ramp | 0.004113 (ff_hot) | 0.004882 | 0.006239 (ss_cold) | us | ≤ 5 us | schematic | A |
-| Bias start-up, mismatch | 20 samples at tt | 0.004764 (tt_sample_5) | – | 0.004956 (tt_sample_14) | us | ≤ 5 us | schematic | A |
+| Bias start-up to 95% of its current | worse of pd release and supply ramp | 0.005039 (ff_hot) | 0.005967 | 0.007619 (ss_cold) | us | ≤ 5 us | schematic | A |
+| Bias start-up, mismatch | 20 samples at tt | 0.005854 (tt_sample_5) | – | 0.006042 (tt_sample_14) | us | ≤ 5 us | schematic | A |
 | OTA1 bias current | ib1 output of the bias cell | 8.952 (ss_cold) | 12.88 | 18.22 (ff_hot) | uA | – | schematic | A |
-| SNDR in 4 kHz | -6 dBFS sine, 2^16 samples, worst of 8 noise seeds | 82.09 (ss_cold) | 82.46 | 82.46 (tt) | dB | ≥ 76 dB, ≥ 82 dB (stretch) | model | A |
-| SNDR in 4 kHz, mean of the seeds | -6 dBFS sine, 8 noise seeds | 83 (ff_hot) | 83.23 | 83.61 (ss_cold) | dB | – | model | A |
-| Quantization noise in 4 kHz | -6 dBFS sine | 17.65 (ss_cold) | 18.03 | 18.03 (tt) | uV | – | model | A |
-| Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.459 (tt) | 6.459 | 6.614 (ss_cold) | uV | – | model | A |
-| Switch noise in 4 kHz, both integrators | sampled-noise terms | 7.879 (ss_cold) | 8.494 | 9.22 (ff_hot) | uV | – | model | A |
-| Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 5.351 (ss_cold) | 6.709 | 8.089 (ff_hot) | uV | – | model | A |
-| DC offset | line through 37 levels, -0.9 to 0.9 FS, 192 words each after wake-up | -1.824 (ff_hot) | -1.616 | -1.413 (ss_cold) | ppm FS | – | model | A |
-| DC gain error | same line | -0.1191 (ss_cold) | -0.04663 | -0.02922 (ff_hot) | ppm FS | – | model | A |
-| Integral nonlinearity, DC | largest distance of a level's mean word from the line | 0.1421 (tt) | 0.1421 | 0.2421 (ff_hot) | ppm FS | – | model | A |
-| Word noise, rms | spread about each level's mean, pooled over the 37 levels | 43.22 (ss_cold) | 44.1 | 44.1 (tt) | LSB | – | model | A |
-| Word noise, rms, input-referred | same spread, 0.9 V FS | 18.55 (ss_cold) | 18.93 | 18.93 (tt) | uV | – | model | A |
-| Word noise, rms, noise generators off | quantization of the loop alone | 19.25 (ff_hot) | 19.27 | 34.88 (ss_cold) | LSB | – | model | A |
-| Model against transistors, 256-bit means | 0.3 FS DC input | 0.7812 (all) | 0.7812 | 0.7812 (all) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
-| Model's integrator 1 against v1 of the transistors | largest difference over 256 cycles, fed x and the decisions | 0.00359 (ff_hot) | 0.006404 | 0.006404 (tt) | % FS | ≤ 1.5 % FS | schematic, integrator 1 and switches extracted | A |
-| Model's integrator 2 against v2 of the transistors | largest difference over 256 cycles, fed v1 | 0.00072 (ff_hot) | 0.00155 | 0.001955 (ss_cold) | % FS | ≤ 0.3 % FS | schematic, integrator 1 and switches extracted | A |
-| b1 fitted to the transistors against the model's | 256 cycles | 0.00038 (ff_hot) | 0.002513 | 0.002513 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
-| b2 fitted to the transistors against the model's | 256 cycles | 0.001764 (ff_hot) | 0.005796 | 0.005796 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| SNDR in 4 kHz | -6 dBFS sine, 2^16 samples, worst of 8 noise seeds | 81.69 (ff_hot) | 82.41 | 82.41 (tt) | dB | ≥ 76 dB, ≥ 82 dB (stretch) | model | A |
+| SNDR in 4 kHz, mean of the seeds | -6 dBFS sine, 8 noise seeds | 83.08 (ff_hot) | 83.45 | 83.45 (tt) | dB | – | model | A |
+| Quantization noise in 4 kHz | -6 dBFS sine | 17.03 (ff_hot) | 17.4 | 18.29 (ss_cold) | uV | – | model | A |
+| Distortion in 4 kHz | -6 dBFS sine, harmonics locked to the tone | 6.446 (tt) | 6.446 | 7.106 (ff_hot) | uV | – | model | A |
+| Switch noise in 4 kHz, both integrators | sampled-noise terms | 7.504 (ss_cold) | 8.527 | 9.856 (ff_hot) | uV | – | model | A |
+| Op-amp noise in 4 kHz, both integrators | sampled-noise terms | 5.351 (ss_cold) | 6.71 | 8.09 (ff_hot) | uV | – | model | A |
+| SNDR in 4 kHz, third-order mode | -6 dBFS sine, 2^16 samples, worst of 8 noise seeds | 86.72 (ff_hot) | 88.11 | 89.34 (ss_cold) | dB | ≥ 85 dB | model | A |
+| Largest stable DC input, third-order mode | either sign, 0.01 FS steps, no overload in 16,384 cycles | 0.8 (all) | 0.8 | 0.8 (all) | FS | ≥ 0.75 FS | model | A |
+| SNR of the words, -6 dBFS | 1,024 words through the sinc3 decimator | 86.56 (ff_hot) | 86.98 | 87.19 (ss_cold) | dB | – | model | A |
+| SNR of the words, -6 dBFS, third-order mode | 1,024 words through the sinc3 decimator | 88.79 (ff_hot) | 90.07 | 91.07 (ss_cold) | dB | – | model | A |
+| DC offset, input-referred, untrimmed, mean | 3 fixed-seed mismatch samples a corner (Offset) | 62 (ss_cold) | 77.31 | 78.35 (ff_hot) | ppm FS | – | schematic, integrator 1 and switches extracted | D |
+| DC offset, input-referred, untrimmed, sigma | the same samples | 212.3 (ss_cold) | 279.9 | 326 (ff_hot) | ppm FS | – | schematic, integrator 1 and switches extracted | D |
+| DC gain error of the words | line through 37 levels, -0.9 to 0.9 FS, 192 words each after wake-up; the record's floor, no gain error modelled | -0.1745 (ss_cold) | -0.03436 | -0.03436 (tt) | ppm FS | – | model | A |
+| Residual of a level's mean word, rms | same 37 levels: the floor that 192 words leave on a level's mean | 0.05783 (tt) | 0.05783 | 0.09139 (ss_cold) | ppm FS | – | model | A |
+| Integral nonlinearity of the words, DC | largest of the 37 residuals, as the floor gives it; no nonlinearity modelled | 0.1707 (tt) | 0.1707 | 0.4081 (ss_cold) | ppm FS | – | model | A |
+| Word noise, rms, least over the levels | each of the 37 levels about its own mean | 21.54 (ss_cold) | 24.37 | 27.1 (ff_hot) | LSB | – | model | A |
+| Word noise, rms, median over the levels | same levels | 34.69 (ss_cold) | 36.99 | 37.86 (ff_hot) | LSB | – | model | A |
+| Word noise, rms, greatest over the levels | same levels, quantization dominates | 93.49 (ff_hot) | 103.8 | 103.8 (tt) | LSB | – | model | A |
+| Level of the greatest word noise | same levels | -0.9 (tt, ss_cold) | -0.9 | 0.8 (ff_hot) | FS | – | model | A |
+| Word noise, rms, thermal part alone | noise generators through the loop and the sinc3 weights | 15.87 (ss_cold) | 18.67 | 21.95 (ff_hot) | LSB | – | model | A |
+| Levels at which the thermal part leads the word noise | of 37, word noise under sqrt(2) times the thermal part | 2 (ss_cold) | 9 | 11 (ff_hot) | levels | – | model | A |
+| Largest such level | size of the input | 0.15 (ss_cold) | 0.3 | 0.35 (ff_hot) | FS | – | model | A |
+| Model against transistors, 256-bit means | 0.3 FS DC input | 0 (tt) | 0 | 0.7812 (ss_cold, ff_hot) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 1 against v1 of the transistors | largest difference over 256 cycles, fed x and the decisions | 0.003005 (ff_hot) | 0.007693 | 0.007693 (tt) | % FS | ≤ 0.05 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 2 against v2 of the transistors | largest difference over 256 cycles, fed v1 | 0.001102 (ss_cold) | 0.001829 | 0.001829 (tt) | % FS | ≤ 0.02 % FS | schematic, integrator 1 and switches extracted | A |
+| b1 fitted to the transistors against the model's | 256 cycles | 0.001249 (ss_cold) | 0.00234 | 0.00234 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| b2 fitted to the transistors against the model's | 256 cycles | 0.004036 (ss_cold) | 0.01763 | 0.01763 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| Analog supply current, converting, third-order mode | 0.3 FS DC input | 204.1 (ss_cold) | 298 | 424.6 (ff_hot) | uA | ≤ 300 uA at tt | schematic, integrator 1 and switches extracted | A |
+| Wake-up, pd release to first valid bit, third-order mode | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us | schematic, integrator 1 and switches extracted | A |
+| Flagged bits before the loop obeys its equations, third-order mode | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
+| Edges where bs differs from the decision, third-order mode | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
+| DC error, 256-bit mean after wake-up, third-order mode | 0.3 FS DC input | 0.3125 (ss_cold, ff_hot) | 0.4688 | 0.4688 (tt) | % FS | ≤ 2 % FS | schematic, integrator 1 and switches extracted | A |
+| Model against transistors, 256-bit means, third-order mode | 0.3 FS DC input | 0 (ss_cold) | 0.7812 | 0.7812 (tt, ff_hot) | % FS | ≤ 1 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 1 against v1, third-order mode | largest difference over 256 cycles | 0.002581 (ss_cold) | 0.005929 | 0.005929 (tt) | % FS | ≤ 0.05 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 2 against v2, third-order mode | largest difference over 256 cycles | 0.00076 (ff_hot) | 0.00261 | 0.00261 (tt) | % FS | ≤ 0.02 % FS | schematic, integrator 1 and switches extracted | A |
+| Model's integrator 3 against v3 of the transistors | largest difference over 256 cycles, fed v2 | 0.001192 (ff_hot) | 0.003796 | 0.003796 (tt) | % FS | ≤ 0.02 % FS | schematic, integrator 1 and switches extracted | A |
+| b1 fitted to the transistors against the model's, third-order mode | 256 cycles | 0.00086 (ss_cold) | 0.002324 | 0.002324 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| b2 fitted to the transistors against the model's, third-order mode | 256 cycles | 0.00038 (ss_cold) | 0.02168 | 0.02168 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| b3 fitted to the transistors against the model's | 256 cycles | 0.01039 (ff_hot) | 0.03946 | 0.03946 (tt) | % | ≤ 0.5 % | schematic, integrator 1 and switches extracted | A |
+| Overload flag rises, third-order mode | wake at 0.95 FS, step to 0.3 FS, tt only | 1 (tt) | 1 | 1 (tt) | times | ≥ 1 at tt | schematic, integrator 1 and switches extracted | A |
+| Cycles of valid low after an overload | same run, tt only | 17 (tt) | 17 | 17 (tt) | cycles | ≥ 16 at tt | schematic, integrator 1 and switches extracted | A |
+| Largest integrator state after the overload's reset | at the first flagged bit after it, tt only | 0.00027 (tt) | 0.00027 | 0.00027 (tt) | FS | ≤ 0.02 FS at tt | schematic, integrator 1 and switches extracted | A |
+| Flagged bits after the recovery before the loop obeys its equations | same run, tt only | 0 (tt) | 0 | 0 (tt) | bits | ≤ 0 at tt | schematic, integrator 1 and switches extracted | A |
+| Flagged bits from the overload on, an integrator beyond its swing | same run, tt only | 0 (tt) | 0 | 0 (tt) | bits | ≤ 0 at tt | schematic, integrator 1 and switches extracted | A |
+| Flagged bits before the overload is detected, an integrator beyond its swing | same run, the detector acts on the 32nd equal decision, tt only | 19 (tt) | 19 | 19 (tt) | bits | – | schematic, integrator 1 and switches extracted | A |
+| Edges where bs differs from the decision, overload run | same run, tt only | 0 (tt) | 0 | 0 (tt) | edges | ≤ 0 at tt | schematic, integrator 1 and switches extracted | A |
 | Sequencer cycles unlike the reference model, and unknown outputs after reset | RTL and gate netlist | 0 (tt) | 0 | 0 (tt) | cycles | ≤ 0 at tt | RTL and gates in Icarus | A |
-| Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.989 (tt) | 9.989 | 9.989 (tt) | ns | ≥ 0 ns at tt | routed | A |
-| Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.0979 (tt) | 0.0979 | 0.0979 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Sequencer setup slack, routed | slow and fast Liberty, 5% derate | 9.534 (tt) | 9.534 | 9.534 (tt) | ns | ≥ 0 ns at tt | routed | A |
+| Sequencer hold slack, routed | slow and fast Liberty, 5% derate | 0.1163 (tt) | 0.1163 | 0.1163 (tt) | ns | ≥ 0 ns at tt | routed | A |
 | Sequencer violations after detailed routing | – | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | routed | A |
 | Sequencer slew, capacitance, fanout and pulse-width violations, routed | slow and fast Liberty | 0 (tt) | 0 | 0 (tt) |  | ≤ 0 at tt | routed | A |
 | Reads unlike a restart after a 2 ns pd pulse | routed sequencer | 0 (all) | 0 | 0 (all) | reads | ≤ 0 | routed sequencer, kit cells | A |
@@ -171,9 +200,10 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 
 | Run | Command | Date (UTC) | Note |
 |---|---|---|---|
-| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit 19ffbdc, which passed in 1,651 s |
+| A | `signoff run signoff/drivermonitor.toml` | 2026-12-24 | the clean-clone .ci/run of commit ab8a1be, which passed in 5,138 s |
 | B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
-| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/blocks` | 2026-12-24 | – |
+| C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 1 --out build/datasheet/blocks` | 2026-12-24 | – |
+| D | `signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 1 --out build/signoff/offsets` | 2026-12-24 | – |
 <!-- characteristics end -->
 
 ## Decimator

@@ -105,3 +105,5 @@ A clean-clone `.ci/run` of commit d7becc4 (2026-12-24, empty HOME, nothing else 
 A clean-clone `.ci/run` of commit 2fd244d (2026-12-24, empty HOME, nothing else running), the first with the routed sequencer in the whole-circuit runs and with the decimator, failed: the pd_pulse_clears row was refused because its deck has no vdd supply and the row did not say so. Its spec check took 1,504 s, because the routed sequencer's port buffers were the flow's delay cells, and its faults 278 s. The next run, of commit 19ffbdc with buf_2 port buffers and the row's reason, passed in 1,651 s, which it printed: `signoff run signoff/drivermonitor.toml` met all 40 spec items in 1,173 s and caught all four faults in 272 s, and `signoff run signoff/integrator1.toml` passed beside it. The build now routes both logic blocks before the benches, and the routed sequencer makes each modulator run about 20% longer than the Yosys netlist with the top cell's three buffers did (1,108 to 1,166 s of analysis against 911 to 969 s in the run of d7becc4). The run stays inside the 30 minutes we aim at on this machine, by about 2.5 minutes.
 
 A last clean-clone `.ci/run` of commit 57e4e90 (2026-12-24, empty HOME, nothing else running), after the review's mends (1 fF a node in the pd_pulse deck, the sequencer's port order from its Yosys netlist, the third-order parts in signoff/pending), passed in 1,508 s: `signoff run signoff/drivermonitor.toml` met all 40 spec items in 1,082 s, with the modulator runs at 1,060 to 1,075 s of analysis, and caught all four faults in 230 s, and `signoff run signoff/integrator1.toml` passed beside it. The README and datasheet figures stay those of the run of 19ffbdc.
+
+A clean-clone `.ci/run` of commit ab8a1be (2026-12-24, empty HOME), the first with the third-order mode, passed in 5,138 s, far over the 30 minutes we aim at. `signoff run signoff/drivermonitor.toml` met all 60 spec items in 4,373 s and caught all five faults in 522 s. Its whole-circuit transients took 2,986, 3,017 and 2,858 s of analysis (modulator at tt, ss_cold and ff_hot), 2,917, 3,075 and 2,856 s (modulator3), 1,197 s (overload at tt) and 475 to 571 s for each wake_rails run. signoff started the modulator3 runs 6 to 16 minutes after the modulator runs, once slots were free, so the spec check took about one and a half transient lengths. The offset and switch and comparator runs of the datasheet ran beside it on one core for part of that time.
