@@ -280,3 +280,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: on seed pair 14 of `make sequencer-seeds` the gate netlist failed one cycle, read 5 ns after a pd edge, with bs low where the model had a retimed decision. The RTL passed.
 - Cause: in a power-down across one rising edge, the testbench set order3 at a clear instant after that edge and then waited a second clear instant before releasing pd, without a rising edge between them. The release could land anywhere, here within a flop delay of a rising edge.
 - Fix: order3 takes the round's mode as pd rises, and pd falls at a clear instant after its last rising edge. All 40 seed pairs then passed on both netlists.
+
+## Whole-circuit runs past the time-out with the first overload logic
+
+- Failure: with the first version of the mode and overload logic (23 flops, 116 routed cells, 1,219 transistors), the modulator and modulator3 benches at tt had not finished after signoff's 60-minute time-out (`signoff sim`, 2026-12-24), where the second-order runs had taken about 1,100 s of analysis.
+- Cause: the sequencer's kit cells, not the analog additions, set the cost of the whole-circuit transient. On a 10-cycle cut the new analog blocks with the old 37-cell sequencer took 38.0 s of analysis and the same circuit with a 75-cell sequencer 69.2 s, at nearly the same time points. The first version also counted the 384 cycles to the decimator's first word itself, in a 9-bit counter.
+- Fix: the overload flag is cleared by the decimator's data_valid (input word), mode3 is the second stage of the order3 synchroniser, and one 5-bit counter holds the reset and then the run of equal decisions. The block has 13 flops and 75 cells, and the whole-circuit runs took 2,856 to 3,075 s of analysis in the CI run of ab8a1be, with 80 to 100 minutes allowed before signoff's time-out.
