@@ -229,7 +229,7 @@ Offset is not trimmed and binds nothing. Two benches measure it on three fixed-s
 | ss_cold | -5.18 | 4.20 | -0.0044 | 0.0027 |
 | ff_hot | -5.10 | 4.03 | -0.0074 | 0.0047 |
 
-The input-referred offset is below 0.012% FS (about 110 uV) in every sample. At tt its mean is -62 ppm FS and its sigma 41 ppm FS, the figures of the offset rows of the electrical characteristics. The comparator's own offset is divided by the gain of both integrators and does not appear at the input. With three samples the sigma is a rough figure only.
+The input-referred offset is below 0.012% FS (about 110 uV) in every sample. At tt its mean was -62 ppm FS and its sigma 41 ppm FS in that run. The offset rows of the electrical characteristics come from run D, `make offsets` on 2026-12-24 with integrator 3 and the new summer, so they differ from this table, which was not regenerated from it. The comparator's own offset is divided by the gain of both integrators and does not appear at the input. With three samples the sigma is a rough figure only.
 
 ## Typical characteristics
 
