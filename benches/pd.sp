@@ -1,4 +1,4 @@
-* Power-down current of the whole macro after a spell of conversion
+* Power-down current of the whole macro, settled after a long power-down
 
 .include ../build/sequencer/sequencer.spice
 .include ../spice/drivermonitor.spice
@@ -21,11 +21,13 @@ rinn inn_source vinn 100
 * CLOCK KEEPS RUNNING IN POWER-DOWN
 vclk clk_source 0 pulse(0 {vddd} {0.5*period} 1n 1n {0.5*period-1n} {period})
 rclk clk_source clk 100
-vpd pd_source 0 pwl(0 {vddd} 2u {vddd} 2.001u 0 12u 0 12.001u {vddd})
+* pd is high from the operating point, the state after a long power-down with vcm floated up
+* to vdda. After a conversion vcm floats up slowly and the current follows it.
+vpd pd_source 0 {vddd}
 rpd pd_source pd 100
 
 * THIRD-ORDER MODE
-* Integrator 3 converts until pd rises and must then turn off with the rest.
+* Integrator 3's bias leg is then held off by pd alone.
 vorder3 order3_source 0 {vddd}
 rorder3 order3_source order3 100
 
@@ -36,12 +38,15 @@ coverload overload 0 5f
 
 .control
 save i(vvdda)
-tran 2n 32u 0 20n
-meas tran ivdda_active avg i(vvdda) from=9u to=11u
-meas tran ivdda_pd avg i(vvdda) from=30u to=32u
-let ipd_na = -ivdda_pd * 1e9
-let iactive_ua = -ivdda_active * 1e6
-print ipd_na iactive_ua
+tran 2n 58.59375u 0 20n
+
+* CYCLES 40 TO 59
+* Each window is a whole number of clock periods, so the charge of every clock edge is in it.
+meas tran ivdda_first avg i(vvdda) from=39.0625u to=48.828125u
+meas tran ivdda_second avg i(vvdda) from=48.828125u to=58.59375u
+let ipd_na = -(ivdda_first + ivdda_second) / 2 * 1e9
+let ipd_drift_pct = 200 * abs(ivdda_second - ivdda_first) / abs(ivdda_first + ivdda_second)
+print ipd_na ipd_drift_pct
 .endc
 
 .end
