@@ -43,8 +43,8 @@ column names the bench or run that now covers it, or says plainly that it is not
      - medium
      - pd enters the VDDA blocks through a level shifter with no static current.
      - levelshift cell in the bias and pd benches. ``make review`` ran both at ff_hot with vddd at 1.88
-       and 2.08 V (2026-12-23): power-down current 15.2 and 15.1 nA, bias start-up 0.0047 and 0.0046 us,
-       OTA1 bias current 29.1 uA at both.
+       and 2.08 V (2026-12-23): power-down current 15.2 and 15.1 nA (the earlier pd deck, read before the
+       current settled), bias start-up 0.0047 and 0.0046 us, OTA1 bias current 29.1 uA at both.
    * - 5
      - Powered up with pd low, the sequencer's flops start arbitrary and valid can rise before the integrators
        were reset.
@@ -459,3 +459,8 @@ folders. Each finding names its failing case, the fix, and the row, test or run 
        inversion at Vgs - Vth 0.042 to 0.132 V, cgg 97 fF, least tail margin 0.040 V at ff_hot), and every
        OTA1 figure in doc/sizing.md labelled schematic or extracted.
      - An .op of the schematic OTA1 at tt, ss_cold and ff_hot (doc/sizing.md).
+   * - R34
+     - The pd bench read i(vdda) 18 to 20 us after pd rose, 29% below the settled current.
+     - low
+     - Start with pd high from the operating point, average cycles 40 to 59.
+     - Row pd_current (run E of the README).

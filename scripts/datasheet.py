@@ -35,7 +35,8 @@ class Row:
 # ELECTRICAL CHARACTERISTICS
 ROWS = [
     Row("Analog supply current, converting", "modulator.ivdda_ua", "uA", "0.3 FS DC input", spec=("active_current",)),
-    Row("Analog supply current, power-down", "pd.ipd_na", "nA", "clk running", corners=("ff_hot",), spec=("pd_current",)),
+    Row("Analog supply current, power-down", "pd.ipd_na", "nA", "settled after a long power-down, clk running",
+        corners=("ff_hot",), spec=("pd_current",)),
     Row("Wake-up, pd release to first valid bit", "modulator.wake_us", "us", "after 5 us of power-down",
         spec=("wake", "wake_stretch")),
     Row("Flagged bits before the loop obeys its equations", "modulator.early_valid_bits", "bits", "",

@@ -15,9 +15,9 @@ The configuration corners/crossings.toml holds the same cells, benches and simul
 
     make crossings
 
-On 2026-12-24 (06:45 to 07:03 UTC, in the clone of commit 19ffbdc after its CI run) `make crossings` ran again beside `make mismatch`, with the whole-circuit benches on the routed sequencer, and ended SIGNOFF PASS: 13 of 13 rows met in 1,050 s. Every figure of the table below came out the same but the power-down current, 22.87 nA at ff_hot_1v62 and 13.71 nA at ff_hot_rc_high, and the analog current before power-down, 321.9 and 226.4 uA. The slice woke at 7.207 us at every crossing with no early bit and no retiming error. The table and the rest of this section are from the run of d7becc4 below.
+On 2026-12-24 (06:45 to 07:03 UTC, in the clone of commit 19ffbdc after its CI run) `make crossings` ran again beside `make mismatch`, with the whole-circuit benches on the routed sequencer, and ended SIGNOFF PASS: 13 of 13 rows met in 1,050 s. Every figure of the table below but the power-down current came out the same. The slice woke at 7.207 us at every crossing with no early bit and no retiming error. The table, but for its power-down row, and the rest of this section are from the run of d7becc4 below.
 
-On 2026-12-24 (03:57 to 04:16 UTC, in the clone of commit d7becc4 after its CI run) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch` and `make datasheet`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 1,142 s. The rows include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below is from that run, read from the run folders it left (build/signoff/crossings/spec). The two runs before it also ended SIGNOFF PASS. That of commit 8ec311f (2026-12-24, 01:59 to 02:13 UTC, with the buffers and device bypass, 748 s) gave the same figures but the wake-up at ff_hot_rc_high, 5.25 us. That of commit 640cdf7 (2026-12-23, before the sequencer's clock and reset buffers) woke there at 4.28 us and gave a power-down current of 22.27 and 13.12 nA at the two fast crossings and 321.9 uA before power-down at ff_hot_1v62; its other figures agree with the table.
+On 2026-12-24 (03:57 to 04:16 UTC, in the clone of commit d7becc4 after its CI run) `make crossings` ran `signoff run corners/crossings.toml -j 2` beside `make mismatch` and `make datasheet`, and ended SIGNOFF PASS: 13 of 13 rows met and the three printed rows measured, in 1,142 s. The rows include OTA1's gain at the edge of the loop's largest swing (0.5 V differential, at least 60 dB). Every figure below but the power-down current is from that run, read from the run folders it left (build/signoff/crossings/spec). The two runs before it also ended SIGNOFF PASS. That of commit 8ec311f (2026-12-24, 01:59 to 02:13 UTC, with the buffers and device bypass, 748 s) gave the same figures but the wake-up at ff_hot_rc_high, 5.25 us. That of commit 640cdf7 (2026-12-23, before the sequencer's clock and reset buffers) woke there at 4.28 us, and its other figures but the power-down current agree with the table.
 
 ## Results
 
@@ -39,8 +39,7 @@ On 2026-12-24 (03:57 to 04:16 UTC, in the clone of commit d7becc4 after its CI r
 | Integrator 1 gate CM, held φ2 (V) | | 0.914 | 0.914 | 0.916 | 0.907 |
 | OTA1 tail voltage, held φ2 (V) | | 0.253 | 0.310 | 0.244 | 0.331 |
 | Input-referred in-band noise, estimate (uV) | ≤ 35 | 9.82 | 12.38 | 10.27 | 11.49 |
-| Power-down current (nA) | ≤ 100 | not run | 22.61 | not run | 12.99 |
-| Analog current before power-down, pd bench (uA) | | not run | 322.0 | not run | 226.4 |
+| Power-down current, settled after a long power-down (nA) | ≤ 100 | not run | 59.03 | not run | 50.54, not settled to 1% |
 | Wake-up to the first valid bit, 40-cycle slice (us) | ≤ 20 | 7.207 | 7.207 | 7.207 | 7.207 |
 | Flagged bits before the loop obeys its equations | 0 | 0 | 0 | 0 | 0 |
 | Retiming errors over 40 edges | 0 | 0 | 0 | 0 | 0 |
@@ -50,7 +49,7 @@ On 2026-12-24 (03:57 to 04:16 UTC, in the clone of commit d7becc4 after its CI r
 | Clock non-overlap gap φ2 to φ1 (ns) | | 17.75 | 10.30 | 14.20 | 15.99 |
 | Comparator sign right for +1 mV and -1 mV | | yes | yes | yes | yes |
 
-The pd bench was not run at the two slow crossings, since its row is held at the fast ones.
+The power-down current comes from the pd bench of commit 71c374f, run alone at the two fast crossings on 2026-12-25 (`signoff sim corners/crossings.toml pd --corner ff_hot_1v62,ff_hot_rc_high -j 2`, 04:44 to 05:01 UTC, row met at both). It starts from the operating point with pd high and averages i(vdda) over cycles 40 to 59. The two halves of that window differed by 0.49% at ff_hot_1v62 and by 1.17% at ff_hot_rc_high, where the current was still rising, so the ff_hot_rc_high figure is not settled to 1%. The pd bench was not run at the two slow crossings, since its row is held at the fast ones.
 
 ## Findings
 
@@ -58,7 +57,7 @@ The pd bench was not run at the two slow crossings, since its row is held at the
 - The static error of integrator 1 against Cs/Cf is now 1.3 to 1.7%, from 0.01 to 0.3% before. It comes from turning Cs (doc/layout.md) and is a gain of the first integrator, which the model reads from its own bench.
 - At ff_hot_rc_high the sequencer released the integrators early in the two runs before this one: three cycles early (valid at 4.28 us after the pd release, where the counter allows no less than 7.21 us) at commit 640cdf7, and two cycles early (5.25 us) at commit 8ec311f. The loop obeyed its equations from the first flagged bit, so no row was missed. At 640cdf7 the synthesised sequencer's flops took clk straight from the pin, with no clock buffer, and probes showed the reset counter stepping 0, 1, 3, 4, also at a 1 ns step; the same hold race stopped the clean-clone CI run of commit 2448c7c, and the top cell now buffers the sequencer's clock and reset lines (doc/failures.md, Sequencer woke early at ff_hot_rc_high). The remaining early wake at 8ec311f followed the simulator's time points: the slice's own deck with a 0.1 ns print step woke at 7.207 us. It was the flop artefact of doc/failures.md (A kit flop flipped with its inputs held): with 1 fF from every node to ground and ngspice's own tolerances in place of device bypass, the slice alone (`signoff sim corners/crossings.toml slice --corner ff_hot_rc_high`, the working copy committed as d7becc4) and this whole run woke at 7.207 us.
 - OTA2's gain at ±0.70 V differential, the edge of v2's swing for DC inputs up to 0.9 FS, falls to 56.9 dB at ff_hot_1v62 (60.7 dB balanced). No row holds OTA2's gain; the model reads it at the three signed-off corners (60.9 dB at ff_hot), and the model was not run at this crossing, so what the lower gain costs in SNDR there was not measured.
-- The analog current before power-down in the pd bench is 322 uA at ff_hot_1v62, against 468 uA before OTA1's bias came down.
+- In the run of d7becc4 the earlier pd deck read 322 uA from vdda while converting at ff_hot_1v62, against 468 uA before OTA1's bias came down.
 - The integrator 1 bench prints settling errors below 1e-4 % at three crossings, which lie near the bench's numerical resolution.
 - The clock generator's non-overlap gap falls to 10.1 ns at ff_hot_1v62, inside the 8 to 25 ns budget of the clock generator in DriverMonitor architecture, section Blocks.
 - The switch has no resistor or capacitor, so its figures at ss_cold_rc_low equal those at ss_cold_rc_typ.

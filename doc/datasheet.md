@@ -109,7 +109,7 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
 | Analog supply current, converting | 0.3 FS DC input | 161.4 (ss_cold) | 236.2 | 337.1 (ff_hot) | uA | ≤ 500 uA at tt | schematic, integrator 1 and switches extracted | A |
-| Analog supply current, power-down | clk running, ff_hot only | 39.92 (ff_hot) | – | 39.92 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | A |
+| Analog supply current, power-down | settled after a long power-down, clk running, ff_hot only | 56.35 (ff_hot) | – | 56.35 (ff_hot) | nA | ≤ 100 nA at ff_hot | schematic, integrator 1 and switches extracted | E |
 | Wake-up, pd release to first valid bit | after 5 us of power-down | 7.207 (all) | 7.207 | 7.207 (all) | us | ≤ 20 us, ≤ 10 us (stretch) | schematic, integrator 1 and switches extracted | A |
 | Flagged bits before the loop obeys its equations | – | 0 (all) | 0 | 0 (all) | bits | ≤ 0 | schematic, integrator 1 and switches extracted | A |
 | Edges where bs differs from the decision | rising clk edges after the pd release | 0 (all) | 0 | 0 (all) | edges | ≤ 0 | schematic, integrator 1 and switches extracted | A |
@@ -204,6 +204,7 @@ The table is written by `make datasheet` (scripts/datasheet.py) and is not edite
 | B | `signoff run signoff/integrator1.toml` | 2026-12-24 | the same .ci/run |
 | C | `signoff sim signoff/drivermonitor.toml switch comparator --corner tt,ss_cold,ff_hot -j 1 --out build/datasheet/blocks` | 2026-12-24 | – |
 | D | `signoff sim corners/offsets.toml comparator_offset modulator_offset --samples 3 -j 1 --out build/signoff/offsets` | 2026-12-24 | – |
+| E | `signoff sim signoff/drivermonitor.toml pd --corner ff_hot -j 1 --out build/pd-settled` | 2026-12-25 | the pd bench of commit 71c374f; its row entered by hand |
 <!-- characteristics end -->
 
 ## Decimator

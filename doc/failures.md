@@ -286,3 +286,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: with the first version of the mode and overload logic (23 flops, 116 routed cells, 1,219 transistors), the modulator and modulator3 benches at tt had not finished after signoff's 60-minute time-out (`signoff sim`, 2026-12-24), where the second-order runs had taken about 1,100 s of analysis.
 - Cause: the sequencer's kit cells, not the analog additions, set the cost of the whole-circuit transient. On a 10-cycle cut the new analog blocks with the old 37-cell sequencer took 38.0 s of analysis and the same circuit with a 75-cell sequencer 69.2 s, at nearly the same time points. The first version also counted the 384 cycles to the decimator's first word itself, in a 9-bit counter.
 - Fix: the overload flag is cleared by the decimator's data_valid (input word), mode3 is the second stage of the order3 synchroniser, and one 5-bit counter holds the reset and then the run of equal decisions. The block has 13 flops and 75 cells, and the whole-circuit runs took 2,856 to 3,075 s of analysis in the CI run of ab8a1be, with 80 to 100 minutes allowed before signoff's time-out.
+
+## Power-down current read before it settled
+
+- Failure: the pd bench gave 39.92 nA at ff_hot in the clean-clone CI run of commit ab8a1be, 29% below the settled current between readings. The crossing runs' 22.61 and 12.99 nA came from the same deck.
+- Cause: the deck converted for 10 us, raised pd at 12 us and averaged i(vdda) over 30 to 32 us. The conversion leaves vcm at 0.90 V, and in power-down vcm floats up towards vdda over about 200 us at ff_hot with the current following it, as a trace of cycle averages after pd showed when the reading was questioned. The 2 us window was also 2.048 clock periods, so the charge of one clock edge was not balanced out.
+- Fix: the bench starts from the operating point with pd high, the state after a long power-down, and averages cycles 40 to 59 in two windows of ten whole periods. It read 56.35 nA at ff_hot, the windows 0.012% apart, 59.03 nA at ff_hot_1v62, and 50.54 nA at ff_hot_rc_high, whose windows differed by 1.17% (doc/crossings.md). No circuit changed.

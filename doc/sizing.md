@@ -298,8 +298,10 @@ Integrator 3 and the summer's v3 switches, with their wires, add an estimated 25
 
 ### Power-down
 
-The pd bench now runs the macro in third-order mode until pd rises, so integrator 3 turns off with the rest. The sequencer with the mode3 and overload ports was not yet routed, so the bench ran on a scratch copy of commit 440c7dd in which a stand-in around the routed second-order sequencer gave mode3 as order3 AND NOT pd and held overload low. It read 6.95 nA at tt and 40.27 nA at ff_hot against the 100 nA row, and 298.0 uA at tt while converting (236.3 uA in second-order mode on main before this change). The ff_hot figure is 16 nA above the 24.24 nA of the CI run of commit 19ffbdc, and its paths were not traced.
+The pd bench holds order3 high, so that integrator 3's bias leg is turned off by pd alone and not also by the mode. Its figure is given under Power-down current below.
 
 ## Power-down current
 
-The power-down row at ff_hot read 23.47 nA in the clean-clone CI runs of commits 8ec311f and d7becc4 (run A of the README), against 9.53 nA in the CI run of commit f5b7001, with the same limit of 100 nA. An operating point of run A's pd deck at ff_hot with pd held high and the clock stopped (ngspice in a scratch folder, 2026-12-24) gives 26.9 nA from vdda and names the paths: OTA2's M7 and M8 carry 13 nA each with no gate drive, nearly all of it, through the summer's switches to the common-mode line, and from there 16 nA leaves through vcm's low-Vt XM3 (off, 1.33 V across it) into refn and 7 nA through XM1 into refp. The bench averages 30 to 32 us, 18 us after pd rises, so it reads a little under the settled 26.9 nA. Which of this issue's changes moved the figure was not traced: the same operating point on the netlist of f5b7001 settled with the clock generator and sequencer in a state that draws 19 uA, so the two cannot be compared that way. The settled figure leaves the row a margin of 3.7 times. With the routed sequencer in place of the Yosys netlist and its three kit buffers, the row read 24.24 nA in the clean-clone CI run of commit 19ffbdc.
+The pd bench starts from the operating point with pd high, the state after a long power-down, in which vcm has floated up to 1.81 V at ff_hot. clk runs at 1.024 MHz, order3 is high and the input is 0.3 FS. The operating point itself draws 19.1 uA from vdda, so the bench skips the first 40 cycles. It averages i(vdda) over cycles 40 to 59 in two windows of ten whole clock periods, so that the charge of every clock edge falls inside, and prints their mean (ipd_na) and the change between them (ipd_drift_pct). At ff_hot it read 56.35 nA with the two windows 0.012% apart (run E of the README, 2026-12-25), a margin of 1.8 times on the 100 nA limit. No row holds the drift. After a conversion vcm starts from 0.90 V and floats up slowly, and the current rises with it, so a reading taken soon after pd rises is low (Design failures, Power-down current read before it settled).
+
+An operating point of the pd deck of commit d7becc4, before the third-order mode, at ff_hot with pd held high and the clock stopped (ngspice in a scratch folder, 2026-12-24), gave 26.9 nA from vdda and named the paths. OTA2's M7 and M8 carried 13 nA each with no gate drive, nearly all of it, through the summer's switches to the common-mode line, and from there 16 nA left through vcm's low-Vt XM3 (off, 1.33 V across it) into refn and 7 nA through XM1 into refp. What the third-order mode and the routed sequencer added to the settled current was not traced.
