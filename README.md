@@ -50,7 +50,7 @@ order3 may change only while pd is high. A change while converting restarts the 
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C), and the status is the one that signoff gave the row in that run. The table is written by `make datasheet` (scripts/datasheet.py) from the runs listed under it, together with the electrical characteristics of the datasheet (doc/datasheet.md), so the two agree. Only the power-down row of both was entered by hand, from run E. Integrator 1 is drawn. Its extracted netlist (capacitance only), with OTA1 and the switches inside it, stands in every bench that uses it, and the Netlist column names the parts that were extracted in each run. The other blocks are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows "on the schematic". Rows of the specification with no figure yet are listed in signoff/pending.
+Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C), and the status is the one that signoff gave the row in that run. The table is written by `make datasheet` (scripts/datasheet.py) from the runs listed under it, together with the electrical characteristics of the datasheet (doc/datasheet.md), so the two agree. Only the power-down row of both was entered by hand, from run E (below). Integrator 1 is drawn. Its extracted netlist (capacitance only), with OTA1 and the switches inside it, stands in every bench that uses it, and the Netlist column names the parts that were extracted in each run. The other blocks are simulated from their schematics with junction areas and estimated wire loads, so signoff labels these rows "on the schematic". Rows of the specification with no figure yet are listed in signoff/pending.
 
 <!-- results begin -->
 | Row | Limit | Result | Worst at | Netlist | Status | Run |
@@ -130,7 +130,7 @@ Each figure is the worst over the corners that its row names (tt 1.8 V 27 C, ss_
 
 Runs A and B are the clean-clone `.ci/run` of commit ab8a1be (2026-12-24, empty HOME, with one offset and block run beside it for part of the time), which passed in 5,138 s: `signoff run signoff/drivermonitor.toml` met all 60 spec items in 4,373 s, caught its five planted faults in 522 s and ended SIGNOFF PASS, and `signoff run signoff/integrator1.toml` ended SIGNOFF PASS beside it. Each whole-circuit transient took 2,856 to 3,075 s of analysis, and CI took far longer than the 30 minutes we aim at (doc/runtime.md). `make converter` has not been run yet. The 82 dB stretch SNDR is missed at ff_hot (81.69 dB).
 
-Run E is the pd bench alone at ff_hot. It starts from the operating point with pd high, the state after a long power-down, keeps clk running and averages i(vdda) over cycles 40 to 59, whose two halves differed by 0.012%. Run A ran an earlier pd deck, so the power-down row was entered by hand from run E.
+Run E is the pd bench alone at ff_hot. It starts from the operating point with pd high, the state after a long power-down, keeps clk running and averages i(vdda) over cycles 40 to 59, whose two halves differed by 0.012%. Run A ran an earlier pd deck. The clean-clone `.ci/run` of commit 2972cd9 (2026-12-25, empty HOME) read the same 56.35 nA and passed.
 
 The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and measures 264.7 × 223.8 um (59,238 um², OTA1 7,921 um², run B). The planted faults were caught in the same runs: OTA2's Miller capacitors at a quarter (OTA2 phase-margin row), a reset counter started from the first synchroniser stage, so valid rises a cycle early (sequencer bench), the decimator's saturation left out, so a window of all ones reads -2^21 (decimator bench), integrator 2's feedback capacitor at half, so b2 is 1/2 (SNDR row), and a C_CDS unit on the wrong side of the array map (LVS). The crossing corners, the design-review runs, the mismatch runs of the whole modulator and the offsets are in doc/crossings.md and doc/design_review.rst.
 

@@ -99,7 +99,7 @@ The third-order loop holds DC inputs up to ±0.75 FS, the input range of the mod
 
 The figures below are read from the output of each testbench at the three signed-off corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high-valued resistors and capacitors) and ff_hot (1.98 V, 85 C, low-valued resistors and capacitors). Min and Max are the least and greatest value over the corners, with the corner in parentheses, and Typ is the value at tt. A dash under Typ marks a row that is not run at tt, and under Specification a figure that has no limit. Mismatch rows give the least and greatest of their fixed-seed samples. The Specification column holds the specification's limit on the figure, and a stretch row gates nothing. The Netlist column says whether the figure comes from the schematic, from the extracted layout or from the model, and names the extracted parts of a mixed netlist. The Run column points to the table of runs below it.
 
-The table is written by `make datasheet` (scripts/datasheet.py) and is not edited by hand. The same figures give the results table of README.md. Note that:
+The table is written by `make datasheet` (scripts/datasheet.py) and is not edited by hand, but for its power-down row, entered from run E because run A ran an earlier pd deck. The same figures give the results table of README.md. Note that:
 
 - The noise figures are estimates from .noise, .ac and .op with the sampled-noise terms of "Σ∆ Modelling at Black-Box Level", section 3.6.1, because ngspice has no periodic noise analysis.
 - A settling error of 0 means that the output at 400 ns and at 4.9 us into the held φ2 agree to the digits that the bench prints, so the error lies below the bench's resolution.
