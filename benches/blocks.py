@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import os
 import re
@@ -407,21 +408,33 @@ class Blocks:
     offset3: float = 0.0               # comparator trip point on u (FS), third-order mode
 
 
-def measure(folder):
-    """Every block figure that the model takes, simulated at this corner in this run folder."""
+def measure(folder, jobs=1):
+    """Every block figure that the model takes, simulated at this corner in this run folder. The
+    block simulations are independent ngspice processes, jobs of them at a time, longest first."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     fields = dict(header=header, netlist=netlist, root=ROOT, folder=folder)
 
-    ota1 = figures.read(deck(folder, ROOT / "benches/ota1.sp", header, netlist), figures.OTA1)
-    ota2 = figures.read(deck(folder, ROOT / "benches/ota2.sp", header, netlist), figures.OTA2)
-    offset_mv = figures.printed(deck(folder, ROOT / "benches/comparator_offset.sp", header, netlist, [STD_CELLS]), "offset_mv")
-    nop1, corner1, _, _ = input_noise(folder, fields, "ota1")
-    nop2, corner2, _, _ = input_noise(folder, fields, "ota2")
-
-    ron, step1, slope1, step2, slope2 = transfer(folder, fields)
-    x, bits, v1, v2 = clocked(folder, fields)
-    caps = mim_capacitors(folder, header)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {
+            "ota2": pool.submit(deck, folder, ROOT / "benches/ota2.sp", header, netlist),
+            "clocked": pool.submit(clocked, folder, fields),
+            "offset": pool.submit(deck, folder, ROOT / "benches/comparator_offset.sp", header, netlist, [STD_CELLS]),
+            "transfer": pool.submit(transfer, folder, fields),
+            "ota1": pool.submit(deck, folder, ROOT / "benches/ota1.sp", header, netlist),
+            "noise1": pool.submit(input_noise, folder, fields, "ota1"),
+            "noise2": pool.submit(input_noise, folder, fields, "ota2"),
+            "caps": pool.submit(mim_capacitors, folder, header),
+        }
+        done = {name: run.result() for name, run in runs.items()}
+    ota1 = figures.read(done["ota1"], figures.OTA1)
+    ota2 = figures.read(done["ota2"], figures.OTA2)
+    offset_mv = figures.printed(done["offset"], "offset_mv")
+    nop1, corner1, _, _ = done["noise1"]
+    nop2, corner2, _, _ = done["noise2"]
+    ron, step1, slope1, step2, slope2 = done["transfer"]
+    x, bits, v1, v2 = done["clocked"]
+    caps = done["caps"]
 
     first, parts1 = figures.first_integrator(ota1, step1, INPUT1_FS, slope1, nop1, ron, temp, cs=caps["cs1"])
     second, parts2 = figures.second_integrator(ota2, step2, INPUT2_FS, slope2, nop2, ron, temp, cs=caps["cs2"])

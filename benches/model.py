@@ -179,9 +179,10 @@ def sweep(folder, mode, tone):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true", help="also write SNDR against input level and the -6 dBFS spectrum")
+    parser.add_argument("--jobs", type=int, default=1, help="block simulations run side by side, one ngspice process each")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = blocks.measure(folder)
+    found = blocks.measure(folder, jobs=args.jobs)
     tone = loop.coherent_tone(SAMPLES)
     second, third = modes(found)
 

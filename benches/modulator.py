@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,10 @@ MAX_STEP = 10e-9
 # junction or wire capacitance, and on their bare internal nodes a flop flipped with its inputs held
 # (doc/failures.md). Device bypass and looser tolerances upset the kit's flops too.
 TOLERANCES = "cshunt=1e-15"
+# The prefix of the third-order figures when both modes run side by side (--both-orders).
+THIRD_PREFIX = "third_"
+# How often the side-by-side runs are looked at, s
+POLL_S = 1.0
 BASE_COLUMNS = ["clk", "pd", "bs", "valid", "q", "v1p", "v1n", "v2p", "v2n"]
 THIRD_COLUMNS = ["v3p", "v3n", "overload", "rst"]
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -146,10 +151,94 @@ def overload_figures(columns, conversion, vddd, release):
     }
 
 
+def run_side_by_side(folder, names):
+    """Runs each deck as its own ngspice process, all at once, and returns each one's log text.
+    Each process writes straight to its log, so a long printout never holds up another run."""
+    processes = {}
+    for name in names:
+        with open(folder / f"{name}.log", "w") as log:
+            processes[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                               stderr=subprocess.STDOUT, text=True)
+    logs = {}
+    while len(logs) < len(processes):
+        for name, process in processes.items():
+            if name in logs or process.poll() is None:
+                continue
+            logs[name] = (folder / f"{name}.log").read_text()
+            if process.returncode != 0 or "simulation(s) aborted" in logs[name] or "Timestep too small" in logs[name]:
+                for other in processes.values():
+                    if other.poll() is None:
+                        other.kill()
+                        other.wait()
+                sys.exit(f"modulator: ngspice failed, see {folder / (name + '.log')}")
+        if len(logs) < len(processes):
+            time.sleep(POLL_S)
+    return logs
+
+
+def conversion_figures(folder, name, log, order, cycles, overload_run, blocks_run):
+    """The figures of one run, in print order, as name and formatted value."""
+    # RUN TIME, a benchmark for doc/runtime.md that no row reads
+    analysis = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
+    if not analysis:
+        sys.exit("modulator: ngspice printed no total analysis time")
+    out = {"analysis_s": f"{float(analysis[1]):.1f}"}
+
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    columns = read(folder / f"{name}.txt", order)
+    release = measure.crossings(columns["time"], columns["pd"], vddd / 2, rising=False)
+    if len(release) != 1:
+        sys.exit("modulator: pd does not fall exactly once")
+    conversion = measure.conversion(columns, vddd, float(os.environ["SIGNOFF_VDD"]))
+    wrong, edges = measure.retime_errors(columns["time"], columns["clk"], columns["q"], columns["bs"], vddd, release[0])
+    if overload_run:
+        try:
+            found = overload_figures(columns, conversion, vddd, release[0])
+        except ValueError as error:
+            sys.exit(f"modulator: {error}")
+        out.update((key, f"{value:.5g}") for key, value in found.items())
+        out["retime_errors"] = f"{wrong}"
+        return out
+
+    wake, early = measure.wake(INPUT_FS, conversion, release[0], order=order)
+    valid_rise = measure.crossings(columns["time"], columns["valid"], vddd / 2, rising=True)
+    out["wake_us"] = f"{wake * 1e6:.4f}"
+    out["valid_us"] = f"{(valid_rise[0] - release[0]) * 1e6:.4f}"
+    out["early_valid_bits"] = f"{early}"
+    out["retime_errors"] = f"{wrong}"
+    out["retimed_edges"] = f"{edges}"
+    if cycles < 256:
+        return out
+
+    error, window = measure.dc_error_pct(INPUT_FS, conversion)
+    np.savetxt(folder / f"{name}_bits.txt", window, fmt="%+d")
+    start = conversion.edges[np.flatnonzero(conversion.valid)[0]]
+    converting = columns["time"] >= start
+    current = np.trapezoid(columns["ivdda"][converting], columns["time"][converting]) / (columns["time"][-1] - start)
+    out["bit_mean"] = f"{window.mean():.5f}"
+    out["dc_error_pct"] = f"{error:.4f}"
+    out["ivdda_ua"] = f"{current * 1e6:.3f}"
+
+    # MODEL OVER THE SAME WINDOW
+    found = blocks_run.result()
+    bits, *states = measure.window(conversion, order=order)
+    third = {"v3": states[2], "third": found.third} if order == 3 else {}
+    trip = found.offset3 if order == 3 else found.offset
+    for key, value in figures.against_transistors(INPUT_FS, bits, states[0], states[1], found.first, found.second, trip,
+                                                  **third).items():
+        out[key] = f"{value:.5g}"
+    for number, state in enumerate(states, 1):
+        out[f"model_start_v{number}_fs"] = f"{state[0]:.4g}"
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=270, help="clock cycles after the power-down release")
     parser.add_argument("--order", type=int, choices=(2, 3), default=2, help="loop order, set by the order3 pin")
+    parser.add_argument("--both-orders", action="store_true",
+                        help="run second- and third-order mode side by side on one set of block figures; "
+                             f"the third-order figures are printed under the prefix {THIRD_PREFIX}")
     parser.add_argument("--overload", action="store_true",
                         help=f"wake at {OVERLOAD_FS} FS and step to {INPUT_FS} FS {OVERLOAD_STEP_CYCLES} cycles after the release")
     parser.add_argument("--accounting", action="store_true", help="print ngspice's run statistics and no figures")
@@ -161,83 +250,34 @@ def main():
     args = parser.parse_args()
     if args.overload and args.order != 3:
         parser.error("the overload run is a third-order one")
+    if args.both_orders and (args.overload or args.order != 2 or args.accounting):
+        parser.error("--both-orders runs the two modes at 0.3 FS, with no --order, --overload or --accounting")
     folder = Path(os.environ["SIGNOFF_DIR"])
     stop = PD_RELEASE + args.cycles * PERIOD
     rail = {"free": None, "vss": "0", "vdda": "{vdd}"}[args.v2_start]
     start = f".ic v(xdm.v2p)={rail} v(xdm.v2n)={rail}" if rail else ""
     step = PD_RELEASE + OVERLOAD_STEP_CYCLES * PERIOD
     levels = [(0, OVERLOAD_FS), (step, OVERLOAD_FS), (step + 1e-9, INPUT_FS)] if args.overload else INPUT_FS
-    (folder / f"{args.name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting,
-                                                 start, args.name, args.max_step, args.tolerances, levels, args.order))
-    # The model's block simulations run beside the long transient, each as its own ngspice process.
+    # run name, loop order and prefix of its figures
+    runs = [(args.name, args.order, "")] + ([(args.name + "3", 3, THIRD_PREFIX)] if args.both_orders else [])
+    for name, order, _ in runs:
+        (folder / f"{name}.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, args.accounting,
+                                                start, name, args.max_step, args.tolerances, levels, order))
+    # The model's block simulations run beside the long transients, each as its own ngspice process.
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     blocks_run = pool.submit(blocks.measure, folder) if args.cycles >= 256 and not args.accounting else None
-    done = subprocess.run(["ngspice", "-b", f"{args.name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{args.name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "simulation(s) aborted" in done.stdout or "Timestep too small" in done.stdout:
-        sys.exit(f"modulator: ngspice failed, see {folder / (args.name + '.log')}")
+    logs = run_side_by_side(folder, [name for name, _, _ in runs])
     if args.accounting:
         wanted = ("Accepted timepoints", "Transient iterations", "Transient time", "Total analysis time")
-        for line in done.stdout.splitlines():
+        for line in logs[args.name].splitlines():
             words, _, value = line.partition("=")
             if words.strip() in wanted or words.strip().startswith("Total analysis time"):
                 name = re.sub(r"\W+", "_", words.split("(")[0].strip().lower())
                 print(f"{name} = {value.strip()}")
         return
-
-    # RUN TIME, a benchmark for doc/runtime.md that no row reads
-    analysis = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", done.stdout)
-    if not analysis:
-        sys.exit("modulator: ngspice printed no total analysis time")
-    print(f"analysis_s = {float(analysis[1]):.1f}")
-
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    columns = read(folder / f"{args.name}.txt", args.order)
-    release = measure.crossings(columns["time"], columns["pd"], vddd / 2, rising=False)
-    if len(release) != 1:
-        sys.exit("modulator: pd does not fall exactly once")
-    conversion = measure.conversion(columns, vddd, float(os.environ["SIGNOFF_VDD"]))
-    wrong, edges = measure.retime_errors(columns["time"], columns["clk"], columns["q"], columns["bs"], vddd, release[0])
-    if args.overload:
-        try:
-            found = overload_figures(columns, conversion, vddd, release[0])
-        except ValueError as error:
-            sys.exit(f"modulator: {error}")
-        for name, value in found.items():
-            print(f"{name} = {value:.5g}")
-        print(f"retime_errors = {wrong}")
-        return
-
-    wake, early = measure.wake(INPUT_FS, conversion, release[0], order=args.order)
-    valid_rise = measure.crossings(columns["time"], columns["valid"], vddd / 2, rising=True)
-    print(f"wake_us = {wake * 1e6:.4f}")
-    print(f"valid_us = {(valid_rise[0] - release[0]) * 1e6:.4f}")
-    print(f"early_valid_bits = {early}")
-    print(f"retime_errors = {wrong}")
-    print(f"retimed_edges = {edges}")
-    if args.cycles < 256:
-        return
-
-    error, window = measure.dc_error_pct(INPUT_FS, conversion)
-    np.savetxt(folder / f"{args.name}_bits.txt", window, fmt="%+d")
-    start = conversion.edges[np.flatnonzero(conversion.valid)[0]]
-    converting = columns["time"] >= start
-    current = np.trapezoid(columns["ivdda"][converting], columns["time"][converting]) / (columns["time"][-1] - start)
-
-    print(f"bit_mean = {window.mean():.5f}")
-    print(f"dc_error_pct = {error:.4f}")
-    print(f"ivdda_ua = {current * 1e6:.3f}")
-
-    # MODEL OVER THE SAME WINDOW
-    found = blocks_run.result()
-    bits, *states = measure.window(conversion, order=args.order)
-    third = {"v3": states[2], "third": found.third} if args.order == 3 else {}
-    trip = found.offset3 if args.order == 3 else found.offset
-    for name, value in figures.against_transistors(INPUT_FS, bits, states[0], states[1], found.first, found.second, trip,
-                                                   **third).items():
-        print(f"{name} = {value:.5g}")
-    for number, state in enumerate(states, 1):
-        print(f"model_start_v{number}_fs = {state[0]:.4g}")
+    for name, order, prefix in runs:
+        for key, value in conversion_figures(folder, name, logs[name], order, args.cycles, args.overload, blocks_run).items():
+            print(f"{prefix}{key} = {value}")
 
 
 if __name__ == "__main__":
