@@ -340,8 +340,8 @@ or run that covers it.
      - The model bench runs both modes at every corner (rows sndr, sndr3, stable_dc3). The ota2 bench takes
        its worst over integrator 2 in both modes and integrator 3 (rows ota2_pm, ota2_cm_pm). The
        integrator3 bench reads integrator 3's supply current in each mode (-4.8 to +6.2 nA in second-order
-       mode, doc/sizing.md). The whole-circuit runs modulator (second-order mode with integrator 3 present)
-       and modulator3 run at every corner in CI.
+       mode, doc/sizing.md). The modulator bench runs the whole circuit in second-order mode (integrator 3
+       present) and in third-order mode side by side at every corner in CI.
    * - 12
      - In third-order mode, DC inputs of 0.9 FS overload the loop again and again, so no word completes
        while data_valid stays high on a stale word.

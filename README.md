@@ -138,7 +138,7 @@ The drawn integrator 1 is clean in the kit's KLayout deck and in Magic's full ru
 
 ## Use
 
-The whole modulator at the typical corner, with its figures (wake time, DC error, supply current, retiming errors):
+The whole modulator at the typical corner, in second- and third-order mode side by side, with their figures (wake time, DC error, supply current, retiming errors; the third-order ones under the prefix third_):
 
     make modulator
 

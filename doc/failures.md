@@ -292,3 +292,9 @@ The transient of both integrators that gives the model its b1, b2 and slopes sto
 - Failure: the pd bench gave 39.92 nA at ff_hot in the clean-clone CI run of commit ab8a1be, 29% below the settled current between readings. The crossing runs' 22.61 and 12.99 nA came from the same deck.
 - Cause: the deck converted for 10 us, raised pd at 12 us and averaged i(vdda) over 30 to 32 us. The conversion leaves vcm at 0.90 V, and in power-down vcm floats up towards vdda over about 200 us at ff_hot with the current following it, as a trace of cycle averages after pd showed when the reading was questioned. The 2 us window was also 2.048 clock periods, so the charge of one clock edge was not balanced out.
 - Fix: the bench starts from the operating point with pd high, the state after a long power-down, and averages cycles 40 to 59 in two windows of ten whole periods. It read 56.35 nA at ff_hot, the windows 0.012% apart, 59.03 nA at ff_hot_1v62, and 50.54 nA at ff_hot_rc_high, whose windows differed by 1.17% (doc/crossings.md). No circuit changed.
+
+## CI past its time limit
+
+- Failure: the CI of the submission that ended at commit ed5d398 was stopped at its 7,200 s limit during `signoff run signoff/drivermonitor.toml`. A clean-clone `.ci/run` of commit 2972cd9 on this project's machine passed in 7,913 s.
+- Cause: on that machine each whole-circuit transient took about 4,300 s of analysis, against about 2,950 s in the run of ab8a1be with the same decks. signoff starts benches in the order in which rows first name them, so the third-order runs, named by project rows, started 30 to 40 minutes after the second-order ones and finished alone. The model bench's eight block simulations ran one after another, and the fault that reruns it came after the spec check.
+- Fix: one modulator bench runs both modes side by side at each corner on one set of block simulations, and the model bench runs its block simulations three at a time (doc/runtime.md, CI time limit). No circuit, row or limit changed. The clean-clone `.ci/run` of commit e405ab1 passed in 6,477 s on the same machine, 723 s inside the limit.

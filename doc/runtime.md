@@ -107,3 +107,23 @@ A clean-clone `.ci/run` of commit 2fd244d (2026-12-24, empty HOME, nothing else 
 A last clean-clone `.ci/run` of commit 57e4e90 (2026-12-24, empty HOME, nothing else running), after the review's mends (1 fF a node in the pd_pulse deck, the sequencer's port order from its Yosys netlist, the third-order parts in signoff/pending), passed in 1,508 s: `signoff run signoff/drivermonitor.toml` met all 40 spec items in 1,082 s, with the modulator runs at 1,060 to 1,075 s of analysis, and caught all four faults in 230 s, and `signoff run signoff/integrator1.toml` passed beside it. The README and datasheet figures stay those of the run of 19ffbdc.
 
 A clean-clone `.ci/run` of commit ab8a1be (2026-12-24, empty HOME), the first with the third-order mode, passed in 5,138 s, far over the 30 minutes we aim at. `signoff run signoff/drivermonitor.toml` met all 60 spec items in 4,373 s and caught all five faults in 522 s. Its whole-circuit transients took 2,986, 3,017 and 2,858 s of analysis (modulator at tt, ss_cold and ff_hot), 2,917, 3,075 and 2,856 s (modulator3), 1,197 s (overload at tt) and 475 to 571 s for each wake_rails run. signoff started the modulator3 runs 6 to 16 minutes after the modulator runs, once slots were free, so the spec check took about one and a half transient lengths. The offset and switch and comparator runs of the datasheet ran beside it on one core for part of that time.
+
+## CI time limit
+
+The clean-clone `.ci/run` of commit 2972cd9 (2026-12-25, empty HOME, nothing else running) passed in 7,913 s, and the CI of that submission was stopped at its 7,200 s limit while signoff was still running. Its whole-circuit transients took 4,205 to 4,356 s of analysis, against 2,856 to 3,075 s in the run of ab8a1be, and the decks were the same but for the pd bench. The run folders' times show where the rest went:
+
+- signoff starts a bench when a slot frees, in the order in which the rows first name it, and the locked rows come first. The modulator runs started with the spec check and took 73 minutes. The modulator3 runs, named first by a project row near the end, started 30 to 40 minutes later, and for the last 39 minutes of the spec check they ran alone on three of the eight cores.
+- The model bench ran its eight block simulations one after another, 9.5 minutes a corner beside the other runs. The fault integrator2_cf_half reruns that bench at every corner after the spec check, and took 13.7 of the faults' 13.8 minutes.
+- Each modulator and modulator3 run also ran the same block simulations beside its transient.
+
+The transient itself was cut on a 15 us slice at tt (ngspice by hand on a copy of the slice deck with signoff's start-up file and `.option acct`, six runs side by side, 2026-12-25). The reference took 237 s of analysis: 4,379 accepted and 1,277 rejected time points, 24,523 iterations, 68% of the time in loading the matrix. itl4 at 30 and at 5 gave the same time points and iterations, so no time point failed to converge and every rejection is the truncation-error test's. A 10 ns print step in place of 1 ns took 246 s, maxord=3 245 s and noopiter 236 s. Without cshunt the slice took 142 s against 137 s with it (both runs without signoff's start-up file, so on more than one thread). Alone, the 40-cycle slice bench at tt took 740.5 s of analysis (`signoff sim ... slice --corner tt`), 16.8 s a simulated microsecond, against 16.2 s in the CI run's modulator runs with seven other simulations beside them: the machine, not the load, made the transients longer than in the run of ab8a1be.
+
+No setting cut the transient, so the CI run was rearranged:
+
+- The modulator bench runs both modes side by side at each corner (`benches/modulator.py --both-orders`), two ngspice processes on one set of block simulations, and prints the third-order figures under the prefix third_. A locked row names that bench, so all six long transients start with the spec check, and three corners' block simulations are no longer run twice.
+- The model bench runs its block simulations three at a time (`--jobs 3`). Alone at tt it took 2 min 8 s of wall time and printed the same figures as the CI run's model bench at tt.
+- A build with `make -j 3` was tried so that the two logic blocks route side by side. The flow's own make took the job server and failed on a missing floorplan file, so the build stays serial.
+
+A clean-clone `.ci/run` of commit e405ab1 (2026-12-25, empty HOME, nothing else running), the first with this arrangement, passed in 6,477 s, against 7,913 s for 2972cd9 on the same machine. `signoff run signoff/drivermonitor.toml` met all 60 spec items in 5,674 s and caught all five faults in 373 s (825 s before), and `signoff run signoff/integrator1.toml` passed beside it. The six transients started together and ended 91 to 95 minutes later, at 5,254 to 5,650 s of analysis (modulator at tt, ss_cold and ff_hot: 5,431, 5,474 and 5,254 s; third_ 5,480, 5,650 and 5,460 s), and printed the figures of the earlier runs (at tt: wake 7.207 us in both modes, DC error 0.4688% FS, VDDA 236.2 and 298.0 uA). The overload run took 1,990 s and each wake_rails run 876 to 1,026 s.
+
+The transients took longer than the 4,205 to 4,356 s of the run of 2972cd9 because signoff fills its eight slots with one bench each, and each modulator bench holds two transients: for the first 55 minutes eleven simulations or more shared the eight cores. Twelve copies of a 7 us cut side by side (2026-12-25) each took about 90 s of CPU time and 135 s of wall time, where one copy alone took 67 s: beyond eight at once, the simulations not only share the cores but cost about a third more CPU time each. Fewer signoff slots (`signoff run -j 6`) would keep the count near eight; a rough model of the queue gave about 10% off the spec check, and it was not run.
