@@ -126,4 +126,4 @@ No setting cut the transient, so the CI run was rearranged:
 
 A clean-clone `.ci/run` of commit e405ab1 (2026-12-25, empty HOME, nothing else running), the first with this arrangement, passed in 6,477 s, against 7,913 s for 2972cd9 on the same machine. `signoff run signoff/drivermonitor.toml` met all 60 spec items in 5,674 s and caught all five faults in 373 s (825 s before), and `signoff run signoff/integrator1.toml` passed beside it. The six transients started together and ended 91 to 95 minutes later, at 5,254 to 5,650 s of analysis (modulator at tt, ss_cold and ff_hot: 5,431, 5,474 and 5,254 s; third_ 5,480, 5,650 and 5,460 s), and printed the figures of the earlier runs (at tt: wake 7.207 us in both modes, DC error 0.4688% FS, VDDA 236.2 and 298.0 uA). The overload run took 1,990 s and each wake_rails run 876 to 1,026 s.
 
-The transients took longer than the 4,205 to 4,356 s of the run of 2972cd9 because signoff fills its eight slots with one bench each, and each modulator bench holds two transients: for the first 55 minutes eleven simulations or more shared the eight cores. Twelve copies of a 7 us cut side by side (2026-12-25) each took about 90 s of CPU time and 135 s of wall time, where one copy alone took 67 s: beyond eight at once, the simulations not only share the cores but cost about a third more CPU time each. Fewer signoff slots (`signoff run -j 6`) would keep the count near eight; a rough model of the queue gave about 10% off the spec check, and it was not run.
+The transients took longer than the 4,205 to 4,356 s of the run of 2972cd9 because signoff fills its eight slots with one bench each, and each modulator bench holds two transients: for the first 55 minutes eleven simulations or more shared the eight cores. Twelve copies of a 7 us cut side by side (2026-12-25) each took about 90 s of CPU time and 135 s of wall time, where one copy alone took 67 s: beyond eight at once, the simulations not only share the cores but cost about a third more CPU time each. Fewer signoff slots keep the count near eight. A clean-clone `.ci/run` of commit 350e805 (2026-12-25, empty HOME, nothing else running), whose make test ran `signoff run -j 6`, held about nine simulations on the cores. Its six transients took 5,177 to 5,628 s of analysis and ended 90 to 94 minutes after the spec check started, no earlier than with eight slots. The other benches had three slots, so the overload run started 66 minutes in and ended at 98 minutes, last of all. The run passed in 6,694 s (spec check 5,892 s, faults 367 s), against 6,477 s with eight slots, and that commit was not kept. A rough model of the queue had given about 10% off the spec check. Putting the longest project rows (overload, wake_rails) first in the queue was not tried.
